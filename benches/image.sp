@@ -1,0 +1,38 @@
+Hinrex image bench: image rejection of I + jQ at node M, one mismatch sample a run
+* Specification, How each figure is measured: image (stretch). One -35 dBm tone at flo + 5 MHz
+* (flo = 2.4 GHz), loops closed, untrimmed; signoff draws the mismatch sample (fixed seeds). Same
+* settled start and 200 ns coherent window as the rx bench.
+* I = V(mip) - V(min), Q = V(mqp) - V(mqn). With the specification's LO phase order (Q+ at 90
+* degrees, lagging I+), the 25% pulses give Q = -sin where I = cos for a tone above the LO, so
+* the wanted tone lies at -5 MHz of I + jQ and its image at +5 MHz (docs: review, image definition).
+* Prints irr_db = 20 log10(|wanted| / |image|) = the -5 MHz over the +5 MHz component, and both
+* components (z_m5, z_p5) so that the sign convention can be read off the log.
+.param pdbm = -35
+.param tone2 = 0
+.include $ROOT/cells/hinrex.spice
+.include $ROOT/benches/lib/env.inc
+.include $ROOT/benches/lib/core_run.inc
+.csparam vemf = {vemf}
+
+.control
+set num_threads=1
+save v(xdut.mip) v(xdut.min) v(xdut.mqp) v(xdut.mqn)
+tran 2.5p 260n 60n 10p
+linearize
+let t = time
+let di = v(xdut.mip) - v(xdut.min)
+let dq = v(xdut.mqp) - v(xdut.mqn)
+let w5 = 2 * pi * 5e6
+let ic = mean(di * cos(w5 * t))
+let is = mean(di * sin(w5 * t))
+let qc = mean(dq * cos(w5 * t))
+let qs = mean(dq * sin(w5 * t))
+* z = I + jQ; Z(+f) = mean(z e^-jwt), Z(-f) = mean(z e^+jwt)
+let z_p5 = sqrt((ic + qs) ^ 2 + (qc - is) ^ 2)
+let z_m5 = sqrt((ic - qs) ^ 2 + (qc + is) ^ 2)
+let irr_db = 20 * log10(z_m5 / z_p5)
+echo "z_p5 = $&z_p5"
+echo "z_m5 = $&z_m5"
+echo "irr_db = $&irr_db"
+.endc
+.end

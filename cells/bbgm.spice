@@ -1,0 +1,69 @@
+* bbgm: baseband transconductor gm2 (integrator 2 input), pseudo-differential, PMOS inputs at V_CM.
+* Ports: inp inn   inputs (node M, DC 0.3 V)
+*        outp outn differential output current into integrator 2 (DC 0.3 V)
+*        vb        gate of the constant-gm NMOS diode (W=2u L=1u, 10 uA)
+*        pd        power down, active high: no current, outp/outn pulled to vss
+*        vdd vss
+* gm2 tracks 1/R: the PMOS input sources sit on the regulated node vs, held by an amplifier and
+* a pass device at the source of a replica pair (Mr1/Mr2, 1/28 of M1/M2, gates on inp/inn, so at the
+* input common mode) that carries 20 uA copied from vb. The input devices then carry 28x the
+* replica current whatever VDD is (second review, case 1).
+* Common-mode feed-forward: Mf1/Mf2 (1/14 of M1) sum the input currents into Md; the output sinks
+* Ms1/Ms2 copy that sum, so the common-mode input current is cancelled at the outputs.
+* Output level and resistance: diode loads Mld (gm_d) hold the output common mode at the input common
+* mode (same VSG as the input devices at equal current density); cross-coupled loads Mlx (gm_x) cancel
+* the differential conductance: g_out,diff = g_ds + gm_d - gm_x ~ 0, g_out,cm = g_ds + gm_d + gm_x.
+.subckt bbgm inp inn outp outn vb pd vdd vss
+
+* ---- power-down control and bias ---------------------------------------------------------------
+XMpi  pdb pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMni  pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u
+* gb: vb passed while pd is low (gate node only), grounded in power-down.
+XMgbs gb pdb vb vss sg13_lv_nmos w=1u l=0.13u
+XMgbo gb pd vss vss sg13_lv_nmos w=1u l=0.13u
+* PMOS bias pbi: 10 uA from gb (1x the vb diode) into a 4u/1u PMOS diode (the vbp convention).
+XMb1  pbi gb vss vss sg13_lv_nmos w=2u l=1u
+XMb2  pbi pbi vdd vdd sg13_lv_pmos w=4u l=1u
+XMpbo pbi pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* ---- replica and source regulator ------------------------------------------------------------
+* Replica current 20 uA (2x pbi): vsr = V_CM,in + VSG(10 uA in 16u/0.5u).
+XMrs  vsr pbi vdd vdd sg13_lv_pmos w=8u l=1u
+XMr1  vss inp vsr vsr sg13_lv_pmos w=16u l=0.5u ng=2
+XMr2  vss inn vsr vsr sg13_lv_pmos w=16u l=0.5u ng=2
+* Error amplifier (NMOS pair at ~0.75 V, 10 uA tail): ox follows (vs - vsr).
+XMo1  o1 vs ot vss sg13_lv_nmos w=4u l=0.5u
+XMo2  ox vsr ot vss sg13_lv_nmos w=4u l=0.5u
+XMo3  o1 o1 vdd vdd sg13_lv_pmos w=4u l=0.5u
+XMo4  ox o1 vdd vdd sg13_lv_pmos w=4u l=0.5u
+XMo5  ot gb vss vss sg13_lv_nmos w=2u l=1u
+* Pass device: 0.78 mA at VSD 0.24 V (ss_cold, 1.08 V) with VSG <= 0.75 V: 160u/0.13u.
+* Header Mhd (gate pd) stacks the pass device in power-down: the off leakage of 160u of PMOS alone
+* (~3.3 nA/um at ff_hot) is 0.53 uA. On, 120u/0.13u at VSG = VDD drops ~20 mV at 0.8 mA.
+XMhd  vdh pd vdd vdd sg13_lv_pmos w=120u l=0.13u ng=12
+XMpass vs ox vdh vdd sg13_lv_pmos w=160u l=0.13u ng=16
+XMoxo ox pdb vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* ---- transconductor ------------------------------------------------------------------------------
+* M1/M2: gm2 = 4.8 mS at 280 uA (gm/ID ~ 17, 0.63 uA/um at L=0.5u, tt): W = 448u (28 x 16u units).
+XM1   outp inp vs vs sg13_lv_pmos w=448u l=0.5u ng=56
+XM2   outn inn vs vs sg13_lv_pmos w=448u l=0.5u ng=56
+* CMFF: 2 units each (20 uA), sum 40 uA into Md (8u/1u, VGS ~ 0.4 V).
+XMf1  dcm inp vs vs sg13_lv_pmos w=32u l=0.5u ng=4
+XMf2  dcm inn vs vs sg13_lv_pmos w=32u l=0.5u ng=4
+XMd   dcm dcm vss vss sg13_lv_nmos w=8u l=1u ng=4
+* Sinks 8.25 x Md = 330 uA = M1 (280) + Mld (20) + Mlx (30); same 2u fingers as Md; L=1u keeps
+* Vdsat ~ 0.12 V under the 0.3 V output.
+XMs1  outp dcm vss vss sg13_lv_nmos w=66u l=1u ng=33
+XMs2  outn dcm vss vss sg13_lv_nmos w=66u l=1u ng=33
+* Loads: Mld 2 units (gm_d ~ 0.35 mS), Mlx ~3 units (gm_x ~ 0.53 mS): gm_x - gm_d cancels g_ds
+* (sinks ro*I ~ 2.3 V, inputs ~ 6 V at 330 uA). Mlx trimmed in tb_bbgm: 48u -> 34 kOhm, 50u -> 81 kOhm
+* at tt but negative at ss_cold; 49u -> 61 kOhm at tt.
+XMld1 outp outp vs vs sg13_lv_pmos w=32u l=0.5u ng=4
+XMld2 outn outn vs vs sg13_lv_pmos w=32u l=0.5u ng=4
+XMlx1 outp outn vs vs sg13_lv_pmos w=49u l=0.5u ng=7
+XMlx2 outn outp vs vs sg13_lv_pmos w=49u l=0.5u ng=7
+* Power-down: outputs to vss (15 pF in ~100 ns needs only ~1 kOhm).
+XMpo1 outp pd vss vss sg13_lv_nmos w=1u l=0.13u
+XMpo2 outn pd vss vss sg13_lv_nmos w=1u l=0.13u
+.ends bbgm

@@ -1,0 +1,269 @@
+* dac3: 3-bit current-steering feedback DAC, one path (I or Q).
+* Ports: d0 d1 d2  binary code (0/vdd, d2 = MSB), k = 4*d2 + 2*d1 + d0
+*        m_p m_n   b1 array into node M (integrator 1), 10 uA a unit
+*        i2_p i2_n b2 array into integrator 2, 40 uA a unit
+*        vref      gate of the DAC's own 10 uA NMOS reference diode (W=2u L=1u, in the bias block)
+*        vcm       not used inside (see the block notes: no common-mode loop of its own)
+*        en        enable, active high; en low cuts every source and sink
+*        vdd vss
+* Each of the 7 unary cells (thermometer bit t_j, j = 1..7) sources I_u into the _p node and sinks
+* I_u from the _n node when t_j = 1, the opposite when t_j = 0: per side (2k - 7) I_u.
+* Sources are PMOS copies of one internal PMOS diode, sinks NMOS copies of vref: fixed copies of one
+* reference, no common-mode feedback (node M's common mode is held by the LNTA servo).
+.subckt dac3 d0 d1 d2 m_p m_n i2_p i2_n vref vcm en vdd vss
+
+* ---- enable and bias -------------------------------------------------------------------------
+* enb = not en (minimum inverter; leakage at ff_hot ~ 3.7 nA/um x 0.3 um).
+XMenp enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMenn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
+* nb: sink gate = vref passed while en is high (gate node only, no DC current), else grounded.
+XMpass nb en vref vss sg13_lv_nmos w=1u l=0.13u
+XMnbo  nb enb vss vss sg13_lv_nmos w=1u l=0.13u
+* Mna copies the reference (same W/L as the vref diode) into the PMOS diode. Its drain is held near
+* the sinks' 0.29 V by the cascode Mcn, so the NMOS channel-length modulation (ro*I ~ 2.3 V at
+* VDS 0.3 V, L=1u: 4 %/0.1 V) gives the sources and the sinks the same error, and node M sees no
+* common-mode current from the DAC. Gate of Mcn: vc = VGS of the weak diode Mvc (1u/4u: strong
+* inversion, VGS ~ Vt + 0.35 V) fed by one more PMOS copy; Mcn (4u/0.5u) runs near threshold, so
+* VDS(Mna) = VGS(Mvc) - VGS(Mcn) ~ 0.3 V with the thresholds cancelling over corners.
+XMna  na nb vss vss sg13_lv_nmos w=2u l=1u
+XMcn  pb vc na vss sg13_lv_nmos w=4u l=0.5u
+XMvc  vc vc vss vss sg13_lv_nmos w=1u l=4u
+XMvcp vc pb vdd vdd sg13_lv_pmos w=8u l=2u
+* PMOS diode, L=2u (ro*I ~ 15-20 V: 2 % from its 0.6 V to the sources' 0.9 V of VSD). 8u/2u
+* carries 10 uA at VSG ~ 0.56 V, Vdsat ~ 0.12 V: leaves 0.45 V of the 0.78 V (ss_cold) for the switch.
+XMpd  pb pb vdd vdd sg13_lv_pmos w=8u l=2u
+* en low: pb to vdd (sources off); 1u/0.13u pull-up.
+XMpbo pb en vdd vdd sg13_lv_pmos w=1u l=0.13u
+* Bias decoupling: the switching source/sink drains kick pb and nb through Cgd; pb and nb sit behind
+* ~1/gm of a 10 uA diode (~5-10 kOhm), so a kick would decay over tens of ns. 1.4 pF each (30u x 30u
+* cap_cmim) against ~0.1 pF of Cgd keeps the kick under 1/4 LSB.
+XCpb  pb vdd cap_cmim w=30u l=30u
+XCnb  nb vss cap_cmim w=30u l=30u
+
+* ---- binary-to-thermometer decoder (static CMOS; g_j = not t_j) -------------------------------
+* Small devices (0.3-0.9u N, 0.6-1.2u P) keep the en-low leakage and the code power small.
+* g1 = NOR3(d0,d1,d2)
+XMg1p1 g1a d0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XMg1p2 g1b d1 g1a vdd sg13_lv_pmos w=1.2u l=0.13u
+XMg1p3 g1  d2 g1b vdd sg13_lv_pmos w=1.2u l=0.13u
+XMg1n1 g1  d0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMg1n2 g1  d1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMg1n3 g1  d2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+* g2 = NOR2(d1,d2)
+XMg2p1 g2a d1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XMg2p2 g2  d2 g2a vdd sg13_lv_pmos w=1.2u l=0.13u
+XMg2n1 g2  d1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMg2n2 g2  d2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+* g3 = AOI21: not(d2 + d1 d0)
+XMg3p1 g3a d1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XMg3p2 g3a d0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XMg3p3 g3  d2 g3a vdd sg13_lv_pmos w=1.2u l=0.13u
+XMg3n1 g3  d2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMg3n2 g3  d1 g3b vss sg13_lv_nmos w=0.6u l=0.13u
+XMg3n3 g3b d0 vss vss sg13_lv_nmos w=0.6u l=0.13u
+* g4 = not d2 (delay padded by a series device to look like the 2-input gates)
+XMg4p1 g4a vss vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XMg4p2 g4  d2  g4a vdd sg13_lv_pmos w=1.2u l=0.13u
+XMg4n1 g4  d2  vss vss sg13_lv_nmos w=0.3u l=0.13u
+* g5 = OAI21: not(d2 (d1 + d0))
+XMg5p1 g5  d2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMg5p2 g5  d1 g5a vdd sg13_lv_pmos w=1.2u l=0.13u
+XMg5p3 g5a d0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XMg5n1 g5  d2 g5b vss sg13_lv_nmos w=0.6u l=0.13u
+XMg5n2 g5b d1 vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMg5n3 g5b d0 vss vss sg13_lv_nmos w=0.6u l=0.13u
+* g6 = NAND2(d2,d1)
+XMg6p1 g6  d2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMg6p2 g6  d1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMg6n1 g6  d2 g6a vss sg13_lv_nmos w=0.6u l=0.13u
+XMg6n2 g6a d1 vss vss sg13_lv_nmos w=0.6u l=0.13u
+* g7 = NAND3(d2,d1,d0)
+XMg7p1 g7  d2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMg7p2 g7  d1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMg7p3 g7  d0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMg7n1 g7  d2 g7a vss sg13_lv_nmos w=0.9u l=0.13u
+XMg7n2 g7a d1 g7b vss sg13_lv_nmos w=0.9u l=0.13u
+XMg7n3 g7b d0 vss vss sg13_lv_nmos w=0.9u l=0.13u
+
+* ---- unary cell 1 ----------------------------------------------------------------------------
+* Drivers: u1 = not g1 (= t1); tb1 = not u1; t1 = u1 through an always-on transmission
+* gate, so t and tb each see one stage after u1 and cross together (load ~ 10 fF of switch gates).
+XMu1p u1 g1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+XMu1n u1 g1 vss vss sg13_lv_nmos w=1.2u l=0.13u
+XMb1p tb1 u1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+XMb1n tb1 u1 vss vss sg13_lv_nmos w=1.2u l=0.13u
+XMt1p t1 vss u1 vdd sg13_lv_pmos w=2.4u l=0.13u
+XMt1n t1 vdd u1 vss sg13_lv_nmos w=1.2u l=0.13u
+* b1 (10 uA): source 8u/2u = 1x the PMOS diode; sink 2u/1u = 1x the vref diode.
+* NMOS switches in triode (gate vdd): 10 uA x ~0.8 kOhm = 8 mV of the 0.3 V. The PMOS switch sits in
+* saturation (gate 0, source ~0.6 V) and cascodes the source.
+XMs1_1  sp1_1 pb vdd vdd sg13_lv_pmos w=2u l=2u
+XMsp1_1 m_p tb1 sp1_1 vdd sg13_lv_pmos w=2u l=0.13u
+XMsn1_1 m_n t1  sp1_1 vdd sg13_lv_pmos w=2u l=0.13u
+XMk1_1  sk1_1 nb vss vss sg13_lv_nmos w=0.5u l=1u
+XMkn1_1 m_n t1  sk1_1 vss sg13_lv_nmos w=1u l=0.13u
+XMkp1_1 m_p tb1 sk1_1 vss sg13_lv_nmos w=1u l=0.13u
+* b2 (40 uA): 4x both; switches 4x wider (same drop).
+XMs2_1  sp2_1 pb vdd vdd sg13_lv_pmos w=32u l=2u ng=4
+XMsp2_1 i2_p tb1 sp2_1 vdd sg13_lv_pmos w=8u l=0.13u
+XMsn2_1 i2_n t1  sp2_1 vdd sg13_lv_pmos w=8u l=0.13u
+XMk2_1  sk2_1 nb vss vss sg13_lv_nmos w=8u l=1u ng=4
+XMkn2_1 i2_n t1  sk2_1 vss sg13_lv_nmos w=4u l=0.13u
+XMkp2_1 i2_p tb1 sk2_1 vss sg13_lv_nmos w=4u l=0.13u
+
+* ---- unary cell 2 ----------------------------------------------------------------------------
+* Drivers: u2 = not g2 (= t2); tb2 = not u2; t2 = u2 through an always-on transmission
+* gate, so t and tb each see one stage after u2 and cross together (load ~ 10 fF of switch gates).
+XMu2p u2 g2 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+XMu2n u2 g2 vss vss sg13_lv_nmos w=1.2u l=0.13u
+XMb2p tb2 u2 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+XMb2n tb2 u2 vss vss sg13_lv_nmos w=1.2u l=0.13u
+XMt2p t2 vss u2 vdd sg13_lv_pmos w=2.4u l=0.13u
+XMt2n t2 vdd u2 vss sg13_lv_nmos w=1.2u l=0.13u
+* b1 (10 uA): source 8u/2u = 1x the PMOS diode; sink 2u/1u = 1x the vref diode.
+* NMOS switches in triode (gate vdd): 10 uA x ~0.8 kOhm = 8 mV of the 0.3 V. The PMOS switch sits in
+* saturation (gate 0, source ~0.6 V) and cascodes the source.
+XMs1_2  sp1_2 pb vdd vdd sg13_lv_pmos w=2u l=2u
+XMsp1_2 m_p tb2 sp1_2 vdd sg13_lv_pmos w=2u l=0.13u
+XMsn1_2 m_n t2  sp1_2 vdd sg13_lv_pmos w=2u l=0.13u
+XMk1_2  sk1_2 nb vss vss sg13_lv_nmos w=0.5u l=1u
+XMkn1_2 m_n t2  sk1_2 vss sg13_lv_nmos w=1u l=0.13u
+XMkp1_2 m_p tb2 sk1_2 vss sg13_lv_nmos w=1u l=0.13u
+* b2 (40 uA): 4x both; switches 4x wider (same drop).
+XMs2_2  sp2_2 pb vdd vdd sg13_lv_pmos w=32u l=2u ng=4
+XMsp2_2 i2_p tb2 sp2_2 vdd sg13_lv_pmos w=8u l=0.13u
+XMsn2_2 i2_n t2  sp2_2 vdd sg13_lv_pmos w=8u l=0.13u
+XMk2_2  sk2_2 nb vss vss sg13_lv_nmos w=8u l=1u ng=4
+XMkn2_2 i2_n t2  sk2_2 vss sg13_lv_nmos w=4u l=0.13u
+XMkp2_2 i2_p tb2 sk2_2 vss sg13_lv_nmos w=4u l=0.13u
+
+* ---- unary cell 3 ----------------------------------------------------------------------------
+* Drivers: u3 = not g3 (= t3); tb3 = not u3; t3 = u3 through an always-on transmission
+* gate, so t and tb each see one stage after u3 and cross together (load ~ 10 fF of switch gates).
+XMu3p u3 g3 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+XMu3n u3 g3 vss vss sg13_lv_nmos w=1.2u l=0.13u
+XMb3p tb3 u3 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+XMb3n tb3 u3 vss vss sg13_lv_nmos w=1.2u l=0.13u
+XMt3p t3 vss u3 vdd sg13_lv_pmos w=2.4u l=0.13u
+XMt3n t3 vdd u3 vss sg13_lv_nmos w=1.2u l=0.13u
+* b1 (10 uA): source 8u/2u = 1x the PMOS diode; sink 2u/1u = 1x the vref diode.
+* NMOS switches in triode (gate vdd): 10 uA x ~0.8 kOhm = 8 mV of the 0.3 V. The PMOS switch sits in
+* saturation (gate 0, source ~0.6 V) and cascodes the source.
+XMs1_3  sp1_3 pb vdd vdd sg13_lv_pmos w=2u l=2u
+XMsp1_3 m_p tb3 sp1_3 vdd sg13_lv_pmos w=2u l=0.13u
+XMsn1_3 m_n t3  sp1_3 vdd sg13_lv_pmos w=2u l=0.13u
+XMk1_3  sk1_3 nb vss vss sg13_lv_nmos w=0.5u l=1u
+XMkn1_3 m_n t3  sk1_3 vss sg13_lv_nmos w=1u l=0.13u
+XMkp1_3 m_p tb3 sk1_3 vss sg13_lv_nmos w=1u l=0.13u
+* b2 (40 uA): 4x both; switches 4x wider (same drop).
+XMs2_3  sp2_3 pb vdd vdd sg13_lv_pmos w=32u l=2u ng=4
+XMsp2_3 i2_p tb3 sp2_3 vdd sg13_lv_pmos w=8u l=0.13u
+XMsn2_3 i2_n t3  sp2_3 vdd sg13_lv_pmos w=8u l=0.13u
+XMk2_3  sk2_3 nb vss vss sg13_lv_nmos w=8u l=1u ng=4
+XMkn2_3 i2_n t3  sk2_3 vss sg13_lv_nmos w=4u l=0.13u
+XMkp2_3 i2_p tb3 sk2_3 vss sg13_lv_nmos w=4u l=0.13u
+
+* ---- unary cell 4 ----------------------------------------------------------------------------
+* Drivers: u4 = not g4 (= t4); tb4 = not u4; t4 = u4 through an always-on transmission
+* gate, so t and tb each see one stage after u4 and cross together (load ~ 10 fF of switch gates).
+XMu4p u4 g4 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+XMu4n u4 g4 vss vss sg13_lv_nmos w=1.2u l=0.13u
+XMb4p tb4 u4 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+XMb4n tb4 u4 vss vss sg13_lv_nmos w=1.2u l=0.13u
+XMt4p t4 vss u4 vdd sg13_lv_pmos w=2.4u l=0.13u
+XMt4n t4 vdd u4 vss sg13_lv_nmos w=1.2u l=0.13u
+* b1 (10 uA): source 8u/2u = 1x the PMOS diode; sink 2u/1u = 1x the vref diode.
+* NMOS switches in triode (gate vdd): 10 uA x ~0.8 kOhm = 8 mV of the 0.3 V. The PMOS switch sits in
+* saturation (gate 0, source ~0.6 V) and cascodes the source.
+XMs1_4  sp1_4 pb vdd vdd sg13_lv_pmos w=2u l=2u
+XMsp1_4 m_p tb4 sp1_4 vdd sg13_lv_pmos w=2u l=0.13u
+XMsn1_4 m_n t4  sp1_4 vdd sg13_lv_pmos w=2u l=0.13u
+XMk1_4  sk1_4 nb vss vss sg13_lv_nmos w=0.5u l=1u
+XMkn1_4 m_n t4  sk1_4 vss sg13_lv_nmos w=1u l=0.13u
+XMkp1_4 m_p tb4 sk1_4 vss sg13_lv_nmos w=1u l=0.13u
+* b2 (40 uA): 4x both; switches 4x wider (same drop).
+XMs2_4  sp2_4 pb vdd vdd sg13_lv_pmos w=32u l=2u ng=4
+XMsp2_4 i2_p tb4 sp2_4 vdd sg13_lv_pmos w=8u l=0.13u
+XMsn2_4 i2_n t4  sp2_4 vdd sg13_lv_pmos w=8u l=0.13u
+XMk2_4  sk2_4 nb vss vss sg13_lv_nmos w=8u l=1u ng=4
+XMkn2_4 i2_n t4  sk2_4 vss sg13_lv_nmos w=4u l=0.13u
+XMkp2_4 i2_p tb4 sk2_4 vss sg13_lv_nmos w=4u l=0.13u
+
+* ---- unary cell 5 ----------------------------------------------------------------------------
+* Drivers: u5 = not g5 (= t5); tb5 = not u5; t5 = u5 through an always-on transmission
+* gate, so t and tb each see one stage after u5 and cross together (load ~ 10 fF of switch gates).
+XMu5p u5 g5 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+XMu5n u5 g5 vss vss sg13_lv_nmos w=1.2u l=0.13u
+XMb5p tb5 u5 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+XMb5n tb5 u5 vss vss sg13_lv_nmos w=1.2u l=0.13u
+XMt5p t5 vss u5 vdd sg13_lv_pmos w=2.4u l=0.13u
+XMt5n t5 vdd u5 vss sg13_lv_nmos w=1.2u l=0.13u
+* b1 (10 uA): source 8u/2u = 1x the PMOS diode; sink 2u/1u = 1x the vref diode.
+* NMOS switches in triode (gate vdd): 10 uA x ~0.8 kOhm = 8 mV of the 0.3 V. The PMOS switch sits in
+* saturation (gate 0, source ~0.6 V) and cascodes the source.
+XMs1_5  sp1_5 pb vdd vdd sg13_lv_pmos w=2u l=2u
+XMsp1_5 m_p tb5 sp1_5 vdd sg13_lv_pmos w=2u l=0.13u
+XMsn1_5 m_n t5  sp1_5 vdd sg13_lv_pmos w=2u l=0.13u
+XMk1_5  sk1_5 nb vss vss sg13_lv_nmos w=0.5u l=1u
+XMkn1_5 m_n t5  sk1_5 vss sg13_lv_nmos w=1u l=0.13u
+XMkp1_5 m_p tb5 sk1_5 vss sg13_lv_nmos w=1u l=0.13u
+* b2 (40 uA): 4x both; switches 4x wider (same drop).
+XMs2_5  sp2_5 pb vdd vdd sg13_lv_pmos w=32u l=2u ng=4
+XMsp2_5 i2_p tb5 sp2_5 vdd sg13_lv_pmos w=8u l=0.13u
+XMsn2_5 i2_n t5  sp2_5 vdd sg13_lv_pmos w=8u l=0.13u
+XMk2_5  sk2_5 nb vss vss sg13_lv_nmos w=8u l=1u ng=4
+XMkn2_5 i2_n t5  sk2_5 vss sg13_lv_nmos w=4u l=0.13u
+XMkp2_5 i2_p tb5 sk2_5 vss sg13_lv_nmos w=4u l=0.13u
+
+* ---- unary cell 6 ----------------------------------------------------------------------------
+* Drivers: u6 = not g6 (= t6); tb6 = not u6; t6 = u6 through an always-on transmission
+* gate, so t and tb each see one stage after u6 and cross together (load ~ 10 fF of switch gates).
+XMu6p u6 g6 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+XMu6n u6 g6 vss vss sg13_lv_nmos w=1.2u l=0.13u
+XMb6p tb6 u6 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+XMb6n tb6 u6 vss vss sg13_lv_nmos w=1.2u l=0.13u
+XMt6p t6 vss u6 vdd sg13_lv_pmos w=2.4u l=0.13u
+XMt6n t6 vdd u6 vss sg13_lv_nmos w=1.2u l=0.13u
+* b1 (10 uA): source 8u/2u = 1x the PMOS diode; sink 2u/1u = 1x the vref diode.
+* NMOS switches in triode (gate vdd): 10 uA x ~0.8 kOhm = 8 mV of the 0.3 V. The PMOS switch sits in
+* saturation (gate 0, source ~0.6 V) and cascodes the source.
+XMs1_6  sp1_6 pb vdd vdd sg13_lv_pmos w=2u l=2u
+XMsp1_6 m_p tb6 sp1_6 vdd sg13_lv_pmos w=2u l=0.13u
+XMsn1_6 m_n t6  sp1_6 vdd sg13_lv_pmos w=2u l=0.13u
+XMk1_6  sk1_6 nb vss vss sg13_lv_nmos w=0.5u l=1u
+XMkn1_6 m_n t6  sk1_6 vss sg13_lv_nmos w=1u l=0.13u
+XMkp1_6 m_p tb6 sk1_6 vss sg13_lv_nmos w=1u l=0.13u
+* b2 (40 uA): 4x both; switches 4x wider (same drop).
+XMs2_6  sp2_6 pb vdd vdd sg13_lv_pmos w=32u l=2u ng=4
+XMsp2_6 i2_p tb6 sp2_6 vdd sg13_lv_pmos w=8u l=0.13u
+XMsn2_6 i2_n t6  sp2_6 vdd sg13_lv_pmos w=8u l=0.13u
+XMk2_6  sk2_6 nb vss vss sg13_lv_nmos w=8u l=1u ng=4
+XMkn2_6 i2_n t6  sk2_6 vss sg13_lv_nmos w=4u l=0.13u
+XMkp2_6 i2_p tb6 sk2_6 vss sg13_lv_nmos w=4u l=0.13u
+
+* ---- unary cell 7 ----------------------------------------------------------------------------
+* Drivers: u7 = not g7 (= t7); tb7 = not u7; t7 = u7 through an always-on transmission
+* gate, so t and tb each see one stage after u7 and cross together (load ~ 10 fF of switch gates).
+XMu7p u7 g7 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+XMu7n u7 g7 vss vss sg13_lv_nmos w=1.2u l=0.13u
+XMb7p tb7 u7 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+XMb7n tb7 u7 vss vss sg13_lv_nmos w=1.2u l=0.13u
+XMt7p t7 vss u7 vdd sg13_lv_pmos w=2.4u l=0.13u
+XMt7n t7 vdd u7 vss sg13_lv_nmos w=1.2u l=0.13u
+* b1 (10 uA): source 8u/2u = 1x the PMOS diode; sink 2u/1u = 1x the vref diode.
+* NMOS switches in triode (gate vdd): 10 uA x ~0.8 kOhm = 8 mV of the 0.3 V. The PMOS switch sits in
+* saturation (gate 0, source ~0.6 V) and cascodes the source.
+XMs1_7  sp1_7 pb vdd vdd sg13_lv_pmos w=2u l=2u
+XMsp1_7 m_p tb7 sp1_7 vdd sg13_lv_pmos w=2u l=0.13u
+XMsn1_7 m_n t7  sp1_7 vdd sg13_lv_pmos w=2u l=0.13u
+XMk1_7  sk1_7 nb vss vss sg13_lv_nmos w=0.5u l=1u
+XMkn1_7 m_n t7  sk1_7 vss sg13_lv_nmos w=1u l=0.13u
+XMkp1_7 m_p tb7 sk1_7 vss sg13_lv_nmos w=1u l=0.13u
+* b2 (40 uA): 4x both; switches 4x wider (same drop).
+XMs2_7  sp2_7 pb vdd vdd sg13_lv_pmos w=32u l=2u ng=4
+XMsp2_7 i2_p tb7 sp2_7 vdd sg13_lv_pmos w=8u l=0.13u
+XMsn2_7 i2_n t7  sp2_7 vdd sg13_lv_pmos w=8u l=0.13u
+XMk2_7  sk2_7 nb vss vss sg13_lv_nmos w=8u l=1u ng=4
+XMkn2_7 i2_n t7  sk2_7 vss sg13_lv_nmos w=4u l=0.13u
+XMkp2_7 i2_p tb7 sk2_7 vss sg13_lv_nmos w=4u l=0.13u
+.ends dac3

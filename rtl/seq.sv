@@ -1,0 +1,91 @@
+`timescale 1ns / 1ps
+// Hinrex wake-up sequencer.
+//
+// Clocked by CLK40 after the macro's clock gate (the gate stops the clock while en is low, so no
+// flop toggles in power-down). en low clears every register at once (asynchronous clear); the
+// release is synchronised by two flops. bias_ok and cm_ok come from analog comparators and are
+// synchronised by two flops each before use.
+//
+//   OFF --en--> BIAS (bias_en) --bias_ok--> PRE (lo_en, pre) --cm_ok--> SETTLE (lo_en, dac_en,
+//   pre released, SETTLE_CYCLES counted) --> READY (ready)
+//
+// ready waits on bias_ok and cm_ok and then counts, so a slow corner delays it instead of letting
+// it rise early; a bias core that never starts leaves ready low. Losing bias_ok after start sends
+// the sequence back to BIAS (ready falls).
+module seq #(
+    parameter int SETTLE_CYCLES = 10  // 10 x 25 ns = 250 ns after the loop closes (docs: design, wake-up)
+) (
+    input  logic clk,      // gated CLK40
+    input  logic en,       // macro enable, asynchronous
+    input  logic bias_ok,  // bias core started (asynchronous)
+    input  logic cm_ok,    // node M common mode within its window (asynchronous)
+    output logic bias_en,
+    output logic lo_en,
+    output logic pre,
+    output logic dac_en,
+    output logic ready
+);
+  typedef enum logic [2:0] {
+    S_OFF    = 3'd0,
+    S_BIAS   = 3'd1,
+    S_PRE    = 3'd2,
+    S_SETTLE = 3'd3,
+    S_READY  = 3'd4
+  } state_t;
+
+  localparam int CW = $clog2(SETTLE_CYCLES + 1);
+
+  logic [1:0] en_sync, bok_sync, cok_sync;
+  state_t state;
+  logic [CW-1:0] count;
+
+  // Two-flop synchronisers, all cleared while en is low.
+  always_ff @(posedge clk or negedge en) begin
+    if (!en) begin
+      en_sync  <= 2'b00;
+      bok_sync <= 2'b00;
+      cok_sync <= 2'b00;
+    end else begin
+      en_sync  <= {en_sync[0], 1'b1};
+      bok_sync <= {bok_sync[0], bias_ok};
+      cok_sync <= {cok_sync[0], cm_ok};
+    end
+  end
+
+  wire en_s = en_sync[1];
+  wire bok_s = bok_sync[1];
+  wire cok_s = cok_sync[1];
+
+  always_ff @(posedge clk or negedge en) begin
+    if (!en) begin
+      state <= S_OFF;
+      count <= '0;
+    end else begin
+      case (state)
+        S_OFF: if (en_s) state <= S_BIAS;
+        S_BIAS: if (bok_s) state <= S_PRE;
+        S_PRE:
+        if (!bok_s) state <= S_BIAS;
+        else if (cok_s) begin
+          state <= S_SETTLE;
+          count <= '0;
+        end
+        S_SETTLE:
+        if (!bok_s) state <= S_BIAS;
+        else if (count == CW'(SETTLE_CYCLES - 1)) state <= S_READY;
+        else count <= count + 1'b1;
+        S_READY: if (!bok_s) state <= S_BIAS;
+        default: state <= S_OFF;
+      endcase
+    end
+  end
+
+  // Outputs decoded from the state (registered state, so glitch-free per clock).
+  always_comb begin
+    bias_en = (state != S_OFF);
+    lo_en   = (state == S_PRE) || (state == S_SETTLE) || (state == S_READY);
+    pre     = (state == S_PRE);
+    dac_en  = (state == S_SETTLE) || (state == S_READY);
+    ready   = (state == S_READY);
+  end
+endmodule

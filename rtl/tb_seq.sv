@@ -1,0 +1,130 @@
+// Self-checking testbench of the wake-up sequencer (Verilator --binary --timing).
+// Cases: a normal wake; en toggling; en dropping mid-sequence; bias_ok never rising.
+// Prints one line per check and a closing line "seq: N passed, M failed"; exits non-zero on a miss.
+`timescale 1ns / 1ps
+module tb_seq;
+  localparam int SETTLE = 10;
+  logic clk = 1'b0, en = 1'b0, bias_ok = 1'b0, cm_ok = 1'b0;
+  logic bias_en, lo_en, pre, dac_en, ready;
+  int passed = 0, failed = 0;
+
+  // The macro's clock gate stops CLK40 while en is low; model it the same way here.
+  logic clk40;
+  initial begin
+    clk40 = 1'b0;
+    forever #12.5 clk40 = ~clk40;
+  end
+  assign clk = clk40 & en;
+
+  seq #(.SETTLE_CYCLES(SETTLE)) dut (.*);
+
+  task automatic check(input string what, input logic cond);
+    if (cond) begin
+      passed++;
+      $display("PASS %s", what);
+    end else begin
+      failed++;
+      $display("FAIL %s (t=%0t bias_en=%b lo_en=%b pre=%b dac_en=%b ready=%b)", what, $time,
+               bias_en, lo_en, pre, dac_en, ready);
+    end
+  endtask
+
+  task automatic all_low(input string what);
+    check({what, ": all outputs low"}, {bias_en, lo_en, pre, dac_en, ready} == 5'b0);
+  endtask
+
+  // Stimulus edges stay off the clock edges (multiples of 12.5 ns): offsets of 3 ns.
+  task automatic wait_ns(input real t);
+    #(t);
+  endtask
+
+  // Watchdog: ready may only be high while the analog flags have been high long enough.
+  int ready_rises;
+  initial ready_rises = 0;
+  always @(posedge ready) ready_rises <= ready_rises + 1;
+
+  initial begin
+    // ---- power-down, clock stopped
+    #103;
+    all_low("power-down");
+
+    // ---- case 1: normal wake
+    en = 1'b1;
+    #3;
+    check("en rise: not at once (synchronised)", bias_en == 1'b0);
+    #100;
+    check("bias_en after synchroniser", bias_en == 1'b1 && lo_en == 1'b0);
+    bias_ok = 1'b1;
+    #100;
+    check("lo_en and pre after bias_ok", lo_en && pre && !dac_en && !ready);
+    #200;
+    check("pre holds while cm_ok low", pre && !dac_en);
+    cm_ok = 1'b1;
+    #100;
+    check("pre released, dac_en after cm_ok", !pre && dac_en && lo_en && !ready);
+    #(25.0 * (SETTLE - 6));
+    check("ready not before the count", !ready);
+    #(25.0 * 6 + 25);
+    check("ready after the count", ready && dac_en && lo_en && bias_en && !pre);
+
+    // ---- case 2: en drops while ready -> clear at once (no clock needed)
+    en = 1'b0;
+    #0.5;
+    all_low("en low from ready, at once");
+    bias_ok = 1'b0;
+    cm_ok = 1'b0;
+    #200;
+    all_low("stays off with clock stopped");
+
+    // ---- case 3: en toggling faster than the synchroniser
+    repeat (5) begin
+      en = 1'b1;
+      #(17);
+      en = 1'b0;
+      #(0.5);
+      check("en toggle: cleared at once", {bias_en, lo_en, pre, dac_en, ready} == 5'b0);
+      #(20);
+    end
+
+    // ---- case 4: en drops mid-sequence (during pre), then a clean wake
+    en = 1'b1;
+    bias_ok = 1'b1;
+    #203;
+    check("mid-sequence: in pre", pre && lo_en);
+    en = 1'b0;
+    #0.5;
+    all_low("en low during pre, at once");
+    #100;
+    en = 1'b1;
+    #203;
+    check("rewake: in pre again", pre && !dac_en);
+    cm_ok = 1'b1;
+    #(25.0 * (SETTLE + 6));
+    check("rewake: ready", ready);
+    en = 1'b0;
+    bias_ok = 1'b0;
+    cm_ok = 1'b0;
+    #100;
+
+    // ---- case 5: bias_ok never rises -> ready never rises
+    ready_rises = 0;
+    en = 1'b1;
+    cm_ok = 1'b1;  // even with cm_ok high
+    #5003;
+    check("bias_ok never rises: bias_en on", bias_en);
+    check("bias_ok never rises: no lo_en/pre/dac_en", !lo_en && !pre && !dac_en);
+    check("bias_ok never rises: ready stays low", !ready && ready_rises == 0);
+
+    // ---- case 6: bias_ok lost while ready -> ready falls, back to BIAS
+    bias_ok = 1'b1;
+    #(25.0 * (SETTLE + 12));
+    check("recovery: ready once bias_ok rises", ready);
+    bias_ok = 1'b0;
+    #103;
+    check("bias_ok lost: ready falls, dac off", !ready && !dac_en && bias_en);
+
+    $display("seq: %0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(1, "sequencer testbench failed");
+    $finish;
+  end
+endmodule

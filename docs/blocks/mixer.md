@@ -1,0 +1,111 @@
+# mixer: 25% quadrature NMOS passive mixer, node-M capacitors, power-down pull-downs
+
+Cell `cells/mixer.spice`, bench `benches/tb_mixer.sp` (open-loop first stage with an ideal
+transconductor and lodrv); R_on at every corner and the power-down level from `benches/tb_lodrv.sp`.
+
+## Ports and parameters
+
+| port | meaning |
+|---|---|
+| rf | RF node: LNTA output, DC V_CM = 0.3 V held by the LNTA servo |
+| gip gqp gin gqn | 25% gate pulses from lodrv (0..vdd) |
+| mip mqp min mqn | node M (integrator 1): I+, Q+, I-, Q- |
+| pd | power-down, active high: rf and the four node-M nets pulled to vss |
+| vss | ground, switch bulk |
+
+| parameter | default | meaning |
+|---|---|---|
+| ncm | 64 | C_M units per phase, 25 x 25 um cap_cmim (0.94 pF at typ): 60 pF. The one place to change C_M |
+| wsw, ngsw | 144u, 48 | switch width and fingers (3 um fingers) |
+
+## Switch size: R_on from the method's eq. (29)
+
+R_sw < (gm1/G_blocker - 1/Z_RF)^-1. Blocker gain at the RF node from the architecture: 3 dB under
+(G1 at 5 MHz - 12 dB) = 16.5 - 15 = 1.5 dB, G_blocker = 1.19. With the measured Z_RF = 134 ohm
+(tt, 2.4 GHz, below):
+
+| gm1 | 50 mS | 65 mS | 80 mS |
+|---|---|---|---|
+| R_sw max (eq. 29) | 28.9 ohm | 21.2 ohm | 16.7 ohm |
+
+Target R_on <= 20 ohm at ss_cold, VGS = 1.08 - 0.3 V, VSB = 0.3 V. Measured R_on x W = 2.6 kohm um
+at ss_cold (L = 0.13 um, 3 um fingers), so W = 144 um. L is the minimum: least capacitance per
+siemens. The drain, which has fewer shared diffusions with an even finger count, faces rf, where the
+four switches meet.
+
+R_on, DC bench with body effect (tb_lodrv, 1 mV across, gate at vdd, node M at V_CM):
+
+| corner | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| R_on (ohm) | 8.6 | 18.1 | 16.2 | 6.5 |
+| switch Vth with VSB = 0.3 V (V) | 0.476 | 0.543 | 0.501 | 0.399 |
+
+R_on is 18.1 ohm at ss_cold: this meets the 20 ohm target but not eq. (29) if gm1 = 80 mS (16.7 ohm).
+
+## The trade: R_on against capacitance on rf and driver power
+
+Measured by AC at 2.4 GHz, tt (scratch bench, four 144 um switches): 85 fF drain capacitance per
+switch off, 125 fF on, gate capacitance 224 fF (switch on). The drain figure is about 0.59 fF/um,
+three times the junction capacitance the model reports at its operating point, because overlap and
+fringe are counted.
+Whole-bench figures (tb_mixer, tt, 2.4 GHz, gm1 = 80 mS, 300 ohm || 0.1 pF LNTA model):
+
+| W (um) | R_on tt / ss_cold (ohm) | C on rf, switches off + 0.1 pF (fF) | Z_RF at 2.4 GHz (ohm) | G_BB open loop at 5 MHz (dB, from EMF) | lodrv power (mW) |
+|---|---|---|---|---|---|
+| 144 (cell) | 8.6 / 18.1 | 442 | 134 | 14.0 | 8.57 |
+| 96 | 12.9 / 27.1 | 329 | 167 | 15.1 (driver not resized, 8.0 mW) | about 6 if resized (scales with gate C) |
+| 85 (meets C_RF 0.3 pF) | 14.6 / 30.6 (R x W) | 300 | about 180 | - | about 5.5 |
+
+- C_RF budget (<= 0.3 pF including about 0.1 pF of LNTA drains) allows at most about 85 um of
+  switch: R_on 31 ohm at ss_cold, over eq. (29) for any gm1 of 50 mS or more.
+- The 144 um switches put 0.34-0.38 pF on rf (0.44 pF with the LNTA): Z_RF falls to 134 ohm and the
+  open-loop G_BB at 2.4 GHz to 14.0 dB from the EMF. That is under the 15 dB row and under the
+  planned G1 (16.5 dB at 5 MHz), so the loop cannot set the gain at 2.4 GHz with these switches and
+  80 mS. At 0.9 GHz G_BB is 16.5 dB (Z_RF 240 ohm).
+- Going from 144 to 96 um gains 1.1 dB of G_BB, costs 1.5x R_on, and saves about 2.5 mW of driver
+  power.
+
+Both limits cannot be met at once on this kit. The decision is the lead's: the 144 um cut meets the
+R_on target and leaves G_BB short; about 96 um gives G_BB 15 dB open loop and needs gm1 <= 55 mS for
+eq. (29) at ss_cold.
+
+## C_M (eq. 27)
+
+C_BB = gm1/(G1 w_bw) * sqrt(2)/pi * Z_RF/(Z_RF + R_sw). With gm1 = 80 mS, G1 = 17.5 dB (7.5),
+f_bw = 10 MHz, Z_RF = 134 ohm, R_sw = 8.6 ohm (tt) this gives 72 pF (ncm = 77); with 60 mS, 54 pF.
+The cell keeps 60 pF (ncm = 64) until the lead fixes gm1 and G1. The units of one phase are one
+instance with m = ncm, so they share one mismatch draw. Mismatch between phases is kept (four
+instances).
+
+## Power-down pull-downs
+
+4 um NMOS on each node M, 2 um on rf, gate pd. R_on about 0.27 kohm at ss_cold (R_on x W scaled by
+the overdrive, 0.55 V against 0.23 V), so tau = 16 ns with 60 pF and node M is within 1 mV of vss
+0.2 us after pd rises (derived, not simulated). Measured level in power-down (tb_lodrv, en low, pd
+high): 0.1 uV at ff_hot. No leakage path: in power-down the switches have 0 V across them.
+
+## Bench results (tb_mixer, tt)
+
+| flo | gbb_db (I / Q) | gbb_vin_db | zin_ohm (rf total, mixer running) | zrf_ohm (standalone) | crf_ff | p_lo_mw | ron_ohm | CPU |
+|---|---|---|---|---|---|---|---|---|
+| 2.4 GHz | 14.01 / 14.01 | 20.03 | 58.9 | 134 | 442 | 8.57 | 8.57 | 220 s |
+| 0.9 GHz | 16.47 / 16.71 | 22.49 | 78.0 | 240 | 442 | 3.25 | 8.57 | 126 s |
+
+Method: EMF 10 mV at flo + 5 MHz, 50 ohm into a 50 ohm match (vin = EMF/2); VCCS 80 mS into rf;
+300 ohm from rf to an ideal 0.3 V source (LNTA output resistance, and the stand-in for its CM
+servo); 0.1 pF on rf. Node M started at 0.3 V by .ic; 100 ns settling, then a coherent 200 ns
+window (one 5 MHz period, 481 / 181 RF periods); amplitudes by projection on sine and cosine after
+`linearize` at 10 ps. Z_RF (standalone) is the AC impedance at flo of the LNTA model plus the mixer
+with all four switches off (drain capacitance on rf); zin_ohm is |V(rf)|/|gm1 vin| at the tone with
+the mixer running (Z_RF in parallel with the mixer's input). Node M's mean sits at 300-301 mV.
+
+Commands: `benches/run benches/tb_mixer.sp tt flo=2.4e9` and `... tt flo=0.9e9` (flo has no
+default in the deck). Transient 300 ns, 10 ps maximum step.
+
+## Open problems
+
+1. G_BB at 2.4 GHz (14.0 dB open loop) is below the gain row with the 144 um switches: switch
+   width, gm1 and the LNTA's own drain capacitance must be traded together (table above).
+2. C_RF 0.44 pF against the 0.3 pF budget.
+3. eq. (29) at gm1 = 80 mS wants 16.7 ohm at ss_cold; the cell has 18.1 ohm.
+4. The pull-down discharge time is derived, not simulated (wake-up and power-down benches will show it).
