@@ -8,6 +8,10 @@ Hinrex image bench: image rejection of I + jQ at node M, one mismatch sample a r
 * Prints irr_db = 20 log10(|wanted| / |image|) = the -5 MHz over the +5 MHz component, and both
 * components (z_m5, z_p5) so that the sign convention can be read off the log.
 .param pdbm = -35
+.param dacon = 1
+.param lorun = 1
+.param tlos = 0
+.param lohigh = 1
 .param tone2 = 0
 .include $ROOT/cells/hinrex.spice
 .include $ROOT/benches/lib/env.inc
@@ -34,5 +38,6 @@ let irr_db = 20 * log10(z_m5 / z_p5)
 echo "z_p5 = $&z_p5"
 echo "z_m5 = $&z_m5"
 echo "irr_db = $&irr_db"
+shell sh $ROOT/benches/lib/cpu.sh
 .endc
 .end

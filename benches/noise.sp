@@ -75,7 +75,7 @@ cblk_r x1_r rfin_r 1
 cpad_r rfin_r 0 200f
 xlnta_r rfin_r rf_r vbn_r vcm_r vdd vdd 0 lnta
 * LO held: loip = vdd, loin = 0, loqp = 0, loqn = vdd -> gip high, the others low
-xlo_r vdd 0 0 vdd vdd gip_r gqp_r gin_r gqn_r vdd 0 lodrv
+xlo_r vdd 0 0 vdd vdd gip_r gqp_r gin_r gqn_r lok_r vdd 0 lodrv
 * mixer with C_M removed (ncm -> 0): the on switch's node-M side carries the translated termination
 xmix_r rf_r gip_r gqp_r gin_r gqn_r mt_r vcmb vcmb vcmb 0 0 mixer ncm=1e-6
 * termination Z_t (noiseless): conductance gt_r, and ct_r (B > 0) or lt_r with a DC block (B < 0)
@@ -95,8 +95,8 @@ xmix_b rfb 0 0 0 0 mip mqp min mqn 0 0 mixer
 xgmi mip min outip outin vb_b 0 vdd 0 bbgm
 xgmq mqp mqn outqp outqn vb_b 0 vdd 0 bbgm
 * DACs at code 4 (d0 d1 d2 = 0 0 1), wired as the top level wires them
-xdaci 0 0 vdd mip min outin outip vref_b vcm_b vdd vdd 0 dac3
-xdacq 0 0 vdd mqp mqn outqn outqp vref_b vcm_b vdd vdd 0 dac3
+xdaci 0 0 vdd min mip outin outip vref_b vcm_b vdd vdd 0 dac3
+xdacq 0 0 vdd mqn mqp outqn outqp vref_b vcm_b vdd vdd 0 dac3
 * integrator 2 capacitors as in the top level (C_2 = 14 pF a side)
 xc2ip outip 0 cap_cmim w=39.5u l=39.5u m=3
 xc2in outin 0 cap_cmim w=39.5u l=39.5u m=3
@@ -113,21 +113,22 @@ vlin lin 0 0.3
 vlqp lqp 0 0.3
 vlqn lqn 0 0.3
 * loop: noiseless linear quantizer + DAC (gains set in the control section from the measured units)
-gb1pi 0 mip outip outin 0.7m
-gb1ni min 0 outip outin 0.7m
+gb1pi mip 0 outip outin 0.7m
+gb1ni 0 min outip outin 0.7m
 gb2pi outip 0 outip outin 2.8m
 gb2ni 0 outin outip outin 2.8m
-gb1pq 0 mqp outqp outqn 0.7m
-gb1nq mqn 0 outqp outqn 0.7m
+gb1pq mqp 0 outqp outqn 0.7m
+gb1nq 0 mqn outqp outqn 0.7m
 gb2pq outqp 0 outqp outqn 2.8m
 gb2nq 0 outqn outqp outqn 2.8m
-* static residue of code 4 cancelled: +I_u into m_p, -I_u from m_n, +4 I_u into i2_p, -4 I_u from i2_n
-icmip mip 0 dc 10u
-icmin 0 min dc 10u
+* static residue of code 4 cancelled: +I_u into m_p, -I_u from m_n, +I_u2 into i2_p, -I_u2 from i2_n
+* (the top level wires m_p to min and m_n to mip: b1 adds to node M's signal in band)
+icmip 0 mip dc 10u
+icmin min 0 dc 10u
 icoin outin 0 dc 40u
 icoip 0 outip dc 40u
-icmqp mqp 0 dc 10u
-icmqn 0 mqn dc 10u
+icmqp 0 mqp dc 10u
+icmqn mqn 0 dc 10u
 icoqn outqn 0 dc 40u
 icoqp 0 outqp dc 40u
 * RF side seen from node M: noiseless conductance to V_CM on each net (set in the control section)
@@ -163,9 +164,9 @@ let k2i = (is2i + ik2i) / delta
 let k1q = (is1q + ik1q) / delta
 let k2q = (is2q + ik2q) / delta
 let c1i = (is1i + ik1i) / 2
-let c2i = 4 * (is2i + ik2i) / 2
+let c2i = (is2i + ik2i) / 2
 let c1q = (is1q + ik1q) / 2
-let c2q = 4 * (is2q + ik2q) / 2
+let c2q = (is2q + ik2q) / 2
 alter gb1pi gain = $&k1i
 alter gb1ni gain = $&k1i
 alter gb2pi gain = $&k2i
@@ -411,5 +412,6 @@ echo "bt_s = $btv"
 echo "vrf_over_vt = $vrf_vt"
 echo "iu_b1_ua = $iu1"
 echo "iu_b2_ua = $iu2"
+shell sh $ROOT/benches/lib/cpu.sh
 .endc
 .end

@@ -10,10 +10,14 @@ Hinrex pdown bench: power-down current and baseband levels, LO held high and hel
 .param tone2 = 0
 .param flo = 2.4e9
 .param lorun = 0
+.param tlos = 0
+.param lohigh = 1
 .include $ROOT/cells/hinrex.spice
 .include $ROOT/benches/lib/env.inc
 .include $ROOT/benches/lib/macro.inc
+.model seq_rtl d_cosim(simulation="$ROOT/build/seq/seq_cosim.so" delay=10p)
 ven en 0 0
+.options method=gear reltol=1e-2 xtrtol=7
 * Liberty bound of the sequencer's leakage at 1.35 V, 125 C (above ff_hot): 0.1 uA (docs: design)
 .csparam i_logic_ua = 0.1
 
@@ -46,5 +50,6 @@ end
 let i_ua = i_worst + i_logic_ua
 echo "i_ua = $&i_ua"
 echo "bb_dev_mv = $&dev_worst"
+shell sh $ROOT/benches/lib/cpu.sh
 .endc
 .end

@@ -6,6 +6,10 @@ Hinrex power bench: supply power with the loops running, LO 2.4 GHz, typical cor
 * Liberty figure (p_logic_mw below; the logic runs as RTL, docs: design, logic power).
 * Prints p_mw (total), p_analog_mw (transistors simulated), p_logic_mw (Liberty).
 .param pdbm = -35
+.param dacon = 1
+.param lorun = 1
+.param tlos = 0
+.param lohigh = 1
 .param tone2 = 0
 .include $ROOT/cells/hinrex.spice
 .include $ROOT/benches/lib/env.inc
@@ -24,5 +28,6 @@ let p_mw = p_analog_mw + p_logic_mw
 echo "p_analog_mw = $&p_analog_mw"
 echo "p_logic_mw = $&p_logic_mw"
 echo "p_mw = $&p_mw"
+shell sh $ROOT/benches/lib/cpu.sh
 .endc
 .end

@@ -6,6 +6,10 @@ Hinrex rx bench: conversion gain, rejection and S11 from one closed-loop transie
 * twenty of 100 MHz, a whole number of LO cycles at 0.9 and 2.4 GHz).
 * Prints gain_db (the weaker of I and Q), rej_db (the smaller of I and Q), s11_db, and each path's.
 .param pdbm = -35
+.param dacon = 1
+.param lorun = 1
+.param tlos = 0
+.param lohigh = 1
 .param tone2 = 1
 .include $ROOT/cells/hinrex.spice
 .include $ROOT/benches/lib/env.inc
@@ -55,5 +59,6 @@ echo "rej_q_db = $&rej_q_db"
 echo "gain_db = $&gain_db"
 echo "rej_db = $&rej_db"
 echo "s11_db = $&s11_db"
+shell sh $ROOT/benches/lib/cpu.sh
 .endc
 .end

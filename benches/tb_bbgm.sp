@@ -94,5 +94,6 @@ echo "cm_step_diff_mv = $&cm_step_diff_mv"
 meas tran ipd avg i(vddc) from=100n to=120n
 let i_pd_ua = -ipd * 1e6
 echo "i_pd_ua = $&i_pd_ua"
+shell sh $ROOT/benches/lib/cpu.sh
 .endc
 .end

@@ -131,5 +131,6 @@ echo "p_mw = $&p_mw"
 meas tran ioff avg i(vdd) from=120n to=130n
 let i_off_ua = -ioff * 1e6
 echo "i_off_ua = $&i_off_ua"
+shell sh $ROOT/benches/lib/cpu.sh
 .endc
 .end

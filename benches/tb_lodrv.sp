@@ -35,14 +35,14 @@ vloin loin 0 pulse(0 {vdd} {tper/2} {tedge} {tedge} {pwlo} {tper})
 vloqn loqn 0 pulse(0 {vdd} {3*tper/4} {tedge} {tedge} {pwlo} {tper})
 
 * running copy: mixer rf and node M held at V_CM by ideal sources (node M is an AC ground at LO)
-xdrv loip loin loqp loqn en gip gqp gin gqn vddr 0 lodrv
+xdrv loip loin loqp loqn en gip gqp gin gqn lok vddr 0 lodrv
 xmix cmr gip gqp gin gqn cmr cmr cmr cmr 0 0 mixer
 
 * power-down, LO held high
-xdrvh vddh vddh vddh vddh 0 hip hqp hin hqn vddh 0 lodrv
+xdrvh vddh vddh vddh vddh 0 hip hqp hin hqn hok vddh 0 lodrv
 xmixh rfh hip hqp hin hqn mhip mhqp mhin mhqn pd 0 mixer
 * power-down, LO held low
-xdrvl 0 0 0 0 0 lip lqp lin lqn vddl 0 lodrv
+xdrvl 0 0 0 0 0 lip lqp lin lqn lok2 vddl 0 lodrv
 xmixl rfl lip lqp lin lqn mlip mlqp mlin mlqn pd 0 mixer
 
 * R_on copy: the mixer cell with gip at vdd, 1 mV across the switch, node M at V_CM (DC, body at vss)

@@ -45,7 +45,7 @@ glna 0 rf vin 0 {gm1}
 rout rf cm 300
 cout rf 0 0.1p
 
-xdrv loip loin loqp loqn en gip gqp gin gqn vdd 0 lodrv
+xdrv loip loin loqp loqn en gip gqp gin gqn lok vdd 0 lodrv
 xmix rf gip gqp gin gqn mip mqp min mqn pd 0 mixer
 .ic v(mip)={v_cm} v(mqp)={v_cm} v(min)={v_cm} v(mqn)={v_cm} v(rf)={v_cm}
 

@@ -5,23 +5,29 @@ Hinrex wakeup bench: enable to settled gain, with the sequencer acting
 * acts: bias start-up, the sequencer (RTL through d_cosim), precharge, cm_ok, release, settling count.
 * The deck writes node M's differential voltages and ready to wakeup.dat; benches/wakeup_post.py
 * takes the 5 MHz envelope (one-period sliding DFT, referred to the window's centre), finds the time
-* it enters and stays within 1 dB of its final value (the last window, 1.3-1.5 us), and prints t_us
-* (from en rising) and ready_margin_us (ready rising minus that time).
+* it enters and stays within 1 dB of its final value (the last 200 ns of the run), and prints t_us
+* (from en rising) and ready_margin_us (ready rising minus that time). tlos > 0 starts the LO after
+* en (second review, case 2): the run is 1.5 us + tlos long.
 .param pdbm = -35
+.param lorun = 1
+.param tlos = 0
+.param lohigh = 1
 .param tone2 = 0
 .param ten = 20n
 .include $ROOT/cells/hinrex.spice
 .include $ROOT/benches/lib/env.inc
 .include $ROOT/benches/lib/macro.inc
+.model seq_rtl d_cosim(simulation="$ROOT/build/seq/seq_cosim.so" delay=10p)
 ven en 0 pwl(0 0 {ten} 0 {ten + 50p} {vdd})
-.options method=gear reltol=1e-2
+.options method=gear reltol=1e-2 xtrtol=7
 .csparam ten = {ten}
+.csparam tstop = {1.5u + tlos}
 .csparam vemf = {vemf}
 
 .control
 set num_threads=1
 save v(xdut.xcore.mip) v(xdut.xcore.min) v(xdut.xcore.mqp) v(xdut.xcore.mqn) v(ready)
-tran 0.1n 1.5u 0 20p
+tran 0.1n $&tstop 0 20p
 linearize
 let di = v(xdut.xcore.mip) - v(xdut.xcore.min)
 let dq = v(xdut.xcore.mqp) - v(xdut.xcore.mqn)
@@ -29,6 +35,8 @@ set wr_singlescale
 set wr_vecnames
 wrdata wakeup.dat di dq v(ready)
 echo "ten_s = $&ten"
+echo "tstop_s = $&tstop"
 echo "vemf_v = $&vemf"
+shell sh $ROOT/benches/lib/cpu.sh
 .endc
 .end

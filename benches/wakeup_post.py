@@ -2,9 +2,10 @@
 """Post-processing of the wakeup deck: settled time of the 5 MHz tone at node M and ready's margin.
 
 Reads wakeup.dat (time, di, dq, ready) written by benches/wakeup.sp in the run folder
-($SIGNOFF_DIR, or the folder given as the first argument) and the deck's ten_s line from run.log.
-Envelope: one-period (200 ns) sliding DFT at 5 MHz of each path, referred to the window's centre.
-Settled: the envelope enters and stays within 1 dB of its final value (the window 1.3-1.5 us);
+($SIGNOFF_DIR, or the folder given as the first argument) and the deck's ten_s and tstop_s lines
+from run.log. Envelope: one-period (200 ns) sliding DFT at 5 MHz of each path, referred to the
+window's centre. Settled: the envelope enters and stays within 1 dB of its final value (the last
+window of the run);
 the later of I and Q. Prints t_us = settled - en rising, ready_margin_us = ready rising - settled.
 Any missing file, unparsed value or absent edge exits non-zero.
 """
@@ -42,16 +43,21 @@ def settled_time(tc, amp, tol_db=1.0):
     return tc[outside[-1] + 1]
 
 
+def logged(log, name):
+    m = re.search(r"^%s = ([-+0-9.eE]+)" % name, log, re.M)
+    if not m:
+        raise SystemExit("wakeup_post: %s not found in run.log" % name)
+    return float(m.group(1))
+
+
 def main():
     run = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     data = np.loadtxt(os.path.join(run, "wakeup.dat"), skiprows=1)
     t, di, dq, rdy = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
     log = open(os.path.join(run, "run.log")).read()
-    m = re.search(r"^ten_s = ([-+0-9.eE]+)", log, re.M)
-    if not m:
-        raise SystemExit("wakeup_post: ten_s not found in run.log")
-    ten = float(m.group(1))
-    if t[-1] < 1.5e-6 - 1e-9:
+    ten = logged(log, "ten_s")
+    tstop = logged(log, "tstop_s")
+    if t[-1] < tstop - 1e-9:
         raise SystemExit("wakeup_post: the run ended early")
     tc, ai = envelope(t, di)
     _, aq = envelope(t, dq)

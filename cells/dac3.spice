@@ -1,6 +1,6 @@
 * dac3: 3-bit current-steering feedback DAC, one path (I or Q).
 * Ports: d0 d1 d2  binary code (0/vdd, d2 = MSB), k = 4*d2 + 2*d1 + d0
-*        m_p m_n   b1 array into node M (integrator 1), 10 uA a unit
+*        m_p m_n   b1 array into node M (integrator 1), 5 uA a unit
 *        i2_p i2_n b2 array into integrator 2, 40 uA a unit
 *        vref      gate of the DAC's own 10 uA NMOS reference diode (W=2u L=1u, in the bias block)
 *        vcm       not used inside (see the block notes: no common-mode loop of its own)
@@ -40,50 +40,75 @@ XMpbo pb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 XCpb  pb vdd cap_cmim w=30u l=30u
 XCnb  nb vss cap_cmim w=30u l=30u
 
-* ---- binary-to-thermometer decoder (static CMOS; g_j = not t_j) -------------------------------
+* ---- code gating: e_k = d_k and en ---------------------------------------------------------
+* In power-down the modulator's code may keep toggling (the bench's quantizer keeps sampling);
+* without this gate the decoder and the 14 cell drivers switch with it: 1.2 uA a DAC at ff_hot,
+* measured in the pdown bench (docs: failures). NAND2 with en on the NMOS next to vss, so a toggling
+* d_k moves no internal node while en is low; inverter sized for the decoder's first gates
+* (about 5 fF): 1.2u/0.6u.
+XMe0a e0b d0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMe0b e0b en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMe0c e0b d0 e0s vss sg13_lv_nmos w=0.6u l=0.13u
+XMe0d e0s en vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMe0e e0 e0b vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XMe0f e0 e0b vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMe1a e1b d1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMe1b e1b en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMe1c e1b d1 e1s vss sg13_lv_nmos w=0.6u l=0.13u
+XMe1d e1s en vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMe1e e1 e1b vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XMe1f e1 e1b vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMe2a e2b d2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMe2b e2b en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMe2c e2b d2 e2s vss sg13_lv_nmos w=0.6u l=0.13u
+XMe2d e2s en vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMe2e e2 e2b vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XMe2f e2 e2b vss vss sg13_lv_nmos w=0.6u l=0.13u
+
+* ---- binary-to-thermometer decoder (static CMOS; g_j = not t_j), on the gated code e2 e1 e0 -------------------------------
 * Small devices (0.3-0.9u N, 0.6-1.2u P) keep the en-low leakage and the code power small.
 * g1 = NOR3(d0,d1,d2)
-XMg1p1 g1a d0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XMg1p2 g1b d1 g1a vdd sg13_lv_pmos w=1.2u l=0.13u
-XMg1p3 g1  d2 g1b vdd sg13_lv_pmos w=1.2u l=0.13u
-XMg1n1 g1  d0 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMg1n2 g1  d1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMg1n3 g1  d2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMg1p1 g1a e0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XMg1p2 g1b e1 g1a vdd sg13_lv_pmos w=1.2u l=0.13u
+XMg1p3 g1  e2 g1b vdd sg13_lv_pmos w=1.2u l=0.13u
+XMg1n1 g1  e0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMg1n2 g1  e1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMg1n3 g1  e2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 * g2 = NOR2(d1,d2)
-XMg2p1 g2a d1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XMg2p2 g2  d2 g2a vdd sg13_lv_pmos w=1.2u l=0.13u
-XMg2n1 g2  d1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMg2n2 g2  d2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMg2p1 g2a e1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XMg2p2 g2  e2 g2a vdd sg13_lv_pmos w=1.2u l=0.13u
+XMg2n1 g2  e1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMg2n2 g2  e2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 * g3 = AOI21: not(d2 + d1 d0)
-XMg3p1 g3a d1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XMg3p2 g3a d0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XMg3p3 g3  d2 g3a vdd sg13_lv_pmos w=1.2u l=0.13u
-XMg3n1 g3  d2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMg3n2 g3  d1 g3b vss sg13_lv_nmos w=0.6u l=0.13u
-XMg3n3 g3b d0 vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMg3p1 g3a e1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XMg3p2 g3a e0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XMg3p3 g3  e2 g3a vdd sg13_lv_pmos w=1.2u l=0.13u
+XMg3n1 g3  e2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMg3n2 g3  e1 g3b vss sg13_lv_nmos w=0.6u l=0.13u
+XMg3n3 g3b e0 vss vss sg13_lv_nmos w=0.6u l=0.13u
 * g4 = not d2 (delay padded by a series device to look like the 2-input gates)
 XMg4p1 g4a vss vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XMg4p2 g4  d2  g4a vdd sg13_lv_pmos w=1.2u l=0.13u
-XMg4n1 g4  d2  vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMg4p2 g4  e2  g4a vdd sg13_lv_pmos w=1.2u l=0.13u
+XMg4n1 g4  e2  vss vss sg13_lv_nmos w=0.3u l=0.13u
 * g5 = OAI21: not(d2 (d1 + d0))
-XMg5p1 g5  d2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMg5p2 g5  d1 g5a vdd sg13_lv_pmos w=1.2u l=0.13u
-XMg5p3 g5a d0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XMg5n1 g5  d2 g5b vss sg13_lv_nmos w=0.6u l=0.13u
-XMg5n2 g5b d1 vss vss sg13_lv_nmos w=0.6u l=0.13u
-XMg5n3 g5b d0 vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMg5p1 g5  e2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMg5p2 g5  e1 g5a vdd sg13_lv_pmos w=1.2u l=0.13u
+XMg5p3 g5a e0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XMg5n1 g5  e2 g5b vss sg13_lv_nmos w=0.6u l=0.13u
+XMg5n2 g5b e1 vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMg5n3 g5b e0 vss vss sg13_lv_nmos w=0.6u l=0.13u
 * g6 = NAND2(d2,d1)
-XMg6p1 g6  d2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMg6p2 g6  d1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMg6n1 g6  d2 g6a vss sg13_lv_nmos w=0.6u l=0.13u
-XMg6n2 g6a d1 vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMg6p1 g6  e2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMg6p2 g6  e1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMg6n1 g6  e2 g6a vss sg13_lv_nmos w=0.6u l=0.13u
+XMg6n2 g6a e1 vss vss sg13_lv_nmos w=0.6u l=0.13u
 * g7 = NAND3(d2,d1,d0)
-XMg7p1 g7  d2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMg7p2 g7  d1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMg7p3 g7  d0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMg7n1 g7  d2 g7a vss sg13_lv_nmos w=0.9u l=0.13u
-XMg7n2 g7a d1 g7b vss sg13_lv_nmos w=0.9u l=0.13u
-XMg7n3 g7b d0 vss vss sg13_lv_nmos w=0.9u l=0.13u
+XMg7p1 g7  e2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMg7p2 g7  e1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMg7p3 g7  e0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMg7n1 g7  e2 g7a vss sg13_lv_nmos w=0.9u l=0.13u
+XMg7n2 g7a e1 g7b vss sg13_lv_nmos w=0.9u l=0.13u
+XMg7n3 g7b e0 vss vss sg13_lv_nmos w=0.9u l=0.13u
 
 * ---- unary cell 1 ----------------------------------------------------------------------------
 * Drivers: u1 = not g1 (= t1); tb1 = not u1; t1 = u1 through an always-on transmission
@@ -94,13 +119,14 @@ XMb1p tb1 u1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 XMb1n tb1 u1 vss vss sg13_lv_nmos w=1.2u l=0.13u
 XMt1p t1 vss u1 vdd sg13_lv_pmos w=2.4u l=0.13u
 XMt1n t1 vdd u1 vss sg13_lv_nmos w=1.2u l=0.13u
-* b1 (10 uA): source 8u/2u = 1x the PMOS diode; sink 2u/1u = 1x the vref diode.
+* b1 (5 uA = b2/8, from the first stage's T0; docs: design): source 4u/2u = 1/2 the PMOS diode;
+* sink 1u/1u = 1/2 the vref diode.
 * NMOS switches in triode (gate vdd): 10 uA x ~0.8 kOhm = 8 mV of the 0.3 V. The PMOS switch sits in
 * saturation (gate 0, source ~0.6 V) and cascodes the source.
-XMs1_1  sp1_1 pb vdd vdd sg13_lv_pmos w=2u l=2u
+XMs1_1  sp1_1 pb vdd vdd sg13_lv_pmos w=4u l=2u
 XMsp1_1 m_p tb1 sp1_1 vdd sg13_lv_pmos w=2u l=0.13u
 XMsn1_1 m_n t1  sp1_1 vdd sg13_lv_pmos w=2u l=0.13u
-XMk1_1  sk1_1 nb vss vss sg13_lv_nmos w=0.5u l=1u
+XMk1_1  sk1_1 nb vss vss sg13_lv_nmos w=1u l=1u
 XMkn1_1 m_n t1  sk1_1 vss sg13_lv_nmos w=1u l=0.13u
 XMkp1_1 m_p tb1 sk1_1 vss sg13_lv_nmos w=1u l=0.13u
 * b2 (40 uA): 4x both; switches 4x wider (same drop).
@@ -120,13 +146,14 @@ XMb2p tb2 u2 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 XMb2n tb2 u2 vss vss sg13_lv_nmos w=1.2u l=0.13u
 XMt2p t2 vss u2 vdd sg13_lv_pmos w=2.4u l=0.13u
 XMt2n t2 vdd u2 vss sg13_lv_nmos w=1.2u l=0.13u
-* b1 (10 uA): source 8u/2u = 1x the PMOS diode; sink 2u/1u = 1x the vref diode.
+* b1 (5 uA = b2/8, from the first stage's T0; docs: design): source 4u/2u = 1/2 the PMOS diode;
+* sink 1u/1u = 1/2 the vref diode.
 * NMOS switches in triode (gate vdd): 10 uA x ~0.8 kOhm = 8 mV of the 0.3 V. The PMOS switch sits in
 * saturation (gate 0, source ~0.6 V) and cascodes the source.
-XMs1_2  sp1_2 pb vdd vdd sg13_lv_pmos w=2u l=2u
+XMs1_2  sp1_2 pb vdd vdd sg13_lv_pmos w=4u l=2u
 XMsp1_2 m_p tb2 sp1_2 vdd sg13_lv_pmos w=2u l=0.13u
 XMsn1_2 m_n t2  sp1_2 vdd sg13_lv_pmos w=2u l=0.13u
-XMk1_2  sk1_2 nb vss vss sg13_lv_nmos w=0.5u l=1u
+XMk1_2  sk1_2 nb vss vss sg13_lv_nmos w=1u l=1u
 XMkn1_2 m_n t2  sk1_2 vss sg13_lv_nmos w=1u l=0.13u
 XMkp1_2 m_p tb2 sk1_2 vss sg13_lv_nmos w=1u l=0.13u
 * b2 (40 uA): 4x both; switches 4x wider (same drop).
@@ -146,13 +173,14 @@ XMb3p tb3 u3 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 XMb3n tb3 u3 vss vss sg13_lv_nmos w=1.2u l=0.13u
 XMt3p t3 vss u3 vdd sg13_lv_pmos w=2.4u l=0.13u
 XMt3n t3 vdd u3 vss sg13_lv_nmos w=1.2u l=0.13u
-* b1 (10 uA): source 8u/2u = 1x the PMOS diode; sink 2u/1u = 1x the vref diode.
+* b1 (5 uA = b2/8, from the first stage's T0; docs: design): source 4u/2u = 1/2 the PMOS diode;
+* sink 1u/1u = 1/2 the vref diode.
 * NMOS switches in triode (gate vdd): 10 uA x ~0.8 kOhm = 8 mV of the 0.3 V. The PMOS switch sits in
 * saturation (gate 0, source ~0.6 V) and cascodes the source.
-XMs1_3  sp1_3 pb vdd vdd sg13_lv_pmos w=2u l=2u
+XMs1_3  sp1_3 pb vdd vdd sg13_lv_pmos w=4u l=2u
 XMsp1_3 m_p tb3 sp1_3 vdd sg13_lv_pmos w=2u l=0.13u
 XMsn1_3 m_n t3  sp1_3 vdd sg13_lv_pmos w=2u l=0.13u
-XMk1_3  sk1_3 nb vss vss sg13_lv_nmos w=0.5u l=1u
+XMk1_3  sk1_3 nb vss vss sg13_lv_nmos w=1u l=1u
 XMkn1_3 m_n t3  sk1_3 vss sg13_lv_nmos w=1u l=0.13u
 XMkp1_3 m_p tb3 sk1_3 vss sg13_lv_nmos w=1u l=0.13u
 * b2 (40 uA): 4x both; switches 4x wider (same drop).
@@ -172,13 +200,14 @@ XMb4p tb4 u4 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 XMb4n tb4 u4 vss vss sg13_lv_nmos w=1.2u l=0.13u
 XMt4p t4 vss u4 vdd sg13_lv_pmos w=2.4u l=0.13u
 XMt4n t4 vdd u4 vss sg13_lv_nmos w=1.2u l=0.13u
-* b1 (10 uA): source 8u/2u = 1x the PMOS diode; sink 2u/1u = 1x the vref diode.
+* b1 (5 uA = b2/8, from the first stage's T0; docs: design): source 4u/2u = 1/2 the PMOS diode;
+* sink 1u/1u = 1/2 the vref diode.
 * NMOS switches in triode (gate vdd): 10 uA x ~0.8 kOhm = 8 mV of the 0.3 V. The PMOS switch sits in
 * saturation (gate 0, source ~0.6 V) and cascodes the source.
-XMs1_4  sp1_4 pb vdd vdd sg13_lv_pmos w=2u l=2u
+XMs1_4  sp1_4 pb vdd vdd sg13_lv_pmos w=4u l=2u
 XMsp1_4 m_p tb4 sp1_4 vdd sg13_lv_pmos w=2u l=0.13u
 XMsn1_4 m_n t4  sp1_4 vdd sg13_lv_pmos w=2u l=0.13u
-XMk1_4  sk1_4 nb vss vss sg13_lv_nmos w=0.5u l=1u
+XMk1_4  sk1_4 nb vss vss sg13_lv_nmos w=1u l=1u
 XMkn1_4 m_n t4  sk1_4 vss sg13_lv_nmos w=1u l=0.13u
 XMkp1_4 m_p tb4 sk1_4 vss sg13_lv_nmos w=1u l=0.13u
 * b2 (40 uA): 4x both; switches 4x wider (same drop).
@@ -198,13 +227,14 @@ XMb5p tb5 u5 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 XMb5n tb5 u5 vss vss sg13_lv_nmos w=1.2u l=0.13u
 XMt5p t5 vss u5 vdd sg13_lv_pmos w=2.4u l=0.13u
 XMt5n t5 vdd u5 vss sg13_lv_nmos w=1.2u l=0.13u
-* b1 (10 uA): source 8u/2u = 1x the PMOS diode; sink 2u/1u = 1x the vref diode.
+* b1 (5 uA = b2/8, from the first stage's T0; docs: design): source 4u/2u = 1/2 the PMOS diode;
+* sink 1u/1u = 1/2 the vref diode.
 * NMOS switches in triode (gate vdd): 10 uA x ~0.8 kOhm = 8 mV of the 0.3 V. The PMOS switch sits in
 * saturation (gate 0, source ~0.6 V) and cascodes the source.
-XMs1_5  sp1_5 pb vdd vdd sg13_lv_pmos w=2u l=2u
+XMs1_5  sp1_5 pb vdd vdd sg13_lv_pmos w=4u l=2u
 XMsp1_5 m_p tb5 sp1_5 vdd sg13_lv_pmos w=2u l=0.13u
 XMsn1_5 m_n t5  sp1_5 vdd sg13_lv_pmos w=2u l=0.13u
-XMk1_5  sk1_5 nb vss vss sg13_lv_nmos w=0.5u l=1u
+XMk1_5  sk1_5 nb vss vss sg13_lv_nmos w=1u l=1u
 XMkn1_5 m_n t5  sk1_5 vss sg13_lv_nmos w=1u l=0.13u
 XMkp1_5 m_p tb5 sk1_5 vss sg13_lv_nmos w=1u l=0.13u
 * b2 (40 uA): 4x both; switches 4x wider (same drop).
@@ -224,13 +254,14 @@ XMb6p tb6 u6 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 XMb6n tb6 u6 vss vss sg13_lv_nmos w=1.2u l=0.13u
 XMt6p t6 vss u6 vdd sg13_lv_pmos w=2.4u l=0.13u
 XMt6n t6 vdd u6 vss sg13_lv_nmos w=1.2u l=0.13u
-* b1 (10 uA): source 8u/2u = 1x the PMOS diode; sink 2u/1u = 1x the vref diode.
+* b1 (5 uA = b2/8, from the first stage's T0; docs: design): source 4u/2u = 1/2 the PMOS diode;
+* sink 1u/1u = 1/2 the vref diode.
 * NMOS switches in triode (gate vdd): 10 uA x ~0.8 kOhm = 8 mV of the 0.3 V. The PMOS switch sits in
 * saturation (gate 0, source ~0.6 V) and cascodes the source.
-XMs1_6  sp1_6 pb vdd vdd sg13_lv_pmos w=2u l=2u
+XMs1_6  sp1_6 pb vdd vdd sg13_lv_pmos w=4u l=2u
 XMsp1_6 m_p tb6 sp1_6 vdd sg13_lv_pmos w=2u l=0.13u
 XMsn1_6 m_n t6  sp1_6 vdd sg13_lv_pmos w=2u l=0.13u
-XMk1_6  sk1_6 nb vss vss sg13_lv_nmos w=0.5u l=1u
+XMk1_6  sk1_6 nb vss vss sg13_lv_nmos w=1u l=1u
 XMkn1_6 m_n t6  sk1_6 vss sg13_lv_nmos w=1u l=0.13u
 XMkp1_6 m_p tb6 sk1_6 vss sg13_lv_nmos w=1u l=0.13u
 * b2 (40 uA): 4x both; switches 4x wider (same drop).
@@ -250,13 +281,14 @@ XMb7p tb7 u7 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 XMb7n tb7 u7 vss vss sg13_lv_nmos w=1.2u l=0.13u
 XMt7p t7 vss u7 vdd sg13_lv_pmos w=2.4u l=0.13u
 XMt7n t7 vdd u7 vss sg13_lv_nmos w=1.2u l=0.13u
-* b1 (10 uA): source 8u/2u = 1x the PMOS diode; sink 2u/1u = 1x the vref diode.
+* b1 (5 uA = b2/8, from the first stage's T0; docs: design): source 4u/2u = 1/2 the PMOS diode;
+* sink 1u/1u = 1/2 the vref diode.
 * NMOS switches in triode (gate vdd): 10 uA x ~0.8 kOhm = 8 mV of the 0.3 V. The PMOS switch sits in
 * saturation (gate 0, source ~0.6 V) and cascodes the source.
-XMs1_7  sp1_7 pb vdd vdd sg13_lv_pmos w=2u l=2u
+XMs1_7  sp1_7 pb vdd vdd sg13_lv_pmos w=4u l=2u
 XMsp1_7 m_p tb7 sp1_7 vdd sg13_lv_pmos w=2u l=0.13u
 XMsn1_7 m_n t7  sp1_7 vdd sg13_lv_pmos w=2u l=0.13u
-XMk1_7  sk1_7 nb vss vss sg13_lv_nmos w=0.5u l=1u
+XMk1_7  sk1_7 nb vss vss sg13_lv_nmos w=1u l=1u
 XMkn1_7 m_n t7  sk1_7 vss sg13_lv_nmos w=1u l=0.13u
 XMkp1_7 m_p tb7 sk1_7 vss sg13_lv_nmos w=1u l=0.13u
 * b2 (40 uA): 4x both; switches 4x wider (same drop).

@@ -22,7 +22,7 @@
 *     60 fF (42 um of gate on each LO input).
 * Power-down (en low): footer off, x high, gates low; leakage is the final PMOS (56 um) and the line
 *   devices held off by the held LO: 1.27 uA at ff_hot (tb_lodrv).
-.subckt lodrv loip loin loqp loqn en gip gqp gin gqn vdd vss
+.subckt lodrv loip loin loqp loqn en gip gqp gin gqn lo_ok vdd vss
 
 * ---- LO lines: l_x = NOT lo_(x+180 deg), so l_x has the timing of lo_x; each drives two pulse NANDs
 XLipP lip loin vdd vdd sg13_lv_pmos w=28u l=0.13u ng=7
@@ -73,4 +73,19 @@ XPqnP3 xqn en vdd vdd sg13_lv_pmos w=2u l=0.13u
 XDqnP gqn xqn vdd vdd sg13_lv_pmos w=56u l=0.13u ng=14
 XDqnN gqn xqn vss vss sg13_lv_nmos w=28u l=0.13u ng=7
 
+* ---- LO activity flag (second review, case 2): lo_ok high only while gip pulses. -------------
+* gip's edges kick node ka through Cc = 54 fF (6u x 6u cap_cmim); ka rests at vss through Rk
+* (rhigh, 20 kohm: tau = 1.1 ns, longer than a 2.5 GHz pulse, shorter than the LO period at
+* 0.8 GHz x 2). With tau >> pulse, ka swings 0.75 x vdd x Cc/(Cc + 7 fF) ~ 0.8 V above its mean for
+* the 25 % pulse: MK (1u) discharges x by ~0.4 mA x 0.1 ns = 40 fC a cycle against the 1 uA pull-up
+* (MPU, 0.15u/10u, gate at vss), so x stays low while the LO runs. A held LO (gip stuck high or
+* low, or en low) gives no kicks: ka decays to vss, MPU charges x (55 fF) to vdd/2 in about 30 ns,
+* and lo_ok falls. In power-down x sits at vdd and nothing conducts.
+XCK gip ka cap_cmim w=6u l=6u
+XRK ka vss vss rhigh w=0.5u l=7.2u
+XMK x ka vss vss sg13_lv_nmos w=1u l=0.13u
+XMPU x vss vdd vdd sg13_lv_pmos w=0.15u l=10u
+XCX x vss cap_cmim w=6u l=6u
+XMOP lo_ok x vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMON lo_ok x vss vss sg13_lv_nmos w=0.3u l=0.13u
 .ends lodrv

@@ -7,11 +7,13 @@
 // synchronised by two flops each before use.
 //
 //   OFF --en--> BIAS (bias_en) --bias_ok--> PRE (lo_en, pre) --cm_ok--> SETTLE (lo_en, dac_en,
-//   pre released, SETTLE_CYCLES counted) --> READY (ready)
+//   pre released, SETTLE_CYCLES counted while lo_ok) --> READY (ready)
 //
 // ready waits on bias_ok and cm_ok and then counts, so a slow corner delays it instead of letting
-// it rise early; a bias core that never starts leaves ready low. Losing bias_ok after start sends
-// the sequence back to BIAS (ready falls).
+// it rise early; a bias core that never starts leaves ready low. The count runs only while the LO
+// activity flag lo_ok (from the LO drivers) is high, and restarts when it drops: an LO that starts
+// after en, or stops, holds ready low until the LO has run for the whole count (second review,
+// case 2). Losing bias_ok after start sends the sequence back to BIAS (ready falls).
 module seq #(
     parameter int SETTLE_CYCLES = 10  // 10 x 25 ns = 250 ns after the loop closes (docs: design, wake-up)
 ) (
@@ -19,6 +21,7 @@ module seq #(
     input  logic en,       // macro enable, asynchronous
     input  logic bias_ok,  // bias core started (asynchronous)
     input  logic cm_ok,    // node M common mode within its window (asynchronous)
+    input  logic lo_ok,    // the LO gating pulses are running (asynchronous)
     output logic bias_en,
     output logic lo_en,
     output logic pre,
@@ -35,7 +38,7 @@ module seq #(
 
   localparam int CW = $clog2(SETTLE_CYCLES + 1);
 
-  logic [1:0] en_sync, bok_sync, cok_sync;
+  logic [1:0] en_sync, bok_sync, cok_sync, lok_sync;
   state_t state;
   logic [CW-1:0] count;
 
@@ -45,16 +48,19 @@ module seq #(
       en_sync  <= 2'b00;
       bok_sync <= 2'b00;
       cok_sync <= 2'b00;
+      lok_sync <= 2'b00;
     end else begin
       en_sync  <= {en_sync[0], 1'b1};
       bok_sync <= {bok_sync[0], bias_ok};
       cok_sync <= {cok_sync[0], cm_ok};
+      lok_sync <= {lok_sync[0], lo_ok};
     end
   end
 
   wire en_s = en_sync[1];
   wire bok_s = bok_sync[1];
   wire cok_s = cok_sync[1];
+  wire lok_s = lok_sync[1];
 
   always_ff @(posedge clk or negedge en) begin
     if (!en) begin
@@ -72,9 +78,15 @@ module seq #(
         end
         S_SETTLE:
         if (!bok_s) state <= S_BIAS;
+        else if (!lok_s) count <= '0;
         else if (count == CW'(SETTLE_CYCLES - 1)) state <= S_READY;
         else count <= count + 1'b1;
-        S_READY: if (!bok_s) state <= S_BIAS;
+        S_READY:
+        if (!bok_s) state <= S_BIAS;
+        else if (!lok_s) begin
+          state <= S_SETTLE;
+          count <= '0;
+        end
         default: state <= S_OFF;
       endcase
     end

@@ -1,10 +1,11 @@
 // Self-checking testbench of the wake-up sequencer (Verilator --binary --timing).
-// Cases: a normal wake; en toggling; en dropping mid-sequence; bias_ok never rising.
+// Cases: a normal wake; en toggling; en dropping mid-sequence; bias_ok never rising; bias_ok lost;
+// the LO starting after en; the LO stopping while ready (lo_ok, second review case 2).
 // Prints one line per check and a closing line "seq: N passed, M failed"; exits non-zero on a miss.
 `timescale 1ns / 1ps
 module tb_seq;
   localparam int SETTLE = 10;
-  logic clk = 1'b0, en = 1'b0, bias_ok = 1'b0, cm_ok = 1'b0;
+  logic clk = 1'b0, en = 1'b0, bias_ok = 1'b0, cm_ok = 1'b0, lo_ok = 1'b1;
   logic bias_en, lo_en, pre, dac_en, ready;
   int passed = 0, failed = 0;
 
@@ -122,6 +123,33 @@ module tb_seq;
     bias_ok = 1'b0;
     #103;
     check("bias_ok lost: ready falls, dac off", !ready && !dac_en && bias_en);
+    en = 1'b0;
+    bias_ok = 1'b0;
+    cm_ok = 1'b0;
+    #100;
+
+    // ---- case 7: the LO starts 2 us after en -> ready waits for the LO and a whole count
+    lo_ok = 1'b0;
+    en = 1'b1;
+    bias_ok = 1'b1;
+    cm_ok = 1'b1;
+    #2003;
+    check("LO late: loop released (dac_en), ready low", dac_en && !ready);
+    lo_ok = 1'b1;
+    #(25.0 * (SETTLE - 4));
+    check("LO late: ready not before a whole count after lo_ok", !ready);
+    #(25.0 * 8);
+    check("LO late: ready after lo_ok and the count", ready);
+
+    // ---- case 8: the LO stops while ready -> ready falls; it returns only after a new count
+    lo_ok = 1'b0;
+    #103;
+    check("LO stopped: ready falls", !ready && dac_en);
+    lo_ok = 1'b1;
+    #(25.0 * (SETTLE - 4));
+    check("LO restarted: ready waits for the count", !ready);
+    #(25.0 * 8);
+    check("LO restarted: ready again", ready);
 
     $display("seq: %0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "sequencer testbench failed");

@@ -1,7 +1,7 @@
 * Bench environment of the specification's measurement conditions (How each figure is measured,
 * Common). Included by the decks; the deck instantiates the DUT as xdut with the nets below.
-* Parameters from the deck or signoff: vdd, flo. Deck may set: pdbm (tone power, dBm),
-* tone2 (1 = second tone at flo + 100 MHz on, 0 = off).
+* Parameters from signoff: vdd, flo. From the deck: pdbm (tone power, dBm), tone2 (1 = second tone
+* at flo + 100 MHz on, 0 = off), lorun and lohigh (LO running or held, below).
 *
 * Nets: rfin, loip loin loqp loqn, fbi2 fbi1 fbi0, fbq2 fbq1 fbq0, clk40, outip outin outqp outqn,
 * vdd (the macro's supply only), 0.
@@ -24,21 +24,19 @@ cpad rfin 0 200f
 
 * ---- LO: four ideal clocks, 0 to vdd, 50% duty, 30 ps 10-90% edges (37.5 ps full ramp),
 * I+ at 0, Q+ at 90, I- at 180, Q- at 270 degrees. 50% duty at the half level: pw = T/2 - tr.
-* (Q- starts high, so that the first LO cycle is already in order.) lorun = 0 holds all four
-* inputs at lohigh * vdd (power-down benches).
-.param lorun = 1
-.param lohigh = 1
+* The deck sets lorun (1: running; 0: all four inputs held at lohigh * vdd, power-down benches),
+* lohigh, and tlos: the LO runs from t = tlos on and is held at lohigh * vdd before (tlos = 0:
+* running from the start; the second review's case 2 starts it after en).
 .param tlo = {1 / flo}
 .param tre = 37.5p
-.param lo0 = {lorun ? 0 : lohigh * vdd}
-.param lo1 = {lorun ? vdd : lohigh * vdd}
+.param lo0 = {lohigh * vdd}
 * Breakpoint-free ideal clocks: v = vdd/2 (1 + tanh(s sin(w t - k pi/2))), s set so that the
 * 10-90% edge is 30 ps: s = 2 atanh(0.8) / (2 pi flo 30 ps).
 .param lsk = {2 * 1.0986 / (2 * 3.14159265 * flo * 30p)}
-bloip loip 0 v = {lorun} ? {vdd} / 2 * (1 + tanh({lsk} * sin(2 * pi * {flo} * time))) : {lo0}
-bloqp loqp 0 v = {lorun} ? {vdd} / 2 * (1 + tanh({lsk} * sin(2 * pi * {flo} * time - pi / 2))) : {lo0}
-bloin loin 0 v = {lorun} ? {vdd} / 2 * (1 + tanh({lsk} * sin(2 * pi * {flo} * time - pi))) : {lo0}
-bloqn loqn 0 v = {lorun} ? {vdd} / 2 * (1 + tanh({lsk} * sin(2 * pi * {flo} * time - 3 * pi / 2))) : {lo0}
+bloip loip 0 v = ({lorun} > 0.5 && time >= {tlos}) ? {vdd} / 2 * (1 + tanh({lsk} * sin(2 * pi * {flo} * time))) : {lo0}
+bloqp loqp 0 v = ({lorun} > 0.5 && time >= {tlos}) ? {vdd} / 2 * (1 + tanh({lsk} * sin(2 * pi * {flo} * time - pi / 2))) : {lo0}
+bloin loin 0 v = ({lorun} > 0.5 && time >= {tlos}) ? {vdd} / 2 * (1 + tanh({lsk} * sin(2 * pi * {flo} * time - pi))) : {lo0}
+bloqn loqn 0 v = ({lorun} > 0.5 && time >= {tlos}) ? {vdd} / 2 * (1 + tanh({lsk} * sin(2 * pi * {flo} * time - 3 * pi / 2))) : {lo0}
 
 * ---- 40 MHz reference clock, 0 to vdd (edges kept off the quantizer's edges)
 vclk40 clk40 0 pulse(0 {vdd} 3n 100p 100p 12.4n 25n)

@@ -1,0 +1,32 @@
+Hinrex lodrv bench: the LO-activity flag lo_ok (second review, case 2)
+* lodrv with its switch-gate loads; the LO runs for 100 ns and is then held (I+ and Q+ high, I- and
+* Q- low, so gqp sticks high), en high throughout. Prints t_up (lo_ok rising after the LO starts),
+* t_dn (falling after it stops), vmin_run (lo_ok's lowest level while running, 40-95 ns) and
+* vmax_held (highest level 70-100 ns after the stop). Hand run:
+* benches/run benches/tb_lodet.sp CORNER flo=0.8e9 (and 2.5e9); a few seconds each.
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+.param tlo = {1 / flo}
+.param lsk = {2 * 1.0986 / (2 * 3.14159265 * flo * 30p)}
+.param tstop_run = 100n
+bloip loip 0 v = time < {tstop_run} ? {vdd} / 2 * (1 + tanh({lsk} * sin(2 * pi * {flo} * time))) : {vdd}
+bloqp loqp 0 v = time < {tstop_run} ? {vdd} / 2 * (1 + tanh({lsk} * sin(2 * pi * {flo} * time - pi / 2))) : {vdd}
+bloin loin 0 v = time < {tstop_run} ? {vdd} / 2 * (1 + tanh({lsk} * sin(2 * pi * {flo} * time - pi))) : 0
+bloqn loqn 0 v = time < {tstop_run} ? {vdd} / 2 * (1 + tanh({lsk} * sin(2 * pi * {flo} * time - 3 * pi / 2))) : 0
+x1 loip loin loqp loqn en gip gqp gin gqn lo_ok vdd 0 lodrv
+* switch gate loads (mixer 96 um switches ~ 0.15 pF)
+cgi gip 0 150f
+cgq gqp 0 150f
+cgn gin 0 150f
+cgqn gqn 0 150f
+.options method=gear reltol=1e-2
+.control
+set num_threads=1
+tran 5p 200n 0 10p
+meas tran t_up when v(lo_ok)=0.6 rise=1
+meas tran t_dn when v(lo_ok)=0.6 fall=1
+let lo_mid = v(lo_ok)[length(v(lo_ok))/2]
+meas tran vmin_run min v(lo_ok) from=40n to=95n
+meas tran vmax_held max v(lo_ok) from=170n to=200n
+.endc
+.end

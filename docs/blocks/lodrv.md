@@ -9,6 +9,7 @@ Cell `cells/lodrv.spice`, bench `benches/tb_lodrv.sp` (the drivers loaded by the
 | loip loin loqp loqn | 50% LO clocks, 0..vdd, 30 ps edges: I+ 0, Q+ 90, I- 180, Q- 270 degrees |
 | en | enable, active high; low forces all four pulses low |
 | gip gqp gin gqn | 25% gate pulses, one mixer switch each: 0-90, 90-180, 180-270, 270-360 degrees |
+| lo_ok | LO-activity flag, 0/vdd: high while gip pulses; added for the second review's case 2 (port change: the sequencer's settling count waits for it) |
 | vdd vss | supply |
 
 LO pin load: about 60 fF each (one 28/14 um line inverter).
@@ -97,3 +98,20 @@ of lodrv + mixer on separate supply sources: running (overlap, width, power), en
 held high, en low with the LO held low. 5 ns transient, 1 ps step. CPU time 11-15 s a corner (one
 thread). The switch threshold is V_CM + the Vth of a 144 um switch with VSB = 0.3 V, read from the
 operating point at the corner.
+
+## LO-activity flag lo_ok (added after the first cut; second review, case 2)
+
+gip's edges kick node ka through 54 fF (cap_cmim 6u x 6u); ka rests at vss through 20 kohm of rhigh
+(tau 1.1 ns). While the LO runs, ka sits about 0.8 V above its mean during each 25 % pulse and MK
+(1u/0.13u) discharges x by about 40 fC a cycle, against a 1 uA pull-up (MPU 0.15u/10u, gate at vss)
+and 54 fF on x; an inverter makes lo_ok. A held LO, stuck high or low, gives no kicks: x charges and
+lo_ok falls. `benches/tb_lodet.sp` (LO running 100 ns, then held with gqp stuck high):
+
+| corner | flo | lo_ok up after LO start | lo_ok down after LO stop |
+|---|---|---|---|
+| tt | 0.8 / 2.5 GHz | 4.1 / 4.6 ns | 63.5 / 64.0 ns |
+| ss_cold | 0.8 / 2.5 GHz | 0.5 / 4.6 ns | 77.6 / 76.3 ns |
+| ff_hot | 0.8 / 2.5 GHz | 2.6 / 2.5 ns | 53.4 / 54.1 ns |
+
+(Times from the bench's t_up and t_dn, less the 100 ns stop time for t_dn.) The detector's coupling
+capacitor is switched at the LO rate: about 0.2 mW at 2.4 GHz.

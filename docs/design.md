@@ -1,0 +1,168 @@
+# Hinrex design: the method's numbers on this kit
+
+The design follows "A Systematic Design Method for Direct Delta-Sigma Receivers" (Englund et al.,
+IEEE TCAS-I, 2018; "the method", equation numbers as there), with the specification's rows and the
+design review's findings R1-R9. Each number below names the run that made it: a deck of `benches/`
+and a corner, run by hand with `benches/run DECK CORNER [flo=...]` (one ngspice thread), unless a
+sign-off run is named. Per-block detail (every device size and its reason, the block benches, the
+failures met) is in `docs/blocks/*.md`.
+
+## 1. Targets from the specification
+
+| quantity | value | from |
+|---|---|---|
+| G1, conversion gain at 5 MHz | >= 15 dB (5.62) from the source EMF to V(M+) - V(M-) | gain row; equal to the method's node-voltage-over-matched-input gain |
+| rejection 5 MHz vs 100 MHz | >= 12 dB | reject row: a single pole at or below 24 MHz |
+| F_DEV | 2.5 (4.0 dB), F1 = 2 of it | the specification; NF row 5.5 dB = 10 log 2.5 + 0.91 dB + 0.6 dB margin |
+| f_s | 400 MHz, 3-bit quantizer, delta = 200 mV / 7 = 28.6 mV differential | bench quantizer |
+
+## 2. LNTA transconductance from gm/ID and eq. 20 (R1)
+
+`benches/gmid.sp`, tt: sg13_lv at L = 0.13 um, NMOS at VDS = 0.3 V (the LNTA output sits at V_CM),
+PMOS at VSD = 0.9 V; eta from the model's channel noise, S_id / (4 k T gm):
+
+| device | gm/ID | eta |
+|---|---|---|
+| NMOS, L = 0.13 um | 9 | 0.816 |
+| PMOS, L = 0.13 um | 6.5 | 1.470 |
+
+An inverter's input-referred noise is 4kT (eta_n gm_n + eta_p gm_p) / gm1^2: eta_inv = 1.09 (gm
+weighted). The LNTA's share of F1 is F_LNTA - 1 = 0.5 (architecture's split: LNTA 0.5, R_f 0.25,
+switches 0.1, DAC 0.15), so eq. 20 gives **gm1 > eta / (R_s (F - 1)) = 1.09 / (50 x 0.5) = 43.6 mS**.
+No factor 2 for a load device: both inverter devices are input devices.
+
+Chosen: **gm1 = 77.7 mS at 6.0 mA (7.2 mW)** at tt (`benches/tb_lnta.sp`, tt): 1.8 x the minimum,
+because the conversion gain, not the noise, sets it (section 3).
+
+## 3. Z_RF, G_BB and T0 on this kit (R1): T0 >= 1 at 2.4 GHz is out of reach
+
+Measured (tt):
+
+| quantity | 0.9 GHz | 2.4 GHz | run |
+|---|---|---|---|
+| Z_RF, LNTA stand-alone (50 ohm + 200 fF source, 0.2 pF of switch capacitance) | ZRF09 ohm | 70.8 ohm | `tb_lnta.sp`, tt |
+| V_oc / EMF, open-circuit RF voltage per source EMF | 5.12 | 4.16 | `tb_lnta.sp`, tt |
+| G_BB at 5 MHz, open loop (DAC off, switches running) | GBB09 dB | GBB24 dB | `stage1.sp`, tt |
+| RF node with the switches running, per EMF at flo + 5 MHz | VRF09 | VRF24 | `stage1.sp`, tt |
+| \|Z\| of the RF node with the switches running, flo + 15 MHz | ZRUN09 ohm | ZRUN24 ohm | `stage1.sp`, tt |
+
+Why Z_RF is small: the matched shunt-feedback inverter's output impedance is about
+(R_f + R_s) / (1 + gm1 R_s) || r_o, about 100 ohm || 160 ohm at DC, whatever L is, and at 2.4 GHz
+the RF node carries 0.4-0.45 pF (LNTA drains and cascode, four 96 um switches, Miller of C_gd).
+The product that sets the first stage's gain is the open-circuit voltage per EMF,
+V_oc/EMF ~ K / (G R_s + K R_s Y_f) with K = (gm1 - Y_f)/(g_ds + Y_f + jwC_out),
+Y_f = 1/R_f + jwC_gd: at 2.4 GHz wC_gd(MN) is as large as 1/R_f, so even K -> infinity gives
+1/(R_s |Y_f|) = 6.2. The LNTA's second cut raised V_oc/EMF at 2.4 GHz from 3.05 to 4.16 (PMOS
+cascode, R_f 440 -> 610 ohm, denser MN, 10 pF gate coupling; sweep in `docs/blocks/lnta.md`).
+More current does not help (capacitance scales with it: 7.6 mA gave 3.35).
+
+With G_BB = 1.11 gm1 Z_RF Z_sh/(Z_RF + R_sw + Z_sh) (eq. 22, R_BB large) the method's T0 = G_BB/G1 - 1
+needs G_BB >= 2 G1 = 11.2 (21 dB) at 2.4 GHz for T0 >= 1 with the minimum G1. With R_f fixed by the
+match at R_f ~ R_s (1 + A) and A ~ G1/1.11, the bound V_oc/EMF < 1/(R_s |Y_f|) limits G_BB to about
+2 x 1.11 x 0.8 x 6.2 = 11 with an ideal inverter, and to GBB24 dB measured. **T0 >= 1 at 2.4 GHz is out
+of reach within 30 mW on this kit**, as the review's R1 expected; spending the power margin on gm1
+lowers V_oc/EMF.
+
+Design for the best T0 that still meets the gain row: with T0 >= 0 the gain at 2.4 GHz, tt, is at
+most G_BB = GBB24 dB, which leaves no margin for the corners. The b1 array is therefore wired to add
+to node M's signal in band (`cells/hinrex.spice`), a mild positive first-stage feedback:
+
+| quantity | 2.4 GHz | 0.9 GHz | run |
+|---|---|---|---|
+| G1 at 5 MHz (rx.gain_db) | G1DB24 dB | G1DB09 dB | `rx.sp`, tt |
+| T0 = G_BB/G1 - 1 | T024 | T009 | from the two rows above |
+
+|T0| < 1 keeps node M's net conductance positive at every frequency (the b1 current is at most
+|T0| times the N-path's own in band, and vanishes above the loop's bandwidth), so the first stage
+stays stable; the gain's sensitivity to the loop is 1/(1 + T0), 1.15 at 2.4 GHz. The b2 loop around
+integrator 2 stays negative. The cost is in-band noise shaping: the quantization noise in band is
+shaped by (b2 - b1 gm2 R_M) instead of (b2 + b1 gm2 R_M), which the behavioural model (not built yet)
+must quantify for the SNDR stretch row.
+
+## 4. Mixer switch resistance from the blocker attenuation (eq. 29; R5)
+
+RF-node blocker gain (architecture) 3 dB under (G1 at 5 MHz - 12 dB): 16.5 - 15 = 1.5 dB, G_blocker = 1.19.
+R_sw < (gm1/G_blocker - 1/Z_RF)^-1 = (77.7 mS/1.19 - 1/70.8 ohm)^-1 = **19.5 ohm** (tt numbers).
+Switch R_on x W (DC with body effect, V_CM = 0.3 V, gate at vdd; `tb_lodrv.sp`): 1.24 kohm um at tt,
+2.6 kohm um at ss_cold. The switch is 96 um: 12.9 ohm at tt, 27 ohm at ss_cold (eq. 29 not met at
+ss_cold: pending). 144 um (18 ohm at ss_cold) put 0.11 pF more on the RF node and cost 1.1 dB of G_BB
+at 2.4 GHz (`tb_mixer.sp`, tt, ideal 80 mS transconductor: 14.0 against 15.1 dB), which the gain row
+cannot spare. The LO drivers (`lodrv`) are sized for these switches.
+
+## 5. Node-M capacitance (eq. 27)
+
+C_BB = gm1/(G1 w_bw) x sqrt(2)/pi x Z_RF/(Z_RF + R_sw) = 77.7 mS / (6.9 x 2 pi 10 MHz) x 0.45 x
+70.8/83.7 = **45 pF** for a 10 MHz pole. Chosen 40.4 pF (43 units of 0.94 pF a phase): the pole a
+little higher keeps 0.9 dB more at 5 MHz (open loop at 2.4 GHz, tt: 15.6 dB with 40 pF against
+14.7 dB with 60 pF, rx deck with the DAC off) and the rejection stays at REJ24 dB (`rx.sp`, tt, 2.4 GHz).
+
+## 6. Feedback DAC: b1 and b2 (eqs. 16, 23, 28)
+
+- Quantizer: delta = 28.6 mV differential; one code step moves each DAC side by 2 I_u.
+- b2 (into integrator 2): I_u2 = 38.1 uA measured (`tb_dac3.sp`, tt; 40 uA designed from the bias's
+  10 uA reference), full scale +-7 I_u2 = 267 uA a side. It sets the noise-shaping loop (section 7) and
+  the in-band code: code amplitude = gm2 V_M / (2 I_u2) per unit of (2k - 7)/2.
+- b1 (into node M): I_u1 = I_u2 / 8 = 4.8 uA. In band integrator 2 forces gm2 V_M + (2k-7) I_u2 = 0,
+  so the b1 current is g_FB V_M with g_FB = gm2 I_u1 / I_u2 = 4.51 mS / 8 = 0.56 mS a side, and
+  eq. 23 (R_BB large) gives |G_FB| = 4 g_FB (Z_RF + R_sw) = 4 x 0.56 mS x 84 ohm = 0.19 (measured
+  T0 = T024, the sign chosen in section 3). gm2 and the DAC currents both follow the constant-gm
+  core, so G_FB rests on ratios (R4, second review case 1).
+
+## 7. Integrator 2, f_ns and zeta (eq. 17; R9)
+
+gm2 = 4.51 mS a side (`tb_bbgm.sp`, tt), C_2 = 14 pF a side (3 x 4.7 pF cap_cmim in the top level).
+The b2 loop around integrator 2 has unity gain at f_ns = 4 I_u2 / (2 pi delta C_2) =
+4 x 38.1 uA / (2 pi x 28.6 mV x 14 pF) = **60.6 MHz** (< f_s/4 = 100 MHz), and the method's
+pre-distortion is **zeta = 1 - 2 f_ns / f_s = 1 - 2 x 60.6/400 = 0.70**: the continuous-time design
+value f_ns/zeta = 87 MHz, realised as 60.6 MHz with the quantizer's hold in the loop. The loop is
+closed in every rx run; its in-band shaping is the model's to quantify (pending).
+
+## 8. Noise split (eqs. 19-20; R3)
+
+Frozen-switch bench (`benches/noise.sp`; its method and translation are in its header and in
+`docs/blocks/noise.md`), tt:
+
+| contributor | 2.4 GHz | 0.9 GHz |
+|---|---|---|
+| F_RF (source, LNTA, R_f, switch, drivers, bias) | FRF24 | FRF09 |
+| F_BB added (node M, bbgm, DAC, integrator 2) | FBB24 | FBB09 |
+| F = F_RF + F_BB | FT24 | FT09 |
+| nf_db = 10 log F + 0.91 | NF24 dB | NF09 dB |
+
+F1 (the first stage: LNTA, R_f, switches, DAC) against its budget of 2: the largest parts at 2.4 GHz
+are the LNTA's PMOS and NMOS and R_f (NOISE_PARTS).
+
+## 9. Common modes, power-down and wake-up (R2, R5, R6, R7; second review cases 1 and 3)
+
+- V_CM = vdd/4 (0.300 V at 1.2 V) from an rhigh divider, buffered (`cells/vcm.spice`); node M, the RF
+  node, integrator 2 and the outputs sit there when running.
+- One DC loop holds node M's common mode: the LNTA's servo on its PMOS gate, through the switches,
+  which join the RF node and node M at DC (second review case 3). The DAC has no common-mode feedback;
+  its sinks are fixed copies of the reference that also sets its sources (`docs/blocks/dac3.md`).
+- Integrator 2's output level: diode-connected PMOS loads in bbgm set the outputs to the input common
+  mode (1 kohm common-mode resistance), cross-coupled loads restore the differential resistance.
+- bbgm's input sources are fed from a regulated node set by a replica at the input common mode, so
+  gm2 follows the constant-gm current, not VDD - V_CM (second review case 1; `docs/blocks/bbgm.md`).
+- Power-down: en low clears the sequencer at once; bias, LNTA, drivers, gm stages and DACs are cut;
+  node M, the RF node, integrator 2 and the outputs are pulled to VSS, their documented level.
+  The DAC's code inputs are gated by its enable, so a toggling code draws nothing in power-down.
+- Wake-up: en -> 2-flop synchroniser -> bias_en; bias_ok -> lo_en, pre (switched precharge driver of
+  about 1 mA); cm_ok -> release, dac_en; SETTLE_CYCLES = 10 of CLK40 (250 ns) -> ready.
+
+## 10. Logic power (R2)
+
+The sequencer runs as RTL (d_cosim), which draws no supply current in simulation. Its figures are
+taken from the kit's Liberty (sg13g2_stdcell) until it is synthesised (`flow/`, not built yet):
+- leakage, power-down bench: 13 flip-flops (sg13g2_dfrbp_1) and about 30 two-input gates at the
+  library corner above ff_hot (slow, 1.35 V, 125 C: 4.17 nW a flop, 0.70 nW a gate) = 75 nW, 57 nA at
+  1.32 V; 0.1 uA is added to pdown.i_ua.
+- power, power bench: 0.02 mW is added to power.p_mw as a bound on 13 flops clocked at 40 MHz.
+The clock gate for CLK40 is in transistors in the top level and is simulated.
+
+## 11. Simulation budget (R8)
+
+Measured CPU minutes of one run (this machine, one ngspice thread, tt): see the README's table. The
+closed-loop decks start from the precharged state (.ic on node M and integrator 2, the rest from the
+operating point) and use gear with reltol = 1e-2 and trtol kept at 7 with the XSPICE quantizer in
+the circuit; at tt, 2.4 GHz the rx figures agreed within 0.02 dB for reltol = 1e-2, 3e-3 and 1e-3
+(`docs/failures.md`, simulation cost).
