@@ -80,7 +80,9 @@ XDqnN gqn xqn vss vss sg13_lv_nmos w=28u l=0.13u ng=7
 * the 25 % pulse: MK (1u) discharges x by ~0.4 mA x 0.1 ns = 40 fC a cycle against the 1 uA pull-up
 * (MPU, 0.15u/10u, gate at vss), so x stays low while the LO runs. A held LO (gip stuck high or
 * low, or en low) gives no kicks: ka decays to vss, MPU charges x (55 fF) to vdd/2 in about 30 ns,
-* and lo_ok falls. In power-down x sits at vdd and nothing conducts.
+* and lo_ok falls. In power-down x sits at vdd and nothing conducts. At GHz ka is nearly floating
+* (Rk >> 1/wC), so gip sees Cc in series with ka's ~6 fF: about 5 fF, 4 % of its 0.15 pF switch gate
+* (a buffer of two inverters here ate the pulse at ss_cold, 2.5 GHz: tb_lodet).
 XCK gip ka cap_cmim w=6u l=6u
 XRK ka vss vss rhigh w=0.5u l=7.2u
 XMK x ka vss vss sg13_lv_nmos w=1u l=0.13u

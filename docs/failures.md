@@ -68,3 +68,7 @@ Each entry names the run that showed it. "Open" means not fixed yet; it is then 
     encoding, with a continuous analog difference as the only analog element.
 15. A deck parameter named `vcm` clashed with the subcircuit `vcm` once the cell existed ("undefined"
     parameter). Decks use `vcm0`.
+16. The LO-activity flag first took gip through a two-inverter buffer, to keep its load off the
+    switch gate: at ss_cold, 2.5 GHz, the buffer ate the 100 ps pulse and lo_ok never rose
+    (`tb_lodet.sp`, ss_cold). Fix: the detector's coupling capacitor hangs on gip directly; since
+    its far side is nearly floating at GHz, gip sees only about 5 fF (4 % of the switch gate).
