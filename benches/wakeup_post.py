@@ -7,7 +7,8 @@ from run.log. Envelope: one-period (200 ns) sliding DFT at 5 MHz of each path, r
 window's centre. Settled: the envelope enters and stays within 1 dB of its final value (the last
 window of the run);
 the later of I and Q. Prints t_us = settled - en rising, ready_margin_us = ready rising - settled.
-Any missing file, unparsed value or absent edge exits non-zero.
+If ready never rises, the wake-up did not complete: it prints ready_rose = 0 and the final
+amplitudes, and neither t_us nor ready_margin_us, so that both rows have no figure and fail. Any missing file or unparsed value exits non-zero.
 """
 import os
 import re
@@ -62,15 +63,16 @@ def main():
     tc, ai = envelope(t, di)
     _, aq = envelope(t, dq)
     t_set = max(settled_time(tc, ai), settled_time(tc, aq))
-    vdd = np.max(rdy)
-    up = np.nonzero(rdy > vdd / 2)[0]
-    if vdd < 0.5 or len(up) == 0:
-        raise SystemExit("wakeup_post: ready never rose")
-    t_ready = t[up[0]]
     print(f"final_amp_i_mv = {ai[-1] * 1e3:.4g}")
     print(f"final_amp_q_mv = {aq[-1] * 1e3:.4g}")
-    print(f"t_ready_us = {(t_ready - ten) * 1e6:.4g}")
+    up = np.nonzero(rdy > 0.5)[0]
+    if len(up) == 0:
+        print("ready_rose = 0")
+        return
+    t_ready = t[up[0]]
+    print("ready_rose = 1")
     print(f"t_us = {(t_set - ten) * 1e6:.4g}")
+    print(f"t_ready_us = {(t_ready - ten) * 1e6:.4g}")
     print(f"ready_margin_us = {(t_ready - t_set) * 1e6:.4g}")
 
 

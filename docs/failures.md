@@ -72,3 +72,23 @@ Each entry names the run that showed it. "Open" means not fixed yet; it is then 
     switch gate: at ss_cold, 2.5 GHz, the buffer ate the 100 ps pulse and lo_ok never rose
     (`tb_lodet.sp`, ss_cold). Fix: the detector's coupling capacitor hangs on gip directly; since
     its far side is nearly floating at GHz, gip sees only about 5 fF (4 % of the switch gate).
+
+## Wake-up
+
+17. **The gain settled 1.3 us after en (1 us allowed), and ready rose 0.74 us before it** (`wakeup.sp`,
+    tt, sign-off run 1; a second run saving the LNTA's nodes showed why). After the precharge released
+    node M, its common mode sagged to 0.11 V and recovered over microseconds. Cause: the LNTA servo's
+    integrator starts from vss after power-down and slews at 0.46 V/us (2.5 uA into 5.4 pF); during the
+    precharge the driver holds node M, so the servo sees no error and does not move. Attempted fix
+    (second attempt at the wake-up row): while pre is high, the integrator is preset to the gate voltage of a copy of the trim device fed with the trim
+    the replica ratio needs, and the gate-bias resistors are 3 kohm instead of 9.9 kohm (32 ns instead of
+    106 ns on MN's gate). Result (hand run of `wakeup.sp`, tt, in a scratch copy): worse. The preset
+    (0.3 of the replica current; so = 0.326 V, where run 1's servo was heading for about 0.4 V) left
+    the LNTA pulling node M to 0.257 V against the precharge driver, outside cm_ok's +-10 mV window, so
+    the sequence stopped in precharge and ready never rose. The preset is not in the product; the
+    wake-up and ready rows stay pending. Next attempt: preset from a measured trim (a replica of the
+    whole PMOS-current loop, not a fixed share), or a servo that slews faster at the same bandwidth.
+18. **Open: at ss_cold and ss_hot ready never rose** (sign-off run 1): the sequence stopped before the
+    settling count; not diagnosed yet (corners are the next issue's).
+19. **Open: at ss_hot the gain is 9.7 / 10.8 dB and S11 -3.8 / -4.1 dB** (2.4 / 0.9 GHz, sign-off run 1),
+    7 dB under tt; bbgm's gm2 is 3.66 mS there (4.51 at tt). Not diagnosed yet.
