@@ -40,11 +40,11 @@ Measured (tt):
 
 | quantity | 0.9 GHz | 2.4 GHz | run |
 |---|---|---|---|
-| Z_RF, LNTA stand-alone (50 ohm + 200 fF source, 0.2 pF of switch capacitance) | ZRF09 ohm | 70.8 ohm | `tb_lnta.sp`, tt |
+| Z_RF, LNTA stand-alone (50 ohm + 200 fF source, 0.2 pF of switch capacitance) | 80.3 ohm | 70.8 ohm | `tb_lnta.sp`, tt |
 | V_oc / EMF, open-circuit RF voltage per source EMF | 5.12 | 4.16 | `tb_lnta.sp`, tt |
-| G_BB at 5 MHz, open loop (DAC off, switches running) | GBB09 dB | GBB24 dB | `stage1.sp`, tt |
-| RF node with the switches running, per EMF at flo + 5 MHz | VRF09 | VRF24 | `stage1.sp`, tt |
-| \|Z\| of the RF node with the switches running, flo + 15 MHz | ZRUN09 ohm | ZRUN24 ohm | `stage1.sp`, tt |
+| G_BB at 5 MHz, open loop (DAC off, switches running) | 17.86 dB | 15.62 dB | `stage1.sp`, tt |
+| RF node with the switches running, per EMF at flo + 5 MHz | 3.77 | 2.96 | `stage1.sp`, tt |
+| \|Z\| of the RF node with the switches running, flo + 15 MHz | 37.6 ohm | 32.4 ohm | `stage1.sp`, tt |
 
 Why Z_RF is small: the matched shunt-feedback inverter's output impedance is about
 (R_f + R_s) / (1 + gm1 R_s) || r_o, about 100 ohm || 160 ohm at DC, whatever L is, and at 2.4 GHz
@@ -59,18 +59,18 @@ More current does not help (capacitance scales with it: 7.6 mA gave 3.35).
 With G_BB = 1.11 gm1 Z_RF Z_sh/(Z_RF + R_sw + Z_sh) (eq. 22, R_BB large) the method's T0 = G_BB/G1 - 1
 needs G_BB >= 2 G1 = 11.2 (21 dB) at 2.4 GHz for T0 >= 1 with the minimum G1. With R_f fixed by the
 match at R_f ~ R_s (1 + A) and A ~ G1/1.11, the bound V_oc/EMF < 1/(R_s |Y_f|) limits G_BB to about
-2 x 1.11 x 0.8 x 6.2 = 11 with an ideal inverter, and to GBB24 dB measured. **T0 >= 1 at 2.4 GHz is out
+2 x 1.11 x 0.8 x 6.2 = 11 with an ideal inverter, and to 15.62 dB measured. **T0 >= 1 at 2.4 GHz is out
 of reach within 30 mW on this kit**, as the review's R1 expected; spending the power margin on gm1
 lowers V_oc/EMF.
 
 Design for the best T0 that still meets the gain row: with T0 >= 0 the gain at 2.4 GHz, tt, is at
-most G_BB = GBB24 dB, which leaves no margin for the corners. The b1 array is therefore wired to add
+most G_BB = 15.62 dB, which leaves no margin for the corners. The b1 array is therefore wired to add
 to node M's signal in band (`cells/hinrex.spice`), a mild positive first-stage feedback:
 
 | quantity | 2.4 GHz | 0.9 GHz | run |
 |---|---|---|---|
-| G1 at 5 MHz (rx.gain_db) | G1DB24 dB | G1DB09 dB | `rx.sp`, tt |
-| T0 = G_BB/G1 - 1 | T024 | T009 | from the two rows above |
+| G1 at 5 MHz (rx.gain_db) | 16.83 dB | 19.16 dB | sign-off run 1 (commit 3215801), tt |
+| T0 = G_BB/G1 - 1 | -0.13 | -0.14 | from the two rows above |
 
 |T0| < 1 keeps node M's net conductance positive at every frequency (the b1 current is at most
 |T0| times the N-path's own in band, and vanishes above the loop's bandwidth), so the first stage
@@ -94,7 +94,7 @@ cannot spare. The LO drivers (`lodrv`) are sized for these switches.
 C_BB = gm1/(G1 w_bw) x sqrt(2)/pi x Z_RF/(Z_RF + R_sw) = 77.7 mS / (6.9 x 2 pi 10 MHz) x 0.45 x
 70.8/83.7 = **45 pF** for a 10 MHz pole. Chosen 40.4 pF (43 units of 0.94 pF a phase): the pole a
 little higher keeps 0.9 dB more at 5 MHz (open loop at 2.4 GHz, tt: 15.6 dB with 40 pF against
-14.7 dB with 60 pF, rx deck with the DAC off) and the rejection stays at REJ24 dB (`rx.sp`, tt, 2.4 GHz).
+14.7 dB with 60 pF, rx deck with the DAC off) and the rejection stays at 19.5 dB (`rx.sp`, tt, 2.4 GHz).
 
 ## 6. Feedback DAC: b1 and b2 (eqs. 16, 23, 28)
 
@@ -105,7 +105,7 @@ little higher keeps 0.9 dB more at 5 MHz (open loop at 2.4 GHz, tt: 15.6 dB with
 - b1 (into node M): I_u1 = I_u2 / 8 = 4.8 uA. In band integrator 2 forces gm2 V_M + (2k-7) I_u2 = 0,
   so the b1 current is g_FB V_M with g_FB = gm2 I_u1 / I_u2 = 4.51 mS / 8 = 0.56 mS a side, and
   eq. 23 (R_BB large) gives |G_FB| = 4 g_FB (Z_RF + R_sw) = 4 x 0.56 mS x 84 ohm = 0.19 (measured
-  T0 = T024, the sign chosen in section 3). gm2 and the DAC currents both follow the constant-gm
+  T0 = -0.13, the sign chosen in section 3). gm2 and the DAC currents both follow the constant-gm
   core, so G_FB rests on ratios (R4, second review case 1).
 
 ## 7. Integrator 2, f_ns and zeta (eq. 17; R9)
@@ -124,13 +124,13 @@ Frozen-switch bench (`benches/noise.sp`; its method and translation are in its h
 
 | contributor | 2.4 GHz | 0.9 GHz |
 |---|---|---|
-| F_RF (source, LNTA, R_f, switch, drivers, bias) | FRF24 | FRF09 |
-| F_BB added (node M, bbgm, DAC, integrator 2) | FBB24 | FBB09 |
-| F = F_RF + F_BB | FT24 | FT09 |
-| nf_db = 10 log F + 0.91 | NF24 dB | NF09 dB |
+| F_RF (source, LNTA, R_f, switch, drivers, bias) | 1.674 | 1.612 |
+| F_BB added (node M, bbgm, DAC, integrator 2) | 0.033 | 0.023 |
+| F = F_RF + F_BB | 1.707 | 1.635 |
+| nf_db = 10 log F + 0.91 | 3.24 dB | 3.05 dB |
 
 F1 (the first stage: LNTA, R_f, switches, DAC) against its budget of 2: the largest parts at 2.4 GHz
-are the LNTA's PMOS and NMOS and R_f (NOISE_PARTS).
+are the LNTA's PMOS and NMOS and R_f (at tt, 2.4 GHz, relative to the source: LNTA PMOS 0.25, LNTA NMOS 0.23, R_f 0.14, cascode 0.013, bias resistors 0.009, switch 0.018, LO drivers 0.002; on the baseband side the DAC cells 0.024 and bbgm 0.009. F1 - 1 = 0.67 against the budget of 1: within it).
 
 ## 9. Common modes, power-down and wake-up (R2, R5, R6, R7; second review cases 1 and 3)
 
@@ -147,7 +147,12 @@ are the LNTA's PMOS and NMOS and R_f (NOISE_PARTS).
   node M, the RF node, integrator 2 and the outputs are pulled to VSS, their documented level.
   The DAC's code inputs are gated by its enable, so a toggling code draws nothing in power-down.
 - Wake-up: en -> 2-flop synchroniser -> bias_en; bias_ok -> lo_en, pre (switched precharge driver of
-  about 1 mA); cm_ok -> release, dac_en; SETTLE_CYCLES = 10 of CLK40 (250 ns) -> ready.
+  about 1 mA); cm_ok -> release, dac_en; SETTLE_CYCLES = 10 of CLK40 (250 ns), counted only while
+  lodrv's LO-activity flag lo_ok is high (second review case 2) -> ready.
+- Wake-up is not met yet (sign-off run 1: the gain settled 1.33 us after en at tt, ready rose 0.74 us
+  early): after the precharge releases node M, the LNTA servo's integrator, which starts from vss,
+  slews at 0.46 V/us, and node M's common mode sits at 0.11 V for a microsecond. A preset of the
+  integrator was tried and failed (failures, 17). Pending.
 
 ## 10. Logic power (R2)
 

@@ -1,5 +1,10 @@
 # dac3: 3-bit current-steering feedback DAC (one path)
 
+Changed after this first cut (lead, from the first stage's T0; `docs/design.md`, sections 3 and 6):
+the b1 unit is now 5 uA = b2/8 (source 4u/2u, sink 1u/1u; measured 4.72 uA at tt), and the code
+inputs are gated by en (NAND2 + inverter per bit) so that a toggling code draws nothing in
+power-down (`docs/failures.md`, 7). The tables below are the first cut's (b1 = 10 uA).
+
 `.subckt dac3 d0 d1 d2 m_p m_n i2_p i2_n vref vcm en vdd vss` (cells/dac3.spice)
 
 | port | meaning |

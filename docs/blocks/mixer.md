@@ -1,5 +1,9 @@
 # mixer: 25% quadrature NMOS passive mixer, node-M capacitors, power-down pull-downs
 
+Changed after this first cut (lead, for the gain row at 2.4 GHz; `docs/design.md`, sections 4 and 5):
+switches 96 um (wsw = 96u, ngsw = 32) and C_M = 43 units = 40.4 pF a phase. The tables below are the
+first cut's (144 um, 60 pF).
+
 Cell `cells/mixer.spice`, bench `benches/tb_mixer.sp` (open-loop first stage with an ideal
 transconductor and lodrv); R_on at every corner and the power-down level from `benches/tb_lodrv.sp`.
 
