@@ -117,6 +117,6 @@ signoff running eight at a time:
 The wakeup runs include the second review's case 2 run (LO starting 0.8 us after en, 2.3 us of
 transient: 36 CPU minutes). A whole run costs about 323 CPU-minutes, over the
 plan's 200: the closed-loop decks (rx, image) need the 2.4 GHz LO edges over 260 ns with about 600
-PSP transistors, and each wake-up run needs 1.5-2.3 us of transient. On 8 cores the run took about
-80 minutes of wall time; a 2-core machine would need about 162 minutes, over CI's 120 (listed on
+PSP transistors, and each wake-up run needs 1.5-2.3 us of transient. On 8 cores the spec check took 70 minutes
+of wall time (4204 s in the clean-clone CI run of commit e357d17); a 2-core machine would need about 162 minutes, over CI's 120 (listed on
 `signoff/pending` as sim_budget).

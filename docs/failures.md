@@ -91,4 +91,8 @@ Each entry names the run that showed it. "Open" means not fixed yet; it is then 
 18. **Open: at ss_cold and ss_hot ready never rose** (sign-off run 1): the sequence stopped before the
     settling count; not diagnosed yet (corners are the next issue's).
 19. **Open: at ss_hot the gain is 9.7 / 10.8 dB and S11 -3.8 / -4.1 dB** (2.4 / 0.9 GHz, sign-off run 1),
-    7 dB under tt; bbgm's gm2 is 3.66 mS there (4.51 at tt). Not diagnosed yet.
+    7 dB under tt; bbgm's gm2 is 3.66 mS there (4.51 at tt). The loss is in the first stage itself:
+    `stage1.sp` at ss_hot, 2.4 GHz (DAC off) gives G_BB 8.8 dB (15.6 at tt), the RF node 1.35 x EMF
+    (2.96 at tt) and 18 ohm with the switches running (32 at tt), while the LNTA alone holds
+    V_oc/EMF 3.59 there (`tb_lnta.sp`, with an ideal 0.3 V for vcm). A lead, not yet checked: in the
+    macro V_CM is vdd/4 = 0.27 V at 1.08 V, so the LNTA's NMOS sits at 0.27 V of VDS at 85 C.
