@@ -1,7 +1,6 @@
 # Hinrex: build and test entry points. Tools: ngspice 45 (with vlnggen), Verilator 5, signoff,
 # the IHP SG13G2 kit under $(PDK_ROOT).
 SHELL := /bin/bash
-ROOT := $(CURDIR)
 SEQ_SO := build/seq/seq_cosim.so
 VERILATOR_FLAGS := --binary --timing -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL
 

@@ -17,7 +17,6 @@ Hinrex pdown bench: power-down current and baseband levels, LO held high and hel
 .include $ROOT/benches/lib/macro.inc
 .model seq_rtl d_cosim(simulation="$ROOT/build/seq/seq_cosim.so" delay=10p)
 ven en 0 0
-.options method=gear reltol=1e-2 xtrtol=7
 * Liberty bound of the sequencer's leakage at 1.35 V, 125 C (above ff_hot): 0.1 uA (docs: design)
 .csparam i_logic_ua = 0.1
 

@@ -19,7 +19,6 @@ Hinrex wakeup bench: enable to settled gain, with the sequencer acting
 .include $ROOT/benches/lib/macro.inc
 .model seq_rtl d_cosim(simulation="$ROOT/build/seq/seq_cosim.so" delay=10p)
 ven en 0 pwl(0 0 {ten} 0 {ten + 50p} {vdd})
-.options method=gear reltol=1e-2 xtrtol=7
 .csparam ten = {ten}
 .csparam tstop = {1.5u + tlos}
 .csparam vemf = {vemf}

@@ -13,7 +13,3 @@ xdut rfin loip loin loqp loqn fbi2 fbi1 fbi0 fbq2 fbq1 fbq0 en clk40
 + outip outin outqp outqn bias_en lo_en pre dac_en clk_g bias_ok cm_ok lo_ok vdd 0 hinrex_core
 .ic v(xdut.mip)={vcm0} v(xdut.min)={vcm0} v(xdut.mqp)={vcm0} v(xdut.mqn)={vcm0}
 + v(outip)={vcm0} v(outin)={vcm0} v(outqp)={vcm0} v(outqn)={vcm0}
-* Tolerances: gear, reltol = 1e-2, and trtol kept at 7 with the XSPICE quantizer in the circuit
-* (xtrtol; ngspice otherwise drops trtol to 1). The rx bench at tt, 2.4 GHz, gave the same gain,
-* rejection and S11 within 0.02 dB at reltol = 1e-2 and 3e-3 (docs: failures, simulation cost).
-.options method=gear reltol=1e-2 xtrtol=7

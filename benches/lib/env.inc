@@ -1,10 +1,16 @@
 * Bench environment of the specification's measurement conditions (How each figure is measured,
 * Common). Included by the decks; the deck instantiates the DUT as xdut with the nets below.
 * Parameters from signoff: vdd, flo. From the deck: pdbm (tone power, dBm), tone2 (1 = second tone
-* at flo + 100 MHz on, 0 = off), lorun and lohigh (LO running or held, below).
+* at flo + 100 MHz on, 0 = off), lorun, lohigh and tlos (LO running, held, or started late; below).
 *
 * Nets: rfin, loip loin loqp loqn, fbi2 fbi1 fbi0, fbq2 fbq1 fbq0, clk40, outip outin outqp outqn,
 * vdd (the macro's supply only), 0.
+
+* Tolerances of every deck that includes this file: gear, reltol = 1e-2, and trtol kept at 7 with the
+* XSPICE quantizer and sequencer in the circuit (xtrtol; ngspice otherwise drops trtol to 1). The rx
+* bench at tt, 2.4 GHz, gave the same gain, rejection and S11 within 0.02 dB at reltol = 1e-2, 3e-3
+* and 1e-3 (docs: failures, simulation cost).
+.options method=gear reltol=1e-2 xtrtol=7
 
 * ---- supply of the macro (its current is the measured one; the bench elements below have their own)
 vdd vdd 0 {vdd}
@@ -22,13 +28,11 @@ cblk x1 x2 1
 vim x2 rfin 0
 cpad rfin 0 200f
 
-* ---- LO: four ideal clocks, 0 to vdd, 50% duty, 30 ps 10-90% edges (37.5 ps full ramp),
-* I+ at 0, Q+ at 90, I- at 180, Q- at 270 degrees. 50% duty at the half level: pw = T/2 - tr.
+* ---- LO: four ideal clocks, 0 to vdd, 50% duty, 30 ps 10-90% edges, I+ at 0, Q+ at 90, I- at 180,
+* Q- at 270 degrees.
 * The deck sets lorun (1: running; 0: all four inputs held at lohigh * vdd, power-down benches),
 * lohigh, and tlos: the LO runs from t = tlos on and is held at lohigh * vdd before (tlos = 0:
 * running from the start; the second review's case 2 starts it after en).
-.param tlo = {1 / flo}
-.param tre = 37.5p
 .param lo0 = {lohigh * vdd}
 * Breakpoint-free ideal clocks: v = vdd/2 (1 + tanh(s sin(w t - k pi/2))), s set so that the
 * 10-90% edge is 30 ps: s = 2 atanh(0.8) / (2 pi flo 30 ps).
