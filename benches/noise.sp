@@ -1,6 +1,6 @@
 Hinrex noise bench: DSB noise figure from .noise on the frozen mixer's linear equivalent
 * Specification, How each figure is measured: nf (noise.nf_db). Parameters from signoff: vdd, flo
-* (and the corner's models and .temp). Hand run: benches/run benches/noise.sp tt flo=2.4e9
+* (and the corner's models and .temp). Hand run: signoff sim signoff/blocks.toml BENCH --corner tt flo=2.4e9
 * (about 40-60 s of CPU, one thread).
 *
 * Method (the bench's own; derivation in the block notes of the noise bench).

@@ -8,7 +8,7 @@ Hinrex stage1 bench: the open-loop first stage, switches running, DAC off
 *   zrf_run_ohm   |V(rf)/I| at flo + 15 MHz: the RF node's impedance with the switches running
 *                 (LNTA output, R_f and source, in parallel with the N-path's in-band input impedance)
 * The LNTA's stand-alone Z_RF (switches not running) is the LNTA bench's (benches/tb_lnta.sp).
-* Design bench: not a sign-off row. Hand run: benches/run benches/stage1.sp tt flo=2.4e9
+* Design bench: not a sign-off row. Hand run: signoff sim signoff/blocks.toml BENCH --corner tt flo=2.4e9
 .param pdbm = -35
 .param lorun = 1
 .param tlos = 0

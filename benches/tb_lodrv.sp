@@ -11,8 +11,8 @@
 * power), ipd_ua (worse of the two power-down copies), ipdh_ua, ipdl_ua, vthr (threshold, V),
 * ron_ohm (mixer switch on-resistance, DC, VGS = vdd - 0.3 V, VSB = 0.3 V), vbb_pd_mv (node M in
 * power-down, LO held high).
-* Usage: benches/run benches/tb_lodrv.sp ff_hot flo=2.5e9
-*        benches/run benches/tb_lodrv.sp tt flo=2.4e9
+* Usage: signoff sim signoff/blocks.toml BENCH --corner ff_hot flo=2.5e9
+*        signoff sim signoff/blocks.toml BENCH --corner tt flo=2.4e9
 
 * flo (LO frequency) is given on the command line: flo=2.5e9 for the checks, 2.4e9 for power
 .param tper={1/flo}

@@ -16,7 +16,7 @@
 *               (LNTA model + switch drain capacitance), and crf_ff its capacitance
 *   p_lo_mw     lodrv supply power over whole LO cycles of the window
 *   ron_ohm     switch on-resistance from a DC bench at this corner (VGS = vdd - 0.3 V, VSB = 0.3 V)
-* Usage: benches/run benches/tb_mixer.sp tt flo=2.4e9      (and flo=0.9e9)
+* Usage: signoff sim signoff/blocks.toml BENCH --corner tt flo=2.4e9      (and flo=0.9e9)
 
 .param v_cm=0.3
 .param gm1=80m

@@ -24,8 +24,8 @@ First cut of the whole circuit in transistors, downconverting at the typical cor
 row met at both LO frequencies; corners, mismatch, layout, the behavioural model, the flow and the
 datasheet follow. Every unmet row and every part not built yet is listed in `signoff/pending`,
 which the sign-off run prints. The design's numbers, derived on this kit by the method, are in
-`docs/design.md`; the review findings and their runs in `docs/review.md`; the failures met in
-`docs/failures.md`.
+`doc/design.md`; the review findings and their runs in `doc/review.md`; the failures met in
+`doc/failures.md`.
 
 Results of sign-off run 1 (`signoff run signoff/hinrex.toml`, commit 3215801, 2026-12-19; its
 `spec/table.md`, schematic netlists, no layout yet). "Worst" is the worst corner; "missed" rows are on
@@ -93,7 +93,7 @@ ends with signoff's verdict line. CI (`.ci/run`) installs what is missing and ru
 | `benches/` | plain ngspice decks: rx, noise, power, pdown, wakeup, image (sign-off), the block benches `tb_*.sp`, `gmid.sp`, `stage1.sp`; `benches/run` runs one deck by hand at one corner |
 | `rtl/` | `seq.sv` (wake-up sequencer), `seq_cosim.v` (d_cosim wrapper), `tb_seq.sv` (its testbench) |
 | `signoff/` | `hinrex.toml` (cells, benches), the locked `hinrex.limits.toml`, `pending` |
-| `docs/` | `design.md` (the method's numbers on this kit), `review.md`, `failures.md`, `blocks/` (per-block notes) |
+| `doc/` | `design.md` (the method's numbers on this kit), `review.md`, `failures.md`, `blocks/` (per-block notes) |
 
 ## CPU time of each bench (one ngspice thread)
 

@@ -1,9 +1,9 @@
 # dac3: 3-bit current-steering feedback DAC (one path)
 
-Changed after this first cut (lead, from the first stage's T0; `docs/design.md`, sections 3 and 6):
+Changed after this first cut (lead, from the first stage's T0; `doc/design.md`, sections 3 and 6):
 the b1 unit is now 5 uA = b2/8 (source 4u/2u, sink 1u/1u; measured 4.72 uA at tt), and the code
 inputs are gated by en (NAND2 + inverter per bit) so that a toggling code draws nothing in
-power-down (`docs/failures.md`, 7). The tables below are the first cut's (b1 = 10 uA).
+power-down (`doc/failures.md`, 7). The tables below are the first cut's (b1 = 10 uA).
 
 `.subckt dac3 d0 d1 d2 m_p m_n i2_p i2_n vref vcm en vdd vss` (cells/dac3.spice)
 
@@ -61,7 +61,7 @@ I_u is 5 % under 10 uA at tt: the sinks run at VDS 0.29 V against the vref diode
 exactly 1:4 by geometry, which is what the loop gain uses (gm2 I_b1/I_b2).
 INL is zero without mismatch (identical unary cells into held nodes); mismatch samples not run.
 
-Commands (from /work/main): `benches/run benches/tb_dac3.sp tt` (CPU 46-57 s), same for `ss_cold`
+Commands (from /work/main): `signoff sim signoff/blocks.toml BENCH --corner tt` (CPU 46-57 s), same for `ss_cold`
 (56 s) and `ff_hot` (52 s). One thread.
 
 ## Open problems

@@ -92,7 +92,7 @@ by the lead (vdd/2 or the switch threshold).
 
 ## Bench and CPU times
 
-`benches/run benches/tb_lodrv.sp CORNER flo=2.5e9` (and `tt flo=2.4e9` for the power figure).
+`signoff sim signoff/blocks.toml BENCH --corner CORNER flo=2.5e9` (and `tt flo=2.4e9` for the power figure).
 flo has no default in the deck (a deck `.param` would override the command line). Three copies
 of lodrv + mixer on separate supply sources: running (overlap, width, power), en low with the LO
 held high, en low with the LO held low. 5 ns transient, 1 ps step. CPU time 11-15 s a corner (one

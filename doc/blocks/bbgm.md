@@ -61,7 +61,7 @@ frequency, pseudo-differential for the differential signal).
 | i_pd_ua (pd high, inputs at vss) | 0.002 | 0.00003 | 0.15 |
 
 gm2 spread tt to corners: +5 % (ss_cold), -4 % (ff_hot) with an ideal 10 uA; with the real bias block
-it follows the constant-gm current. Commands: `benches/run benches/tb_bbgm.sp tt` (CPU 5.8 s),
+it follows the constant-gm current. Commands: `signoff sim signoff/blocks.toml BENCH --corner tt` (CPU 5.8 s),
 `ss_cold` (8.1 s), `ff_hot` (7.1 s).
 
 ## Open problems

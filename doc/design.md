@@ -5,7 +5,7 @@ IEEE TCAS-I, 2018; "the method", equation numbers as there), with the specificat
 design review's findings R1-R9. Each number below names the run that made it: a deck of `benches/`
 and a corner, run by hand with `benches/run DECK CORNER [flo=...]` (one ngspice thread), unless a
 sign-off run is named. Per-block detail (every device size and its reason, the block benches, the
-failures met) is in `docs/blocks/*.md`.
+failures met) is in `doc/blocks/*.md`.
 
 ## 1. Targets from the specification
 
@@ -53,7 +53,7 @@ The product that sets the first stage's gain is the open-circuit voltage per EMF
 V_oc/EMF ~ K / (G R_s + K R_s Y_f) with K = (gm1 - Y_f)/(g_ds + Y_f + jwC_out),
 Y_f = 1/R_f + jwC_gd: at 2.4 GHz wC_gd(MN) is as large as 1/R_f, so even K -> infinity gives
 1/(R_s |Y_f|) = 6.2. The LNTA's second cut raised V_oc/EMF at 2.4 GHz from 3.05 to 4.16 (PMOS
-cascode, R_f 440 -> 610 ohm, denser MN, 10 pF gate coupling; sweep in `docs/blocks/lnta.md`).
+cascode, R_f 440 -> 610 ohm, denser MN, 10 pF gate coupling; sweep in `doc/blocks/lnta.md`).
 More current does not help (capacitance scales with it: 7.6 mA gave 3.35).
 
 With G_BB = 1.11 gm1 Z_RF Z_sh/(Z_RF + R_sw + Z_sh) (eq. 22, R_BB large) the method's T0 = G_BB/G1 - 1
@@ -120,7 +120,7 @@ closed in every rx run; its in-band shaping is the model's to quantify (pending)
 ## 8. Noise split (eqs. 19-20; R3)
 
 Frozen-switch bench (`benches/noise.sp`; its method and translation are in its header and in
-`docs/blocks/noise.md`), tt:
+`doc/blocks/noise.md`), tt:
 
 | contributor | 2.4 GHz | 0.9 GHz |
 |---|---|---|
@@ -138,11 +138,11 @@ are the LNTA's PMOS and NMOS and R_f (at tt, 2.4 GHz, relative to the source: LN
   node, integrator 2 and the outputs sit there when running.
 - One DC loop holds node M's common mode: the LNTA's servo on its PMOS gate, through the switches,
   which join the RF node and node M at DC (second review case 3). The DAC has no common-mode feedback;
-  its sinks are fixed copies of the reference that also sets its sources (`docs/blocks/dac3.md`).
+  its sinks are fixed copies of the reference that also sets its sources (`doc/blocks/dac3.md`).
 - Integrator 2's output level: diode-connected PMOS loads in bbgm set the outputs to the input common
   mode (1 kohm common-mode resistance), cross-coupled loads restore the differential resistance.
 - bbgm's input sources are fed from a regulated node set by a replica at the input common mode, so
-  gm2 follows the constant-gm current, not VDD - V_CM (second review case 1; `docs/blocks/bbgm.md`).
+  gm2 follows the constant-gm current, not VDD - V_CM (second review case 1; `doc/blocks/bbgm.md`).
 - Power-down: en low clears the sequencer at once; bias, LNTA, drivers, gm stages and DACs are cut;
   node M, the RF node, integrator 2 and the outputs are pulled to VSS, their documented level.
   The DAC's code inputs are gated by its enable, so a toggling code draws nothing in power-down.
@@ -170,4 +170,4 @@ Measured CPU minutes of one run (this machine, one ngspice thread, tt): see the 
 closed-loop decks start from the precharged state (.ic on node M and integrator 2, the rest from the
 operating point) and use gear with reltol = 1e-2 and trtol kept at 7 with the XSPICE quantizer in
 the circuit; at tt, 2.4 GHz the rx figures agreed within 0.02 dB for reltol = 1e-2, 3e-3 and 1e-3
-(`docs/failures.md`, simulation cost).
+(`doc/failures.md`, simulation cost).

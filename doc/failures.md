@@ -24,7 +24,7 @@ Each entry names the run that showed it. "Open" means not fixed yet; it is then 
 4. **The planned NOR3 gating gave no pulse at ss_cold, 2.5 GHz** (`tb_lodrv.sp`, ss_cold). Cause:
    three series PMOS (126 uA/um at ss_cold) took 60 ps of the 100 ps pulse, and each further stage ate
    more. Fix: the 25% pulse is formed by a NAND one stage before the switch gate; only 50% clocks
-   cross the other stages (`docs/blocks/lodrv.md`).
+   cross the other stages (`doc/blocks/lodrv.md`).
 5. **Open: overlap at ff_hot and narrow pulses at ss_cold.** -6.3 ps overlap at ff_hot, 15.5% width at
    the switch threshold at ss_cold (`tb_lodrv.sp`, 2.5 GHz). Every skew tried moved ss_cold three times
    as far as ff_hot.

@@ -1,6 +1,6 @@
 # mixer: 25% quadrature NMOS passive mixer, node-M capacitors, power-down pull-downs
 
-Changed after this first cut (lead, for the gain row at 2.4 GHz; `docs/design.md`, sections 4 and 5):
+Changed after this first cut (lead, for the gain row at 2.4 GHz; `doc/design.md`, sections 4 and 5):
 switches 96 um (wsw = 96u, ngsw = 32) and C_M = 43 units = 40.4 pF a phase. The tables below are the
 first cut's (144 um, 60 pF).
 
@@ -103,7 +103,7 @@ window (one 5 MHz period, 481 / 181 RF periods); amplitudes by projection on sin
 with all four switches off (drain capacitance on rf); zin_ohm is |V(rf)|/|gm1 vin| at the tone with
 the mixer running (Z_RF in parallel with the mixer's input). Node M's mean sits at 300-301 mV.
 
-Commands: `benches/run benches/tb_mixer.sp tt flo=2.4e9` and `... tt flo=0.9e9` (flo has no
+Commands: `signoff sim signoff/blocks.toml BENCH --corner tt flo=2.4e9` and `... tt flo=0.9e9` (flo has no
 default in the deck). Transient 300 ns, 10 ps maximum step.
 
 ## Open problems
