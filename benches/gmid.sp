@@ -1,11 +1,4 @@
-* gm/ID characterisation of sg13_lv for the LNTA and the bias mirrors
-* NMOS at VDS = 0.3 V (the LNTA output sits at V_CM = 0.3 V), PMOS at VSD = 0.9 V.
-* Devices: the LNTA length candidates (W = 20u, 2u fingers, as in the LNTA) and the L = 1u mirror
-* devices of the bias distribution. For each device and gm/ID target the deck prints VGS, ID/W,
-* gm/gds, fT = gm/(2 pi Cgg) (Cgg with overlaps) and eta = S_id/(4 k T gm) from the model's
-* channel-noise output, then eq. 20 of the method gives the minimum gm1.
-* The LNTA uses L = 0.13u for both devices (XN1, XP1) at gm/ID = 9 (NMOS) and 6.5 (PMOS): the
-* summary lines eta_n, eta_p and gm1_min_ms are taken there (set in the control block below).
+* gm/ID characterisation of sg13_lv
 .param w=20u nf=10
 XN1 dn1 g  0   0   sg13_lv_nmos w={w}  l=0.13u ng={nf}
 XN2 dn2 g  0   0   sg13_lv_nmos w={w}  l=0.2u  ng={nf}

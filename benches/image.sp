@@ -1,17 +1,10 @@
-Hinrex image bench: image rejection of I + jQ at node M, one mismatch sample a run
-* Specification, How each figure is measured: image (stretch). One -35 dBm tone at flo + 5 MHz
-* (flo = 2.4 GHz), loops closed, untrimmed; signoff draws the mismatch sample (fixed seeds). Same
-* settled start and 200 ns coherent window as the rx bench.
-* I = V(mip) - V(min), Q = V(mqp) - V(mqn). With the specification's LO phase order (Q+ at 90
-* degrees, lagging I+), the 25% pulses give Q = -sin where I = cos for a tone above the LO, so
-* the wanted tone lies at -5 MHz of I + jQ and its image at +5 MHz (docs: review, image definition).
-* Prints irr_db = 20 log10(|wanted| / |image|) = the -5 MHz over the +5 MHz component, and both
-* components (z_m5, z_p5) so that the sign convention can be read off the log.
+Hinrex image bench: image rejection, one mismatch sample
 .param pdbm = -35
+.param qper = 2.5n
 .param dacon = 1
 .param lorun = 1
-.param tlos = 0
-.param lohigh = 1
+.param tlos = 1n
+.param lohigh = 0
 .param tone2 = 0
 .include $ROOT/cells/hinrex.spice
 .include $ROOT/benches/lib/env.inc

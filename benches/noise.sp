@@ -1,50 +1,4 @@
-Hinrex noise bench: DSB noise figure from .noise on the frozen mixer's linear equivalent
-* Specification, How each figure is measured: nf (noise.nf_db). Parameters from signoff: vdd, flo
-* (and the corner's models and .temp). Hand run: signoff sim signoff/blocks.toml BENCH --corner tt flo=2.4e9
-* (about 40-60 s of CPU, one thread).
-*
-* Method (the bench's own; derivation in the block notes of the noise bench).
-* The mixer is frozen in phase I+: the LO inputs are held at DC (loip = loqn = vdd, loin = loqp = 0),
-* so that the macro's own LO gating gives gip high and gqp, gin, gqn low. .noise cannot translate
-* frequency, so the netlist holds two disjoint copies of the macro's blocks, each a linear
-* equivalent at its own frequency, tied together by the 4-phase 25 % N-path relations
-* (gamma = 2/pi^2; "A Systematic Design Method for Direct Delta-Sigma Receivers", Section III-D,
-* eqs. 21-26):
-*
-*  RF copy, seen at f_rf = flo + 5 MHz: 50 ohm source, ideal DC block, 200 fF pad, LNTA, LO gating
-*   and drivers (DC), the mixer with switch I+ on; the three off switches' node-M sides at V_CM
-*   (C_M is a short at RF). The on switch's node-M side is terminated in the N-path's in-band
-*   impedance translated to RF:  Z_t = gamma Z_BB(5 MHz) || Z_sh,  Z_BB = the node-M half-circuit
-*   (differential-mode) impedance with the loop closed and the RF side removed, from the BB copy;
-*   Z_sh = 1 / (sum_{i=3,7,11,15} 1/(i^2 Z_s*(i flo)) + sum_{i=5,9,13} 1/(i^2 Z_s(i flo))), eq. 26,
-*   Z_s = R_sw + Z_RF measured by AC at the switch's node-M side of this copy (termination open).
-*   The termination is noiseless (VCCS conductance, ideal C or L) and realised at f_rf only.
-*   F_RF = 1 + (N_t - N_t,src) / (4 k T0 R_s |V_t/E|^2): every RF-side contributor (source, LNTA,
-*   R_f, bias, LO drivers, the on switch) reaches node M through the termination, so the ratio at
-*   V_t equals the ratio at node M.
-*  Translation RF -> BB: V(M+) - V(M-) at 5 MHz = (pi/sqrt 2) V_t(f_rf). The conversion gain of the
-*   linear model is G = (pi/sqrt 2) |V_t / E| (printed as gain_lin_db, to compare with rx.gain_db).
-*  BB copy, seen at 5 MHz: node M (mixer cell with its C_M, switches off), two bbgm, integrator 2's
-*   C_2, two DACs at the static mid code 4 (d2 d1 d0 = 1 0 0, their transistors and bias real and
-*   noisy), V_CM block with its node-M sense resistors, bias, output loads as in the rx bench. The
-*   RF side as seen from node M (translated the other way) is a noiseless conductance on each
-*   node-M net to V_CM: G_up = gamma Re(1/Z_s(flo) + 1/Z_sh) (a real signal on one path sees only
-*   the real part of the RF admittance; the imaginary part couples I into Q and is neglected).
-*   Quantizer + DAC = noiseless VCCS from V(outip) - V(outin): per side d i/d v = 2 I_u / delta,
-*   delta = 200 mV / 7, I_u the unit currents measured in the DAC at this corner; b1 into node M,
-*   b2 into integrator 2, polarities as the macro's top level wires them. The static residue
-*   (2k - 7) I_u of code 4 is cancelled by noiseless bench currents; the rest (source/sink
-*   imbalance) shows as node M's operating-point error vm_op_err_mv, held by G_up to V_CM.
-*   F_BB_added = N_M,BB / (2 4 k T0 R_s G^2): the source's noise reaches the I output from both
-*   sidebands (DSB), hence the 2.
-*  nf_db = 10 log10(F_RF + F_BB_added) + 10 log10(pi^2/8).
-*  Reference temperature T0 = 290 K for the source; circuit at the corner's temperature.
-*
-* Neglected (stated): noise folded from LO harmonics other than by the 0.91 dB term; I-Q coupling
-* through the reactive part of the RF node; the LO's finite edges and pulse width (switch frozen
-* fully on); quantizer and DAC delay (0.5 ns + half a 2.5 ns hold: about 3 degrees at 5 MHz) and
-* the quantizer's signal-dependent gain (unity gain taken); harmonics of eq. 26 above the 15th;
-* DAC switching noise (the DAC sits at a static code).
+Hinrex noise bench: DSB noise figure, frozen switches
 
 .param fbb = 5e6
 .param frf = {flo + fbb}
@@ -67,17 +21,19 @@ vcmb vcmb 0 {vcmb}
 
 * ================= RF copy (f_rf) ===============================================================
 xbias_r vdd vbn_r vb_r vbp_r vref_r bok_r vdd 0 bias
-xvcm_r vdd 0 vcm_r cms_r cmok_r vcmb vcmb vcmb vcmb vcmb vcmb vcmb vcmb vdd 0 vcm
+xvcm_r vdd 0 vcm_r vcm_r cms_r cmok_r vcmb vcmb vcmb vcmb vcmb vcmb vcmb vcmb pbus_r pbus_r vdd 0 vcm
 * source: EMF (ac 1) + 50 ohm (the reference contributor), ideal DC block, 200 fF pad
 vemf_r s_r 0 dc 0 ac 1
 rsrc_r s_r x1_r 50
 cblk_r x1_r rfin_r 1
 cpad_r rfin_r 0 200f
-xlnta_r rfin_r rf_r vbn_r vcm_r vdd vdd 0 lnta
+xlnta_r rfin_r rf_r rf_r vbn_r vcm_r vdd 0 vdd 0 lnta
 * LO held: loip = vdd, loin = 0, loqp = 0, loqn = vdd -> gip high, the others low
 xlo_r vdd 0 0 vdd vdd gip_r gqp_r gin_r gqn_r lok_r vdd 0 lodrv
 * mixer with C_M removed (ncm -> 0): the on switch's node-M side carries the translated termination
 xmix_r rf_r gip_r gqp_r gin_r gqn_r mt_r vcmb vcmb vcmb 0 0 mixer ncm=1e-6
+* wire loads as in cells/hinrex.spice
+cw_rf_r rf_r 0 15f
 * termination Z_t (noiseless): conductance gt_r, and ct_r (B > 0) or lt_r with a DC block (B < 0)
 gt_r mt_r vcmb mt_r vcmb 1e-3
 ct_r mt_r vcmb 1e-18
@@ -88,10 +44,18 @@ iz_r vcmb mt_r dc 0 ac 0
 
 * ================= BB copy (5 MHz) ==============================================================
 xbias_b vdd vbn_b vb_b vbp_b vref_b bok_b vdd 0 bias
-xvcm_b vdd 0 vcm_b cms_b cmok_b mip min mqp mqn outip outin outqp outqn vdd 0 vcm
+xvcm_b vdd 0 vcm_b vcm_b cms_b cmok_b mip min mqp mqn outip outin outqp outqn pbus_b pbus_b vdd 0 vcm
 * mixer: all four switches off, RF side at V_CM; node-M capacitors C_M are the cell's
 vrfb rfb vcmb 0
 xmix_b rfb 0 0 0 0 mip mqp min mqn 0 0 mixer
+cw_mip mip 0 20f
+cw_mqp mqp 0 20f
+cw_min min 0 20f
+cw_mqn mqn 0 20f
+cw_oip outip 0 30f
+cw_oin outin 0 30f
+cw_oqp outqp 0 30f
+cw_oqn outqn 0 30f
 xgmi mip min outip outin vb_b 0 vdd 0 bbgm
 xgmq mqp mqn outqp outqn vb_b 0 vdd 0 bbgm
 * DACs at code 4 (d0 d1 d2 = 0 0 1), wired as the top level wires them

@@ -1,12 +1,7 @@
-Hinrex pdown bench: power-down current and baseband levels, LO held high and held low
-* Specification, How each figure is measured: pdown_current, pdown_levels. en low from the start,
-* the 40 MHz reference clock running, LO held (first all four LO inputs high, then all low); the
-* current is the mean of the macro's VDD source over 200 ns (eight CLK40 cycles) after 1 us in
-* power-down, the worse of the two LO states. The sequencer runs as RTL and draws nothing in
-* simulation: its leakage is added from Liberty (i_logic_ua; docs: design, logic power).
-* bb_dev_mv: the largest distance of node M (four nets), integrator 2 and the outputs (four nets)
-* from their documented power-down level, VSS, over the same window, both LO states.
+Hinrex pdown bench: power-down current and levels
 .param pdbm = -35
+* quantizer idle (one edge): with the outputs at VSS its code is static, and the DAC code is gated by en
+.param qper = 1
 .param tone2 = 0
 .param flo = 2.4e9
 .param lorun = 0

@@ -1,15 +1,10 @@
-Hinrex power bench: supply power with the loops running, LO 2.4 GHz, typical corner
-* Specification, How each figure is measured: power. Mean current of the macro's VDD source times
-* VDD over 100 ns from 100 ns on (240 LO cycles at 2.4 GHz, 40 quantizer cycles), loops closed with
-* the -35 dBm tone at flo + 5 MHz, settled start as the rx bench. Bench loads, quantizers and the
-* sequencer's RTL draw nothing from this source; the sequencer's logic power is added from its
-* Liberty figure (p_logic_mw below; the logic runs as RTL, docs: design, logic power).
-* Prints p_mw (total), p_analog_mw (transistors simulated), p_logic_mw (Liberty).
+Hinrex power bench: supply power, loops running
 .param pdbm = -35
+.param qper = 2.5n
 .param dacon = 1
 .param lorun = 1
-.param tlos = 0
-.param lohigh = 1
+.param tlos = 1n
+.param lohigh = 0
 .param tone2 = 0
 .include $ROOT/cells/hinrex.spice
 .include $ROOT/benches/lib/env.inc

@@ -1,28 +1,26 @@
-Hinrex rx bench: conversion gain, rejection and S11 from one closed-loop transient
-* Specification, How each figure is measured: gain, reject, s11. Two -35 dBm tones at flo + 5 MHz and
-* flo + 100 MHz; I and Q loops closed by the bench's 3-bit 400 MHz quantizers; each output pair loaded
-* by a copy of the baseband transconductor. The macro runs in its operating state from a settled,
-* precharged start (benches/lib/core_run.inc); the coherent window is the 200 ns from 60 ns on (one period of 5 MHz,
-* twenty of 100 MHz, a whole number of LO cycles at 0.9 and 2.4 GHz).
-* Prints gain_db (the weaker of I and Q), rej_db (the smaller of I and Q), s11_db, and each path's.
+Hinrex rx bench: gain, rejection and S11
 .param pdbm = -35
+.param qper = 2.5n
 .param dacon = 1
 .param lorun = 1
-.param tlos = 0
-.param lohigh = 1
+.param tlos = 1n
+.param lohigh = 0
 .param tone2 = 1
+.param tmx = 25p
 .include $ROOT/cells/hinrex.spice
 .include $ROOT/benches/lib/env.inc
 
 .include $ROOT/benches/lib/core_run.inc
 .csparam flo = {flo}
 .csparam vemf = {vemf}
+.csparam tmx = {tmx}
 
 .control
 set num_threads=1
-save v(xdut.mip) v(xdut.min) v(xdut.mqp) v(xdut.mqn) v(rfin) i(vim)
-tran 2.5p 260n 60n 10p
+save v(xdut.mip) v(xdut.min) v(xdut.mqp) v(xdut.mqn) v(rfin) i(vim) v(xdut.vcm) v(outip) v(outin) v(outqp) v(outqn)
+tran 2.5p 260n 60n $&tmx
 linearize
+source $ROOT/benches/lib/settled.ctl
 let t = time
 let di = v(xdut.mip) - v(xdut.min)
 let dq = v(xdut.mqp) - v(xdut.mqn)
@@ -56,9 +54,12 @@ echo "gain_i_db = $&gain_i_db"
 echo "gain_q_db = $&gain_q_db"
 echo "rej_i_db = $&rej_i_db"
 echo "rej_q_db = $&rej_q_db"
-echo "gain_db = $&gain_db"
-echo "rej_db = $&rej_db"
-echo "s11_db = $&s11_db"
+* no figure unless node M is settled at V_CM
+if settled > 0.5
+  echo "gain_db = $&gain_db"
+  echo "rej_db = $&rej_db"
+  echo "s11_db = $&s11_db"
+end
 shell sh $ROOT/benches/lib/cpu.sh
 .endc
 .end

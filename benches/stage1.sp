@@ -1,15 +1,6 @@
-Hinrex stage1 bench: the open-loop first stage, switches running, DAC off
-* The first stage on its own (the method's eqs. 21-27; design review R1): the macro at its operating
-* point with dac_en low (both DAC arrays cut, the loop open), the LO running, a -35 dBm tone at
-* flo + 5 MHz from the 50 ohm source, and a small test current (iinj, 20 uA peak) into the RF node at
-* flo + 15 MHz. Over the 200 ns window from 60 ns on it prints:
-*   gbb_db        open-loop G_BB at 5 MHz: 20 log10(|V(mip) - V(min)| / EMF), the weaker of I and Q
-*   vrf_per_emf   the RF node's amplitude at flo + 5 MHz per EMF
-*   zrf_run_ohm   |V(rf)/I| at flo + 15 MHz: the RF node's impedance with the switches running
-*                 (LNTA output, R_f and source, in parallel with the N-path's in-band input impedance)
-* The LNTA's stand-alone Z_RF (switches not running) is the LNTA bench's (benches/tb_lnta.sp).
-* Design bench: not a sign-off row. Hand run: signoff sim signoff/blocks.toml BENCH --corner tt flo=2.4e9
+Hinrex stage1 bench: open-loop first stage
 .param pdbm = -35
+.param qper = 2.5n
 .param lorun = 1
 .param tlos = 0
 .param lohigh = 1

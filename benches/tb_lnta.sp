@@ -4,14 +4,15 @@
 * in-band checks a resistor rl (noiseless, AC-coupled) stands for the mixer, solved at each frequency for
 * |A| = |V(rfout)/V(rfin)| = 5.5, 6 and 7 (the closed loop sets A ~ G1/1.11). The servo sees 280 pF through
 * 20 ohm (node M through the switches) in its own checks. i_ma is the whole LNTA supply (core, replica, servo).
-* vbn comes from the bias cell (own supply Vdb, not counted in i_ma).
+* vbn comes from the bias cell (own supply Vdb, not counted in i_ma). vcm = vdd/4 as the vcm cell gives;
+* fb joined to rfout and pre low, as in cells/hinrex.spice when running.
 .param rl=1e12
 Vdl vddl 0 {vdd}
-Vcm vcm 0 dc 0.3 ac 0 pulse(0.3 0.31 1u 10n 10n 1 2)
+Vcm vcm 0 dc {vdd/4} ac 0 pulse({vdd/4} {vdd/4+0.01} 1u 10n 10n 1 2)
 Ven en 0 {vdd}
 Vdb vddb 0 {vdd}
 X2 en vbn vb vbp vref bok vddb 0 bias
-X1 rfin rfout vbn vcm en vddl 0 lnta
+X1 rfin rfout rfout vbn vcm en 0 vddl 0 lnta
 * source and pad
 Vs src 0 dc 0 ac 1
 Rs src ps 50
@@ -50,6 +51,41 @@ let itrim_ua = 1e6*@n.x1.xmnt.nsg13_lv_nmos[ids]
 let irep_ua = 1e6*@n.x1.xmnr.nsg13_lv_nmos[ids]
 let itail_ua = -1e6*@n.x1.xm5.nsg13_lv_pmos[ids]
 print gmn_ms gmp_ms ro_ohm vgn vgp vso itrim_ua irep_ua itail_ua
+* --- headroom: |VDS| - VDSAT of every biased device (switches and power-down devices left out) ---
+let hm = 1e3*(abs(@n.x1.xmn.nsg13_lv_nmos[vds]) - abs(@n.x1.xmn.nsg13_lv_nmos[vdss]))
+set hd_mn = $&hm
+let hm = 1e3*(abs(@n.x1.xmc.nsg13_lv_pmos[vds]) - abs(@n.x1.xmc.nsg13_lv_pmos[vdss]))
+set hd_mc = $&hm
+let hm = 1e3*(abs(@n.x1.xmp.nsg13_lv_pmos[vds]) - abs(@n.x1.xmp.nsg13_lv_pmos[vdss]))
+set hd_mp = $&hm
+let hm = 1e3*(abs(@n.x1.xmb1.nsg13_lv_pmos[vds]) - abs(@n.x1.xmb1.nsg13_lv_pmos[vdss]))
+set hd_mb1 = $&hm
+let hm = 1e3*(abs(@n.x1.xmb2.nsg13_lv_pmos[vds]) - abs(@n.x1.xmb2.nsg13_lv_pmos[vdss]))
+set hd_mb2 = $&hm
+let hm = 1e3*(abs(@n.x1.xmbs.nsg13_lv_nmos[vds]) - abs(@n.x1.xmbs.nsg13_lv_nmos[vdss]))
+set hd_mbs = $&hm
+let hm = 1e3*(abs(@n.x1.xmpr.nsg13_lv_pmos[vds]) - abs(@n.x1.xmpr.nsg13_lv_pmos[vdss]))
+set hd_mpr = $&hm
+let hm = 1e3*(abs(@n.x1.xmnr.nsg13_lv_nmos[vds]) - abs(@n.x1.xmnr.nsg13_lv_nmos[vdss]))
+set hd_mnr = $&hm
+let hm = 1e3*(abs(@n.x1.xmnt.nsg13_lv_nmos[vds]) - abs(@n.x1.xmnt.nsg13_lv_nmos[vdss]))
+set hd_mnt = $&hm
+let hm = 1e3*(abs(@n.x1.xm1.nsg13_lv_pmos[vds]) - abs(@n.x1.xm1.nsg13_lv_pmos[vdss]))
+set hd_m1 = $&hm
+let hm = 1e3*(abs(@n.x1.xm2.nsg13_lv_pmos[vds]) - abs(@n.x1.xm2.nsg13_lv_pmos[vdss]))
+set hd_m2 = $&hm
+let hm = 1e3*(abs(@n.x1.xm3.nsg13_lv_nmos[vds]) - abs(@n.x1.xm3.nsg13_lv_nmos[vdss]))
+set hd_m3 = $&hm
+let hm = 1e3*(abs(@n.x1.xm4.nsg13_lv_nmos[vds]) - abs(@n.x1.xm4.nsg13_lv_nmos[vdss]))
+set hd_m4 = $&hm
+let hm = 1e3*(abs(@n.x1.xm5.nsg13_lv_pmos[vds]) - abs(@n.x1.xm5.nsg13_lv_pmos[vdss]))
+set hd_m5 = $&hm
+let hm = 1e3*(abs(@n.x1.xm6.nsg13_lv_pmos[vds]) - abs(@n.x1.xm6.nsg13_lv_pmos[vdss]))
+set hd_m6 = $&hm
+let hm = 1e3*(abs(@n.x1.xm7.nsg13_lv_nmos[vds]) - abs(@n.x1.xm7.nsg13_lv_nmos[vdss]))
+set hd_m7 = $&hm
+let gcv = v(x1.gc)
+set gc_v = $&gcv
 set gm1_ms = $&gm1_ms
 set i_ma = $&i_ma
 set vout_dc = $&vout_dc
@@ -200,5 +236,22 @@ echo "servo_bw_hz = $servo_bw_khz"
 echo "servo_ovs_pct = $servo_ovs_pct"
 echo "servo_tset_ns = $servo_tset_ns"
 echo "ipd_ua = $ipd_ua"
+echo "vds_margin_mv_mn = $hd_mn"
+echo "vds_margin_mv_mc = $hd_mc"
+echo "vds_margin_mv_mp = $hd_mp"
+echo "vds_margin_mv_mb1 = $hd_mb1"
+echo "vds_margin_mv_mb2 = $hd_mb2"
+echo "vds_margin_mv_mbs = $hd_mbs"
+echo "vds_margin_mv_mpr = $hd_mpr"
+echo "vds_margin_mv_mnr = $hd_mnr"
+echo "vds_margin_mv_mnt = $hd_mnt"
+echo "vds_margin_mv_m1 = $hd_m1"
+echo "vds_margin_mv_m2 = $hd_m2"
+echo "vds_margin_mv_m3 = $hd_m3"
+echo "vds_margin_mv_m4 = $hd_m4"
+echo "vds_margin_mv_m5 = $hd_m5"
+echo "vds_margin_mv_m6 = $hd_m6"
+echo "vds_margin_mv_m7 = $hd_m7"
+echo "vgc_v = $gc_v"
 .endc
 .end

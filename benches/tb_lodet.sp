@@ -1,9 +1,4 @@
-Hinrex lodrv bench: the LO-activity flag lo_ok (second review, case 2)
-* lodrv with its switch-gate loads; the LO runs for 100 ns and is then held (I+ and Q+ high, I- and
-* Q- low, so gqp sticks high), en high throughout. Prints t_up (lo_ok rising after the LO starts),
-* t_dn (falling after it stops), vmin_run (lo_ok's lowest level while running, 40-95 ns) and
-* vmax_held (highest level 70-100 ns after the stop). Hand run:
-* signoff sim signoff/blocks.toml BENCH --corner CORNER flo=0.8e9 (and 2.5e9); a few seconds each.
+Hinrex lodet bench: the LO-activity flag
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 .param tlo = {1 / flo}

@@ -1,18 +1,4 @@
-* tb_lodrv: 25% pulse gating and drivers, loaded by the mixer's switch gates
-* Three copies of lodrv + mixer, each on its own supply source:
-*   run : en high, LO running at flo: pulse overlap and width, supply power
-*   pdh : en low, LO held high (all four inputs at vdd), mixer pd high: power-down current
-*   pdl : en low, LO held low (all four inputs at 0), mixer pd high: power-down current
-* Overlap and width are read at the switch threshold V_CM + Vth (Vth of the mixer's switch
-* geometry with VSB = 0.3 V, from an operating point at the corner), width also at vdd/2.
-* Figures: overlap_ps (largest overlap of adjacent pulses at the switch threshold, 0 if none),
-* gap_ps (smallest gap, negative = overlap), width_pct (narrowest pulse at the threshold, % of
-* the LO period), width50_pct (at vdd/2), trise_ps (gate 10-90%), p_lo_mw (running copy's supply
-* power), ipd_ua (worse of the two power-down copies), ipdh_ua, ipdl_ua, vthr (threshold, V),
-* ron_ohm (mixer switch on-resistance, DC, VGS = vdd - 0.3 V, VSB = 0.3 V), vbb_pd_mv (node M in
-* power-down, LO held high).
-* Usage: signoff sim signoff/blocks.toml BENCH --corner ff_hot flo=2.5e9
-*        signoff sim signoff/blocks.toml BENCH --corner tt flo=2.4e9
+* lodrv bench: pulse timing, power, power-down current
 
 * flo (LO frequency) is given on the command line: flo=2.5e9 for the checks, 2.4e9 for power
 .param tper={1/flo}

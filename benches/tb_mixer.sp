@@ -1,22 +1,4 @@
-* tb_mixer: open-loop first stage, mixer + lodrv driven by an ideal RF transconductor
-* The LNTA is modelled (bench only) by a VCCS of gm1 = 80 mS from the matched input node, with an
-* output resistance of 300 ohm to V_CM and 0.1 pF on the RF node. The 300 ohm to an ideal 0.3 V
-* source also holds rf at V_CM, standing in for the LNTA's servo. No DAC, no R_BB: node M carries only
-* C_M, started at V_CM by .ic.
-* RF source: EMF of 10 mV at flo + 5 MHz in series with 50 ohm into a 50 ohm match (the LNTA input),
-* so vin = EMF/2.
-* Figures:
-*   gbb_db      20 log10 |V(mip) - V(min)| at 5 MHz / EMF (the specification's gain definition,
-*               open loop), from a coherent 200 ns window after 100 ns of settling
-*   gbbq_db     the same for Q (mqp - mqn)
-*   gbb_vin_db  the same over vin (the node at the transconductor's input)
-*   zin_ohm     |V(rf)| at flo + 5 MHz / |gm1 vin|: the RF node's total impedance with the mixer
-*               running (Z_RF in parallel with the mixer's input), same window
-*   zrf_ohm     standalone Z_RF at flo: AC of a second copy with the four switches held off
-*               (LNTA model + switch drain capacitance), and crf_ff its capacitance
-*   p_lo_mw     lodrv supply power over whole LO cycles of the window
-*   ron_ohm     switch on-resistance from a DC bench at this corner (VGS = vdd - 0.3 V, VSB = 0.3 V)
-* Usage: signoff sim signoff/blocks.toml BENCH --corner tt flo=2.4e9      (and flo=0.9e9)
+* mixer bench: open-loop first stage with an ideal transconductor
 
 .param v_cm=0.3
 .param gm1=80m

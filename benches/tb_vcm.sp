@@ -8,7 +8,7 @@ vdda vdda 0 {vdd}
 vddb vddb 0 {vdd}
 ven en 0 {vdd}
 vpre pre 0 pwl(0 0 {tpre} 0 {tpre+0.1n} {vdd} 800n {vdd} 800.1n 0)
-Xa en pre vcm cms cmok mip min mqp mqn oip oin oqp oqn vdda 0 vcm
+Xa en pre vcm vcm cms cmok mip min mqp mqn oip oin oqp oqn pbus pbus vdda 0 vcm
 cm1 mip 0 60p
 cm2 min 0 60p
 cm3 mqp 0 60p
@@ -19,11 +19,11 @@ co3 oqp 0 17p
 co4 oqn 0 17p
 * light load on vcm: 2 uA to vss (the LNTA servo input is a gate)
 ivl vcm 0 2u
-Xb 0 vddb vcmb cmsb cmokb b1 b2 b3 b4 b5 b6 b7 b8 vddb 0 vcm
+Xb 0 vddb vcmb vcmb cmsb cmokb b1 b2 b3 b4 b5 b6 b7 b8 pbusb pbusb vddb 0 vcm
 .ic v(mip)=0 v(min)=0 v(mqp)=0 v(mqn)=0 v(oip)=0 v(oin)=0 v(oqp)=0 v(oqn)=0
 .control
 set num_threads=1
-save v(vcm) v(cmok) v(cms) v(mip) v(oip) v(xa.pbus) v(xa.vmid) i(vdda) i(vddb)
+save v(vcm) v(cmok) v(cms) v(mip) v(oip) v(pbus) v(xa.vmid) i(vdda) i(vddb)
 tran 0.2n 1000n uic
 meas tran vcm_v find v(vcm) at=290n
 meas tran vmid_v find v(xa.vmid) at=290n

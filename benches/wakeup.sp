@@ -1,14 +1,6 @@
-Hinrex wakeup bench: enable to settled gain, with the sequencer acting
-* Specification, How each figure is measured: wakeup, ready_late. flo = 0.9 GHz; the LO, the 40 MHz
-* reference and a -35 dBm tone at flo + 5 MHz run from t = 0; the macro starts in power-down (operating
-* point with en low: node M, integrator 2 and outputs at VSS) and en rises at 20 ns. The whole macro
-* acts: bias start-up, the sequencer (RTL through d_cosim), precharge, cm_ok, release, settling count.
-* The deck writes node M's differential voltages and ready to wakeup.dat; benches/wakeup_post.py
-* takes the 5 MHz envelope (one-period sliding DFT, referred to the window's centre), finds the time
-* it enters and stays within 1 dB of its final value (the last 200 ns of the run), and prints t_us
-* (from en rising) and ready_margin_us (ready rising minus that time). tlos > 0 starts the LO after
-* en (second review, case 2): the run is 1.5 us + tlos long.
+Hinrex wakeup bench: enable to settled gain
 .param pdbm = -35
+.param qper = 2.5n
 .param lorun = 1
 .param tlos = 0
 .param lohigh = 1
@@ -25,14 +17,15 @@ ven en 0 pwl(0 0 {ten} 0 {ten + 50p} {vdd})
 
 .control
 set num_threads=1
-save v(xdut.xcore.mip) v(xdut.xcore.min) v(xdut.xcore.mqp) v(xdut.xcore.mqn) v(ready)
-tran 0.1n $&tstop 0 20p
+save v(xdut.xcore.mip) v(xdut.xcore.min) v(xdut.xcore.mqp) v(xdut.xcore.mqn) v(xdut.xcore.vcm) v(ready)
+tran 0.1n $&tstop 0 40p
 linearize
 let di = v(xdut.xcore.mip) - v(xdut.xcore.min)
 let dq = v(xdut.xcore.mqp) - v(xdut.xcore.mqn)
+let cmm = (v(xdut.xcore.mip) + v(xdut.xcore.min) + v(xdut.xcore.mqp) + v(xdut.xcore.mqn)) / 4
 set wr_singlescale
 set wr_vecnames
-wrdata wakeup.dat di dq v(ready)
+wrdata wakeup.dat di dq v(ready) cmm v(xdut.xcore.vcm)
 echo "ten_s = $&ten"
 echo "tstop_s = $&tstop"
 echo "vemf_v = $&vemf"

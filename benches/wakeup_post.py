@@ -1,15 +1,5 @@
 #!/usr/bin/env python3
-"""Post-processing of the wakeup deck: settled time of the 5 MHz tone at node M and ready's margin.
-
-Reads wakeup.dat (time, di, dq, ready) written by benches/wakeup.sp in the run folder
-($SIGNOFF_DIR, or the folder given as the first argument) and the deck's ten_s and tstop_s lines
-from run.log. Envelope: one-period (200 ns) sliding DFT at 5 MHz of each path, referred to the
-window's centre. Settled: the envelope enters and stays within 1 dB of its final value (the last
-window of the run);
-the later of I and Q. Prints t_us = settled - en rising, ready_margin_us = ready rising - settled.
-If ready never rises, the wake-up did not complete: it prints ready_rose = 0 and the final
-amplitudes, and neither t_us nor ready_margin_us, so that both rows have no figure and fail. Any missing file or unparsed value exits non-zero.
-"""
+"""Wake-up post-processing: settled time of the 5 MHz tone at node M, and ready's margin."""
 import os
 import re
 import sys
@@ -18,12 +8,23 @@ import numpy as np
 
 F_TONE = 5e6
 T_WIN = 1 / F_TONE
+TOL_DB = 1.0  # the row's band around the final value
+END_DB = 0.1  # the final windows must agree this well
+END_SPAN = 200e-9  # ... over the last 200 ns of envelope
+CM_ERR_MV = 10.0  # node M's common mode against V_CM over the last END_SPAN (doc/design.md, settled start)
+CM_DRIFT_MV = 5.0
+
+
+class Refused(Exception):
+    """No figure can be taken from this run."""
 
 
 def envelope(t, x):
-    """Amplitude of x at F_TONE over a sliding one-period window; returns window centres and amplitude."""
+    """Amplitude at F_TONE over a sliding one-period window; window centres and amplitude."""
     dt = t[1] - t[0]
     n = int(round(T_WIN / dt))
+    if n < 2 or len(t) <= n:
+        raise Refused("the run is shorter than one 5 MHz period")
     w = 2 * np.pi * F_TONE
     c = np.concatenate(([0.0], np.cumsum(x * np.cos(w * t))))
     s = np.concatenate(([0.0], np.cumsum(x * np.sin(w * t))))
@@ -33,48 +34,92 @@ def envelope(t, x):
     return centres, 2 * np.hypot(re_, im_)
 
 
-def settled_time(tc, amp, tol_db=1.0):
+def final_value(tc, amp):
+    """Final amplitude; refused unless the envelope is flat over the last END_SPAN."""
+    if tc[-1] - tc[0] < 2 * END_SPAN:
+        raise Refused("the run is too short to judge its final value")
+    tail = amp[tc >= tc[-1] - END_SPAN]
     final = amp[-1]
+    if final <= 0:
+        raise Refused("no tone at the end of the run")
+    spread = 20 * np.log10(tail.max() / max(tail.min(), 1e-30))
+    if spread > END_DB:
+        raise Refused(f"the envelope still moves by {spread:.3g} dB over the last "
+                      f"{END_SPAN * 1e9:.0f} ns (at most {END_DB} dB): not settled")
+    return final
+
+
+def settled_time(tc, amp):
+    """First time after which the envelope stays within TOL_DB of its final value."""
+    final = final_value(tc, amp)
     err = np.abs(20 * np.log10(np.maximum(amp, 1e-30) / final))
-    outside = np.nonzero(err > tol_db)[0]
+    outside = np.nonzero(err > TOL_DB)[0]
     if len(outside) == 0:
         return tc[0]
-    if outside[-1] == len(amp) - 1:
-        raise SystemExit("wakeup_post: the envelope is not settled at the end of the run")
     return tc[outside[-1] + 1]
 
 
+def node_m_settled(t, cmm, vcm):
+    """Node M's common mode over the last END_SPAN: refused unless at V_CM and not drifting."""
+    last = t >= t[-1] - END_SPAN
+    err = (cmm[last].mean() - vcm[last].mean()) * 1e3
+    half = t[last][len(t[last]) // 2]
+    drift = (cmm[last & (t >= half)].mean() - cmm[last & (t < half)].mean()) * 1e3
+    if abs(err) > CM_ERR_MV or abs(drift) > CM_DRIFT_MV:
+        raise Refused(f"node M is not settled at V_CM at the end of the run: {err:.3g} mV off, "
+                      f"{drift:.3g} mV of drift (at most {CM_ERR_MV} and {CM_DRIFT_MV})")
+    return [("cm_m_err_mv", err), ("cm_m_drift_mv", drift)]
+
+
 def logged(log, name):
-    m = re.search(r"^%s = ([-+0-9.eE]+)" % name, log, re.M)
+    m = re.search(r"^%s = ([-+0-9.eE]+)\s*$" % name, log, re.M)
     if not m:
-        raise SystemExit("wakeup_post: %s not found in run.log" % name)
+        raise Refused(f"{name} not found in run.log")
     return float(m.group(1))
 
 
-def main():
-    run = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    data = np.loadtxt(os.path.join(run, "wakeup.dat"), skiprows=1)
-    t, di, dq, rdy = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
-    log = open(os.path.join(run, "run.log")).read()
+def read_run(run):
+    with open(os.path.join(run, "wakeup.dat")) as f:
+        head = f.readline().split()
+        data = np.loadtxt(f, ndmin=2)
+    if data.shape[1] != 6 or data.shape[0] < 10 or not np.all(np.isfinite(data)):
+        raise Refused(f"wakeup.dat: expected 6 finite columns, got {data.shape} ({head})")
+    with open(os.path.join(run, "run.log")) as f:
+        log = f.read()
+    return data, log
+
+
+def figures(data, log):
+    """The figures as (name, value) pairs, in print order."""
+    t, di, dq, rdy, cmm, vcm = data.T
     ten = logged(log, "ten_s")
     tstop = logged(log, "tstop_s")
     if t[-1] < tstop - 1e-9:
-        raise SystemExit("wakeup_post: the run ended early")
+        raise Refused("the run ended early")
     tc, ai = envelope(t, di)
     _, aq = envelope(t, dq)
     t_set = max(settled_time(tc, ai), settled_time(tc, aq))
-    print(f"final_amp_i_mv = {ai[-1] * 1e3:.4g}")
-    print(f"final_amp_q_mv = {aq[-1] * 1e3:.4g}")
+    out = [("final_amp_i_mv", ai[-1] * 1e3), ("final_amp_q_mv", aq[-1] * 1e3)]
+    out += node_m_settled(t, cmm, vcm)
     up = np.nonzero(rdy > 0.5)[0]
     if len(up) == 0:
-        print("ready_rose = 0")
-        return
+        return out + [("ready_rose", 0)]
     t_ready = t[up[0]]
-    print("ready_rose = 1")
-    print(f"t_us = {(t_set - ten) * 1e6:.4g}")
-    print(f"t_ready_us = {(t_ready - ten) * 1e6:.4g}")
-    print(f"ready_margin_us = {(t_ready - t_set) * 1e6:.4g}")
+    return out + [("ready_rose", 1), ("t_us", (t_set - ten) * 1e6),
+                  ("t_ready_us", (t_ready - ten) * 1e6),
+                  ("ready_margin_us", (t_ready - t_set) * 1e6)]
+
+
+def main(argv):
+    run = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        for name, value in figures(*read_run(run)):
+            print(f"{name} = {value:.4g}")
+    except (Refused, OSError, ValueError) as e:
+        print(f"wakeup_post: {e}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main(sys.argv))

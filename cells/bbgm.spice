@@ -31,17 +31,23 @@ XMpbo pbi pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMrs  vsr pbi vdd vdd sg13_lv_pmos w=8u l=1u
 XMr1  vss inp vsr vsr sg13_lv_pmos w=16u l=0.5u ng=2
 XMr2  vss inn vsr vsr sg13_lv_pmos w=16u l=0.5u ng=2
-* Error amplifier (NMOS pair at ~0.75 V, 10 uA tail): ox follows (vs - vsr).
-XMo1  o1 vs ot vss sg13_lv_nmos w=4u l=0.5u
-XMo2  ox vsr ot vss sg13_lv_nmos w=4u l=0.5u
+* Error amplifier (NMOS pair at ~0.75 V, 10 uA tail): ox follows (vs - vsr). The pair is wide (weak
+* inversion, VGS ~ 50 mV under a 4u pair) so that ot sits low enough for Mo2 to stay saturated under
+* ox at 1.08 V (4u: 4 mV of VDS - VDSAT at ss_cold, 13 mV at ss_hot, and a 6 mV offset).
+* vbrk: 0 V loop-break point of the regulator (sense side: gate only), for a voltage-injection
+* stability bench (alter @v.X.vbrk[acmag]).
+vbrk  vsn vs 0
+XMo1  o1 vsn ot vss sg13_lv_nmos w=16u l=0.5u ng=4
+XMo2  ox vsr ot vss sg13_lv_nmos w=16u l=0.5u ng=4
 XMo3  o1 o1 vdd vdd sg13_lv_pmos w=4u l=0.5u
 XMo4  ox o1 vdd vdd sg13_lv_pmos w=4u l=0.5u
 XMo5  ot gb vss vss sg13_lv_nmos w=2u l=1u
-* Pass device: 0.78 mA at VSD 0.24 V (ss_cold, 1.08 V) with VSG <= 0.75 V: 160u/0.13u.
+* Pass device: 0.78 mA at VSD 0.24 V (ss_cold, 1.08 V); 320u/0.13u keeps its VSG (and so ox) low
+* enough for the amplifier's headroom at 1.08 V (160u: ox 0.52 V at ss_hot).
 * Header Mhd (gate pd) stacks the pass device in power-down: the off leakage of 160u of PMOS alone
 * (~3.3 nA/um at ff_hot) is 0.53 uA. On, 120u/0.13u at VSG = VDD drops ~20 mV at 0.8 mA.
 XMhd  vdh pd vdd vdd sg13_lv_pmos w=120u l=0.13u ng=12
-XMpass vs ox vdh vdd sg13_lv_pmos w=160u l=0.13u ng=16
+XMpass vs ox vdh vdd sg13_lv_pmos w=320u l=0.13u ng=32
 XMoxo ox pdb vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * ---- transconductor ------------------------------------------------------------------------------
@@ -56,13 +62,13 @@ XMd   dcm dcm vss vss sg13_lv_nmos w=8u l=1u ng=4
 * Vdsat ~ 0.12 V under the 0.3 V output.
 XMs1  outp dcm vss vss sg13_lv_nmos w=66u l=1u ng=33
 XMs2  outn dcm vss vss sg13_lv_nmos w=66u l=1u ng=33
-* Loads: Mld 2 units (gm_d ~ 0.35 mS), Mlx ~3 units (gm_x ~ 0.53 mS): gm_x - gm_d cancels g_ds
-* (sinks ro*I ~ 2.3 V, inputs ~ 6 V at 330 uA). Mlx trimmed in tb_bbgm: 48u -> 34 kOhm, 50u -> 81 kOhm
-* at tt but negative at ss_cold; 49u -> 61 kOhm at tt.
+* Loads: Mld 2 units (gm_d ~ 0.35 mS), Mlx ~3 units (gm_x ~ 0.5 mS): gm_x - gm_d cancels most of g_ds
+* (sinks ro*I ~ 2.3 V, inputs ~ 6 V at 330 uA), and never all of it: 49u went negative at ss_cold
+* (-216 kOhm, integrator 2 latched with the DAC off); 46u leaves 14-36 kOhm at the four corners.
 XMld1 outp outp vs vs sg13_lv_pmos w=32u l=0.5u ng=4
 XMld2 outn outn vs vs sg13_lv_pmos w=32u l=0.5u ng=4
-XMlx1 outp outn vs vs sg13_lv_pmos w=49u l=0.5u ng=7
-XMlx2 outn outp vs vs sg13_lv_pmos w=49u l=0.5u ng=7
+XMlx1 outp outn vs vs sg13_lv_pmos w=46u l=0.5u ng=7
+XMlx2 outn outp vs vs sg13_lv_pmos w=46u l=0.5u ng=7
 * Power-down: outputs to vss (15 pF in ~100 ns needs only ~1 kOhm).
 XMpo1 outp pd vss vss sg13_lv_nmos w=1u l=0.13u
 XMpo2 outn pd vss vss sg13_lv_nmos w=1u l=0.13u

@@ -3,7 +3,7 @@
 *        m_p m_n   b1 array into node M (integrator 1), 5 uA a unit
 *        i2_p i2_n b2 array into integrator 2, 40 uA a unit
 *        vref      gate of the DAC's own 10 uA NMOS reference diode (W=2u L=1u, in the bias block)
-*        vcm       not used inside (see the block notes: no common-mode loop of its own)
+*        vcm       V_CM: level of the reference branch's drain (a gate and 2.5 uA into it)
 *        en        enable, active high; en low cuts every source and sink
 *        vdd vss
 * Each of the 7 unary cells (thermometer bit t_j, j = 1..7) sources I_u into the _p node and sinks
@@ -19,16 +19,25 @@ XMenn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
 * nb: sink gate = vref passed while en is high (gate node only, no DC current), else grounded.
 XMpass nb en vref vss sg13_lv_nmos w=1u l=0.13u
 XMnbo  nb enb vss vss sg13_lv_nmos w=1u l=0.13u
-* Mna copies the reference (same W/L as the vref diode) into the PMOS diode. Its drain is held near
-* the sinks' 0.29 V by the cascode Mcn, so the NMOS channel-length modulation (ro*I ~ 2.3 V at
-* VDS 0.3 V, L=1u: 4 %/0.1 V) gives the sources and the sinks the same error, and node M sees no
-* common-mode current from the DAC. Gate of Mcn: vc = VGS of the weak diode Mvc (1u/4u: strong
-* inversion, VGS ~ Vt + 0.35 V) fed by one more PMOS copy; Mcn (4u/0.5u) runs near threshold, so
-* VDS(Mna) = VGS(Mvc) - VGS(Mcn) ~ 0.3 V with the thresholds cancelling over corners.
+* Mna copies the reference (same W/L as the vref diode) into the PMOS diode. Its drain sits where the
+* sinks' drains sit, V_CM less one switch drop, so the NMOS channel-length modulation (ro*I ~ 2.3 V at
+* VDS 0.3 V) gives sources and sinks the same error: Mnsw is a b2 sink switch at the b2 density, and
+* the cascode Mcn holds its top at V_CM: Mvc, at Mcn's density and with its source on vcm, sets
+* vc = V_CM + VGS(Mcn).
 XMna  na nb vss vss sg13_lv_nmos w=2u l=1u
-XMcn  pb vc na vss sg13_lv_nmos w=4u l=0.5u
-XMvc  vc vc vss vss sg13_lv_nmos w=1u l=4u
-XMvcp vc pb vdd vdd sg13_lv_pmos w=8u l=2u
+XMnsw nc en na vss sg13_lv_nmos w=1u l=0.13u
+XMcn  pb vc nc vss sg13_lv_nmos w=8u l=1u ng=8
+XMvc  vc vc vcm vss sg13_lv_nmos w=1u l=1u
+XMvcp vc pb vdd vdd sg13_lv_pmos w=4u l=8u
+* Start-up: with en high and no current in the PMOS diode, su falls (1 uA copy of nb against no PMOS
+* current), sd rises and Mus pulls pb (and its 1.4 pF) down; once the diode carries about half its
+* current, Mup (1/4 of the diode) lifts su over Mun and Mus lets go. su is held high while en is low.
+XMup  su pb vdd vdd sg13_lv_pmos w=2u l=2u
+XMun  su nb vss vss sg13_lv_nmos w=0.5u l=2.5u
+XMuo  su en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMsdp sd su vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMsdn sd su vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMus  pb sd vss vss sg13_lv_nmos w=1u l=0.5u
 * PMOS diode, L=2u (ro*I ~ 15-20 V: 2 % from its 0.6 V to the sources' 0.9 V of VSD). 8u/2u
 * carries 10 uA at VSG ~ 0.56 V, Vdsat ~ 0.12 V: leaves 0.45 V of the 0.78 V (ss_cold) for the switch.
 XMpd  pb pb vdd vdd sg13_lv_pmos w=8u l=2u

@@ -1,58 +1,95 @@
-* lnta: inverter low-noise transconductance amplifier with resistive-feedback input match
-* Ports: rfin  RF input (gates, AC-coupled; R_f to rfout), rfout  drains, DC-coupled to the mixer switches,
-*        vbn   NMOS gate bias from the constant-gm bias core (replica of MN at its current density and L),
-*        vcm   common-mode reference (0.3 V), en  enable (high = on), vdd, vss.
-* gm1 = gmn + gmp: MN at ~46 uA/um (L = 0.13u, VDS = 0.3 V), 6.0 mA -> gmn 43.8 mS (tt); MP (cascoded by MC)
-* carries the same current at gm/ID ~ 6.5 -> gmp ~ 33 mS. MP's gate DC comes from a 1:90 replica diode
-* (MPR) fed by a 1:87 NMOS replica at vbn (MNR) plus a servo trim (MNT): an integrator OTA compares rfout/2
-* with vcm/2 and sets the trim so that rfout's DC equals vcm. The servo is the only DC loop on rfout and
-* node M's common mode; the replica puts MP within ~25 % of its current at once, so the servo only trims.
-.subckt lnta rfin rfout vbn vcm en vdd vss
-* --- core inverter (second cut). V_oc/EMF = K/(G R_s + K R_s Y_f), K = (gm1 - Y_f)/(g_ds + Y_f + jwC_out),
-* Y_f = 1/R_f + jwC_gd(MN): at 2.4 GHz C_out (0.2 pF switches + drains) and MN's C_gd Miller set the limit,
-* not r_o; so MN runs at high current density (least C_gd and drain per mS), MP is cascoded (its C_gd
-* leaves the feedback path, its g_ds drops ~20x), R_f is raised to the S11 limit ---
-XMN rfout gn vss vss sg13_lv_nmos w=130u l=0.13u ng=65   ; 6.0 mA / 46 uA/um at tt (gm/ID ~7.3): C_gd ~56 fF, 0.7x the first cut
-XMC rfout gc xp vdd sg13_lv_pmos w=180u l=0.13u ng=90    ; cascode, gate at vss when on: node xp = VSG ~ 0.78 V, MP VSD ~ 0.42 V
-XMP xp gp vdd vdd sg13_lv_pmos w=180u l=0.13u ng=90      ; 6.0 mA / 33 uA/um (gm/ID ~5.6, gmp 33.9 mS at tt)
-* --- AC coupling of the gates: MN sees C_gs + C_gd (1+A) ~ 0.6 pF, so it gets 10 pF; MP (no Miller) 5 pF ---
-XCN gn rfin cap_cmim w=82u l=82u                        ; 1.5 fF/um2 * 82u * 82u = 10 pF: gate swing 0.94
-XCP gp rfin cap_cmim w=58u l=58u                        ; 5.0 pF vs ~0.15 pF: 0.97
-* --- feedback resistor: largest R_f that keeps S11 <= -10 dB at 2.4 GHz for in-band A = 6 ---
-XRF rfout rfin vss rppd w=2u l=4.5u                     ; 260 ohm/sq * 2.25 sq + heads ~ 610 ohm
-* --- cascode gate: vss when on (AC ground through 2 pF), vdd in power-down (stacks MP's leakage) ---
-XMG1 gc en vss vss sg13_lv_nmos w=2u l=0.13u ng=1       ; ~0.5 kOhm to vss; with XCG the gate stays quiet at RF
-XMG2 gc en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XCG gc vss cap_cmim w=37u l=37u                         ; 2 pF >> C_gs(MC) 0.15 pF
-* --- gate bias resistors: 10 kOhm >> 50 ohm source (0.5 % noise), tau = 10k * 10.6 pF = 106 ns (MN) for wake-up ---
-XRBN vbn gn vss rppd w=0.5u l=19u                       ; 38 sq * 260 = 9.9 kOhm
+* lnta: inverter LNTA with resistive-feedback match and common-mode servo
+.subckt lnta rfin rfout fb vbn vcm en pre vdd vss
+* ---- core inverter: MN at high current density, MP cascoded (doc/blocks/lnta.md) ----
+XMN rfout gn vss vss sg13_lv_nmos w=130u l=0.13u ng=65   ; 6.0 mA at 46 uA/um (tt): least C_gd per mS
+XMC rfout gc xp xp sg13_lv_pmos w=360u l=0.13u ng=180    ; 2x MP, body at source: VSG 0.68 V at ss_hot leaves MP VDSAT + 65 mV
+XMP xp gp vdd vdd sg13_lv_pmos w=180u l=0.13u ng=90      ; 6.0 mA, gm/ID ~5.6 (gmp 34 mS at tt)
+* ---- AC coupling of the gates ----
+XCN gn rfin cap_cmim w=82u l=82u                        ; 10 pF against C_gs + Miller ~0.6 pF
+XCP gp rfin cap_cmim w=58u l=58u                        ; 5 pF against ~0.15 pF
+* ---- feedback resistor ----
+XRF rfout rfin vss rppd w=2u l=4.5u                     ; ~610 ohm: largest R_f with S11 ~ -10 dB at 2.4 GHz
+* ---- cascode gate: two PMOS diodes below vdd, vdd in power-down ----
+XMB1 gb1 gb1 vdd vdd sg13_lv_pmos w=7u l=0.7u           ; vgc = vdd - 2 VSG: 0 V at 1.08 V (ss), ~0.07 V at 1.32 V (ff)
+XMB2 gc gc gb1 gb1 sg13_lv_pmos w=7u l=0.7u              ; 7x (~100 uA): gc leaves vdd in ~20 ns at lo_en (was 150 ns)
+XMBS gc vbn gbs vss sg13_lv_nmos w=2.1u l=0.13u         ; ~100 uA from vbn; triode near vss clamps vgc at 0
+XMBE gbs en vss vss sg13_lv_nmos w=7u l=0.13u
+XMG2 gc en vdd vdd sg13_lv_pmos w=1u l=0.13u            ; power-down: MC off, MP leakage stacked
+XCG gc vss cap_cmim w=37u l=37u                         ; 2 pF >> C_gs(MC): AC ground at RF
+* ---- gate bias resistors ----
+XRBN vbn gn vss rppd w=0.5u l=19u                       ; 9.9 kOhm >> 50 ohm (0.5 % noise)
 XRBP gpb gp vss rppd w=0.5u l=19u                       ; 9.9 kOhm
-* --- PMOS gate bias: replica diode 1:90 of MP, fed by NMOS replica at vbn plus servo trim ---
+* ---- PMOS gate bias: replica diode 1:90 of MP, NMOS replica at vbn plus servo trim ----
 XMPR gpb gpb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1     ; one MP finger: I(MP) = 90 I(MPR)
-XMNR gpb vbn nr vss sg13_lv_nmos w=1.2u l=0.13u ng=1    ; 1:108 of MN: ~70 % of I(MPR) at tt, the servo trims the rest
-XMNT gpb so nr vss sg13_lv_nmos w=12u l=1u ng=2        ; servo trim (12-50 uA over corners): wide, so VGS <= 0.45 V keeps the OTA output pair saturated
-XMNE nr en vss vss sg13_lv_nmos w=4u l=0.13u ng=2       ; replica branch cut in power-down
-* --- servo: rfout and vcm halved by rhigh dividers (inputs at 0.15 V, PMOS pair headroom at ss_cold) ---
-XRS1 rfout sen vss rhigh w=0.5u l=74u                   ; 148 sq * 1360 = 200 kOhm, isolates RF
+XMNR gpb vbn nr vss sg13_lv_nmos w=1.2u l=0.13u ng=1    ; 1:108 of MN: 55-78 % of I(MPR) over corners (wider rails the trim at ff_hot)
+XMNT gpb so nr vss sg13_lv_nmos w=12u l=1u ng=2         ; trim 22-33 uA at so 0.27-0.41 V
+XMNE nr bu vss vss sg13_lv_nmos w=4u l=0.13u ng=2       ; replica branch on from bias up (gp settled before lo_en), cut in power-down
+* ---- servo sense: fb (joined to rfout at the level above) and vcm halved by rhigh dividers ----
+XRS1 fb sen vss rhigh w=0.5u l=74u                      ; 200 kOhm, isolates RF
 XRS2 sen vss vss rhigh w=0.5u l=74u
 XRC1 vcm ref vss rhigh w=0.5u l=74u
 XRC2 ref vss vss rhigh w=0.5u l=74u
-XCS sen vss cap_cmim w=12u l=12u                        ; 0.22 pF: pole 100k*0.22p -> 7 MHz, kills RF
-* PMOS pair (weak/moderate inversion, body at its source): sen on the output side so that rfout up -> so down
-XM1 x1 ref tl tl sg13_lv_pmos w=2u l=2u                 ; ~1.25 uA, gm ~ 15 uS
+XCS sen vss cap_cmim w=8u l=8u                          ; 0.1 pF: pole 16 MHz, kills RF, far above the pre-mode crossover
+* ---- servo OTA: PMOS pair, integrator with a zero ----
+XM1 x1 ref tl tl sg13_lv_pmos w=2u l=2u                 ; ~1.5 uA, gm ~15 uS
 XM2 so sen tl tl sg13_lv_pmos w=2u l=2u
 XM3 x1 x1 vss vss sg13_lv_nmos w=1u l=4u
 XM4 so x1 vss vss sg13_lv_nmos w=1u l=4u
 XM5 tl pb vdd vdd sg13_lv_pmos w=2u l=2u                ; tail = 1x bias branch
 XM6 pb pb vdd vdd sg13_lv_pmos w=2u l=2u
-XM7 pb vbn n7 vss sg13_lv_nmos w=0.6u l=8u              ; 1.9-2.7 uA from vbn (tracks the bias core)
-XM8 n7 en vss vss sg13_lv_nmos w=0.6u l=0.13u           ; cut in power-down
-XCC so vss cap_cmim w=60u l=60u                         ; 5.4 pF integrator: servo closed-loop BW 0.19-0.81 MHz
-* --- power-down: NMOS gate to vss, PMOS gate to vdd, servo output to vss, OTA bias off ---
+XM7 pb vbn n7 vss sg13_lv_nmos w=0.6u l=8u              ; 2.4-3.3 uA from vbn
+XM8 n7 en vss vss sg13_lv_nmos w=0.6u l=0.13u
+XRZ so sz vss rhigh w=0.5u l=10u                        ; 27 kOhm: zero at 1.1 MHz, PM >= 60 deg at ss_cold
+XCC sz vss cap_cmim w=60u l=60u                         ; 5.4 pF integrator
+* ---- wake-up (pre high): fast pair added, zero resistor shorted; gate resistors bypassed in BIAS and pre ----
+XMP1 pren pre vdd vdd sg13_lv_pmos w=0.6u l=0.13u       ; pren = not(pre and en)
+XMP2 pren en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMP3 pren pre pp1 vss sg13_lv_nmos w=0.6u l=0.13u
+XMP4 pp1 en vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMP5 prei pren vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMP6 prei pren vss vss sg13_lv_nmos w=0.3u l=0.13u
+XM1B x1b ref tlb tlb sg13_lv_pmos w=8u l=1u             ; fast pair, ~3 uA each: gm ~50 uS
+XM2B o2b sen tlb tlb sg13_lv_pmos w=8u l=1u
+XM3B x1b x1b vss vss sg13_lv_nmos w=2u l=1u
+XM4B o2b x1b vss vss sg13_lv_nmos w=2u l=1u
+XMSB so prei o2b vss sg13_lv_nmos w=2u l=0.13u           ; isolates the idle fast pair: its weak-inversion leakage cost 18 mV of servo error at ss_hot
+XM5B t5b pb vdd vdd sg13_lv_pmos w=6u l=2u              ; 3x XM6: 5-7 uA, slew ~1 V/us; 12x left 38 deg, 6x 43 deg of pre-mode PM at ss_cold
+XM5S tlb pren t5b vdd sg13_lv_pmos w=4u l=0.13u         ; drain-side switch: no kick on pb
+XMZ so prei sz vss sg13_lv_nmos w=2u l=0.13u            ; shorts XRZ in pre: no proportional gain at the fast gm
+XMBN gn nbyp vbn vdd sg13_lv_pmos w=16u l=0.13u         ; bypass of XRBN in BIAS and pre: MN gate at vbn before lo_en
+XMBN2 gn byp vbn vss sg13_lv_nmos w=2u l=0.13u
+XMBP gp byp gpb vss sg13_lv_nmos w=4u l=0.13u           ; bypass of XRBP: MP gate at gpb before lo_en
+XMBP2 gp nbyp gpb vdd sg13_lv_pmos w=8u l=0.13u
+* ---- power-down: NMOS gate to vss, PMOS gates to vdd, servo output to vss, OTA bias off ----
 XMI1 enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMI2 enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMPD1 gn enb vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMPD2 gpb en vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMPD3 so enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMPD1 gn nbu vss vss sg13_lv_nmos w=0.5u l=0.13u        ; gate biases held while the bias runs (MC off keeps the core off)
+XMPD2 gpb bu vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMPD3 so nbu vss vss sg13_lv_nmos w=0.5u l=0.13u         ; servo output to vss only while the bias is off (preset below otherwise)
 XMPD4 pb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+* ---- servo preset while the bias runs and the LNTA is off (sequencer state BIAS) ----
+XMU1 nbu vbn vss vss sg13_lv_nmos w=1u l=0.13u          ; bias-up detect: vbn 0.70-0.74 V on, vss in power-down
+XMU2 nbu vss vdd vdd sg13_lv_pmos w=0.15u l=4u          ; weak load (~1 uA while the bias runs): threshold ~0.4 V
+XMU7 bu nbu vss vss sg13_lv_nmos w=0.3u l=0.13u         ; bu = bias up
+XMU8 bu nbu vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMV1 run enb vss vss sg13_lv_nmos w=0.3u l=0.13u        ; run = en and not pre = NOR(enb, pre)
+XMV2 run pre vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMV3 rv1 enb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMV4 run pre rv1 vdd sg13_lv_pmos w=0.6u l=0.13u
+XMV5 byp nbu vss vss sg13_lv_nmos w=0.3u l=0.13u        ; byp = bias up and not run (BIAS and pre)
+XMV6 byp run vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMV7 rv2 nbu vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMV8 byp run rv2 vdd sg13_lv_pmos w=0.6u l=0.13u
+XMV9 nbyp byp vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMV10 nbyp byp vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMU3 prs nbu vss vss sg13_lv_nmos w=0.3u l=0.13u        ; prs = bias up and not en
+XMU4 prs en vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMU5 pu1 nbu vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMU6 prs en pu1 vdd sg13_lv_pmos w=0.6u l=0.13u
+XMRA ra nbu vdd vdd sg13_lv_pmos w=4u l=0.13u           ; header: off in power-down (stacked with XMRB)
+XMRB rb en ra vdd sg13_lv_pmos w=4u l=0.13u             ; off while the LNTA runs
+XRR rb spre vss rppd w=1u l=27u                         ; ~7 kOhm: ~95 uA at 1.2 V, ~50 uA at 1.08 V, wcs
+XMTR spre spre vss vss sg13_lv_nmos w=24u l=1u ng=4     ; 2x MNT: VGS(MNT) at 25-50 uA, the trim's 22-42 uA
+XMSZ sz prs spre vss sg13_lv_nmos w=2u l=0.13u          ; presets the integrator capacitor
+XMSO so prs spre vss sg13_lv_nmos w=1u l=0.13u
 .ends lnta

@@ -1,17 +1,5 @@
-* vcm: common-mode reference V_CM, switched precharge driver, node-M common-mode sense and cm_ok.
-* Ports: en        enable, active high (en low: everything off, vcm and cm_ok low)
-*        pre       precharge, active high (from the sequencer); the driver is on only while pre & en
-*        vcm       V_CM = 0.3 V, buffered (light load, a few uA: reference of the LNTA servo)
-*        cm_sense  mean of the four node-M nets through 4 x 250 kOhm (for the LNTA servo)
-*        cm_ok     1 when |cm_sense - V_CM| < 10 mV (0/vdd logic, low when en is low)
-*        mip min mqp mqn   node M nets (~60 pF each), precharged to V_CM while pre is high
-*        oip oin oqp oqn   integrator 2 / output nets (~15 pF + a bbgm input each), same
-*        vdd vss
-* V_CM is a resistor divider, vdd/4: the ratio of like rhigh resistors holds over process and
-* temperature (0 mV spread at 1.2 V); it moves +-30 mV with the supply, in the sense that keeps the
-* mixer switch overdrive (vdd - Vth - V_CM). A copy of the constant-gm current into an rppd would move
-* with 1/(mu R), -23 % to +46 % from -40 to 85 C, so it was not taken.
-.subckt vcm en pre vcm cm_sense cm_ok mip min mqp mqn oip oin oqp oqn vdd vss
+* vcm: V_CM reference and buffer, precharge driver, node-M sense, cm_ok
+.subckt vcm en pre vcm vfb cm_sense cm_ok mip min mqp mqn oip oin oqp oqn pbus psen vdd vss
 
 * ---- enables ----------------------------------------------------------------------------------
 XMe1p enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
@@ -43,11 +31,11 @@ XMbo  pbias en vdd vdd sg13_lv_pmos w=1u l=0.13u
 * Stage 1: PMOS pair 8u/1u (5 uA each, weak inversion, VSG ~ 0.45 V leaves the tail 0.3 V at
 * ss_cold), NMOS mirror 2u/2u. Stage 2: NMOS common source 8u/2u (4 x the mirror diode's W/L at
 * 4 x its current: same density, so no systematic offset) on a 20 uA PMOS load. The second stage
-* inverts, so vcm goes to the gate of Mv1 (diode side) and vmid to Mv2. Closed-loop output
+* inverts, so vcm (through the vfb port) goes to the gate of Mv1 (diode side) and vmid to Mv2. Closed-loop output
 * resistance ~ 1/(gm1 A2) ~ 0.2 kOhm: a few uA of load move vcm by < 1 mV.
 * Cc = 1 pF: UGB = gm1/Cc ~ 16 MHz, output pole gm_cs/C_out > 50 MHz with < 0.5 pF of load.
 XMvt  vta pbias vdd vdd sg13_lv_pmos w=8u l=1u
-XMv1  vn1 vcm vta vdd sg13_lv_pmos w=8u l=1u
+XMv1  vn1 vfb vta vdd sg13_lv_pmos w=8u l=1u                  ; feedback input: vfb joined to vcm at the level above
 XMv2  vn2 vmid vta vdd sg13_lv_pmos w=8u l=1u
 XMv3  vn1 vn1 vss vss sg13_lv_nmos w=2u l=2u
 XMv4  vn2 vn1 vss vss sg13_lv_nmos w=2u l=2u
@@ -64,10 +52,10 @@ XMvo  vcm enb vss vss sg13_lv_nmos w=1u l=0.13u
 * (90 pC at 3-4 mA: 25-30 ns).
 * The settled error is the push/pull imbalance over Gm, eps/(gm/ID) of the input pair: the mirrors
 * are long (push L=0.5u, ro*I ~ 6 V over its 0.35 V VSD step; pull L=1u) to keep eps < 10 %.
-XMqt  qta pbias qtb vdd sg13_lv_pmos w=80u l=1u ng=10
-XMqs  qtb pren vdd vdd sg13_lv_pmos w=20u l=0.13u
+XMqt  qtb pbias vdd vdd sg13_lv_pmos w=80u l=1u ng=10        ; 20 x pbias
+XMqs  qta pren qtb vdd sg13_lv_pmos w=20u l=0.13u           ; drain-side switch: a source-side one kicked pbias (and vcm) ~60 mV at each pre edge
 XMq1  d1 vmid qta vdd sg13_lv_pmos w=32u l=0.5u ng=4
-XMq2  d2 pbus qta vdd sg13_lv_pmos w=32u l=0.5u ng=4
+XMq2  d2 psen qta vdd sg13_lv_pmos w=32u l=0.5u ng=4         ; sense: psen joined to pbus at the level above
 XMd1  d1 d1 vss vss sg13_lv_nmos w=4u l=1u
 XMd2  d2 d2 vss vss sg13_lv_nmos w=4u l=1u
 XMd1o d1 pren vss vss sg13_lv_nmos w=0.5u l=0.13u

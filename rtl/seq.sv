@@ -6,16 +6,20 @@
 // release is synchronised by two flops. bias_ok and cm_ok come from analog comparators and are
 // synchronised by two flops each before use.
 //
-//   OFF --en--> BIAS (bias_en) --bias_ok--> PRE (lo_en, pre) --cm_ok--> SETTLE (lo_en, dac_en,
-//   pre released, SETTLE_CYCLES counted while lo_ok) --> READY (ready)
+//   OFF --en--> BIAS (bias_en) --bias_ok--> PRE (lo_en, pre) --cm_ok on CM_QUAL_CYCLES
+//   consecutive clocks--> SETTLE (lo_en, dac_en, pre released, SETTLE_CYCLES counted while lo_ok
+//   and cm_ok) --> READY (ready)
 //
 // ready waits on bias_ok and cm_ok and then counts, so a slow corner delays it instead of letting
-// it rise early; a bias core that never starts leaves ready low. The count runs only while the LO
-// activity flag lo_ok (from the LO drivers) is high, and restarts when it drops: an LO that starts
-// after en, or stops, holds ready low until the LO has run for the whole count (second review,
-// case 2). Losing bias_ok after start sends the sequence back to BIAS (ready falls).
+// it rise early; a bias core that never starts leaves ready low. cm_ok is read only in PRE, and
+// only a run of CM_QUAL_CYCLES high samples taken there ends PRE (a glitch before or during PRE
+// does not). The count runs only while the LO activity flag lo_ok (from the LO drivers) and cm_ok
+// are high, and restarts when either drops; in READY a drop of either returns to SETTLE (ready
+// falls) for a whole new count (second review case 2, review RV5). Losing bias_ok after start
+// sends the sequence back to BIAS (ready falls).
 module seq #(
-    parameter int SETTLE_CYCLES = 10  // 10 x 25 ns = 250 ns after the loop closes (docs: design, wake-up)
+    parameter int SETTLE_CYCLES = 10,  // 10 x 25 ns = 250 ns after the loop closes (docs: design, wake-up)
+    parameter int CM_QUAL_CYCLES = 3   // a 43 ns cm_ok glitch (RV5) meets at most 2 edges of 25 ns
 ) (
     input  logic clk,      // gated CLK40
     input  logic en,       // macro enable, asynchronous
@@ -37,10 +41,12 @@ module seq #(
   } state_t;
 
   localparam int CW = $clog2(SETTLE_CYCLES + 1);
+  localparam int QW = $clog2(CM_QUAL_CYCLES + 1);
 
   logic [1:0] en_sync, bok_sync, cok_sync, lok_sync;
   state_t state;
   logic [CW-1:0] count;
+  logic [QW-1:0] cm_run;  // consecutive high cm_ok samples taken in PRE
 
   // Two-flop synchronisers, all cleared while en is low.
   always_ff @(posedge clk or negedge en) begin
@@ -64,26 +70,30 @@ module seq #(
 
   always_ff @(posedge clk or negedge en) begin
     if (!en) begin
-      state <= S_OFF;
-      count <= '0;
+      state  <= S_OFF;
+      count  <= '0;
+      cm_run <= '0;
     end else begin
+      cm_run <= '0;  // cleared outside PRE and on any low sample in PRE
       case (state)
         S_OFF: if (en_s) state <= S_BIAS;
         S_BIAS: if (bok_s) state <= S_PRE;
         S_PRE:
         if (!bok_s) state <= S_BIAS;
         else if (cok_s) begin
-          state <= S_SETTLE;
-          count <= '0;
+          if (cm_run == QW'(CM_QUAL_CYCLES - 1)) begin
+            state <= S_SETTLE;
+            count <= '0;
+          end else cm_run <= cm_run + 1'b1;
         end
         S_SETTLE:
         if (!bok_s) state <= S_BIAS;
-        else if (!lok_s) count <= '0;
+        else if (!lok_s || !cok_s) count <= '0;
         else if (count == CW'(SETTLE_CYCLES - 1)) state <= S_READY;
         else count <= count + 1'b1;
         S_READY:
         if (!bok_s) state <= S_BIAS;
-        else if (!lok_s) begin
+        else if (!lok_s || !cok_s) begin
           state <= S_SETTLE;
           count <= '0;
         end

@@ -1,10 +1,12 @@
 // Self-checking testbench of the wake-up sequencer (Verilator --binary --timing).
 // Cases: a normal wake; en toggling; en dropping mid-sequence; bias_ok never rising; bias_ok lost;
-// the LO starting after en; the LO stopping while ready (lo_ok, second review case 2).
+// the LO starting after en; the LO stopping while ready (lo_ok, second review case 2); cm_ok
+// glitches before and during precharge, cm_ok dropping while counting and while ready (RV5).
 // Prints one line per check and a closing line "seq: N passed, M failed"; exits non-zero on a miss.
 `timescale 1ns / 1ps
 module tb_seq;
   localparam int SETTLE = 10;
+  localparam int QUAL = 3;
   logic clk = 1'b0, en = 1'b0, bias_ok = 1'b0, cm_ok = 1'b0, lo_ok = 1'b1;
   logic bias_en, lo_en, pre, dac_en, ready;
   int passed = 0, failed = 0;
@@ -17,7 +19,7 @@ module tb_seq;
   end
   assign clk = clk40 & en;
 
-  seq #(.SETTLE_CYCLES(SETTLE)) dut (.*);
+  seq #(.SETTLE_CYCLES(SETTLE), .CM_QUAL_CYCLES(QUAL)) dut (.*);
 
   task automatic check(input string what, input logic cond);
     if (cond) begin
@@ -37,6 +39,21 @@ module tb_seq;
   // Stimulus edges stay off the clock edges (multiples of 12.5 ns): offsets of 3 ns.
   task automatic wait_ns(input real t);
     #(t);
+  endtask
+
+  // k rising clock edges, then 3 ns (stimulus just after an edge).
+  task automatic edges(input int k);
+    repeat (k) @(posedge clk);
+    #3;
+  endtask
+
+  // Off, flags low, clock stopped.
+  task automatic power_down;
+    en = 1'b0;
+    bias_ok = 1'b0;
+    cm_ok = 1'b0;
+    lo_ok = 1'b1;
+    #100;
   endtask
 
   // Watchdog: ready may only be high while the analog flags have been high long enough.
@@ -61,7 +78,9 @@ module tb_seq;
     #200;
     check("pre holds while cm_ok low", pre && !dac_en);
     cm_ok = 1'b1;
-    #100;
+    #75;
+    check("pre holds until cm_ok is qualified", pre && !dac_en);
+    #50;
     check("pre released, dac_en after cm_ok", !pre && dac_en && lo_en && !ready);
     #(25.0 * (SETTLE - 6));
     check("ready not before the count", !ready);
@@ -100,7 +119,7 @@ module tb_seq;
     #203;
     check("rewake: in pre again", pre && !dac_en);
     cm_ok = 1'b1;
-    #(25.0 * (SETTLE + 6));
+    #(25.0 * (SETTLE + 8));
     check("rewake: ready", ready);
     en = 1'b0;
     bias_ok = 1'b0;
@@ -150,6 +169,73 @@ module tb_seq;
     check("LO restarted: ready waits for the count", !ready);
     #(25.0 * 8);
     check("LO restarted: ready again", ready);
+
+    // ---- case 9: cm_ok glitch (43 ns) before precharge, its samples still in the synchroniser as
+    // the sequence enters PRE (RV5: the glitch ends 4 ns before that edge); pre must not end
+    power_down;
+    en = 1'b1;
+    #103;
+    check("glitch before pre: in BIAS", bias_en && !lo_en);
+    edges(1);
+    bias_ok = 1'b1;
+    edges(1);
+    cm_ok = 1'b1;
+    #43;
+    cm_ok = 1'b0;
+    edges(2);
+    check("glitch before pre: now in PRE", pre);
+    #300;
+    check("glitch before pre: pre holds, no dac_en", pre && !dac_en && !ready);
+    cm_ok = 1'b1;
+    #(25.0 * (QUAL + 2));
+    check("glitch before pre: released on a steady cm_ok", !pre && dac_en);
+
+    // ---- case 10: glitches during PRE: one clock sample (25 ns), then two samples (43 ns)
+    power_down;
+    en = 1'b1;
+    bias_ok = 1'b1;
+    #203;
+    check("glitch in pre: in PRE", pre);
+    edges(1);
+    cm_ok = 1'b1;
+    #25;
+    cm_ok = 1'b0;
+    #200;
+    check("glitch in pre: one sample, pre holds", pre && !dac_en);
+    edges(1);
+    #19;  // 22 ns after an edge: the 43 ns pulse meets the next two edges
+    cm_ok = 1'b1;
+    #43;
+    cm_ok = 1'b0;
+    #200;
+    check("glitch in pre: two samples, pre holds", pre && !dac_en);
+    cm_ok = 1'b1;
+    #(25.0 * (QUAL + 2));
+    check("glitch in pre: released on a steady cm_ok", !pre && dac_en);
+
+    // ---- case 11: cm_ok drops for one sample while counting -> the count restarts
+    edges(SETTLE - 5);
+    check("cm_ok drop: counting, not ready", dac_en && !ready);
+    cm_ok = 1'b0;
+    #25;  // low across exactly one clock edge
+    cm_ok = 1'b1;
+    #(25.0 * 6);
+    check("cm_ok drop: ready not at the first count's end", !ready && dac_en && !pre);
+    #(25.0 * (SETTLE - 6 - 1));
+    check("cm_ok drop: ready still waits for a whole count", !ready);
+    #(25.0 * 5);
+    check("cm_ok drop: ready after a whole new count", ready);
+
+    // ---- case 12: cm_ok drops while ready -> ready falls, returns after a whole count
+    cm_ok = 1'b0;
+    #103;
+    check("cm_ok lost while ready: ready falls, loop kept", !ready && dac_en && !pre);
+    cm_ok = 1'b1;
+    #(25.0 * (SETTLE - 4));
+    check("cm_ok back: ready waits for the count", !ready);
+    #(25.0 * 8);
+    check("cm_ok back: ready again", ready);
+    power_down;
 
     $display("seq: %0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "sequencer testbench failed");

@@ -30,23 +30,22 @@ cpad rfin 0 200f
 
 * ---- LO: four ideal clocks, 0 to vdd, 50% duty, 30 ps 10-90% edges, I+ at 0, Q+ at 90, I- at 180,
 * Q- at 270 degrees.
-* The deck sets lorun (1: running; 0: all four inputs held at lohigh * vdd, power-down benches),
-* lohigh, and tlos: the LO runs from t = tlos on and is held at lohigh * vdd before (tlos = 0:
-* running from the start; the second review's case 2 starts it after en).
+* lorun (0: held at lohigh * vdd), lohigh, tlos: held before tlos, blended in over 30 ps after it.
+* The closed-loop decks hold all four low until 1 ns: every pulse high, node M on the RF node.
 .param lo0 = {lohigh * vdd}
 * Breakpoint-free ideal clocks: v = vdd/2 (1 + tanh(s sin(w t - k pi/2))), s set so that the
 * 10-90% edge is 30 ps: s = 2 atanh(0.8) / (2 pi flo 30 ps).
 .param lsk = {2 * 1.0986 / (2 * 3.14159265 * flo * 30p)}
-bloip loip 0 v = ({lorun} > 0.5 && time >= {tlos}) ? {vdd} / 2 * (1 + tanh({lsk} * sin(2 * pi * {flo} * time))) : {lo0}
-bloqp loqp 0 v = ({lorun} > 0.5 && time >= {tlos}) ? {vdd} / 2 * (1 + tanh({lsk} * sin(2 * pi * {flo} * time - pi / 2))) : {lo0}
-bloin loin 0 v = ({lorun} > 0.5 && time >= {tlos}) ? {vdd} / 2 * (1 + tanh({lsk} * sin(2 * pi * {flo} * time - pi))) : {lo0}
-bloqn loqn 0 v = ({lorun} > 0.5 && time >= {tlos}) ? {vdd} / 2 * (1 + tanh({lsk} * sin(2 * pi * {flo} * time - 3 * pi / 2))) : {lo0}
+bloip loip 0 v = {lo0} + ({vdd} / 2 * (1 + tanh({lsk} * sin(2 * pi * {flo} * time))) - {lo0}) * {lorun} * max(0, min(1, (time - {tlos}) / 30e-12))
+bloqp loqp 0 v = {lo0} + ({vdd} / 2 * (1 + tanh({lsk} * sin(2 * pi * {flo} * time - pi / 2))) - {lo0}) * {lorun} * max(0, min(1, (time - {tlos}) / 30e-12))
+bloin loin 0 v = {lo0} + ({vdd} / 2 * (1 + tanh({lsk} * sin(2 * pi * {flo} * time - pi))) - {lo0}) * {lorun} * max(0, min(1, (time - {tlos}) / 30e-12))
+bloqn loqn 0 v = {lo0} + ({vdd} / 2 * (1 + tanh({lsk} * sin(2 * pi * {flo} * time - 3 * pi / 2))) - {lo0}) * {lorun} * max(0, min(1, (time - {tlos}) / 30e-12))
 
 * ---- 40 MHz reference clock, 0 to vdd (edges kept off the quantizer's edges)
 vclk40 clk40 0 pulse(0 {vdd} 3n 100p 100p 12.4n 25n)
 
-* ---- quantizer clock, 400 MHz; samples on its rising edges at 1.25 ns + k 2.5 ns
-vqclk qclk 0 pulse(-1 1 1.24n 20p 20p 1.23n 2.5n)
+* ---- quantizer clock, 400 MHz (qper = 2.5 ns); samples on its rising edges at 1.25 ns + k 2.5 ns
+vqclk qclk 0 pulse(-1 1 1.24n 20p 20p 1.23n {qper})
 
 * ---- 3-bit quantizers closing the I and Q loops
 xqi outip outin qclk fbi2 fbi1 fbi0 quant3

@@ -91,10 +91,16 @@ cannot spare. The LO drivers (`lodrv`) are sized for these switches.
 
 ## 5. Node-M capacitance (eq. 27)
 
-C_BB = gm1/(G1 w_bw) x sqrt(2)/pi x Z_RF/(Z_RF + R_sw) = 77.7 mS / (6.9 x 2 pi 10 MHz) x 0.45 x
-70.8/83.7 = **45 pF** for a 10 MHz pole. Chosen 40.4 pF (43 units of 0.94 pF a phase): the pole a
-little higher keeps 0.9 dB more at 5 MHz (open loop at 2.4 GHz, tt: 15.6 dB with 40 pF against
-14.7 dB with 60 pF, rx deck with the DAC off) and the rejection stays at 19.5 dB (`rx.sp`, tt, 2.4 GHz).
+C_BB = gm1/(G1 w_bw) x sqrt(2)/pi x Z_RF/(Z_RF + R_sw) = 77.7 mS / (6.9 x 2 pi 10 MHz) x 0.450 x
+70.8/83.7 = 179 pF x 0.450 x 0.846 = **68 pF** for a 10 MHz pole (the first cut's text gave 45 pF: an
+arithmetic slip; the same formula gives 55.7 pF for the method's Table III numbers, against its
+55.9 pF). The first cut chose 40.4 pF (43 units of 0.94 pF a phase), for which eq. 27 puts the pole at
+10 MHz x 68/40.4 = 16.9 MHz. Where the pole really sits: the measured rejection of the settled
+closed loop (rx bench, tt, 2.4 GHz, node M settled; run named in section 12) fits one pole at about
+10 MHz, not 17 MHz: with the switches running the RF node's impedance is 32 ohm, not the stand-alone
+70.8 ohm (`stage1.sp`, tt), and the b1 array adding in band (section 3) raises node M's resistance.
+At ss_hot the fit gives about 4 MHz (rejection 24 dB), and the 5 MHz tone sits above the pole there:
+C_M is revisited in section 12.
 
 ## 6. Feedback DAC: b1 and b2 (eqs. 16, 23, 28)
 

@@ -46,7 +46,7 @@ frequency, pseudo-differential for the differential signal).
   0.54 uA at ff_hot; with it 0.15 uA. It costs ~20 mV of Mpass's 0.26 V at ss_cold.
 - pd: ox and the internal PMOS bias pulled to vdd, gb (copy of vb) grounded, outputs to vss (1u).
 
-## Measured (benches/tb_bbgm.sp; vb from an ideal 10 uA into the kit diode)
+## Measured, first cut (benches/tb_bbgm.sp; vb from an ideal 10 uA into the kit diode)
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -64,11 +64,84 @@ gm2 spread tt to corners: +5 % (ss_cold), -4 % (ff_hot) with an ideal 10 uA; wit
 it follows the constant-gm current. Commands: `signoff sim signoff/blocks.toml BENCH --corner tt` (CPU 5.8 s),
 `ss_cold` (8.1 s), `ff_hot` (7.1 s).
 
+## Source regulator headroom and the gm2_tracking row (third cut)
+
+Row gm2_tracking (gm2.gm2_ms, 4.0-5.0 mS, `benches/tb_bbgm.sp`, vb from an ideal 10 uA) missed at
+ss_hot (3.66 mS). Operating points of the bench's circuit (hand op runs), first cut:
+
+| corner | I(M1), uA | replica, uA | I(M1)/replica (28 designed) | vs - vsr, mV | Mo2 VDS - VDSAT, mV | gm/ID of M1 |
+|---|---|---|---|---|---|---|
+| tt | 261 | 10.23 | 25.5 | -3.1 | 182 | 17.3 |
+| ss_cold | 216 | 9.15 | 23.6 | -5.8 | 4 | 21.9 |
+| ss_hot | 233 | 9.47 | 24.7 | -6.0 | 13 | 15.7 |
+| ff_hot | 293 | 11.03 | 26.5 | -0.9 | 378 | 14.8 |
+
+- The regulator does lose headroom at 1.08 V: ox, the pass gate, must sit VSG(pass) under vdd (0.52 V
+  at ss_hot), while the amplifier's tail sits VGS(Mo) under vsr (0.36 V), so Mo2 had 4-13 mV over
+  VDSAT at the slow corners and the loop settled 6 mV off (about 9 % of M1's current, 28 x 3.7 mS
+  x 6 mV). Mended: the pair is 16u/0.5u (weak inversion, ot about 50 mV lower) and the pass device
+  320u/0.13u (VSG lower). Offset now -0.3 / -3.3 / -2.3 / +1.9 mV (tt, ss_cold, ss_hot, ff_hot), ratio
+  26.7 / 24.9 / 26.1 / 27.7; Mo2 keeps only 7-9 mV over VDSAT at ss_cold and ss_hot.
+- That is not the main loss. With a fixed reference current, gm = I x gm/ID, and M1 runs in weak to
+  moderate inversion, where gm/ID goes as 1/(n kT/q): 21.9 at -40 C against 14.8-15.7 at 85 C, a
+  1.4x spread over temperature alone. The window 4.0-5.0 mS is 1.25x wide. The first cut met ss_cold
+  only because its current fell 17 % there (mirror and regulator headroom); with every current exact,
+  ss_cold would give about 5.5 mS and ss_hot about 4.3 mS. No fixed-current sizing meets both.
+- What would: a current with a positive temperature coefficient. A local constant-gm loop on rppd
+  (gm = c/R) is flat with temperature but spreads with rppd's corners (286 / 234 ohm/sq at wcs / bcs:
+  -9 %, +11 %), which leaves 4.45-4.55 mS at tt as the only feasible centre. Mixing about one third
+  of the fixed copy with two thirds of an R-set PTAT current leaves about -10 % / +2 % over the four
+  corners (ss_hot is low in both parts), which fits with a centre near 4.7 mS. Not built in this cut.
+- In the macro vb is not fixed: it is the constant-gm core's copy, 0.61x (ss_cold) to 1.55x (ff_hot)
+  of tt (`doc/blocks/bias.md`). With M1 in weak inversion that moves gm2 about 0.78x to 1.3x of tt:
+  the row's bench, with its ideal 10 uA, does not show what the macro does.
+
+Measured after the change (`signoff sim signoff/hinrex.toml gm2 --corner C --out build/h3/gm2_C`):
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| gm2_ms (row: 4.0-5.0) | 4.66 | 4.90 | **3.81** | 4.46 |
+| rout_kohm (outputs held at 0.3 V) | 21.0 | 36.2 | 23.0 | 14.0 |
+| rout_cm_kohm | 1.00 | 0.97 | 1.21 | 1.01 |
+| vout_cm_mv | 324 | 335 | 330 | 314 |
+| p_mw | 0.83 | 0.60 | 0.67 | 1.03 |
+| i_pd_ua | 0.003 | 0.00005 | 0.007 | 0.17 |
+| cpu_s | 6.9 | 7.8 | 6.8 | 8.0 |
+
+Before (same bench): gm2_ms 4.51 / 4.72 / 3.66 / 4.33, rout_kohm 61 / -216 / 58 / 25, p_mw 0.79 / 0.58 /
+0.64 / 1.00.
+
+Loop-break point: `vbrk` (0 V, between vs and the amplifier's sense gate). A stability bench injects
+there (`alter @v.X.vbrk[acmag] = 1`, loop gain -v(vs)/v(vsn)); no port and no instance change.
+
+## Integrator 2 with the DAC off (over-cancelled load)
+
+The first cut's -216 kOhm at ss_cold is a reading with the outputs held at 0.3 V. Free, the outputs
+settle 35-45 mV above the input common mode (the diode loads), where the differential conductance is
+positive. `benches/int2_hold.sp`: bbgm on integrator 2 (14 pF a side), the b2 DAC attached and off,
+the next stage's bbgm on the outputs, inputs at V_CM = vdd/4; a 1 uA differential current for 100 ns
+(about 9 mV), figures 20 us later, r_diff from the decay over 0.25-0.45 us. Hand run at ss_cold,
+first cut (Mlx 49u): r_diff 12.2 kOhm, vod 0.26 uV after 20 us: it did not latch either. Mlx is
+still reduced to 46u so that the held reading is positive at every corner too (14-36 kOhm above):
+the precharge holds the outputs at V_CM, and the DAC's common-mode residue moves them.
+
+`signoff sim signoff/blocks.toml int2_hold --corner C --out build/h3/int2_C` (Mlx 46u):
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| r_diff_kohm | 13.9 | 10.4 | 11.9 | (sign change in the window: none) |
+| vod_kick_mv | 9.4 | 8.8 | 9.0 | 3.9 |
+| vod_end_mv (20 us later) | 0.13 | 0.0002 | 0.39 | 5.8 |
+| cm_dev_mv (output CM - input CM) | 24 | 45 | 39 | 7 |
+| cpu_s | 10.9 | 11.4 | 12.8 | 11.0 |
+
+The 5.8 mV at ff_hot is a steady offset, not a latch: the same at 5, 10 and 20 us, and 0.16 uV with
+the DAC removed (hand run); the off DAC, all cells steered one way at code 0, leaks into one output
+(about 3.3 nA/um of PMOS source at 85 C, 1.32 V) against r_diff.
+
 ## Open problems
-1. The conductance cancellation spreads over corners: +61 k (tt), 25 k (ff_hot), -216 k (ss_cold:
-   slightly negative, a slow right-half-plane pole ~0.1 MHz on 12 pF, inside the loop, and masked by
-   the DAC's 8.5 kOhm b2 sink resistance on the same node). To do: tune Mlx with the DAC on the node,
-   or make g_ds smaller (longer sinks) so less cancellation is needed.
+1. gm2_tracking misses at ss_hot (3.81 mS): a fixed reference current cannot hold gm/ID's 1/T
+   (above); the fix is a bias with a positive temperature coefficient, not yet built.
 2. ff_hot power 1.0 mW (the limit is at tt).
 3. CM-to-differential rejection needs mismatch samples (not run). Large-signal: ±266 uA a side (b2
    full scale) against a 264 uA bias: near cut-off at full scale, to check in the loop.

@@ -47,6 +47,34 @@ CPU time: 0.9 s a run.
 The core current is constant-gm, not constant-current: it moves with 1/(mu Cox R^2), 0.6x at ss_cold and
 1.55x at ff_hot. Blocks that mirror vb/vbp see that spread; their gm stays put.
 
+## Start-up (locked row startup)
+
+`benches/startup.sp`: the bias cell with the loads that cells/hinrex.spice hangs on it: the LNTA on
+vbn (gate resistor to MN with its 10 pF coupling, replica and servo bias), two bbgm on vb, two dac3
+on vref (nb decoupling and sink gates); vbp carries nothing. Time to M1's current within 5 % of its
+final value, (a) from en rising on a settled supply and (b) from the end of a 10 us supply ramp from 0
+with en held high (following the supply); each with the loads in the sequencer's BIAS state (LNTA,
+bbgm, DACs off) and with every load enabled with the bias; t_us is the worst of the four. Guards:
+no figure if the core ends below 1 uA, moves more than 0.5 % in its last microsecond, or is still
+outside 5 % then.
+
+Why it is fast: the start-up node s needs only its few fF from the 1 uA pull-up to open MS1, and
+the core's own nodes (vp, vn, a few gates and the output mirrors) settle with gm/C of the 20 uA
+branches; nothing the loads hang on the outputs reaches the core (every output is a diode fed by a
+copy). In the ramp the core is running and within 5 % before the supply reaches its end value
+(constant-gm: its current does not follow the supply), so (b) gives 0.
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| t_en_us, loads off / on | 0.0137 / 0.0135 | 0.0391 / 0.0385 | 0.0562 / 0.0571 | 0.0349 / 0.0344 |
+| t_ramp_us | 0 | 0 | 0 | 0 |
+| t_us (row: at most 0.3) | 0.0137 | 0.0391 | 0.0571 | 0.0349 |
+| core current at the end, uA | 20.38 | 12.35 | 20.13 | 31.54 |
+| cpu_s | 119 | 117 | 100 | 107 |
+
+Runs: `signoff sim signoff/hinrex.toml startup --corner C --out build/h3/startup_C`. No change to the
+cell was needed.
+
 ## Open problems
 
 1. Power at ff_hot 0.46 mW (tt 0.27 mW against the 0.4 mW budget); the 140 uA vbn replica is most of it.

@@ -13,7 +13,7 @@ power-down (`doc/failures.md`, 7). The tables below are the first cut's (b1 = 10
 | m_p m_n | b1 array into node M (integrator 1), I_u = 10 uA |
 | i2_p i2_n | b2 array into integrator 2, I_u = 40 uA |
 | vref | gate of the DAC's own 10 uA NMOS reference diode (W=2u L=1u, bias block) |
-| vcm | **not used inside** (kept for the port list; the DAC has no common-mode loop) |
+| vcm | V_CM: sets the drain level of the reference branch (Mcn's gate shift Mvc sits on it: a gate and 1.25 uA into it) |
 | en | active high; low cuts every source and sink |
 
 ## Circuit and sizes
@@ -28,12 +28,12 @@ power-down (`doc/failures.md`, 7). The tables below are the first cut's (b1 = 10
   - NMOS switches, gate at vdd, in triode: ~8 mV of the 0.3 V. PMOS switches (gate 0, source ~0.6 V)
     sit in saturation and cascode the sources (source-side output resistance 1-5 MOhm, below).
 - Sinks are fixed copies of vref; sources are copies of an internal PMOS diode (8u/2u, L=2u:
-  ro*I 15-20 V) fed by Mna (2u/1u, copy of vref). Mna's drain is held near the sinks' 0.29 V by a
-  cascode Mcn (4u/0.5u, near threshold) whose gate is VGS of a weak diode Mvc (1u/4u, strong
-  inversion) fed by one more PMOS copy: VDS(Mna) = VGS(Mvc) - VGS(Mcn), thresholds cancelling. Without
-  it Mna sat at 0.69 V against the sinks' 0.29 V and the NMOS channel-length modulation (ro*I only
-  ~2.3 V at VDS 0.3 V, L=1u, measured here) made the sources 17 % stronger than the sinks; with Mcn's gate
-  at vref the drain collapsed to 0.06 V (sources 5.1 uA against 9.5 uA). Both seen in an op at tt.
+  ro*I 15-20 V) fed by Mna (2u/1u, copy of vref). Mna's drain sits at the sinks' drain level: a
+  replica sink switch Mnsw under a cascode Mcn (8u/1u) whose source is held at V_CM by Mvc on the vcm
+  port (third cut, section "Source-sink balance" below). Earlier cuts: Mna at 0.69 V made the
+  sources 17 % stronger than the sinks; Mcn's gate at vref collapsed the drain to 0.06 V; a gate of
+  VGS(Mvc) - VGS(Mcn) left 0.23-0.40 V over corners (ro*I of the NMOS only ~2.3 V at VDS 0.3 V, L=1u).
+- Start-up of the reference branch (su, sd, Mus): below.
 - No common-mode feedback (second review, case 3): node M's common mode is held by the LNTA servo
   through the switches; the source/sink mismatch below goes there, and into bbgm's common-mode load
   (1 kOhm) on integrator 2.
@@ -64,6 +64,89 @@ INL is zero without mismatch (identical unary cells into held nodes); mismatch s
 Commands (from /work/main): `signoff sim signoff/blocks.toml BENCH --corner tt` (CPU 46-57 s), same for `ss_cold`
 (56 s) and `ff_hot` (52 s). One thread.
 
+## Source-sink balance at V_CM (project row dac_cm_residue; third cut)
+
+The row failed at ff_hot (+7.2 uA) and ss_cold (-5.3 uA). Operating points (hand op runs of
+`tb_dac3.sp`'s circuit) showed the cause: Mna, whose current the PMOS diode copies to every source,
+had its drain at VGS(Mvc) - VGS(Mcn) = 0.23 V (ss_cold) to 0.40 V (ff_hot), while the sinks' drains sit
+at V_CM less one switch drop, 0.28-0.29 V. With the NMOS's ro*I of about 2.3 V at these VDS, 0.11 V
+is 4-5 % of a unit, 3.5 units a side at code 0.
+
+Fix (matching drain voltages, no loop): Mna's drain now sits where the sinks' drains sit.
+- Mnsw (1u/0.13u, gate en) is a b2 sink switch at the b2 current density (4u at 40 uA), between Mna
+  and the cascode Mcn: the same drop as the sinks' switches.
+- Mcn (8u/1u, 1u fingers) holds its source nc at V_CM: its gate vc = V_CM + VGS(Mvc), with Mvc
+  (1u/1u, one finger of Mcn) at Mcn's density (1.25 uA from Mvcp, 4u/8u, 1/8 of the diode) and its
+  source on the vcm port. Same finger width and the same source level (body effect) as Mcn.
+- Residue left: nc is 8 mV under V_CM at ss_cold (Mcn's VDS is only 0.16 V there) and 11 mV over at
+  ff_hot; and the sources' VSD (vdd - 0.55 V) differs from the PMOS diode's VSG by -0.2 to +0.25 V
+  over corners, which the L = 2u sources turn into about -1.3 to +0.9 %.
+
+Start-up (found on the way, and in the first cut too): the reference branch has a zero-current state.
+With en rising (op at en low, then a step), pb is held at vdd by its 1.4 pF, Mvcp carries nothing,
+vc stays low and Mcn off: the first cut's Mna carried 1.6 nA at tt and 8 pA at ss_cold 2 us after en
+(hand transient of the `tb_dac3.sp` circuit with en stepped; no DAC current at all). The benches never
+saw it, because their operating point starts with en high. In the macro dac_en rises in SETTLE, so
+the DAC stayed off in the wake-up run. Fix: su falls through Mun (0.5u/2.5u, a 1 uA copy of nb)
+while the diode carries nothing; the inverter sd turns on Mus (1u/0.5u), which pulls pb down; Mup
+(2u/2u, 1/4 of the diode) lifts su once the diode carries about half its current. su is held high
+while en is low (Mus off, nothing drawn in power-down). After the fix the DAC's differential
+output reaches 1 % of its final value 350 ns (tt) and 514 ns (ss_cold) after en; what is left is nb
+charging 1.4 pF plus the sinks' gates from the 10 uA reference (nb at 0.30 V 50 ns after en, 0.418 V
+of 0.419 V at 150 ns, tt). Same hand run.
+
+Measured after the fix (`signoff sim signoff/hinrex.toml dac --corner C --out build/h3/dac_C`):
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| icm_b2_ua (row: at most 3.8) | -0.02 | -2.57 | -1.70 | 1.96 |
+| icm_b1_ua | 1.36 | 1.94 | 1.32 | 0.94 |
+| i_unit_b1_ua | 4.69 | 4.33 | 4.56 | 4.97 |
+| i_unit_b2_ua | 37.87 | 36.11 | 37.17 | 39.17 |
+| t_settle_ns | 0.56 | 0.79 | 0.81 | 0.46 |
+| p_mw | 0.463 | 0.387 | 0.397 | 0.541 |
+| i_off_ua | 0.070 | 0.082 | 0.098 | 0.159 |
+| cpu_s | 66 | 69 | 95 | 86 |
+
+Before (same bench, first cell of this cut): icm_b2_ua 1.54 / -5.27 / 3.27 / 7.18, i_unit_b2_ua 38.09 at
+tt, p_mw 0.475 at tt, t_settle_ns 0.56 at tt and 0.79 at ss_cold (the settling was not changed; the
+0.42 / 0.56 ns in the first-cut table above predate the 5 uA b1 and the code gating). Unit currents
+within 0.6 %, power 2.5 % lower (Mvcp at 1.25 uA in place of 10 uA).
+
+## Mismatch: INL and DNL against the quantizer's step
+
+`benches/dac_match.sp`: one DAC path at one mismatch sample, the static transfer at the 8 codes,
+outputs at V_CM = vdd/4; per array the per-side output (i_p - i_n)/2, LSB = one code step of the
+end-point line (2 I_u a side); inl and dnl in LSB.
+
+Limit. The DAC's level error e(k) adds to the feedback unshaped, so it is an error at the
+quantizer's input in units of its step Delta = 200 mV / 7 = 28.6 mV. Referred to node M, one b2 step
+(2 I_u2 = 76 uA a side) is 76 uA / gm2 = 17 mV and one b1 step (9.4 uA) is 9.4 uA x 4 (Z_RF + R_sw) =
+3.2 mV: b1's error weighs w = 0.19 of b2's (the design's |G_FB|, `doc/design.md` section 6).
+- Monotonic levels and no loop confusion: |DNL| < 0.5 LSB. Met by 10x (below).
+- Resolution (the SNDR stretch row, 60 dB in 10 MHz at f_s = 400 MHz, OSR = 20): a busy code turns
+  an INL of eps LSB into noise of about (eps Delta)^2 / 3 spread over f_s/2, 1/OSR of it in band.
+  Give it a quarter of the noise of a 60 dB SNDR at a peak signal of 70 mV (0.7 of full scale, power
+  2450 mV^2, noise 2.45e-3 mV^2): (eps Delta)^2 / (3 OSR) <= 6.1e-4 mV^2, so
+  **eps <= sqrt(6.1e-4 x 3 x 20) / 28.6 = 0.0067 LSB** for b2, and 0.0067 / w = **0.035 LSB** for b1.
+  If the error falls into a few harmonics in band instead of noise, the bound is sqrt(OSR) tighter.
+
+Measured, worst of 10 samples (`signoff sim signoff/hinrex.toml dac_match --corner tt --samples 10 -j 2
+--out build/h3/dac_match`, CPU 3-4 s a sample):
+
+| figure | worst of 10 | sigma | limit (resolution) |
+|---|---|---|---|
+| inl_b2_lsb | 0.0168 | 0.0039 | 0.0067 |
+| dnl_b2_lsb | 0.0154 | 0.0028 | |
+| inl_b1_lsb | 0.0659 | 0.0180 | 0.035 |
+| dnl_b1_lsb | 0.0537 | 0.0161 | |
+| lsb_b2_ua (2 I_u2) | 71.8-77.4 | 1.9 | |
+
+The resolution bound is missed 2.5x (b2) and 1.9x (b1): with these unit sizes the DAC alone would cap
+the SNDR near 58 dB (b2, noise-like). Means: element rotation (data-weighted averaging) in the
+decoder, or about 6x the gate area of the b2 sinks (the NMOS sinks at 8 um2 dominate) and 4x for b1.
+The monotonic bound holds with margin.
+
 ## Open problems
 1. **Sink-side output resistance is low**: 7 NMOS sinks at 0.29 V give 34 kOhm (b1, node M) and
    8.5 kOhm (b2, integrator 2); the NMOS at VDS 0.3 V has ro*I ~ 2.3 V even at L = 1-2u. On
@@ -72,5 +155,8 @@ Commands (from /work/main): `signoff sim signoff/blocks.toml BENCH --corner tt` 
    saturate and cascode the sinks (sink at VDS ~0.12 V in weak inversion); or fold the b2 sinks.
 2. Settling at ss_cold 0.56 ns against 0.5 ns. Next: size the decoder gates up and balance the t/tb
    crossing (or a latch before the drivers).
-3. Source/sink mismatch over corners -4 % (ss_cold) to +5 % (ff_hot): 1-7 uA of common-mode current
-   into the LNTA servo and into integrator 2. Mismatch samples not run.
+3. Source/sink balance: -2.6 to +2.0 uA at code 0 over the four corners (row met); the PMOS part
+   (sources' VSD against the diode's VSG) is what is left.
+4. INL against the resolution bound (above): 2.5x over for b2, 1.9x for b1.
+5. nb charges from the 10 uA reference through the 1.4 pF decoupling: the DAC is within 1 % of its
+   currents 350-514 ns after dac_en (tt, ss_cold), longer than the 250 ns settling count.

@@ -1,12 +1,14 @@
 # LNTA (cells/lnta.spice)
 
-`.subckt lnta rfin rfout vbn vcm en vdd vss` -- inverter LNTA (PMOS cascoded) with resistive-feedback match, driving the
+`.subckt lnta rfin rfout fb vbn vcm en pre vdd vss` -- inverter LNTA (PMOS cascoded) with resistive-feedback match, driving the
 25 % mixer in current mode; rfout is DC-coupled to the switches and servoed to vcm (0.3 V).
 
 | port | meaning |
 |---|---|
 | rfin | RF input: MN gate through 10 pF, MP gate through 5 pF cap_cmim; R_f (610 ohm) to rfout |
 | rfout | joined drains, to the mixer switches; DC = vcm while enabled |
+| fb | servo sense input; joined to rfout in `cells/hinrex.spice` (the stability bench opens the servo loop there) |
+| pre | precharge, high during wake-up: fast servo (see third cut) |
 | vbn | NMOS gate bias from `bias` (replica of MN, same L and current density) |
 | vcm | common-mode reference, 0.3 V |
 | en | high = on. Low: MN gate to vss, MP and cascode gates to vdd, servo off and its output to vss |
@@ -131,3 +133,145 @@ Z_RF definition: |V(rfout)/I| for a current into rfout, with rfin terminated by 
 5. Servo: 19 % overshoot at tt after the trim device was widened (more loop gain); ss_cold not rerun.
    Compensation (XCC) should be retuned and ss_cold run.
 6. The NMOS replica in `bias` sits at VDS = VGS, MN at 0.3 V (DIBL ratio fixed in the sizes, as before).
+
+## Third cut: headroom at 1.08 V, servo margin, wake-up (review RV2, RV4, RV3)
+
+**Headroom (RV2).** rfout sits at V_CM = vdd/4 (0.27 V at 1.08 V), so MP and MC share
+vdd - V_CM = 0.81 V. With MC's gate at vss, node xp = VSG(MC): 0.82 V at ss_hot (180u, body at vdd),
+which left MP 0.26 V against VDSAT 0.33 V (triode). MP needs xp <= 0.69 V, i.e. VSG(MC) <= 0.69 V at
+5.7 mA: MC twice as wide (360u) with its body on its source (own n-well, no body effect) gives
+0.68 V (DC sweep of the cascode alone, ss_hot). A replica cannot do it alone: at 1.08 V the gate would
+have to go below vss. The gate comes from two PMOS diodes (1u/0.7u) under vdd fed by 14 uA from vbn:
+vgc = vdd - 2 VSG, which clamps at vss on both 1.08 V corners and rises to 0.07 V at ff_hot, where
+MC would otherwise run out of VSD (2u/0.5u diodes: MP 37 mV at ss_hot; 1u/1u: MC 27 mV at ff_hot).
+Cost: +94 fF of MC drain on rfout: V_oc/EMF at 2.4 GHz -1 % at tt, +6 % at ss_hot.
+
+**Servo margin (RV4).** Loop gain T = (1/2) gm_ota (R_z + 1/(s C_c)) 90 gm_t Z_out H_gp H_sen; the
+second poles are node M (280 pF against Z_out ~100 ohm, ~6 MHz, lowest when cold) and MP's gate
+(9.9 kohm x 5.3 pF, ~3 MHz). Without R_z: 32 deg at ss_cold (Middlebrook, 280 pF / 20 ohm load).
+R_z = 27 kohm (rhigh 10u/0.5u) puts the zero at 1.1 MHz; swept 1.4 / 19 / 27 / 35 / 41 / 58 kohm:
+27 kohm gave the best least margin (66.8 deg at ss_cold in the LNTA alone, scratch run).
+
+**Wake-up (RV3).** During pre the precharge driver (Gm ~35 mS) holds node M, so the servo sees only
+I_excess / Gm and its time constant becomes Gm_tot Z_out / (2 pi f_c) ~ 0.7 us. While pre is high a
+second input pair (8u/1u, 3x tail) is switched onto the integrator (R_z shorted), and switches
+bypass the gate-bias resistors (MN's gate settles in ~20 ns instead of 106 ns). The fast pair is
+isolated from so when idle (its weak-inversion leakage cost 18 mV of servo error at ss_hot). A 12x
+tail gave 38 deg of pre-mode margin at ss_cold, 6x 43 deg; 3x gives 52.7 deg. The wake-up is
+still slow: the integrator starts from vss and the trim device conducts only above ~0.3 V.
+
+### Runs (signoff sim signoff/blocks.toml lnta --corner C; before = first-cut cell on the same bench, vcm = vdd/4)
+
+| figure | tt before / after | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| gm1_ms | 77.7 / 78.9 | 60.9 / 62.0 | 63.2 / 67.1 | 95.5 / 97.0 |
+| i_ma | 6.00 / 6.01 | 3.56 / 3.56 | 5.67 / 5.68 | 9.42 / 9.44 |
+| voc_per_emf 0.9 / 2.4 GHz | 5.12 / 4.16 -> 5.18 / 4.13 | 5.64 / 4.24 -> 5.70 / 4.18 | 4.27 / 3.44 -> 4.64 / 3.66 | 4.46 / 3.79 -> 4.51 / 3.78 |
+| s11_db 0.9 / 2.4 (A = 6) | -11.0 / -9.9 -> -11.1 / -10.2 | -10.1 / -9.9 -> -10.2 / -10.1 | -9.95 / -8.91 -> -9.96 / -9.82 | -12.2 / -9.90 -> -12.3 / -10.3 |
+| nf_db 0.9 / 2.4 | 1.99 / 2.13 -> 1.94 / 2.08 | 2.24 / 2.41 -> 2.18 / 2.35 | 2.45 / 2.64 -> 2.22 / 2.40 | 1.86 / 1.98 -> 1.82 / 1.93 |
+| servo overshoot % / 1 % settle us | 19.4 / 1.80 -> 0.3 / 0.85 | 48.5 / 3.24 -> 0.01 / 0.71 | 2.1 / 2.00 -> 0.03 / 1.84 | 3.7 / 1.45 -> 0.00 / 1.32 |
+| rfout DC - vcm, mV | +4.5 | +4.2 | +0.7 | +7.6 |
+| ipd_ua | 0.003 | 0.0001 | 0.004 | 0.235 (0.195 before) |
+
+VDS - VDSAT (mV) after, printed by `benches/tb_lnta.sp` (vds_margin_mv_*), same runs:
+
+| device | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| MN | 61 | 82 | **20** | 36 |
+| MC | 144 | 251 | 182 | **45** |
+| MP | 227 | 168 | 65 | 284 |
+| MPR / MNR / MNT | 436 / 222 / 313 | 531 / 132 / 197 | 470 / 30 / 78 | 345 / 306 / 428 |
+| OTA M1 / M2 / M4 / M5 / M7 | 80 / 156 / 136 / 279 / 179 | 97 / 156 / 243 / 139 / 60 | 53 / 62 / 186 / 163 / 21 | 53 / 143 / 37 / 434 / 307 |
+| vgc (V) | 0.040 | 0.016 | 0.020 | 0.066 |
+
+MP before: 112 / 74 / **-63** / 149 mV. MN at ss_hot (20 mV) is set by V_CM = 0.27 V and the vbn
+replica's current density, not by this cell. XMBS runs in triode by design (the clamp).
+CPU 3-4 s a run.
+
+Wake-up bench (`signoff sim signoff/blocks.toml lnta_wake --corner C`; LNTA + vcm + bias, node M
+280 pF through 20 ohm, sequencer emulated: pre ends on three consecutive cm_ok clocks):
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| t_pre_ns (lo_en to the end of pre) | 600 | 775 | 1100 | 575 |
+| node M - vcm at the end of pre, mV | +1.8 | -8.5 | -7.9 | -5.5 |
+| extremes over the next 1.1 us, mV | -0.6 / +9.3 | -16.1 / +4.2 | -12.1 / -2.4 | -11.5 / +5.1 |
+| CPU s | 12.4 | 17.7 | 15.1 | 12.8 |
+
+Node M is inside the window when pre ends, but pre lasts 0.6-1.1 us: the wake-up row (1 us from
+en) cannot be met with this servo. Open.
+
+## Open problems (third cut)
+1. Wake-up: pre 0.6-1.1 us. The integrator climbs from vss through the trim device's dead zone,
+   and the precharge driver's Gm shunts the servo's error. Next: a trim that is not dead at so = 0
+   (differential trim), or a replica of the whole current loop for the preset.
+2. MN's margin at ss_hot is 20 mV (V_CM = 0.27 V); MC's at ff_hot 45 mV.
+3. The R_f shunt loop has no break port; its loop gain is about gm1 r_o R_s/(R_s + R_f) ~ 0.7.
+
+## Fourth cut: wake-up presets in the BIAS state (review RV3, continued)
+
+**Where the time went.** A transient of the third cut (`benches/tb_lnta_wake.sp`, ss_cold, node
+voltages written out) showed four slow nodes after lo_en, not one: the servo integrator climbing from
+vss at the fast pair's slew (~1 V/us, 0.42 V), MN's gate gn charging 10 pF from vbn through a PMOS
+bypass with 0.2 V of overdrive (~250 ns), MP's gate gp through an NMOS bypass that is nearly off at
+gp ~ 0.9 V, and the cascode gate gc discharging 2 pF with 14 uA (~150 ns). While gn and gp moved the
+LNTA sank more than the precharge driver's 1.6 mA and node M stayed 150-280 mV low.
+
+**Fix.** The bias runs one or more clocks before lo_en (sequencer state BIAS). A bias-up detector
+on vbn (vss in power-down) lets the LNTA set every bias node then, while the cascode (gate at vdd
+until en) keeps the core current at zero:
+- gn held at vbn, gp at gpb (replica branch enabled from bias up; bypasses now transmission gates);
+- the servo integrator (sz and so) preset to spre, the VGS of a 2x copy of the trim device MNT fed
+  from vdd through 7 kOhm (rppd): 25-50 uA a unit against the trim's 22-42 uA;
+- the cascode-gate diodes and their sink 7x (about 100 uA): gc leaves vdd in ~25 ns at lo_en.
+No port changed. The sequencer emulation of the bench now follows `rtl/seq.sv` clock for clock
+(bias_ok through two flops then PRE; cm_ok through two flops then three samples), one clock later
+on each side than the third cut's emulation.
+
+### Runs (signoff sim signoff/blocks.toml lnta_wake --corner C --out build/h4/wake_C)
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| t_pre_ns (pre rising to falling) | 350 | 450 | 475 | 350 |
+| third cut, faster emulation | 600 | 775 | 1100 | 575 |
+| node M - vcm at the end of pre, mV | -5.1 | -4.4 | -7.8 | +2.3 |
+| extremes after pre (to 2 us), mV | -11.5 / +4.5 | -9.7 / +7.4 | -13.3 / -1.2 | -1.5 / +5.3 |
+| node M - vcm at 2 us, mV | +4.3 | +3.1 | -1.2 | +5.1 |
+| so at pre rising - final, mV (preset error) | +32 | -24 | -53 | +66 |
+| so at the end of pre - final, mV | -1.0 | +2.4 | -2.2 | +1.3 |
+| last time node M is 3 mV off its final level, ns after pre rising | 585 | 739 | 844 | 496 |
+| CPU s | 22.2 | 22.2 | 19.4 | 19.5 |
+
+Still open: pre lasts 450-475 ns at the slow corners against the ~350 ns budget, and node M leaves
+the +-10 mV window after pre at tt (-11.5 mV) and ss_hot (-13.3 mV). The cause left is the one the
+third cut named: the precharge driver (Gm ~35 mS) and the servo regulate node M to two references
+(vmid + the driver's 1-8 mV offset, and vcm + the servo's), so the servo integrates to the value
+that makes the LNTA supply Gm x offset; when pre ends that current steps node M by up to ~13 mV
+until the running servo (0.4-1 MHz) pulls it back. Tried and not kept (scratch copies, ss_cold):
+the servo integrating the driver's own net current through 1:640 (and 1:320) copies of its push and
+pull devices, the driver made class AB by sinks of 0.475 (0.4) x its tail on d1/d2 so that the copies
+err on 0.1 mA, not 2 mA: at ss_cold the driver's tail falls to 50 uA (compliance), the sinks then
+exceed half of it and the driver became class B with a dead band; node M drifted to +40-50 mV
+inside it and pre lasted 725-1075 ns. A driver whose tail and sinks are ratioed by construction
+(the sinks taken from the tail's own current) would make that scheme work.
+
+### Block benches after the change (signoff sim signoff/blocks.toml lnta --corner C --out build/h4/lnta_C)
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| gm1_ms | 79.0 (78.9) | 62.1 (62.0) | 67.2 (67.1) | 97.1 (97.0) |
+| i_ma | 6.03 (6.01) | 3.57 (3.56) | 5.69 (5.68) | 9.48 (9.44) |
+| voc_per_emf 0.9 / 2.4 GHz | 5.18 / 4.12 | 5.70 / 4.17 | 4.64 / 3.66 | 4.50 / 3.75 |
+| s11_db 0.9 / 2.4 (A = 6) | -11.1 / -10.1 | -10.1 / -10.0 | -9.9 / -9.7 | -12.2 / -10.2 |
+| nf_db 0.9 / 2.4 | 1.95 / 2.10 | 2.19 / 2.38 | 2.23 / 2.42 | 1.82 / 1.95 |
+| VDS - VDSAT mV, MN / MC / MP | 61 / 133 / 238 | 82 / 246 / 174 | 20 / 175 / 71 | 36 / **30** / 298 |
+| vgc (V) | 0.028 | 0.010 | 0.014 | 0.050 |
+| ipd_ua | 0.003 | 0.0001 | 0.005 | 0.262 (0.235) |
+
+In brackets the third cut. MC's margin at ff_hot fell from 45 to 30 mV: the 7x diodes sit
+16 mV lower at ff_hot (vgc 0.050 V against 0.066 V); a 7u/0.8u pair would restore it (not run).
+
+Stability (signoff sim signoff/hinrex.toml stability --corner C --out build/h4/stab_C), unchanged
+loops as before: LNTA servo pre high 75.4 / 55.9 / 83.3 / 90.2 deg (tt / ss_cold / ss_hot / ff_hot;
+was 72.8 / 52.7 / 81.7 / 88.3); least measured loop 65.6 / 55.9 / 65.6 / 62.4 deg. The bench
+still prints no pm_deg, since bbgm's regulator has no break port. CPU 10.6 / 15.4 / 13.3 / 7.6 s.

@@ -1,12 +1,14 @@
 # vcm: V_CM reference, switched precharge driver, node-M common-mode sense and cm_ok
 
-`.subckt vcm en pre vcm cm_sense cm_ok mip min mqp mqn oip oin oqp oqn vdd vss` (cells/vcm.spice)
+`.subckt vcm en pre vcm vfb cm_sense cm_ok mip min mqp mqn oip oin oqp oqn pbus psen vdd vss` (cells/vcm.spice)
 
 | port | meaning |
 |---|---|
 | en | enable, active high; low: everything off, vcm and cm_ok low |
 | pre | precharge (from the sequencer); the driver is on only while pre and en |
 | vcm | V_CM, buffered, for a light load (a gate, a few uA) |
+| vfb | buffer's feedback input, joined to vcm at the level above (stability bench opens it) |
+| pbus, psen | precharge driver output and its sense input, joined at the level above |
 | cm_sense | mean of mip min mqp mqn through 4 x 250 kOhm rhigh (input of the LNTA servo) |
 | cm_ok | 1 when cm_sense is within the ±10 mV window around V_CM; 0 when en is low |
 | mip min mqp mqn | node M nets, precharged while pre |
@@ -66,3 +68,29 @@ Commands: `signoff sim signoff/blocks.toml BENCH --corner CORNER` for tt, ss_col
 3. The settled precharge level is 1-8 mV under V_CM (push/pull mirror imbalance over Gm): inside the
    ±10 mV window at all four corners, but little margin at ss_cold; comparator offsets over mismatch
    not run.
+
+## Stability (benches/stability.sp, locked row stability)
+
+Each loop opened at the port pair that `cells/hinrex.spice` joins, Middlebrook's double injection
+(.ac, 100 Hz - 1 GHz), cells as in the top level: bias, LNTA, vcm, mixer frozen with its switches on
+(node M's common mode on rf), both bbgm with integrator 2's 14 pF, RF port terminated.
+`signoff sim signoff/hinrex.toml stability --corner C --out build/h2/stab_C`:
+
+| loop (figure) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| LNTA servo, running (pm_servo_deg) | 86.4 | 71.9 | 92.4 | 87.0 |
+| LNTA servo, pre high (pm_servo_pre_deg) | 72.8 | 52.7 | 81.7 | 88.3 |
+| V_CM buffer (pm_vbuf_deg / pre high) | 65.6 / 65.6 | 69.1 / 69.5 | 65.6 / 65.8 | 62.4 / 62.6 |
+| precharge driver (pm_pre_drv_deg) | 111.6 | 114.2 | 123.6 | 117.3 |
+| least measured | 65.6 | 52.7 | 65.6 | 62.4 |
+| CPU s | 9.8 | 10.9 | 8.1 | 9.0 |
+
+bbgm's source regulator has no break port yet: the bench prints no pm_deg (the row stays unmeasured)
+until bbgm brings its regulator's sense out as a port.
+
+## Changes (third cut)
+- Ports vfb (buffer input) and pbus/psen (driver output and sense) for the stability bench.
+- The driver's tail switch moved to the drain side: on the source side each pre edge kicked pbias
+  through the 80u tail's C_gs, and the buffer's output (vcm) jumped by 40-110 mV (wake-up bench, tt).
+  tb_vcm at tt after the change: t_pre 102 ns, settled -5.6 mV, peak 5.3 mA (was 2.7 mA: the tail
+  now starts at full current).
