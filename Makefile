@@ -4,7 +4,7 @@ SHELL := /bin/bash
 SEQ_SO := build/seq/seq_cosim.so
 VERILATOR_FLAGS := --binary --timing -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL
 
-.PHONY: all seq seq-tb seq-figures rx test signoff clean
+.PHONY: all seq seq-tb seq-figures rx test signoff clean layout layout-png crossed
 
 all: seq
 
@@ -34,15 +34,44 @@ seq-figures: build/seq-tb/tb_seq
 	[ $$rc -eq 0 ] || [ $$f -gt 0 ]
 
 # Main job: the rx bench at tt, LO 2.4 GHz (gain, rejection, S11).
-rx:
+rx: layout
 	signoff sim signoff/hinrex.toml rx --corner tt --at flo=2.4e9
 
-# Tests: the sequencer's testbench, then the whole sign-off run (its last line is the verdict).
-test: seq seq-tb
-	signoff run signoff/hinrex.toml
+# Tests: the measurement scripts' pytest cases, the sequencer's testbench, then a sign-off run of
+# each configuration (the drawn cells first, then the whole macro); each ends with its verdict.
+CONFIGS := signoff/lnta.toml signoff/mixer.toml signoff/lodrv.toml signoff/hinrex.toml
 
-signoff: seq
-	signoff run signoff/hinrex.toml
+test: seq seq-tb layout
+	python3 -m pytest -q tests
+	$(MAKE) -s signoff
+
+signoff: seq layout
+	@rc=0; for c in $(CONFIGS); do echo "signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
+
+# Layout of the RF core: the kit's PCells placed and wired by layout/core.py, one GDS a cell (never
+# committed), and a small picture of each for the block notes (committed).
+LAYOUT_CELLS := mixer lodrv lnta
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+build/layout/%.gds: layout/core.py cells/%.spice
+	$(KLAYOUT) -r layout/core.py -rd cells=$*
+
+layout-png: $(LAYOUT_CELLS:%=doc/img/layout_%.png)
+doc/img/layout_%.png: build/layout/%.gds layout/png.py
+	$(KLAYOUT) -r layout/png.py -rd cell=$*
+
+# Crossed corners (outside CI): each block's shortest bench at the crossings of the specification's
+# ranges (benches/blocks.toml); each run's printout in build/crossed/BENCH_CORNER.txt, summarised in
+# doc/crossed_corners.md.
+CROSSED_BENCHES := lnta lnta_wake lodrv lodet bias vcm bbgm dac int2_hold
+CROSSED_CORNERS := ss_cold ff_hot_lowv ff_cold_highv ss_cold_highv ss_bcs ff_wcs
+crossed: seq
+	mkdir -p build/crossed
+	for b in $(CROSSED_BENCHES); do for c in $(CROSSED_CORNERS); do echo "$$b $$c"; done; done | \
+	  xargs -P 3 -n 2 sh -c 'case $$0 in lodrv|lodet) at="--at flo=2.5e9" ;; *) at="" ;; esac; \
+	    signoff sim benches/blocks.toml $$0 --corner $$1 $$at --out build/crossed/run_$$0_$$1 \
+	    > build/crossed/$$0_$$1.txt 2>&1 || echo "$$0 $$1: failed"'
 
 clean:
 	rm -rf build

@@ -1,9 +1,4 @@
-Hinrex dac_match bench: static linearity of the DAC arrays over mismatch
-* One DAC path (dac3) at one mismatch sample (signoff draws it): the static transfer at the 8 codes,
-* outputs held at V_CM = vdd/4, reference 10 uA into the kit diode. Per array (b1 into node M, b2
-* into integrator 2) the per-side output (i_p - i_n)/2 against the code; LSB = one code step of the
-* end-point line. inl = largest distance from that line, dnl = largest step error, both in LSB.
-* Limit derivation: doc/blocks/dac3.md (mismatch).
+* dac_match bench: DAC arrays INL and DNL, one mismatch sample
 .param vcm0 = {vdd / 4}
 .option method=gear reltol=1e-5
 .csparam vddc = {vdd}

@@ -13,9 +13,10 @@ Hinrex image bench: image rejection, one mismatch sample
 
 .control
 set num_threads=1
-save v(xdut.mip) v(xdut.min) v(xdut.mqp) v(xdut.mqn)
-tran 2.5p 260n 60n 10p
+save v(xdut.mip) v(xdut.min) v(xdut.mqp) v(xdut.mqn) v(xdut.vcm) v(outip) v(outin) v(outqp) v(outqn)
+tran 2.5p 260n 60n 25p
 linearize
+source $ROOT/benches/lib/settled.ctl
 let t = time
 let di = v(xdut.mip) - v(xdut.min)
 let dq = v(xdut.mqp) - v(xdut.mqn)
@@ -30,7 +31,10 @@ let z_m5 = sqrt((ic - qs) ^ 2 + (qc + is) ^ 2)
 let irr_db = 20 * log10(z_m5 / z_p5)
 echo "z_p5 = $&z_p5"
 echo "z_m5 = $&z_m5"
-echo "irr_db = $&irr_db"
+* no figure unless node M is settled at V_CM
+if settled > 0.5
+  echo "irr_db = $&irr_db"
+end
 shell sh $ROOT/benches/lib/cpu.sh
 .endc
 .end

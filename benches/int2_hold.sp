@@ -1,9 +1,4 @@
-Hinrex int2_hold bench: integrator 2 held by bbgm with the DAC off
-* bbgm driving integrator 2 (14 pF a side) with the b2 DAC attached and off (en low) and the next
-* stage's bbgm on the outputs, inputs at V_CM = vdd/4: the outputs must stay at their common mode
-* and not latch apart (bbgm's differential output conductance must stay positive). A 1 uA
-* differential current for 100 ns (7 mV) disturbs the balance; the figures are taken 20 us later,
-* and r_diff_kohm (per side) from the decay (or growth) over 0.25-0.45 us.
+* int2_hold bench: integrator 2 with the DAC off
 .param vcm0 = {vdd / 4}
 .option method=gear reltol=1e-4
 vdd vdd 0 {vdd}

@@ -263,22 +263,11 @@ let a = 1 + (onoise_spectrum^2 - onoise_rsrc_r^2) / nref
 set frfv = "$&a"
 let a = onoise_rsrc_r^2 / nref
 set pv0 = "$&a"
-* RF contributors (noise factor parts, referred to 4 k T0 R_s)
-let a = {onoise_n.xlnta_r.xmn.nsg13_lv_nmos}^2 / nref
-set pv1 = "$&a"
-let a = {onoise_n.xlnta_r.xmp.nsg13_lv_pmos}^2 / nref
-set pv2 = "$&a"
-let a = {onoise_n.xlnta_r.xmc.nsg13_lv_pmos}^2 / nref
-set pv3 = "$&a"
-let a = {onoise_n.xlnta_r.xrf.nr1}^2 / nref
-set pv4 = "$&a"
-let a = ({onoise_n.xlnta_r.xrbn.nr1}^2 + {onoise_n.xlnta_r.xrbp.nr1}^2) / nref
-set pv5 = "$&a"
+* RF contributors (noise factor parts, referred to 4 k T0 R_s); the drawn LNTA and drivers are
+* extracted (devices renumbered), so they count together in rf_lnta_and_drivers
 let a = {onoise_n.xmix_r.xsip.nsg13_lv_nmos}^2 / nref
 set pv6 = "$&a"
-let a = ({onoise_n.xlo_r.xdipp.nsg13_lv_pmos}^2 + {onoise_n.xlo_r.xdipn.nsg13_lv_nmos}^2) / nref
-set pv9 = "$&a"
-let a = $frfv - 1 - $pv1 - $pv2 - $pv3 - $pv4 - $pv5 - $pv6 - $pv9
+let a = $frfv - 1 - $pv6
 set pv7 = "$&a"
 *
 * ---- 6. BB noise at 5 MHz, output V(M+) - V(M-)
@@ -348,14 +337,8 @@ echo "vrf_op_err_mv = $opv4"
 echo "vt_op_err_mv = $opv6"
 echo "vcm_mv = $opv5"
 echo "rf_src_at_tckt = $pv0"
-echo "rf_lnta_mn = $pv1"
-echo "rf_lnta_mp = $pv2"
-echo "rf_lnta_mc = $pv3"
-echo "rf_lnta_rf = $pv4"
-echo "rf_lnta_rbias = $pv5"
 echo "rf_switch = $pv6"
-echo "rf_lo_driver = $pv9"
-echo "rf_rest = $pv7"
+echo "rf_lnta_and_drivers = $pv7"
 echo "bb_dac_cells = $&pb_dac_cells"
 echo "bb_dac_b1_sources = $&pb_dac_b1_src"
 echo "bb_dac_b1_sinks = $&pb_dac_b1_snk"

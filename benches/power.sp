@@ -15,14 +15,18 @@ Hinrex power bench: supply power, loops running
 
 .control
 set num_threads=1
-save i(vdd)
-tran 10p 200n 100n 10p
+save i(vdd) v(xdut.mip) v(xdut.min) v(xdut.mqp) v(xdut.mqn) v(xdut.vcm) v(outip) v(outin) v(outqp) v(outqn)
+tran 10p 200n 100n 25p
 linearize
+source $ROOT/benches/lib/settled.ctl
 let p_analog_mw = -mean(i(vdd)) * vdd * 1e3
 let p_mw = p_analog_mw + p_logic_mw
 echo "p_analog_mw = $&p_analog_mw"
 echo "p_logic_mw = $&p_logic_mw"
-echo "p_mw = $&p_mw"
+* no figure unless node M is settled at V_CM
+if settled > 0.5
+  echo "p_mw = $&p_mw"
+end
 shell sh $ROOT/benches/lib/cpu.sh
 .endc
 .end

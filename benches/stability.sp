@@ -1,12 +1,4 @@
-* stability: phase margin of the macro's feedback amplifiers
-* Cells as in cells/hinrex.spice, each loop opened at the port pair that the top level joins:
-*   LNTA servo      lnta fb    <- rf       (run: pre low; wake-up: pre high, precharge driver on node M)
-*   V_CM buffer     vcm  vfb   <- vcm      (pre low and pre high)
-*   precharge drv   vcm  psen  <- pbus     (pre high)
-*   bbgm regulator  no break port on bbgm yet: no figure, so no pm_deg (doc/blocks/vcm.md, stability)
-* Middlebrook's double injection at each break (series voltage, then shunt current; the other breaks
-* closed): 1/(1+T) = 1/(1+Tv) + 1/(1+Ti). Mixer frozen with its four switches on (node M's common
-* mode on rf, 4 x C_M), bbgm and integrator 2 on node M, RF port terminated by 50 ohm and the pad.
+Hinrex stability bench: phase margin of the feedback amplifiers
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vpre pre 0 0
@@ -127,14 +119,47 @@ foreach mode 0 1
   end
   end
 end
-echo "loops measured: $&n_ok of $&n_loops; bbgm source regulator: no break port, not measured"
-* pm_deg only when every loop of the macro gave a figure (bbgm's regulator does not yet)
-let n_all = n_loops + 1
-if n_ok = n_all
-  echo "pm_deg = $&pm_min"
+* bbgm's source regulator (I path; Q is its copy): injection at vbrk, a gate node, T = -v(vs)/v(vsn)
+alter vpre dc = 0
+op
+let n_loops = n_loops + 1
+alter @v.xgmi.vbrk[acmag] = 1
+ac dec 40 1e2 1e9
+let tl = -v(xgmi.vs) / v(xgmi.vsn)
+let tdb = db(tl)
+let tph = 180 / pi * cph(tl)
+let t_lo_db = tdb[0]
+let fa = -1
+let fb = -1
+meas ac fa when tdb=0 fall=1
+meas ac fb when tdb=0 fall=last
+let pa = 1e9
+let pb = 1e9
+if fa > 0
+  meas ac pa find tph at=fa
+  meas ac pb find tph at=fb
+end
+if pa < 1e8 & pb < 1e8
+  let pma = wrapd(180 + pa)
+  let pmb = wrapd(180 + pb)
+  let pm = pma
+  if pmb < pma
+    let pm = pmb
+  end
+  echo "pm_bbgm_reg_deg = $&pm"
+  echo "fc_bbgm_reg_hz = $&fa"
+  echo "t_lf_bbgm_reg_db = $&t_lo_db"
+  if pm < pm_min
+    let pm_min = pm
+  end
+  let n_ok = n_ok + 1
 else
-  let pm_part = pm_min
-  echo "pm_measured_min_deg = $&pm_part"
+  echo "stability: loop bbgm_reg has no 0 dB crossing between 100 Hz and 1 GHz (|T| at 100 Hz $&t_lo_db dB): no figure"
+end
+echo "loops measured: $&n_ok of $&n_loops"
+* pm_deg only when every loop gave a figure
+if n_ok = n_loops
+  echo "pm_deg = $&pm_min"
 end
 shell sh $ROOT/benches/lib/cpu.sh
 .endc

@@ -1,11 +1,4 @@
 Hinrex startup bench: bias core start-up time
-* Locked row startup (startup.t_us): time to the core current (M1 of the bias cell) within 5 % of
-* its final value, the worse of (a) en rising on a settled supply, from en, and (b) en held high
-* through a 10 us supply ramp from 0, from the ramp's end. Each case runs with the bias outputs'
-* loads in the sequencer's BIAS state (LNTA, bbgm and DACs off: lo_en, dac_en low) and with every
-* load enabled together with the bias; the figure is the worst of the four runs.
-* Loads as in cells/hinrex.spice: vbn -> LNTA (gate resistor to MN, replica and servo bias),
-* vb -> two bbgm, vref -> two dac3 (nb decoupling and sink gates); vbp has no load.
 .param mode = 0
 .param lden = 0
 .param ten = 1u

@@ -1,8 +1,4 @@
-* tb_bbgm: gm2, output resistance, common-mode rejection, output DC, power and power-down current
-* Bench sources are ideal; vb from 10 uA (own supply vddb) into the kit diode W=2u L=1u.
-* Xa: outputs held at V_CM by voltage sources (their currents are the output currents) for gm2, r_out
-*     and the common-mode transconductance.  Xb: outputs open on 12 pF (integrator 2) for the output
-*     DC, power and a common-mode input step.  Xc: pd high, inputs at vss (power-down state).
+* bbgm bench: gm2, output resistance, power-down
 .param vcm0=0.3
 .option reltol=1e-4 method=gear
 vddb vddb 0 {vdd}

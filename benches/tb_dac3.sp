@@ -1,6 +1,4 @@
-* tb_dac3: static transfer, code-step settling, power and en-low current of one DAC path
-* Bench sources are ideal: vref from 10 uA (own supply vddb) into the kit diode (W=2u L=1u), outputs held at V_CM = 0.3 V
-* by voltage sources whose currents are the DAC output currents (positive = into the node).
+* dac bench: static transfer, settling, residue
 .param vcm0=0.3 tq=2.5n tr=30p
 .option reltol=1e-4 method=gear
 .csparam vddc={vdd}

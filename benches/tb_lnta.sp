@@ -1,11 +1,4 @@
-* tb_lnta: LNTA at one corner: operating point, gm1, open-circuit RF voltage per EMF, S11, noise factor,
-* Z_RF, Norton gm, servo, power-down current.
-* Source: EMF + 50 ohm + 200 fF pad, ideal DC block. RF-node load: 200 fF of switch capacitance; for the
-* in-band checks a resistor rl (noiseless, AC-coupled) stands for the mixer, solved at each frequency for
-* |A| = |V(rfout)/V(rfin)| = 5.5, 6 and 7 (the closed loop sets A ~ G1/1.11). The servo sees 280 pF through
-* 20 ohm (node M through the switches) in its own checks. i_ma is the whole LNTA supply (core, replica, servo).
-* vbn comes from the bias cell (own supply Vdb, not counted in i_ma). vcm = vdd/4 as the vcm cell gives;
-* fb joined to rfout and pre low, as in cells/hinrex.spice when running.
+* lnta bench: gm1, match, noise, servo, headroom
 .param rl=1e12
 Vdl vddl 0 {vdd}
 Vcm vcm 0 dc {vdd/4} ac 0 pulse({vdd/4} {vdd/4+0.01} 1u 10n 10n 1 2)

@@ -1,9 +1,4 @@
-* tb_lnta_wake: LNTA + vcm wake-up, node M emulated by 280 pF through 20 ohm
-* bias_en at tbe; the sequencer's timing emulated clock for clock (rtl/seq.sv): bias_ok through two
-* flops, PRE (lo_en, pre) on the third edge; cm_ok through two flops, pre ends on the edge after three
-* consecutive high samples taken in PRE. Prints t_pre_ns (pre rising to falling), node M minus vcm
-* at the end of pre and its extremes after it, the servo output (x1.so) against its final value at
-* pre rising and at the end of pre, and the last time node M is more than 3 mV off its final level.
+* lnta_wake bench: LNTA and precharge at wake-up
 .param tbe=100n
 Vdd vdd 0 {vdd}
 Vbe bias_en 0 pwl(0 0 {tbe} 0 {tbe+50p} {vdd})

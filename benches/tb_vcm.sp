@@ -1,7 +1,4 @@
-* tb_vcm: precharge of 4 x 60 pF (node M) + 4 x 17 pF (integrator 2: 15 pF + a bbgm input) from 0 V,
-* time from pre rising to cm_ok, V_CM, supply current with pre low, en-low current.
-* Xa: en high from 0, pre high from 300 ns to 800 ns (the sequencer would end pre at cm_ok; held here
-*     to show the settled level). Xb: en low throughout (power-down current). Bench caps are ideal.
+* vcm bench: precharge, V_CM and cm_ok
 .param tpre=300n
 .option reltol=1e-4 method=gear
 vdda vdda 0 {vdd}

@@ -1,18 +1,4 @@
-* bbgm: baseband transconductor gm2 (integrator 2 input), pseudo-differential, PMOS inputs at V_CM.
-* Ports: inp inn   inputs (node M, DC 0.3 V)
-*        outp outn differential output current into integrator 2 (DC 0.3 V)
-*        vb        gate of the constant-gm NMOS diode (W=2u L=1u, 10 uA)
-*        pd        power down, active high: no current, outp/outn pulled to vss
-*        vdd vss
-* gm2 tracks 1/R: the PMOS input sources sit on the regulated node vs, held by an amplifier and
-* a pass device at the source of a replica pair (Mr1/Mr2, 1/28 of M1/M2, gates on inp/inn, so at the
-* input common mode) that carries 20 uA copied from vb. The input devices then carry 28x the
-* replica current whatever VDD is (second review, case 1).
-* Common-mode feed-forward: Mf1/Mf2 (1/14 of M1) sum the input currents into Md; the output sinks
-* Ms1/Ms2 copy that sum, so the common-mode input current is cancelled at the outputs.
-* Output level and resistance: diode loads Mld (gm_d) hold the output common mode at the input common
-* mode (same VSG as the input devices at equal current density); cross-coupled loads Mlx (gm_x) cancel
-* the differential conductance: g_out,diff = g_ds + gm_d - gm_x ~ 0, g_out,cm = g_ds + gm_d + gm_x.
+* bbgm: pseudo-differential baseband transconductor with CMFF
 .subckt bbgm inp inn outp outn vb pd vdd vss
 
 * ---- power-down control and bias ---------------------------------------------------------------

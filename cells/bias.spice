@@ -1,13 +1,4 @@
-* bias: constant-gm (beta-multiplier) bias core with start-up, power-down and a bias_ok flag
-* Ports: en      enable, high = on (0/vdd)
-*        vbn     LNTA NMOS gate bias: diode replica of the LNTA NMOS (L = 0.13u, its current density at VDS = 0.3 V)
-*        vb      NMOS diode W=2u L=1u, 10 uA (constant-gm current copy for NMOS sinks)
-*        vbp     PMOS diode W=4u L=1u, 10 uA from vdd (PMOS sources)
-*        vref    NMOS diode W=2u L=1u, 10 uA, the DAC's own reference branch
-*        bias_ok high once the core current is above ~70 % of nominal; low in power-down or if the core is dead
-* Core: I = 2/(uCox (W/L)_1 R^2) (1 - 1/sqrt(K))^2 with K = 4, so gm(M1) = 2 (1 - 1/sqrt K)/R = 1/R in
-* square law; every output is a current copy, so a device of fixed W/L fed by it has gm ~ 1/R.
-* Power (tt): core 2 x 20 uA + 3 x 10 uA outputs + 120 uA replica + 10 uA flag = 200 uA, 0.24 mW.
+* bias: constant-gm bias core with start-up and power-down
 .subckt bias en vbn vb vbp vref bias_ok vdd vss
 * --- core, L = 1u for output resistance; 20 uA a branch ---
 XM1 vn vn vss vss sg13_lv_nmos w=2u l=1u ng=1            ; 10 uA/um at L = 1u: gm/ID ~ 7.5

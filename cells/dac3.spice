@@ -1,15 +1,4 @@
-* dac3: 3-bit current-steering feedback DAC, one path (I or Q).
-* Ports: d0 d1 d2  binary code (0/vdd, d2 = MSB), k = 4*d2 + 2*d1 + d0
-*        m_p m_n   b1 array into node M (integrator 1), 5 uA a unit
-*        i2_p i2_n b2 array into integrator 2, 40 uA a unit
-*        vref      gate of the DAC's own 10 uA NMOS reference diode (W=2u L=1u, in the bias block)
-*        vcm       V_CM: level of the reference branch's drain (a gate and 2.5 uA into it)
-*        en        enable, active high; en low cuts every source and sink
-*        vdd vss
-* Each of the 7 unary cells (thermometer bit t_j, j = 1..7) sources I_u into the _p node and sinks
-* I_u from the _n node when t_j = 1, the opposite when t_j = 0: per side (2k - 7) I_u.
-* Sources are PMOS copies of one internal PMOS diode, sinks NMOS copies of vref: fixed copies of one
-* reference, no common-mode feedback (node M's common mode is held by the LNTA servo).
+* dac3: 3-bit current-steering feedback DAC, one path
 .subckt dac3 d0 d1 d2 m_p m_n i2_p i2_n vref vcm en vdd vss
 
 * ---- enable and bias -------------------------------------------------------------------------
@@ -128,14 +117,11 @@ XMb1p tb1 u1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 XMb1n tb1 u1 vss vss sg13_lv_nmos w=1.2u l=0.13u
 XMt1p t1 vss u1 vdd sg13_lv_pmos w=2.4u l=0.13u
 XMt1n t1 vdd u1 vss sg13_lv_nmos w=1.2u l=0.13u
-* b1 (5 uA = b2/8, from the first stage's T0; docs: design): source 4u/2u = 1/2 the PMOS diode;
-* sink 1u/1u = 1/2 the vref diode.
-* NMOS switches in triode (gate vdd): 10 uA x ~0.8 kOhm = 8 mV of the 0.3 V. The PMOS switch sits in
-* saturation (gate 0, source ~0.6 V) and cascodes the source.
-XMs1_1  sp1_1 pb vdd vdd sg13_lv_pmos w=4u l=2u
+* b1 (10 uA = b2/4, doc/design.md section 12): source 8u/2u = the PMOS diode, sink 2u/1u = the vref diode
+XMs1_1  sp1_1 pb vdd vdd sg13_lv_pmos w=8u l=2u
 XMsp1_1 m_p tb1 sp1_1 vdd sg13_lv_pmos w=2u l=0.13u
 XMsn1_1 m_n t1  sp1_1 vdd sg13_lv_pmos w=2u l=0.13u
-XMk1_1  sk1_1 nb vss vss sg13_lv_nmos w=1u l=1u
+XMk1_1  sk1_1 nb vss vss sg13_lv_nmos w=2u l=1u
 XMkn1_1 m_n t1  sk1_1 vss sg13_lv_nmos w=1u l=0.13u
 XMkp1_1 m_p tb1 sk1_1 vss sg13_lv_nmos w=1u l=0.13u
 * b2 (40 uA): 4x both; switches 4x wider (same drop).
@@ -155,14 +141,11 @@ XMb2p tb2 u2 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 XMb2n tb2 u2 vss vss sg13_lv_nmos w=1.2u l=0.13u
 XMt2p t2 vss u2 vdd sg13_lv_pmos w=2.4u l=0.13u
 XMt2n t2 vdd u2 vss sg13_lv_nmos w=1.2u l=0.13u
-* b1 (5 uA = b2/8, from the first stage's T0; docs: design): source 4u/2u = 1/2 the PMOS diode;
-* sink 1u/1u = 1/2 the vref diode.
-* NMOS switches in triode (gate vdd): 10 uA x ~0.8 kOhm = 8 mV of the 0.3 V. The PMOS switch sits in
-* saturation (gate 0, source ~0.6 V) and cascodes the source.
-XMs1_2  sp1_2 pb vdd vdd sg13_lv_pmos w=4u l=2u
+* b1 (10 uA = b2/4, doc/design.md section 12): source 8u/2u = the PMOS diode, sink 2u/1u = the vref diode
+XMs1_2  sp1_2 pb vdd vdd sg13_lv_pmos w=8u l=2u
 XMsp1_2 m_p tb2 sp1_2 vdd sg13_lv_pmos w=2u l=0.13u
 XMsn1_2 m_n t2  sp1_2 vdd sg13_lv_pmos w=2u l=0.13u
-XMk1_2  sk1_2 nb vss vss sg13_lv_nmos w=1u l=1u
+XMk1_2  sk1_2 nb vss vss sg13_lv_nmos w=2u l=1u
 XMkn1_2 m_n t2  sk1_2 vss sg13_lv_nmos w=1u l=0.13u
 XMkp1_2 m_p tb2 sk1_2 vss sg13_lv_nmos w=1u l=0.13u
 * b2 (40 uA): 4x both; switches 4x wider (same drop).
@@ -182,14 +165,11 @@ XMb3p tb3 u3 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 XMb3n tb3 u3 vss vss sg13_lv_nmos w=1.2u l=0.13u
 XMt3p t3 vss u3 vdd sg13_lv_pmos w=2.4u l=0.13u
 XMt3n t3 vdd u3 vss sg13_lv_nmos w=1.2u l=0.13u
-* b1 (5 uA = b2/8, from the first stage's T0; docs: design): source 4u/2u = 1/2 the PMOS diode;
-* sink 1u/1u = 1/2 the vref diode.
-* NMOS switches in triode (gate vdd): 10 uA x ~0.8 kOhm = 8 mV of the 0.3 V. The PMOS switch sits in
-* saturation (gate 0, source ~0.6 V) and cascodes the source.
-XMs1_3  sp1_3 pb vdd vdd sg13_lv_pmos w=4u l=2u
+* b1 (10 uA = b2/4, doc/design.md section 12): source 8u/2u = the PMOS diode, sink 2u/1u = the vref diode
+XMs1_3  sp1_3 pb vdd vdd sg13_lv_pmos w=8u l=2u
 XMsp1_3 m_p tb3 sp1_3 vdd sg13_lv_pmos w=2u l=0.13u
 XMsn1_3 m_n t3  sp1_3 vdd sg13_lv_pmos w=2u l=0.13u
-XMk1_3  sk1_3 nb vss vss sg13_lv_nmos w=1u l=1u
+XMk1_3  sk1_3 nb vss vss sg13_lv_nmos w=2u l=1u
 XMkn1_3 m_n t3  sk1_3 vss sg13_lv_nmos w=1u l=0.13u
 XMkp1_3 m_p tb3 sk1_3 vss sg13_lv_nmos w=1u l=0.13u
 * b2 (40 uA): 4x both; switches 4x wider (same drop).
@@ -209,14 +189,11 @@ XMb4p tb4 u4 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 XMb4n tb4 u4 vss vss sg13_lv_nmos w=1.2u l=0.13u
 XMt4p t4 vss u4 vdd sg13_lv_pmos w=2.4u l=0.13u
 XMt4n t4 vdd u4 vss sg13_lv_nmos w=1.2u l=0.13u
-* b1 (5 uA = b2/8, from the first stage's T0; docs: design): source 4u/2u = 1/2 the PMOS diode;
-* sink 1u/1u = 1/2 the vref diode.
-* NMOS switches in triode (gate vdd): 10 uA x ~0.8 kOhm = 8 mV of the 0.3 V. The PMOS switch sits in
-* saturation (gate 0, source ~0.6 V) and cascodes the source.
-XMs1_4  sp1_4 pb vdd vdd sg13_lv_pmos w=4u l=2u
+* b1 (10 uA = b2/4, doc/design.md section 12): source 8u/2u = the PMOS diode, sink 2u/1u = the vref diode
+XMs1_4  sp1_4 pb vdd vdd sg13_lv_pmos w=8u l=2u
 XMsp1_4 m_p tb4 sp1_4 vdd sg13_lv_pmos w=2u l=0.13u
 XMsn1_4 m_n t4  sp1_4 vdd sg13_lv_pmos w=2u l=0.13u
-XMk1_4  sk1_4 nb vss vss sg13_lv_nmos w=1u l=1u
+XMk1_4  sk1_4 nb vss vss sg13_lv_nmos w=2u l=1u
 XMkn1_4 m_n t4  sk1_4 vss sg13_lv_nmos w=1u l=0.13u
 XMkp1_4 m_p tb4 sk1_4 vss sg13_lv_nmos w=1u l=0.13u
 * b2 (40 uA): 4x both; switches 4x wider (same drop).
@@ -236,14 +213,11 @@ XMb5p tb5 u5 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 XMb5n tb5 u5 vss vss sg13_lv_nmos w=1.2u l=0.13u
 XMt5p t5 vss u5 vdd sg13_lv_pmos w=2.4u l=0.13u
 XMt5n t5 vdd u5 vss sg13_lv_nmos w=1.2u l=0.13u
-* b1 (5 uA = b2/8, from the first stage's T0; docs: design): source 4u/2u = 1/2 the PMOS diode;
-* sink 1u/1u = 1/2 the vref diode.
-* NMOS switches in triode (gate vdd): 10 uA x ~0.8 kOhm = 8 mV of the 0.3 V. The PMOS switch sits in
-* saturation (gate 0, source ~0.6 V) and cascodes the source.
-XMs1_5  sp1_5 pb vdd vdd sg13_lv_pmos w=4u l=2u
+* b1 (10 uA = b2/4, doc/design.md section 12): source 8u/2u = the PMOS diode, sink 2u/1u = the vref diode
+XMs1_5  sp1_5 pb vdd vdd sg13_lv_pmos w=8u l=2u
 XMsp1_5 m_p tb5 sp1_5 vdd sg13_lv_pmos w=2u l=0.13u
 XMsn1_5 m_n t5  sp1_5 vdd sg13_lv_pmos w=2u l=0.13u
-XMk1_5  sk1_5 nb vss vss sg13_lv_nmos w=1u l=1u
+XMk1_5  sk1_5 nb vss vss sg13_lv_nmos w=2u l=1u
 XMkn1_5 m_n t5  sk1_5 vss sg13_lv_nmos w=1u l=0.13u
 XMkp1_5 m_p tb5 sk1_5 vss sg13_lv_nmos w=1u l=0.13u
 * b2 (40 uA): 4x both; switches 4x wider (same drop).
@@ -263,14 +237,11 @@ XMb6p tb6 u6 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 XMb6n tb6 u6 vss vss sg13_lv_nmos w=1.2u l=0.13u
 XMt6p t6 vss u6 vdd sg13_lv_pmos w=2.4u l=0.13u
 XMt6n t6 vdd u6 vss sg13_lv_nmos w=1.2u l=0.13u
-* b1 (5 uA = b2/8, from the first stage's T0; docs: design): source 4u/2u = 1/2 the PMOS diode;
-* sink 1u/1u = 1/2 the vref diode.
-* NMOS switches in triode (gate vdd): 10 uA x ~0.8 kOhm = 8 mV of the 0.3 V. The PMOS switch sits in
-* saturation (gate 0, source ~0.6 V) and cascodes the source.
-XMs1_6  sp1_6 pb vdd vdd sg13_lv_pmos w=4u l=2u
+* b1 (10 uA = b2/4, doc/design.md section 12): source 8u/2u = the PMOS diode, sink 2u/1u = the vref diode
+XMs1_6  sp1_6 pb vdd vdd sg13_lv_pmos w=8u l=2u
 XMsp1_6 m_p tb6 sp1_6 vdd sg13_lv_pmos w=2u l=0.13u
 XMsn1_6 m_n t6  sp1_6 vdd sg13_lv_pmos w=2u l=0.13u
-XMk1_6  sk1_6 nb vss vss sg13_lv_nmos w=1u l=1u
+XMk1_6  sk1_6 nb vss vss sg13_lv_nmos w=2u l=1u
 XMkn1_6 m_n t6  sk1_6 vss sg13_lv_nmos w=1u l=0.13u
 XMkp1_6 m_p tb6 sk1_6 vss sg13_lv_nmos w=1u l=0.13u
 * b2 (40 uA): 4x both; switches 4x wider (same drop).
@@ -290,14 +261,11 @@ XMb7p tb7 u7 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 XMb7n tb7 u7 vss vss sg13_lv_nmos w=1.2u l=0.13u
 XMt7p t7 vss u7 vdd sg13_lv_pmos w=2.4u l=0.13u
 XMt7n t7 vdd u7 vss sg13_lv_nmos w=1.2u l=0.13u
-* b1 (5 uA = b2/8, from the first stage's T0; docs: design): source 4u/2u = 1/2 the PMOS diode;
-* sink 1u/1u = 1/2 the vref diode.
-* NMOS switches in triode (gate vdd): 10 uA x ~0.8 kOhm = 8 mV of the 0.3 V. The PMOS switch sits in
-* saturation (gate 0, source ~0.6 V) and cascodes the source.
-XMs1_7  sp1_7 pb vdd vdd sg13_lv_pmos w=4u l=2u
+* b1 (10 uA = b2/4, doc/design.md section 12): source 8u/2u = the PMOS diode, sink 2u/1u = the vref diode
+XMs1_7  sp1_7 pb vdd vdd sg13_lv_pmos w=8u l=2u
 XMsp1_7 m_p tb7 sp1_7 vdd sg13_lv_pmos w=2u l=0.13u
 XMsn1_7 m_n t7  sp1_7 vdd sg13_lv_pmos w=2u l=0.13u
-XMk1_7  sk1_7 nb vss vss sg13_lv_nmos w=1u l=1u
+XMk1_7  sk1_7 nb vss vss sg13_lv_nmos w=2u l=1u
 XMkn1_7 m_n t7  sk1_7 vss sg13_lv_nmos w=1u l=0.13u
 XMkp1_7 m_p tb7 sk1_7 vss sg13_lv_nmos w=1u l=0.13u
 * b2 (40 uA): 4x both; switches 4x wider (same drop).

@@ -18,10 +18,10 @@ xmix rf gip gqp gin gqn mip mqp min mqn pd vss mixer
 
 * ---- estimated wire loads of the routes between blocks (doc/design.md, wire loads)
 cw_rf rf vss 15f
-cw_gip gip vss 10f
-cw_gqp gqp vss 10f
-cw_gin gin vss 10f
-cw_gqn gqn vss 10f
+cw_gip gip vss 34f
+cw_gqp gqp vss 34f
+cw_gin gin vss 34f
+cw_gqn gqn vss 34f
 cw_mip mip vss 20f
 cw_mqp mqp vss 20f
 cw_min min vss 20f

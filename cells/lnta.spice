@@ -5,10 +5,10 @@ XMN rfout gn vss vss sg13_lv_nmos w=130u l=0.13u ng=65   ; 6.0 mA at 46 uA/um (t
 XMC rfout gc xp xp sg13_lv_pmos w=360u l=0.13u ng=180    ; 2x MP, body at source: VSG 0.68 V at ss_hot leaves MP VDSAT + 65 mV
 XMP xp gp vdd vdd sg13_lv_pmos w=180u l=0.13u ng=90      ; 6.0 mA, gm/ID ~5.6 (gmp 34 mS at tt)
 * ---- AC coupling of the gates ----
-XCN gn rfin cap_cmim w=82u l=82u                        ; 10 pF against C_gs + Miller ~0.6 pF
+XCN gn rfin cap_cmim w=58u l=58u m=2                  ; 2 x 58u x 58u = 10.1 pF (one MIM under the kit's 5625 um2 limit): gate swing 0.94
 XCP gp rfin cap_cmim w=58u l=58u                        ; 5 pF against ~0.15 pF
 * ---- feedback resistor ----
-XRF rfout rfin vss rppd w=2u l=4.5u                     ; ~610 ohm: largest R_f with S11 ~ -10 dB at 2.4 GHz
+XRF rfout rfin vss rppd w=2u l=2.5u                     ; ~350 ohm: S11 <= -8 dB at the slow corners in the closed loop (doc/design.md, section 12)
 * ---- cascode gate: two PMOS diodes below vdd, vdd in power-down ----
 XMB1 gb1 gb1 vdd vdd sg13_lv_pmos w=7u l=0.7u           ; vgc = vdd - 2 VSG: 0 V at 1.08 V (ss), ~0.07 V at 1.32 V (ff)
 XMB2 gc gc gb1 gb1 sg13_lv_pmos w=7u l=0.7u              ; 7x (~100 uA): gc leaves vdd in ~20 ns at lo_en (was 150 ns)

@@ -1,12 +1,12 @@
 * mixer: 25% quadrature passive mixer with node-M capacitors
-.subckt mixer rf gip gqp gin gqn mip mqp min mqn pd vss ncm=43 wsw=96u ngsw=32
+.subckt mixer rf gip gqp gin gqn mip mqp min mqn pd vss ncm=28 wsw=96u ngsw=32
 * switches: eq. 29 R_sw < 19.5 ohm; 1.24 kohm um at tt -> 12.9 ohm; minimum L for least C per S;
 * shared drains on rf, 3 um fingers
 XSIP rf gip mip vss sg13_lv_nmos w={wsw} l=0.13u ng={ngsw}
 XSQP rf gqp mqp vss sg13_lv_nmos w={wsw} l=0.13u ng={ngsw}
 XSIN rf gin min vss sg13_lv_nmos w={wsw} l=0.13u ng={ngsw}
 XSQN rf gqn mqn vss sg13_lv_nmos w={wsw} l=0.13u ng={ngsw}
-* C_M = 43 x 0.94 pF = 40.4 pF a phase: the 10 MHz node-M pole (doc/design.md, eq. 27)
+* C_M = 28 x 0.94 pF = 26.3 pF a phase: node-M pole from the settled loop (doc/design.md, section 12)
 XCIP mip vss cap_cmim w=25u l=25u m={ncm}
 XCQP mqp vss cap_cmim w=25u l=25u m={ncm}
 XCIN min vss cap_cmim w=25u l=25u m={ncm}

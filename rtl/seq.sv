@@ -1,24 +1,7 @@
 `timescale 1ns / 1ps
-// Hinrex wake-up sequencer.
-//
-// Clocked by CLK40 after the macro's clock gate (the gate stops the clock while en is low, so no
-// flop toggles in power-down). en low clears every register at once (asynchronous clear); the
-// release is synchronised by two flops. bias_ok and cm_ok come from analog comparators and are
-// synchronised by two flops each before use.
-//
-//   OFF --en--> BIAS (bias_en) --bias_ok--> PRE (lo_en, pre) --cm_ok on CM_QUAL_CYCLES
-//   consecutive clocks--> SETTLE (lo_en, dac_en, pre released, SETTLE_CYCLES counted while lo_ok
-//   and cm_ok) --> READY (ready)
-//
-// ready waits on bias_ok and cm_ok and then counts, so a slow corner delays it instead of letting
-// it rise early; a bias core that never starts leaves ready low. cm_ok is read only in PRE, and
-// only a run of CM_QUAL_CYCLES high samples taken there ends PRE (a glitch before or during PRE
-// does not). The count runs only while the LO activity flag lo_ok (from the LO drivers) and cm_ok
-// are high, and restarts when either drops; in READY a drop of either returns to SETTLE (ready
-// falls) for a whole new count (second review case 2, review RV5). Losing bias_ok after start
-// sends the sequence back to BIAS (ready falls).
+// Hinrex wake-up sequencer
 module seq #(
-    parameter int SETTLE_CYCLES = 10,  // 10 x 25 ns = 250 ns after the loop closes (docs: design, wake-up)
+    parameter int SETTLE_CYCLES = 10,  // 10 x 25 ns = 250 ns after the loop closes (doc/design.md, section 9)
     parameter int CM_QUAL_CYCLES = 3   // a 43 ns cm_ok glitch (RV5) meets at most 2 edges of 25 ns
 ) (
     input  logic clk,      // gated CLK40

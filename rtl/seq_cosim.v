@@ -1,9 +1,5 @@
 `timescale 1ns / 1ps
-// Vector wrapper of seq for ngspice d_cosim through Verilator: one input vector and one output
-// vector (vlnggen reorders scalar ports). Bit order: the first node of a bracket in the deck is
-// the highest bit.
-//   in  = {clk, en, bias_ok, cm_ok, lo_ok}
-//   out = {bias_en, lo_en, pre, dac_en, ready}
+// seq wrapper for ngspice d_cosim
 module seq_cosim (
     input  wire [4:0] in,
     output wire [4:0] out

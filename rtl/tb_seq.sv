@@ -1,8 +1,4 @@
-// Self-checking testbench of the wake-up sequencer (Verilator --binary --timing).
-// Cases: a normal wake; en toggling; en dropping mid-sequence; bias_ok never rising; bias_ok lost;
-// the LO starting after en; the LO stopping while ready (lo_ok, second review case 2); cm_ok
-// glitches before and during precharge, cm_ok dropping while counting and while ready (RV5).
-// Prints one line per check and a closing line "seq: N passed, M failed"; exits non-zero on a miss.
+// Wake-up sequencer testbench
 `timescale 1ns / 1ps
 module tb_seq;
   localparam int SETTLE = 10;

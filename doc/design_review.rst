@@ -1,0 +1,184 @@
+Design review table
+==================
+
+Every finding of the three reviews: the review of the plan (R1-R9), its second review (cases 1-3)
+and the review of the first cut (RV1-RV10), each with its failing case, severity, the fix taken (or
+the reason for none) and the test or run that covers it. Runs are ``signoff sim`` runs of the named
+bench at the named corner unless a sign-off run is named; "sign-off run 2" is the run recorded in
+the README (its commit and figures). Items still open are on ``signoff/pending``.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - Z_RF on this kit is ten times lower than the method's; the loop cannot set the gain
+     - high
+     - Measured: Z_RF 70.8 ohm stand-alone, 32 ohm with the switches running; T0 >= 1 at 2.4 GHz is
+       out of reach (doc/design.md, section 3). The b1 array adds in band (RV9); C_M and b1 are sized
+       from the settled closed loop (section 12).
+     - ``stage1`` (tt), ``rx`` at every corner and both LOs (sign-off run 2)
+   * - R2
+     - The running 40 MHz clock breaks the power-down row
+     - high
+     - CLK40 gated in transistors at the macro input; the sequencer cleared at once on en low; the
+       logic's leakage counted from Liberty until synthesised
+     - ``pdown`` at ff_hot (sign-off run 2)
+   * - R3
+     - The frozen-switch noise bench has no operating point; a series capacitor inflates DAC noise
+     - medium
+     - LNTA DC-coupled to the switches; the loop closed by its noiseless linear equivalent; the static
+       DAC residue cancelled; node M's operating-point error printed
+     - ``noise`` at every corner and both LOs (sign-off run 2)
+   * - R4
+     - The self-biased inverter and a constant-gm DAC drift apart over corners
+     - high
+     - vbn from a replica of the LNTA's NMOS in the constant-gm core; DAC and gm2 from the same core
+     - ``lnta`` block bench at the four corners (doc/blocks/lnta.md); ``rx`` at every corner
+   * - R5
+     - Switch overdrive at ss_cold was overstated
+     - medium
+     - V_CM = vdd/4; R_on from the kit with body effect; lodrv timing at ff_hot and ss_cold
+     - ``mixer_ron`` and ``lodrv_width`` (configurations mixer and lodrv); eq. 29 and the pulse width
+       at ss_cold are open (pending: switch_eq29, lo_driver_timing)
+   * - R6
+     - Node M and integrator 2 hold no common mode against the DAC
+     - high
+     - One DC loop on node M (the LNTA servo through the switches); the DAC's reference drain matched
+       to its sinks' (residue under 2.6 uA at every corner); bbgm's diode loads set integrator 2
+     - project row ``dac_cm_residue`` (``dac`` bench, every corner); node M's and integrator 2's common
+       mode printed by every closed-loop run (``settled``)
+   * - R7
+     - Nothing precharges 0.25 nF in time; a fixed count lets ready rise early
+     - high
+     - Switched precharge driver; cm_ok qualified on three clocks; ready waits for bias_ok, cm_ok and
+       the LO, then counts
+     - ``vcm`` and ``lnta_wake`` block benches; ``wakeup`` (sign-off run 2); ``seq`` testbench
+   * - R8
+     - The simulation budget fits 8 cores, not a 2-core CI
+     - high
+     - Settled starts, fewer steps where nothing moves (power-down bench), each deck's CPU time in the
+       README
+     - sign-off run 2 (README, CPU table)
+   * - R9
+     - A type-0 bench loop barely shapes the quantization noise
+     - medium
+     - b2 array into integrator 2 (CIFB)
+     - every ``rx`` run closes both loops; the SNDR is the model's (pending: model)
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - PMOS gm2 biased by VDD - V_CM sets the gain
+     - high
+     - bbgm's sources on a node regulated to a replica at the input common mode, from the constant-gm
+       current; regulator headroom mended
+     - project row ``gm2_tracking`` (``gm2`` bench, every corner): met at tt, ss_cold and ff_hot,
+       missed at ss_hot (pending, with its reason)
+   * - 2
+     - READY rises with no gain if the LO is still held when en rises
+     - high
+     - lodrv's LO-activity flag gates the settling count, which restarts when it drops
+     - ``lodet`` block bench; ``seq`` testbench (late and stopped LO); project row
+       ``ready_late_lo_start``
+   * - 3
+     - Two common-mode servos on one DC node through the switches
+     - medium
+     - The DAC has no common-mode loop; the LNTA servo is node M's only DC loop
+     - ``dac`` bench (project row ``dac_cm_residue``); ``stability`` (each loop broken on its own)
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - RV1
+     - The closed-loop decks held node M by ``.ic``, which opened the LNTA servo's loop in the
+       operating point: node M drifted through the window at every corner
+     - critical
+     - The operating point is taken with the LO held low (all four switches on) and the DAC on, so
+       the servo settles node M with the DAC's residue in; ``benches/lib/settled.ctl`` prints node
+       M's and integrator 2's common mode and drift and withholds every figure unless node M is
+       within 10 mV of V_CM and drifts less than 5 mV over the window
+     - ``rx``, ``image``, ``power`` (every run prints ``settled``); pytest
+       ``tests/test_settled_ctl.py``
+   * - RV2
+     - The LNTA runs out of headroom at 1.08 V (MP in triode at ss_hot)
+     - high
+     - Cascode gate biased from two PMOS diodes, cascode doubled with its body on its source
+     - ``lnta`` block bench: VDS - VDSAT of every device at the four corners (doc/blocks/lnta.md)
+   * - RV3
+     - At wake-up the servo restarts from vss and the precharge cannot hold node M
+     - critical
+     - Every LNTA bias node set during the BIAS state: servo integrator preset from a replica of the
+       trim device, gate bypasses, a fast servo mode while pre is high
+     - ``lnta_wake`` block bench at the four corners; ``wakeup`` (sign-off run 2); still open where
+       the wake-up row misses (pending)
+   * - RV4
+     - The LNTA servo is nearly unstable at ss_cold (25-30 degrees)
+     - high
+     - A zero resistor in series with the integrator capacitor (27 kohm)
+     - ``stability`` at every corner (locked row)
+   * - RV5
+     - Precharge ends on one unqualified sample of cm_ok; ready ignores node M after it
+     - medium-high
+     - cm_ok read only in precharge, three consecutive samples, watched while counting and in READY
+     - ``seq`` testbench: glitch before precharge, one- and two-sample glitches in precharge, drop
+       while counting, drop in READY (16 checks)
+   * - RV6
+     - No schematic carried an estimated wire load
+     - medium
+     - Estimated loads on the routes between blocks (RF node, LO gates, node M, integrator 2) in the
+       top level; the drawn blocks carry their extracted capacitance
+     - every whole-circuit bench (``cells/hinrex.spice``; doc/design.md, section 12)
+   * - RV7
+     - The main function did not gate CI; stability and start-up had no row
+     - high
+     - Locked rows gain_typical, startup, stability and the logic's rows; benches ``startup`` and
+       ``stability`` built
+     - sign-off run 2
+   * - RV8
+     - The sign-off run does not fit a 2-core CI
+     - high
+     - Power-down bench with the idle quantizer's clock stopped (7.5 to 1.8 CPU-minutes), the
+       closed-loop decks' step limit 25 ps (checked against 10 ps), each deck's CPU time in the README
+     - sign-off run 2 (README, CPU table)
+   * - RV9
+     - The first stage runs with positive feedback (T0 = -0.13)
+     - method
+     - Kept: T0 >= 1 at 2.4 GHz is out of reach (R1); the b1 array adding in band is what holds the
+       gain at the slow corners; its cost (sensitivity, first-order in-band shaping) in doc/design.md,
+       section 3
+     - ``rx`` at every corner; the SNDR is the model's (pending)
+   * - RV10
+     - The wake-up figure was measured against an end that had not settled
+     - high
+     - ``wakeup_post.py`` refuses a figure unless the envelope moves by at most 0.1 dB over the last
+       200 ns and node M sits at V_CM there
+     - pytest ``tests/test_wakeup_post.py`` (still-rising envelope, slow tail, short run, garbled and
+       missing inputs)

@@ -30,12 +30,12 @@ Specification, How each figure is measured: wakeup, ready_late. flo = 0.9 GHz; t
 ## noise (`benches/noise.sp`)
 
 Hinrex noise bench: DSB noise figure from .noise on the frozen mixer's linear equivalent
-Specification, How each figure is measured: nf (noise.nf_db). Parameters from signoff: vdd, flo (and the corner's models and .temp). Hand run: signoff sim signoff/blocks.toml BENCH --corner tt flo=2.4e9 (about 40-60 s of CPU, one thread).  Method (the bench's own; derivation in the block notes of the noise bench). The mixer is frozen in phase I+: the LO inputs are held at DC (loip = loqn = vdd, loin = loqp = 0), so that the macro's own LO gating gives gip high and gqp, gin, gqn low. .noise cannot translate frequency, so the netlist holds two disjoint copies of the macro's blocks, each a linear equivalent at its own frequency, tied together by the 4-phase 25 % N-path relations (gamma = 2/pi^2; "A Systematic Design Method for Direct Delta-Sigma Receivers", Section III-D, eqs. 21-26):  RF copy, seen at f_rf = flo + 5 MHz: 50 ohm source, ideal DC block, 200 fF pad, LNTA, LO gating and drivers (DC), the mixer with switch I+ on; the three off switches' node-M sides at V_CM (C_M is a short at RF). The on switch's node-M side is terminated in the N-path's in-band impedance translated to RF:  Z_t = gamma Z_BB(5 MHz) || Z_sh,  Z_BB = the node-M half-circuit (differential-mode) impedance with the loop closed and the RF side removed, from the BB copy; Z_sh = 1 / (sum_{i=3,7,11,15} 1/(i^2 Z_s*(i flo)) + sum_{i=5,9,13} 1/(i^2 Z_s(i flo))), eq. 26, Z_s = R_sw + Z_RF measured by AC at the switch's node-M side of this copy (termination open). The termination is noiseless (VCCS conductance, ideal C or L) and realised at f_rf only. F_RF = 1 + (N_t - N_t,src) / (4 k T0 R_s |V_t/E|^2): every RF-side contributor (source, LNTA, R_f, bias, LO drivers, the on switch) reaches node M through the termination, so the ratio at V_t equals the ratio at node M. Translation RF -> BB: V(M+) - V(M-) at 5 MHz = (pi/sqrt 2) V_t(f_rf). The conversion gain of the linear model is G = (pi/sqrt 2) |V_t / E| (printed as gain_lin_db, to compare with rx.gain_db). BB copy, seen at 5 MHz: node M (mixer cell with its C_M, switches off), two bbgm, integrator 2's C_2, two DACs at the static mid code 4 (d2 d1 d0 = 1 0 0, their transistors and bias real and noisy), V_CM block with its node-M sense resistors, bias, output loads as in the rx bench. The RF side as seen from node M (translated the other way) is a noiseless conductance on each node-M net to V_CM: G_up = gamma Re(1/Z_s(flo) + 1/Z_sh) (a real signal on one path sees only the real part of the RF admittance; the imaginary part couples I into Q and is neglected). Quantizer + DAC = noiseless VCCS from V(outip) - V(outin): per side d i/d v = 2 I_u / delta, delta = 200 mV / 7, I_u the unit currents measured in the DAC at this corner; b1 into node M, b2 into integrator 2, polarities as the macro's top level wires them. The static residue (2k - 7) I_u of code 4 is cancelled by noiseless bench currents; the rest (source/sink imbalance) shows as node M's operating-point error vm_op_err_mv, held by G_up to V_CM. F_BB_added = N_M,BB / (2 4 k T0 R_s G^2): the source's noise reaches the I output from both sidebands (DSB), hence the 2. nf_db = 10 log10(F_RF + F_BB_added) + 10 log10(pi^2/8). Reference temperature T0 = 290 K for the source; circuit at the corner's temperature.  Neglected (stated): noise folded from LO harmonics other than by the 0.91 dB term; I-Q coupling through the reactive part of the RF node; the LO's finite edges and pulse width (switch frozen fully on); quantizer and DAC delay (0.5 ns + half a 2.5 ns hold: about 3 degrees at 5 MHz) and the quantizer's signal-dependent gain (unity gain taken); harmonics of eq. 26 above the 15th; DAC switching noise (the DAC sits at a static code).
+Specification, How each figure is measured: nf (noise.nf_db). Parameters from signoff: vdd, flo (and the corner's models and .temp). Run: signoff sim signoff/hinrex.toml noise --corner C --at flo=F --corner tt flo=2.4e9 (about 40-60 s of CPU, one thread).  Method (the bench's own; derivation in the block notes of the noise bench). The mixer is frozen in phase I+: the LO inputs are held at DC (loip = loqn = vdd, loin = loqp = 0), so that the macro's own LO gating gives gip high and gqp, gin, gqn low. .noise cannot translate frequency, so the netlist holds two disjoint copies of the macro's blocks, each a linear equivalent at its own frequency, tied together by the 4-phase 25 % N-path relations (gamma = 2/pi^2; "A Systematic Design Method for Direct Delta-Sigma Receivers", Section III-D, eqs. 21-26):  RF copy, seen at f_rf = flo + 5 MHz: 50 ohm source, ideal DC block, 200 fF pad, LNTA, LO gating and drivers (DC), the mixer with switch I+ on; the three off switches' node-M sides at V_CM (C_M is a short at RF). The on switch's node-M side is terminated in the N-path's in-band impedance translated to RF:  Z_t = gamma Z_BB(5 MHz) || Z_sh,  Z_BB = the node-M half-circuit (differential-mode) impedance with the loop closed and the RF side removed, from the BB copy; Z_sh = 1 / (sum_{i=3,7,11,15} 1/(i^2 Z_s*(i flo)) + sum_{i=5,9,13} 1/(i^2 Z_s(i flo))), eq. 26, Z_s = R_sw + Z_RF measured by AC at the switch's node-M side of this copy (termination open). The termination is noiseless (VCCS conductance, ideal C or L) and realised at f_rf only. F_RF = 1 + (N_t - N_t,src) / (4 k T0 R_s |V_t/E|^2): every RF-side contributor (source, LNTA, R_f, bias, LO drivers, the on switch) reaches node M through the termination, so the ratio at V_t equals the ratio at node M. Translation RF -> BB: V(M+) - V(M-) at 5 MHz = (pi/sqrt 2) V_t(f_rf). The conversion gain of the linear model is G = (pi/sqrt 2) |V_t / E| (printed as gain_lin_db, to compare with rx.gain_db). BB copy, seen at 5 MHz: node M (mixer cell with its C_M, switches off), two bbgm, integrator 2's C_2, two DACs at the static mid code 4 (d2 d1 d0 = 1 0 0, their transistors and bias real and noisy), V_CM block with its node-M sense resistors, bias, output loads as in the rx bench. The RF side as seen from node M (translated the other way) is a noiseless conductance on each node-M net to V_CM: G_up = gamma Re(1/Z_s(flo) + 1/Z_sh) (a real signal on one path sees only the real part of the RF admittance; the imaginary part couples I into Q and is neglected). Quantizer + DAC = noiseless VCCS from V(outip) - V(outin): per side d i/d v = 2 I_u / delta, delta = 200 mV / 7, I_u the unit currents measured in the DAC at this corner; b1 into node M, b2 into integrator 2, polarities as the macro's top level wires them. The static residue (2k - 7) I_u of code 4 is cancelled by noiseless bench currents; the rest (source/sink imbalance) shows as node M's operating-point error vm_op_err_mv, held by G_up to V_CM. F_BB_added = N_M,BB / (2 4 k T0 R_s G^2): the source's noise reaches the I output from both sidebands (DSB), hence the 2. nf_db = 10 log10(F_RF + F_BB_added) + 10 log10(pi^2/8). Reference temperature T0 = 290 K for the source; circuit at the corner's temperature.  Neglected (stated): noise folded from LO harmonics other than by the 0.91 dB term; I-Q coupling through the reactive part of the RF node; the LO's finite edges and pulse width (switch frozen fully on); quantizer and DAC delay (0.5 ns + half a 2.5 ns hold: about 3 degrees at 5 MHz) and the quantizer's signal-dependent gain (unity gain taken); harmonics of eq. 26 above the 15th; DAC switching noise (the DAC sits at a static code).
 
 ## stage1 (`benches/stage1.sp`)
 
 Hinrex stage1 bench: the open-loop first stage, switches running, DAC off
-The first stage on its own (the method's eqs. 21-27; design review R1): the macro at its operating point with dac_en low (both DAC arrays cut, the loop open), the LO running, a -35 dBm tone at flo + 5 MHz from the 50 ohm source, and a small test current (iinj, 20 uA peak) into the RF node at flo + 15 MHz. Over the 200 ns window from 60 ns on it prints: gbb_db        open-loop G_BB at 5 MHz: 20 log10(|V(mip) - V(min)| / EMF), the weaker of I and Q vrf_per_emf   the RF node's amplitude at flo + 5 MHz per EMF zrf_run_ohm   |V(rf)/I| at flo + 15 MHz: the RF node's impedance with the switches running (LNTA output, R_f and source, in parallel with the N-path's in-band input impedance) The LNTA's stand-alone Z_RF (switches not running) is the LNTA bench's (benches/tb_lnta.sp). Design bench: not a sign-off row. Hand run: signoff sim signoff/blocks.toml BENCH --corner tt flo=2.4e9
+The first stage on its own (the method's eqs. 21-27; design review R1): the macro at its operating point with dac_en low (both DAC arrays cut, the loop open), the LO running, a -35 dBm tone at flo + 5 MHz from the 50 ohm source, and a small test current (iinj, 20 uA peak) into the RF node at flo + 15 MHz. Over the 200 ns window from 60 ns on it prints: gbb_db        open-loop G_BB at 5 MHz: 20 log10(|V(mip) - V(min)| / EMF), the weaker of I and Q vrf_per_emf   the RF node's amplitude at flo + 5 MHz per EMF zrf_run_ohm   |V(rf)/I| at flo + 15 MHz: the RF node's impedance with the switches running (LNTA output, R_f and source, in parallel with the N-path's in-band input impedance) The LNTA's stand-alone Z_RF (switches not running) is the LNTA bench's (benches/tb_lnta.sp). Design bench: not a sign-off row. Run: signoff sim signoff/hinrex.toml noise --corner C --at flo=F --corner tt flo=2.4e9
 
 ## tb_lnta (`benches/tb_lnta.sp`)
 
@@ -45,17 +45,17 @@ Z_RF, Norton gm, servo, power-down current. Source: EMF + 50 ohm + 200 fF pad, i
 ## tb_lodrv (`benches/tb_lodrv.sp`)
 
 tb_lodrv: 25% pulse gating and drivers, loaded by the mixer's switch gates
-Three copies of lodrv + mixer, each on its own supply source: run : en high, LO running at flo: pulse overlap and width, supply power pdh : en low, LO held high (all four inputs at vdd), mixer pd high: power-down current pdl : en low, LO held low (all four inputs at 0), mixer pd high: power-down current Overlap and width are read at the switch threshold V_CM + Vth (Vth of the mixer's switch geometry with VSB = 0.3 V, from an operating point at the corner), width also at vdd/2. Figures: overlap_ps (largest overlap of adjacent pulses at the switch threshold, 0 if none), gap_ps (smallest gap, negative = overlap), width_pct (narrowest pulse at the threshold, % of the LO period), width50_pct (at vdd/2), trise_ps (gate 10-90%), p_lo_mw (running copy's supply power), ipd_ua (worse of the two power-down copies), ipdh_ua, ipdl_ua, vthr (threshold, V), ron_ohm (mixer switch on-resistance, DC, VGS = vdd - 0.3 V, VSB = 0.3 V), vbb_pd_mv (node M in power-down, LO held high). Usage: signoff sim signoff/blocks.toml BENCH --corner ff_hot flo=2.5e9 signoff sim signoff/blocks.toml BENCH --corner tt flo=2.4e9
+Three copies of lodrv + mixer, each on its own supply source: run : en high, LO running at flo: pulse overlap and width, supply power pdh : en low, LO held high (all four inputs at vdd), mixer pd high: power-down current pdl : en low, LO held low (all four inputs at 0), mixer pd high: power-down current Overlap and width are read at the switch threshold V_CM + Vth (Vth of the mixer's switch geometry with VSB = 0.3 V, from an operating point at the corner), width also at vdd/2. Figures: overlap_ps (largest overlap of adjacent pulses at the switch threshold, 0 if none), gap_ps (smallest gap, negative = overlap), width_pct (narrowest pulse at the threshold, % of the LO period), width50_pct (at vdd/2), trise_ps (gate 10-90%), p_lo_mw (running copy's supply power), ipd_ua (worse of the two power-down copies), ipdh_ua, ipdl_ua, vthr (threshold, V), ron_ohm (mixer switch on-resistance, DC, VGS = vdd - 0.3 V, VSB = 0.3 V), vbb_pd_mv (node M in power-down, LO held high). Usage: signoff sim benches/blocks.toml lodrv --corner ff_hot --at flo=2.5e9 signoff sim benches/blocks.toml lodrv --corner tt --at flo=2.4e9
 
 ## tb_lodet (`benches/tb_lodet.sp`)
 
 Hinrex lodrv bench: the LO-activity flag lo_ok (second review, case 2)
-lodrv with its switch-gate loads; the LO runs for 100 ns and is then held (I+ and Q+ high, I- and Q- low, so gqp sticks high), en high throughout. Prints t_up (lo_ok rising after the LO starts), t_dn (falling after it stops), vmin_run (lo_ok's lowest level while running, 40-95 ns) and vmax_held (highest level 70-100 ns after the stop). Hand run: signoff sim signoff/blocks.toml BENCH --corner CORNER flo=0.8e9 (and 2.5e9); a few seconds each.
+lodrv with its switch-gate loads; the LO runs for 100 ns and is then held (I+ and Q+ high, I- and Q- low, so gqp sticks high), en high throughout. Prints t_up (lo_ok rising after the LO starts), t_dn (falling after it stops), vmin_run (lo_ok's lowest level while running, 40-95 ns) and vmax_held (highest level 70-100 ns after the stop). Run: signoff sim signoff/hinrex.toml noise --corner C --at flo=F --corner CORNER flo=0.8e9 (and 2.5e9); a few seconds each.
 
 ## tb_mixer (`benches/tb_mixer.sp`)
 
 tb_mixer: open-loop first stage, mixer + lodrv driven by an ideal RF transconductor
-The LNTA is modelled (bench only) by a VCCS of gm1 = 80 mS from the matched input node, with an output resistance of 300 ohm to V_CM and 0.1 pF on the RF node. The 300 ohm to an ideal 0.3 V source also holds rf at V_CM, standing in for the LNTA's servo. No DAC, no R_BB: node M carries only C_M, started at V_CM by .ic. RF source: EMF of 10 mV at flo + 5 MHz in series with 50 ohm into a 50 ohm match (the LNTA input), so vin = EMF/2. Figures: gbb_db      20 log10 |V(mip) - V(min)| at 5 MHz / EMF (the specification's gain definition, open loop), from a coherent 200 ns window after 100 ns of settling gbbq_db     the same for Q (mqp - mqn) gbb_vin_db  the same over vin (the node at the transconductor's input) zin_ohm     |V(rf)| at flo + 5 MHz / |gm1 vin|: the RF node's total impedance with the mixer running (Z_RF in parallel with the mixer's input), same window zrf_ohm     standalone Z_RF at flo: AC of a second copy with the four switches held off (LNTA model + switch drain capacitance), and crf_ff its capacitance p_lo_mw     lodrv supply power over whole LO cycles of the window ron_ohm     switch on-resistance from a DC bench at this corner (VGS = vdd - 0.3 V, VSB = 0.3 V) Usage: signoff sim signoff/blocks.toml BENCH --corner tt flo=2.4e9      (and flo=0.9e9)
+The LNTA is modelled (bench only) by a VCCS of gm1 = 80 mS from the matched input node, with an output resistance of 300 ohm to V_CM and 0.1 pF on the RF node. The 300 ohm to an ideal 0.3 V source also holds rf at V_CM, standing in for the LNTA's servo. No DAC, no R_BB: node M carries only C_M, started at V_CM by .ic. RF source: EMF of 10 mV at flo + 5 MHz in series with 50 ohm into a 50 ohm match (the LNTA input), so vin = EMF/2. Figures: gbb_db      20 log10 |V(mip) - V(min)| at 5 MHz / EMF (the specification's gain definition, open loop), from a coherent 200 ns window after 100 ns of settling gbbq_db     the same for Q (mqp - mqn) gbb_vin_db  the same over vin (the node at the transconductor's input) zin_ohm     |V(rf)| at flo + 5 MHz / |gm1 vin|: the RF node's total impedance with the mixer running (Z_RF in parallel with the mixer's input), same window zrf_ohm     standalone Z_RF at flo: AC of a second copy with the four switches held off (LNTA model + switch drain capacitance), and crf_ff its capacitance p_lo_mw     lodrv supply power over whole LO cycles of the window ron_ohm     switch on-resistance from a DC bench at this corner (VGS = vdd - 0.3 V, VSB = 0.3 V) Usage: signoff sim benches/blocks.toml mixer --corner tt --at flo=2.4e9      (and flo=0.9e9)
 
 ## tb_bias (`benches/tb_bias.sp`)
 
@@ -81,3 +81,47 @@ Bench sources are ideal: vref from 10 uA (own supply vddb) into the kit diode (W
 gm/ID characterisation of sg13_lv for the LNTA and the bias mirrors
 NMOS at VDS = 0.3 V (the LNTA output sits at V_CM = 0.3 V), PMOS at VSD = 0.9 V. Devices: the LNTA length candidates (W = 20u, 2u fingers, as in the LNTA) and the L = 1u mirror devices of the bias distribution. For each device and gm/ID target the deck prints VGS, ID/W, gm/gds, fT = gm/(2 pi Cgg) (Cgg with overlaps) and eta = S_id/(4 k T gm) from the model's channel-noise output, then eq. 20 of the method gives the minimum gm1. The LNTA uses L = 0.13u for both devices (XN1, XP1) at gm/ID = 9 (NMOS) and 6.5 (PMOS): the summary lines eta_n, eta_p and gm1_min_ms are taken there (set in the control block below).
 
+## stability (`benches/stability.sp`)
+
+stability: phase margin of the macro's feedback amplifiers
+Cells as in cells/hinrex.spice, each loop opened at the port pair that the top level joins: LNTA servo      lnta fb    <- rf       (run: pre low; wake-up: pre high, precharge driver on node M) V_CM buffer     vcm  vfb   <- vcm      (pre low and pre high) precharge drv   vcm  psen  <- pbus     (pre high) bbgm regulator  bbgm's 0 V source vbrk on its sense gate (voltage injection at a gate node) Middlebrook's double injection at each break (series voltage, then shunt current; the other breaks closed): 1/(1+T) = 1/(1+Tv) + 1/(1+Ti). Mixer frozen with its four switches on (node M's common mode on rf, 4 x C_M), bbgm and integrator 2 on node M, RF port terminated by 50 ohm and the pad.
+
+## tb_lnta (`benches/tb_lnta.sp`)
+
+tb_lnta: LNTA at one corner: operating point, gm1, open-circuit RF voltage per EMF, S11, noise factor,
+Z_RF, Norton gm, servo, power-down current. Source: EMF + 50 ohm + 200 fF pad, ideal DC block. RF-node load: 200 fF of switch capacitance; for the in-band checks a resistor rl (noiseless, AC-coupled) stands for the mixer, solved at each frequency for |A| = |V(rfout)/V(rfin)| = 5.5, 6 and 7 (the closed loop sets A ~ G1/1.11). The servo sees 280 pF through 20 ohm (node M through the switches) in its own checks. i_ma is the whole LNTA supply (core, replica, servo). vbn comes from the bias cell (own supply Vdb, not counted in i_ma). vcm = vdd/4 as the vcm cell gives; fb joined to rfout and pre low, as in cells/hinrex.spice when running.
+
+## startup (`benches/startup.sp`)
+
+Hinrex startup bench: bias core start-up time
+Locked row startup (startup.t_us): time to the core current (M1 of the bias cell) within 5 % of its final value, the worse of (a) en rising on a settled supply, from en, and (b) en held high through a 10 us supply ramp from 0, from the ramp's end. Each case runs with the bias outputs' loads in the sequencer's BIAS state (LNTA, bbgm and DACs off: lo_en, dac_en low) and with every load enabled together with the bias; the figure is the worst of the four runs. Loads as in cells/hinrex.spice: vbn -> LNTA (gate resistor to MN, replica and servo bias), vb -> two bbgm, vref -> two dac3 (nb decoupling and sink gates); vbp has no load.
+
+## tb_lnta_wake (`benches/tb_lnta_wake.sp`)
+
+tb_lnta_wake: LNTA + vcm wake-up, node M emulated by 280 pF through 20 ohm
+bias_en at tbe; the sequencer's timing emulated clock for clock (rtl/seq.sv): bias_ok through two flops, PRE (lo_en, pre) on the third edge; cm_ok through two flops, pre ends on the edge after three consecutive high samples taken in PRE. Prints t_pre_ns (pre rising to falling), node M minus vcm at the end of pre and its extremes after it, the servo output (x1.so) against its final value at pre rising and at the end of pre, and the last time node M is more than 3 mV off its final level.
+
+## int2_hold (`benches/int2_hold.sp`)
+
+Hinrex int2_hold bench: integrator 2 held by bbgm with the DAC off
+bbgm driving integrator 2 (14 pF a side) with the b2 DAC attached and off (en low) and the next stage's bbgm on the outputs, inputs at V_CM = vdd/4: the outputs must stay at their common mode and not latch apart (bbgm's differential output conductance must stay positive). A 1 uA differential current for 100 ns (7 mV) disturbs the balance; the figures are taken 20 us later, and r_diff_kohm (per side) from the decay (or growth) over 0.25-0.45 us.
+
+## dac_match (`benches/dac_match.sp`)
+
+Hinrex dac_match bench: static linearity of the DAC arrays over mismatch
+One DAC path (dac3) at one mismatch sample (signoff draws it): the static transfer at the 8 codes, outputs held at V_CM = vdd/4, reference 10 uA into the kit diode. Per array (b1 into node M, b2 into integrator 2) the per-side output (i_p - i_n)/2 against the code; LSB = one code step of the end-point line. inl = largest distance from that line, dnl = largest step error, both in LSB. Limit derivation: doc/blocks/dac3.md (mismatch).
+
+## tb_bbgm (`benches/tb_bbgm.sp`)
+
+tb_bbgm: gm2, output resistance, common-mode rejection, output DC, power and power-down current
+Bench sources are ideal; vb from 10 uA (own supply vddb) into the kit diode W=2u L=1u. Xa: outputs held at V_CM by voltage sources (their currents are the output currents) for gm2, r_out and the common-mode transconductance.  Xb: outputs open on 12 pF (integrator 2) for the output DC, power and a common-mode input step.  Xc: pd high, inputs at vss (power-down state).
+
+## tb_vcm (`benches/tb_vcm.sp`)
+
+tb_vcm: precharge of 4 x 60 pF (node M) + 4 x 17 pF (integrator 2: 15 pF + a bbgm input) from 0 V,
+time from pre rising to cm_ok, V_CM, supply current with pre low, en-low current. Xa: en high from 0, pre high from 300 ns to 800 ns (the sequencer would end pre at cm_ok; held here to show the settled level). Xb: en low throughout (power-down current). Bench caps are ideal.
+
+## tb_dac3 (`benches/tb_dac3.sp`)
+
+tb_dac3: static transfer, code-step settling, power and en-low current of one DAC path
+Bench sources are ideal: vref from 10 uA (own supply vddb) into the kit diode (W=2u L=1u), outputs held at V_CM = 0.3 V by voltage sources whose currents are the DAC output currents (positive = into the node).

@@ -3,7 +3,7 @@
 The design follows "A Systematic Design Method for Direct Delta-Sigma Receivers" (Englund et al.,
 IEEE TCAS-I, 2018; "the method", equation numbers as there), with the specification's rows and the
 design review's findings R1-R9. Each number below names the run that made it: a deck of `benches/`
-and a corner, run by hand with `benches/run DECK CORNER [flo=...]` (one ngspice thread), unless a
+and a corner, run with `signoff sim` (block benches: `benches/blocks.toml`; one ngspice thread), unless a
 sign-off run is named. Per-block detail (every device size and its reason, the block benches, the
 failures met) is in `doc/blocks/*.md`.
 
@@ -113,6 +113,11 @@ C_M is revisited in section 12.
   eq. 23 (R_BB large) gives |G_FB| = 4 g_FB (Z_RF + R_sw) = 4 x 0.56 mS x 84 ohm = 0.19 (measured
   T0 = -0.13, the sign chosen in section 3). gm2 and the DAC currents both follow the constant-gm
   core, so G_FB rests on ratios (R4, second review case 1).
+- Changed with the settled loop (section 12): I_u1 = I_u2 / 4 (9.0-9.7 uA over the crossed corners,
+  `dac` bench): g_FB doubles, to about 1.1 mS a side at tt, |G_FB| about 0.38 by the same eq. 23.
+  Its cost: the first stage's sensitivity 1/(1 + T0) grows, and at the slow corners T0 comes near
+  -1, where node M's net conductance vanishes: the settled-loop check then refuses the run (node M
+  drifts), as sections 12 and the pending list record.
 
 ## 7. Integrator 2, f_ns and zeta (eq. 17; R9)
 
@@ -152,13 +157,18 @@ are the LNTA's PMOS and NMOS and R_f (at tt, 2.4 GHz, relative to the source: LN
 - Power-down: en low clears the sequencer at once; bias, LNTA, drivers, gm stages and DACs are cut;
   node M, the RF node, integrator 2 and the outputs are pulled to VSS, their documented level.
   The DAC's code inputs are gated by its enable, so a toggling code draws nothing in power-down.
-- Wake-up: en -> 2-flop synchroniser -> bias_en; bias_ok -> lo_en, pre (switched precharge driver of
-  about 1 mA); cm_ok -> release, dac_en; SETTLE_CYCLES = 10 of CLK40 (250 ns), counted only while
-  lodrv's LO-activity flag lo_ok is high (second review case 2) -> ready.
-- Wake-up is not met yet (sign-off run 1: the gain settled 1.33 us after en at tt, ready rose 0.74 us
-  early): after the precharge releases node M, the LNTA servo's integrator, which starts from vss,
-  slews at 0.46 V/us, and node M's common mode sits at 0.11 V for a microsecond. A preset of the
-  integrator was tried and failed (failures, 17). Pending.
+- Wake-up: en -> 2-flop synchroniser -> bias_en (the LNTA presets every bias node and its servo
+  integrator from replicas while the bias starts, RV3); bias_ok -> lo_en, pre (switched precharge
+  driver; the LNTA servo in its fast mode); cm_ok high on three consecutive CLK40 samples (a glitch
+  of up to 43 ns meets at most two edges, RV5) -> release, dac_en; SETTLE_CYCLES = 10 of CLK40
+  (250 ns), counted only while lo_ok and cm_ok are high (either dropping restarts the count, and in
+  READY drops ready) -> ready. Block benches: `lnta_wake` (doc/blocks/lnta.md), `seq` testbench
+  (46 checks); the whole-circuit row is `wakeup` (its figures in the README's sign-off run).
+
+The sequencer (`rtl/seq.sv`):  Clocked by CLK40 after the macro's clock gate (the gate stops the clock while en is low, so no flop toggles in power-down). en low clears every register at once (asynchronous clear); the release is synchronised by two flops. bias_ok and cm_ok come from analog comparators and are synchronised by two flops each before use.  OFF --en--> BIAS (bias_en) --bias_ok--> PRE (lo_en, pre) --cm_ok on CM_QUAL_CYCLES consecutive clocks--> SETTLE (lo_en, dac_en, pre released, SETTLE_CYCLES counted while lo_ok and cm_ok) --> READY (ready)  ready waits on bias_ok and cm_ok and then counts, so a slow corner delays it instead of letting it rise early; a bias core that never starts leaves ready low. cm_ok is read only in PRE, and only a run of CM_QUAL_CYCLES high samples taken there ends PRE (a glitch before or during PRE does not). The count runs only while the LO activity flag lo_ok (from the LO drivers) and cm_ok are high, and restarts when either drops; in READY a drop of either returns to SETTLE (ready falls) for a whole new count (second review case 2, review RV5). Losing bias_ok after start sends the sequence back to BIAS (ready falls).
+
+Its d_cosim wrapper (`rtl/seq_cosim.v`): Vector wrapper of seq for ngspice d_cosim through Verilator: one input vector and one output vector (vlnggen reorders scalar ports). Bit order: the first node of a bracket in the deck is the highest bit. in  = {clk, en, bias_ok, cm_ok, lo_ok} out = {bias_en, lo_en, pre, dac_en, ready} Its testbench (`rtl/tb_seq.sv`):
+Self-checking testbench of the wake-up sequencer (Verilator --binary --timing). Cases: a normal wake; en toggling; en dropping mid-sequence; bias_ok never rising; bias_ok lost; the LO starting after en; the LO stopping while ready (lo_ok, second review case 2); cm_ok glitches before and during precharge, cm_ok dropping while counting and while ready (RV5). Prints one line per check and a closing line "seq: N passed, M failed"; exits non-zero on a miss.
 
 ## 10. Logic power (R2)
 
@@ -172,8 +182,61 @@ The clock gate for CLK40 is in transistors in the top level and is simulated.
 
 ## 11. Simulation budget (R8)
 
-Measured CPU minutes of one run (this machine, one ngspice thread, tt): see the README's table. The
-closed-loop decks start from the precharged state (.ic on node M and integrator 2, the rest from the
-operating point) and use gear with reltol = 1e-2 and trtol kept at 7 with the XSPICE quantizer in
-the circuit; at tt, 2.4 GHz the rx figures agreed within 0.02 dB for reltol = 1e-2, 3e-3 and 1e-3
-(`doc/failures.md`, simulation cost).
+Measured CPU minutes of each run are in the README's table (the sign-off run named there). The
+closed-loop decks start settled (section 12) and use gear with reltol = 1e-2 and trtol kept at 7 with
+the XSPICE quantizer in the circuit. Their step limit is 25 ps at 2.4 GHz: against 10 ps the rx
+figures at tt moved by 0.11 dB of gain and CPU fell from 633 to 393 s (`rx`, tt, 2.4 GHz, first cut's
+cells with the settled start); the wake-up deck's limit is 40 ps at 0.9 GHz. The power-down bench
+stops the idle quantizer's clock (its code is static with the outputs at VSS and the DAC's code is
+gated by en): 7.5 to 1.8 CPU-minutes a run (`pdown`, ff_hot).
+
+## 12. The settled closed loop: node-M check, wire loads, C_M, b1 and R_f (review of the first cut)
+
+**Settled start (RV1).** The closed-loop decks (rx, image, power) take their operating point with the
+LO inputs held low for the first nanosecond: all four pulses are then high, every node-M net sits on
+the RF node, and the LNTA servo settles node M's common mode with the DAC on and its common-mode
+residue in. Integrator 2 is held at V_CM by `.ic` (under a static 3-bit code it has no DC point of its
+own: the b2 loop is sampled). Each run prints node M's common mode against the macro's own V_CM and
+its drift over the window (`benches/lib/settled.ctl`) and withholds every figure unless the offset is
+within 10 mV and the drift within 5 mV. The limits come from the gain's sensitivity: node M's common
+mode moves the switches' overdrive, 0.23 V at ss_cold, so 10 mV changes R_on by 4 % (about 1 ohm of
+27) and Z_RF/(Z_RF + R_sw) by about 1 %, 0.1 dB of gain; 5 mV of drift over the window is 0.05 dB.
+Before the fix, the first cut's figures came from a drifting node M: at tt, 2.4 GHz, the settled
+loop gave 15.9 dB where sign-off run 1 had 16.8 dB, and 13.4 dB at ss_hot where it had 9.7 dB
+(`signoff sim ... rx`, commit b4674c9's benches on the first cut's cells).
+
+**Wire loads (RV6).** The routes between blocks carry estimated capacitance in the top level
+(`cells/hinrex.spice`), from about 0.12 fF/um (Metal3, 2 um wide, area plus fringe): RF node 15 fF,
+node M 20 fF a net, integrator 2 30 fF a net. The LO gate routes carry 34 fF each, the figure that
+the drawn mixer's extraction gives for them (doc/blocks/layout.md). The drawn LNTA and LO drivers are
+simulated from their extraction in every whole-circuit row (their own wiring included); the mixer is
+drawn and extracted in its own configuration but still simulated as a schematic in the whole-circuit
+rows (pending: layout_mixer_whole).
+
+**C_M, b1 and R_f from the settled loop.** With node M settled, the slow corners lost gain (13.4 dB
+at ss_hot, 2.4 GHz) and S11 missed at every corner but ff_hot (-7.9 dB at tt, -5.7 at ss_hot). The
+rejection had 5 dB to spare (18.9 dB at tt, 24 dB at ss_hot, where the node-M pole fits about 4 MHz:
+the 5 MHz tone sat above it). Three levers, each measured with `signoff sim signoff/hinrex.toml rx
+--corner C --at flo=2.4e9` in scratch copies (schematic cells of commit b4674c9, whose LNTA has the RV2-RV4 repairs, with the change named; the first row is the first cut's cells):
+
+| change | ss_hot gain / S11 | ss_cold gain / S11 | tt gain / S11 | ff_hot gain / rejection |
+|---|---|---|---|---|
+| first cut's sizes and LNTA (C_M 40.4 pF, b1 = b2/8, R_f 610 ohm) | 13.4 / -5.7 dB | | 15.9 / -7.9 dB | |
+| C_M 30 pF | 15.2 / -6.5 | | | 16.1 / 14.2 dB |
+| C_M 30 pF, b1 = b2/4 | 16.3 / -5.7 | | 17.5 / -8.9 | |
+| C_M 30 pF, b1 = b2/4, R_f 454 ohm | 16.1 / -7.0 | 15.3 / -6.9 | 17.0 / -11.1 | 16.6 / 15.5 |
+| C_M 30 pF, b1 = b2/4, R_f 350 ohm | 15.7 / -8.6 | 15.0 / -8.4 | 16.3 / -14.0 | |
+| C_M 30 pF, b1 = b2/4, R_f 290 ohm | 15.0 / -10.4 | | | |
+| C_M 30 pF, b1 = 3 b2/8, R_f 350 ohm | 16.4 / -6.8 | 14.9 / -7.0 | | 17.1 / 17.3 |
+| **C_M 26.3 pF, b1 = b2/4, R_f 350 ohm (chosen)** | 16.3 / -8.8 | 15.9 / -8.4 | | 15.8 / 14.4 |
+
+A smaller C_M raises the node-M pole (gain at 5 MHz, the rejection falls: 12.9 dB at ff_hot with
+24.4 pF, so 26.3 pF keeps 2.4 dB of margin there). A stronger b1 (positive in band, section 3) raises
+node M's resistance and gain, but costs S11 at the slow corners and makes the gain more sensitive
+(1/(1 + T0)); b1 = b2/4 is the stronger of the two kept. A lower R_f buys S11 with gain: the matched
+inverter's input resistance is (R_f + Z_L)/(1 + gm1 Z_L), and the RF node's load Z_L with the
+switches running is only 30-70 ohm, so R_f sets the match far more than the in-band gain. The chosen
+sizes meet gain and S11 at every corner on the schematic, with less than the aimed margins (1 dB of
+gain, 2 dB of S11) at ss_cold; the extracted LNTA then costs about 0.6 dB of V_oc/EMF (doc/blocks/
+layout.md). The noise figure rises with the lower R_f: 5.27 dB at ss_hot, 0.9 GHz (noise bench,
+limit 5.5 dB).

@@ -88,11 +88,81 @@ Each entry names the run that showed it. "Open" means not fixed yet; it is then 
     the sequence stopped in precharge and ready never rose. The preset is not in the product; the
     wake-up and ready rows stay pending. Next attempt: preset from a measured trim (a replica of the
     whole PMOS-current loop, not a fixed share), or a servo that slews faster at the same bandwidth.
-18. **Open: at ss_cold and ss_hot ready never rose** (sign-off run 1): the sequence stopped before the
+18. **(Closed by the review of the first cut) at ss_cold and ss_hot ready never rose** (sign-off run 1): the sequence stopped before the
     settling count; not diagnosed yet (corners are the next issue's).
-19. **Open: at ss_hot the gain is 9.7 / 10.8 dB and S11 -3.8 / -4.1 dB** (2.4 / 0.9 GHz, sign-off run 1),
+19. **(Diagnosed: RV1, entry 20) at ss_hot the gain was 9.7 / 10.8 dB and S11 -3.8 / -4.1 dB** (2.4 / 0.9 GHz, sign-off run 1),
     7 dB under tt; bbgm's gm2 is 3.66 mS there (4.51 at tt). The loss is in the first stage itself:
     `stage1.sp` at ss_hot, 2.4 GHz (DAC off) gives G_BB 8.8 dB (15.6 at tt), the RF node 1.35 x EMF
     (2.96 at tt) and 18 ohm with the switches running (32 at tt), while the LNTA alone holds
     V_oc/EMF 3.59 there (`tb_lnta.sp`, with an ideal 0.3 V for vcm). A lead, not yet checked: in the
     macro V_CM is vdd/4 = 0.27 V at 1.08 V, so the LNTA's NMOS sits at 0.27 V of VDS at 85 C.
+
+## Corners, the settled loop and the drawn core (review of the first cut)
+
+20. **Every closed-loop figure came from a drifting node M** (RV1). `.ic` held node M during the
+    operating point, which opened the LNTA servo's loop: the servo integrator started wherever its
+    OTA left it and node M drifted through the window. Fix: the operating point is taken with the LO
+    held low (all four switches on, the DAC on), so the servo settles node M; every closed-loop run
+    prints node M's common mode and drift and withholds its figures unless settled (doc/design.md,
+    section 12). A first attempt cut the DAC during the operating point and released it at 0.5 ns:
+    node M then drifted 6.5 mV over the window (the DAC's common-mode residue arriving after the
+    servo had settled) and integrator 2's common mode 150 mV (`rx`, tt and ss_hot).
+21. **The wake-up post-processing took an unsettled end as the final gain** (RV10). Fix: it refuses a
+    figure unless the envelope moves by at most 0.1 dB over the last 200 ns and node M sits at V_CM
+    there; pytest cases with a still-rising envelope and a slow tail.
+22. **The LNTA's PMOS in triode at 1.08 V** (RV2): with the cascode gate at vss its source sat at
+    VSG(MC), about 0.82 V. Fix: cascode doubled with its body on its source, gate from two PMOS
+    diodes (doc/blocks/lnta.md).
+23. **The servo at about 32 degrees at ss_cold** (RV4): node M and MP's gate add second poles. Fix:
+    a 27 kohm zero resistor (1.4 to 58 kohm tried). A fast pre mode with 12x and 6x tail gave 38 and
+    43 degrees; 3x kept.
+24. **V_CM jumped 40-110 mV at each pre edge**: the precharge driver's tail switch on the source side
+    kicked the shared bias node. Fix: switch on the drain side.
+25. **An idle fast servo pair cost 18 mV of servo error at ss_hot** through weak-inversion leakage.
+    Fix: a series switch isolates it. A wider replica NMOS (1.5 um) railed the servo at ff_hot: kept
+    1.2 um.
+26. **Wake-up slow on four LNTA nodes, not one** (RV3): servo integrator from vss, MN's gate charging
+    10 pF through a weak bypass, MP's gate bypass nearly off near vdd, cascode gate pulled by 14 uA.
+    Fix: every LNTA bias node set during the BIAS state (integrator preset from a replica of the trim
+    device, transmission-gate bypasses, 7x cascode bias). Tried and not kept: the servo integrating
+    the precharge driver's own current with a class-AB driver; at ss_cold the driver's tail fell to
+    50 uA and the driver became class B with a dead band (node M drifted 40-50 mV, pre lasted
+    725-1075 ns). The wake bench's sequencer emulation was one clock early on two edges: fixed.
+27. **The DAC never started when its enable rose** (first cut too; the benches started with en high):
+    a zero-current state of the reference branch. Fix: a start-up circuit; 350 ns (tt) to 514 ns
+    (ss_cold) to 1 % of the current, set by nb charging 1.4 pF from 10 uA.
+28. **The DAC's common-mode residue, -5.3 to +7.2 uA over corners**: its reference copy's drain sat at
+    0.23-0.40 V against the sinks' 0.29 V. Fix: the reference drain held at the sinks' level.
+29. **gm2 follows gm/ID's 1/T with a fixed reference current**: the bbgm regulator's offset is mended,
+    but gm2 is 3.81 mS at ss_hot against the project's 4.0 mS (open, gm2_tracking). The "over-
+    cancelled" -216 kohm at ss_cold was a held-output reading; free outputs do not latch.
+30. **The gain at the slow corners and S11, with node M settled**: 13.4 dB and -5.7 dB at ss_hot,
+    -7.9 dB of S11 at tt (2.4 GHz). Three recorded attempts, each a `signoff sim ... rx` sweep in
+    scratch copies (doc/design.md, section 12): (1) C_M 40.4 -> 30 pF: ss_hot 15.2 dB, S11 -6.5 dB;
+    (2) b1 = b2/4 (and 3 b2/8): ss_hot 16.3 (16.4) dB but S11 -5.7 (-6.8) dB; (3) R_f 610 -> 454,
+    350, 290 ohm: S11 -7.0, -8.6, -10.4 dB at ss_hot for 16.1, 15.7, 15.0 dB. Chosen: C_M 26.3 pF,
+    b1 = b2/4, R_f 350 ohm, which meets both rows on the schematic with under the aimed margins.
+31. **Mixer switch R_on at ss_cold, 27.1 ohm against 19.5 ohm of eq. 29** (three attempts): (1) the
+    first cut's 144 um switch (18.1 ohm) cost 1.1 dB of G_BB at 2.4 GHz (`tb_mixer.sp`, tt); (2) V_CM
+    lowered to vdd/4 for overdrive (first cut, kept); (3) 96 um kept with C_M and b1 resized (entry 30)
+    instead: the gain row holds, eq. 29's blocker bound does not at ss_cold. Open (mixer:spec:ron).
+32. **The drawn core's slips** (doc/blocks/layout.md): LO tracks coupled 12 fF phase to phase (vss
+    shields added); I-Q coupling of 329 fF between the capacitor arrays' tracks (4 um pitch,
+    alternating neighbours: 63 fF); lodrv's pulse width at ss_cold fell to 19.1 % with 0.4 um line
+    gaps (0.8 um: 20.7 %); LNTA latch-up rule LU.a (six cascode parts with a tie each); LNTA vdd split
+    in LVS (one rail over all ties); rfout beside gn and rfin (Miller coupling; shielded tracks: V_oc/EMF
+    3.67 -> 3.85, schematic 4.12); C_N of 82 um square over the MIM's 5625 um2 limit (MIM.g): two
+    58 um units; a `.param` named `sin` broke a deck.
+33. **The extracted LO drivers collapsed the gain at the slow corners, 2.4 GHz** (`rx`, ss_cold and
+    ss_hot, lnta and lodrv extracted): one path fell to -4..+5 dB and node M drifted 23-28 mV, where
+    the schematic gave 15-16 dB. Cause: the drawn lodrv's narrowest pulse at the switch threshold
+    was 9.85 % of the period at ss_cold (schematic 15.8 %): 23 fF of wire on each NAND output and the
+    mixer's 34 fF LO routes on each switch gate. Fix: wider driver and NAND (final inverter 123/50 um,
+    NAND 43/46 um, footer 108 um, line inverters 62/29 um), redrawn at the same slice pitch: 18.5-19.4 %
+    at ss, gain at ss_cold 15.6 / 16.0 dB with node M settled (`rx`, ss_cold, 2.4 GHz). Left open:
+    20 % at ss_cold and no overlap at ff_hot (+5.4 ps) are not met together by sizing (16 variants:
+    each step moves the ss_cold width three times as far as the ff_hot overlap); the drivers now take
+    14.6 mW at tt, 2.4 GHz, and their power-down leakage rose to 2.6 uA at ff_hot (block bench).
+34. **lodrv_width gave no figure for a pulse that never reached the threshold**, and a power line that
+    reused an operating-point voltage failed after the transient. Fix: a peak-level check gives width 0;
+    the stored half-vdd value is used.

@@ -61,7 +61,7 @@ frequency, pseudo-differential for the differential signal).
 | i_pd_ua (pd high, inputs at vss) | 0.002 | 0.00003 | 0.15 |
 
 gm2 spread tt to corners: +5 % (ss_cold), -4 % (ff_hot) with an ideal 10 uA; with the real bias block
-it follows the constant-gm current. Commands: `signoff sim signoff/blocks.toml BENCH --corner tt` (CPU 5.8 s),
+it follows the constant-gm current. Commands: `signoff sim benches/blocks.toml bbgm --corner tt` (CPU 5.8 s),
 `ss_cold` (8.1 s), `ff_hot` (7.1 s).
 
 ## Source regulator headroom and the gm2_tracking row (third cut)
@@ -125,7 +125,7 @@ first cut (Mlx 49u): r_diff 12.2 kOhm, vod 0.26 uV after 20 us: it did not latch
 still reduced to 46u so that the held reading is positive at every corner too (14-36 kOhm above):
 the precharge holds the outputs at V_CM, and the DAC's common-mode residue moves them.
 
-`signoff sim signoff/blocks.toml int2_hold --corner C --out build/h3/int2_C` (Mlx 46u):
+`signoff sim benches/blocks.toml int2_hold --corner C --out build/h3/int2_C` (Mlx 46u):
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -145,3 +145,20 @@ the DAC removed (hand run); the off DAC, all cells steered one way at code 0, le
 2. ff_hot power 1.0 mW (the limit is at tt).
 3. CM-to-differential rejection needs mismatch samples (not run). Large-signal: ±266 uA a side (b2
    full scale) against a 264 uA bias: near cut-off at full scale, to check in the loop.
+
+## Ports and header notes (moved from the cell file)
+
+Ports: inp inn   inputs (node M, DC 0.3 V)
+outp outn differential output current into integrator 2 (DC 0.3 V)
+vb        gate of the constant-gm NMOS diode (W=2u L=1u, 10 uA)
+pd        power down, active high: no current, outp/outn pulled to vss
+vdd vss
+gm2 tracks 1/R: the PMOS input sources sit on the regulated node vs, held by an amplifier and
+a pass device at the source of a replica pair (Mr1/Mr2, 1/28 of M1/M2, gates on inp/inn, so at the
+input common mode) that carries 20 uA copied from vb. The input devices then carry 28x the
+replica current whatever VDD is (second review, case 1).
+Common-mode feed-forward: Mf1/Mf2 (1/14 of M1) sum the input currents into Md; the output sinks
+Ms1/Ms2 copy that sum, so the common-mode input current is cancelled at the outputs.
+Output level and resistance: diode loads Mld (gm_d) hold the output common mode at the input common
+mode (same VSG as the input devices at equal current density); cross-coupled loads Mlx (gm_x) cancel
+the differential conductance: g_out,diff = g_ds + gm_d - gm_x ~ 0, g_out,cm = g_ds + gm_d + gm_x.

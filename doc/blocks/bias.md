@@ -82,3 +82,15 @@ cell was needed.
 2. bias_ok checks only a lower bound on the current (~70 % of the corner's own value, set by R_ok vs the
    inverter threshold); there is no upper window yet. Its threshold over corners has not been swept.
 3. No cascodes: the core's supply sensitivity has not been measured.
+
+## Ports and header notes (moved from the cell file)
+
+Ports: en      enable, high = on (0/vdd)
+vbn     LNTA NMOS gate bias: diode replica of the LNTA NMOS (L = 0.13u, its current density at VDS = 0.3 V)
+vb      NMOS diode W=2u L=1u, 10 uA (constant-gm current copy for NMOS sinks)
+vbp     PMOS diode W=4u L=1u, 10 uA from vdd (PMOS sources)
+vref    NMOS diode W=2u L=1u, 10 uA, the DAC's own reference branch
+bias_ok high once the core current is above ~70 % of nominal; low in power-down or if the core is dead
+Core: I = 2/(uCox (W/L)_1 R^2) (1 - 1/sqrt(K))^2 with K = 4, so gm(M1) = 2 (1 - 1/sqrt K)/R = 1/R in
+square law; every output is a current copy, so a device of fixed W/L fed by it has gm ~ 1/R.
+Power (tt): core 2 x 20 uA + 3 x 10 uA outputs + 120 uA replica + 10 uA flag = 200 uA, 0.24 mW.

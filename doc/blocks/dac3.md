@@ -61,7 +61,7 @@ I_u is 5 % under 10 uA at tt: the sinks run at VDS 0.29 V against the vref diode
 exactly 1:4 by geometry, which is what the loop gain uses (gm2 I_b1/I_b2).
 INL is zero without mismatch (identical unary cells into held nodes); mismatch samples not run.
 
-Commands (from /work/main): `signoff sim signoff/blocks.toml BENCH --corner tt` (CPU 46-57 s), same for `ss_cold`
+Commands (from /work/main): `signoff sim benches/blocks.toml dac --corner tt` (CPU 46-57 s), same for `ss_cold`
 (56 s) and `ff_hot` (52 s). One thread.
 
 ## Source-sink balance at V_CM (project row dac_cm_residue; third cut)
@@ -160,3 +160,17 @@ The monotonic bound holds with margin.
 4. INL against the resolution bound (above): 2.5x over for b2, 1.9x for b1.
 5. nb charges from the 10 uA reference through the 1.4 pF decoupling: the DAC is within 1 % of its
    currents 350-514 ns after dac_en (tt, ss_cold), longer than the 250 ns settling count.
+
+## Ports and header notes (moved from the cell file)
+
+Ports: d0 d1 d2  binary code (0/vdd, d2 = MSB), k = 4*d2 + 2*d1 + d0
+m_p m_n   b1 array into node M (integrator 1), 5 uA a unit
+i2_p i2_n b2 array into integrator 2, 40 uA a unit
+vref      gate of the DAC's own 10 uA NMOS reference diode (W=2u L=1u, in the bias block)
+vcm       V_CM: level of the reference branch's drain (a gate and 2.5 uA into it)
+en        enable, active high; en low cuts every source and sink
+vdd vss
+Each of the 7 unary cells (thermometer bit t_j, j = 1..7) sources I_u into the _p node and sinks
+I_u from the _n node when t_j = 1, the opposite when t_j = 0: per side (2k - 7) I_u.
+Sources are PMOS copies of one internal PMOS diode, sinks NMOS copies of vref: fixed copies of one
+reference, no common-mode feedback (node M's common mode is held by the LNTA servo).

@@ -160,7 +160,7 @@ isolated from so when idle (its weak-inversion leakage cost 18 mV of servo error
 tail gave 38 deg of pre-mode margin at ss_cold, 6x 43 deg; 3x gives 52.7 deg. The wake-up is
 still slow: the integrator starts from vss and the trim device conducts only above ~0.3 V.
 
-### Runs (signoff sim signoff/blocks.toml lnta --corner C; before = first-cut cell on the same bench, vcm = vdd/4)
+### Runs (signoff sim benches/blocks.toml lnta --corner C; before = first-cut cell on the same bench, vcm = vdd/4)
 
 | figure | tt before / after | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -188,7 +188,7 @@ MP before: 112 / 74 / **-63** / 149 mV. MN at ss_hot (20 mV) is set by V_CM = 0.
 replica's current density, not by this cell. XMBS runs in triode by design (the clamp).
 CPU 3-4 s a run.
 
-Wake-up bench (`signoff sim signoff/blocks.toml lnta_wake --corner C`; LNTA + vcm + bias, node M
+Wake-up bench (`signoff sim benches/blocks.toml lnta_wake --corner C`; LNTA + vcm + bias, node M
 280 pF through 20 ohm, sequencer emulated: pre ends on three consecutive cm_ok clocks):
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
@@ -228,7 +228,7 @@ No port changed. The sequencer emulation of the bench now follows `rtl/seq.sv` c
 (bias_ok through two flops then PRE; cm_ok through two flops then three samples), one clock later
 on each side than the third cut's emulation.
 
-### Runs (signoff sim signoff/blocks.toml lnta_wake --corner C --out build/h4/wake_C)
+### Runs (signoff sim benches/blocks.toml lnta_wake --corner C --out build/h4/wake_C)
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -255,7 +255,7 @@ exceed half of it and the driver became class B with a dead band; node M drifted
 inside it and pre lasted 725-1075 ns. A driver whose tail and sinks are ratioed by construction
 (the sinks taken from the tail's own current) would make that scheme work.
 
-### Block benches after the change (signoff sim signoff/blocks.toml lnta --corner C --out build/h4/lnta_C)
+### Block benches after the change (signoff sim benches/blocks.toml lnta --corner C --out build/h4/lnta_C)
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|

@@ -103,7 +103,7 @@ window (one 5 MHz period, 481 / 181 RF periods); amplitudes by projection on sin
 with all four switches off (drain capacitance on rf); zin_ohm is |V(rf)|/|gm1 vin| at the tone with
 the mixer running (Z_RF in parallel with the mixer's input). Node M's mean sits at 300-301 mV.
 
-Commands: `signoff sim signoff/blocks.toml BENCH --corner tt flo=2.4e9` and `... tt flo=0.9e9` (flo has no
+Commands: `signoff sim benches/blocks.toml mixer --corner tt --at flo=2.4e9` and `... --at flo=0.9e9` (flo has no
 default in the deck). Transient 300 ns, 10 ps maximum step.
 
 ## Open problems

@@ -85,7 +85,7 @@ makes F_BB_added pessimistic; F_RF is a ratio at one node and does not depend on
 by only 0.07 dB there (eq. 26 summed to i = 31 against 15), although its series converges slowly
 (terms fall as about 1/i once Z_RF(i flo) is capacitive).
 
-## Results (hand runs, `signoff sim signoff/blocks.toml BENCH --corner CORNER flo=F`, cells as of this run)
+## Results (runs of `signoff sim signoff/hinrex.toml noise --corner CORNER --at flo=F`, cells as of this run)
 
 | corner | flo | nf_db | f_rf | f_bb_added | gain_lin_db | s11_frozen_db | vm_op_err_mv | wall s |
 |---|---|---|---|---|---|---|---|---|

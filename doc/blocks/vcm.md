@@ -57,7 +57,7 @@ as 1/(mu R): mobility alone -23 % to +46 % from 85 to -40 C, i.e. Â±70-140 mV. Â
 | i_pre_low_ua (running, pre low) | 51 | 28 | 39 | 92 |
 | i_en_low_ua | 0.03 | 0.003 | 0.03 | 0.15 |
 
-Commands: `signoff sim signoff/blocks.toml BENCH --corner CORNER` for tt, ss_cold, ss_hot, ff_hot (CPU 8-11 s each).
+Commands: `signoff sim benches/blocks.toml vcm --corner CORNER` for tt, ss_cold, ss_hot, ff_hot (CPU 8-11 s each).
 
 ## Open problems
 1. t_pre at ss_cold 189 ns and ss_hot 160 ns against 150 ns: the tail current comes from
