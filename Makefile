@@ -4,7 +4,7 @@ SHELL := /bin/bash
 SEQ_SO := build/seq/seq_cosim.so
 VERILATOR_FLAGS := --binary --timing -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL
 
-.PHONY: all seq seq-tb seq-figures rx test signoff clean layout layout-png crossed
+.PHONY: all seq seq-tb seq-figures rx test signoff clean layout layout-png crossed late-lo
 
 all: seq
 
@@ -72,6 +72,11 @@ crossed: seq
 	  xargs -P 3 -n 2 sh -c 'case $$0 in lodrv|lodet) at="--at flo=2.5e9" ;; *) at="" ;; esac; \
 	    signoff sim benches/blocks.toml $$0 --corner $$1 $$at --out build/crossed/run_$$0_$$1 \
 	    > build/crossed/$$0_$$1.txt 2>&1 || echo "$$0 $$1: failed"'
+
+# Second review, case 2, outside the sign-off run (about an hour of CPU): the LO starting 0.8 us after
+# en; prints t_us and ready_margin_us (ready must not rise before the gain has settled).
+late-lo: seq layout
+	signoff sim signoff/hinrex.toml wakeup --corner tt --at flo=0.9e9 --at tlos=0.8e-6 --out build/late-lo
 
 clean:
 	rm -rf build

@@ -97,8 +97,9 @@ Second review of the plan
      - READY rises with no gain if the LO is still held when en rises
      - high
      - lodrv's LO-activity flag gates the settling count, which restarts when it drops
-     - ``lodet`` block bench; ``seq`` testbench (late and stopped LO); project row
-       ``ready_late_lo_start``
+     - ``lodet`` block bench; ``seq`` testbench (late and stopped LO) in every run; the whole
+       circuit with the LO starting 0.8 us after en as ``make late-lo`` (about an hour of CPU, outside
+       the sign-off run; its result is recorded on ``signoff/pending`` under late_lo_case)
    * - 3
      - Two common-mode servos on one DC node through the switches
      - medium
@@ -165,7 +166,7 @@ Review of the first cut
    * - RV8
      - The sign-off run does not fit a 2-core CI
      - high
-     - Power-down bench with the idle quantizer's clock stopped (7.5 to 1.8 CPU-minutes), the
+     - Power-down bench with the idle quantizer's clock stopped (7.5 to about 2 CPU-minutes), the
        closed-loop decks' step limit 25 ps (checked against 10 ps), each deck's CPU time in the README
      - sign-off run 2 (README, CPU table)
    * - RV9

@@ -31,7 +31,40 @@ this kit by the method, are in `doc/design.md`; the review findings and their ru
 `doc/design_review.rst`; the failures met in `doc/failures.md`; the crossed corners in
 `doc/crossed_corners.md`; the drawn core in `doc/blocks/layout.md`.
 
-RESULTS
+## Results
+
+From the clean-clone run of `.ci/run` on commit 98d4761 (2026-12-20, this machine, 8 cores, empty
+HOME): the figures of its sign-off run of `signoff/hinrex.toml` (LNTA and LO drivers extracted, the
+other blocks schematic with estimated wire loads), as each bench printed them. That run had not
+ended its verdict when this was written: its last run, the second review's late-LO case, which the
+next commit moved out of the sign-off run for its cost (`make late-lo`), was still going. Rows with
+a miss are on `signoff/pending`.
+
+| row (limit) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| conversion gain, 2.4 / 0.9 GHz (>= 15 dB) | 15.90 / 18.11 | 15.58 / 17.92 | 15.64 / 17.22 | 15.33 / 17.52 |
+| rejection 5 vs 100 MHz, 2.4 / 0.9 GHz (>= 12 dB) | 16.96 / 16.83 | 21.34 / 19.75 | 21.25 / 19.19 | 14.02 / 15.01 |
+| S11, 2.4 / 0.9 GHz (<= -8 dB) | -14.01 / -12.90 | **-7.70** / -9.70 | -8.64 / -12.35 | -18.10 / -15.91 |
+| noise figure, 2.4 / 0.9 GHz (<= 5.5 dB) | 3.91 / 4.78 | 3.80 / 4.74 | 4.81 / 5.21 | 4.07 / 4.89 |
+| supply power, 2.4 GHz (<= 30 mW) | 25.35 | | | |
+| power-down current (<= 5 uA; judged at ff_hot) | 0.25 | 0.18 | 0.27 | 4.03 |
+| power-down level error (<= 10 mV) | 0.0015 | 0.0002 | 0.0051 | 0.058 |
+| wake-up, en to gain within 1 dB, 0.9 GHz (<= 1 us) | 0.614 | 0.809 | 0.854 | 0.561 |
+| ready margin, ready minus settled (>= 0 us) | 0.194 | 0.324 | 0.080 | 0.223 |
+| bias start-up (<= 0.3 us) | 0.019 | 0.042 | 0.058 | 0.036 |
+| least phase margin of the feedback loops (>= 45 deg) | 65.3 | 58.7 | 65.4 | 62.3 |
+| bbgm gm2, project row (4.0-5.0 mS) | 4.66 | 4.90 | **3.81** | 4.46 |
+| DAC b2 common-mode residue, project row (<= 3.8 uA) | -0.02 | -2.57 | -1.70 | 1.95 |
+
+Gain and S11 are the weaker of I and Q. The drawn cells: lnta SIGNOFF PASS, lodrv SIGNOFF PASS, mixer
+SIGNOFF OPEN (its switch R_on, 27.1 ohm at ss_cold against eq. 29's 19.5 ohm).
+
+Mismatch at tt (10 samples): image rejection 38.7 dB worst of the eight samples that gave a figure
+(stretch row, >= 30 dB); samples 7 and 9 were refused by the settled-state check, node M 17.9 and
+22.3 mV off V_CM (the LNTA servo's offset over mismatch; pending). DAC INL 0.0168 LSB (b2) and 0.0482
+LSB (b1) worst, against the project's 0.0067 and 0.035 (pending); DNL 0.039 LSB (<= 0.5). The
+sequencer's testbench: 46 passed, 0 failed. The late-LO case of the second review (`make late-lo`)
+runs outside the sign-off run.
 
 ## Tools this project needs
 
@@ -66,4 +99,30 @@ core's GDS under `build/layout/`) and ends with signoff's verdict line for each 
 | `tests/` | pytest cases of the measurement scripts; `faults/` the planted faults' patches |
 | `doc/` | `design.md`, `design_review.rst`, `failures.md`, `crossed_corners.md`, `benches.md`, `blocks/` (per-block notes), `img/` (layout pictures) |
 
-CPUTABLE
+## CPU time of each bench (one ngspice thread)
+
+Each deck prints its own CPU time (`cpu_s`, user + system of its ngspice process, from
+`benches/lib/cpu.sh`). The sign-off run named under Results, on this 8-core machine with signoff
+running eight at a time; the table is the output of `python3 benches/cpu_table.py` on that run's
+folder (generated). The planted fault reruns the stability row (4 runs of under a minute); the drawn
+cells' configurations add about 3 CPU-minutes; `make late-lo` (outside the run) about an hour.
+
+| bench | runs with a CPU figure | CPU minutes a run (least - most) | CPU minutes in all |
+|---|---|---|---|
+| dac | 4 | 1.1 - 1.5 | 5 |
+| dac_match | 10 | 0.0 - 0.1 | 0 |
+| gm2 | 4 | 0.1 - 0.1 | 1 |
+| image | 10 | 10.1 - 11.3 | 106 |
+| noise | 8 | 1.2 - 2.4 | 14 |
+| pdown | 4 | 2.3 - 2.6 | 10 |
+| power | 1 | 7.9 - 7.9 | 8 |
+| rx | 8 | 8.4 - 12.5 | 79 |
+| stability | 4 | 0.4 - 0.9 | 2 |
+| startup | 4 | 2.3 - 2.6 | 10 |
+| wakeup | 4 | 37.4 - 38.9 | 152 |
+| **all decks** | | | **387** |
+
+A whole sign-off run costs about 390 CPU-minutes, over the 200 planned (pending: sim_budget): the
+wake-up runs (1.5 us of transient with the core extracted, 37-39 minutes each) and the ten image
+samples. The clean-clone `.ci/run` took about 55 minutes of wall time on 8 cores up to its last
+sign-off figure (the run above, which also held the late-LO case that now runs outside it).

@@ -166,3 +166,8 @@ Each entry names the run that showed it. "Open" means not fixed yet; it is then 
 34. **lodrv_width gave no figure for a pulse that never reached the threshold**, and a power line that
     reused an operating-point voltage failed after the transient. Fix: a peak-level check gives width 0;
     the stored half-vdd value is used.
+35. **Node M's common mode 17.9 and 22.3 mV off V_CM in two mismatch samples** (image bench, tt,
+    2.4 GHz, samples 7 and 9 of 10 in the sign-off run of commit 98d4761): the settled-state check
+    refused those runs' figures (limit 10 mV). Cause: the LNTA servo's offset over mismatch (its input pair and dividers)
+    adds to the systematic 4-8 mV the closed loop shows at the corners. Open (servo_offset_mismatch):
+    a larger servo input pair or a chopper-free trim is the next attempt.

@@ -1,5 +1,9 @@
 # mixer: 25% quadrature NMOS passive mixer, node-M capacitors, power-down pull-downs
 
+Changed with the settled closed loop (doc/design.md, section 12): C_M is 28 units a phase, 26.3 pF
+(was 43 units, 40.4 pF), which raises the node-M pole and the gain at 5 MHz at the slow corners; the
+rejection stays at 14.0 dB or more at ff_hot (rx, 2.4 GHz). The tables below are the first cut's.
+
 Changed after this first cut (lead, for the gain row at 2.4 GHz; `doc/design.md`, sections 4 and 5):
 switches 96 um (wsw = 96u, ngsw = 32) and C_M = 43 units = 40.4 pF a phase. The tables below are the
 first cut's (144 um, 60 pF).
