@@ -240,3 +240,9 @@ sizes meet gain and S11 at every corner on the schematic, with less than the aim
 gain, 2 dB of S11) at ss_cold; the extracted LNTA then costs about 0.6 dB of V_oc/EMF (doc/blocks/
 layout.md). The noise figure rises with the lower R_f: 5.27 dB at ss_hot, 0.9 GHz (noise bench,
 limit 5.5 dB).
+
+With the LNTA and the resized LO drivers extracted (the sign-off run in the README, commit 98d4761),
+the chosen sizes give 15.33-15.90 dB at 2.4 GHz and 17.2-18.1 dB at 0.9 GHz over the four corners,
+every run settled, and S11 -7.70 dB at ss_cold, 2.4 GHz: the one binding miss, listed. The drawn
+LNTA costs about 0.6 dB of V_oc/EMF against its schematic (finger metal of MN and MC on rfout), and
+the drawn LO drivers first cost the slow corners their gain entirely (failures 33).
