@@ -63,8 +63,8 @@ Mismatch at tt (10 samples): image rejection 38.7 dB worst of the eight samples 
 (stretch row, >= 30 dB); samples 7 and 9 were refused by the settled-state check, node M 17.9 and
 22.3 mV off V_CM (the LNTA servo's offset over mismatch; pending). DAC INL 0.0168 LSB (b2) and 0.0482
 LSB (b1) worst, against the project's 0.0067 and 0.035 (pending); DNL 0.039 LSB (<= 0.5). The
-sequencer's testbench: 46 passed, 0 failed. The late-LO case of the second review (`make late-lo`)
-runs outside the sign-off run.
+sequencer's testbench: 46 passed, 0 failed. The late-LO case of the second review (`make late-lo`, outside the
+sign-off run, 56 CPU-minutes): gain settled 0.907 us after en, ready 0.226 us later (met).
 
 ## Tools this project needs
 
