@@ -4,7 +4,7 @@ SHELL := /bin/bash
 SEQ_SO := build/seq/seq_cosim.so
 VERILATOR_FLAGS := --binary --timing -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL
 
-.PHONY: all seq seq-tb seq-figures rx test signoff clean layout layout-png crossed late-lo
+.PHONY: all seq seq-tb seq-figures rx test signoff clean layout extract layout-png crossed late-lo
 
 all: seq
 
@@ -34,18 +34,18 @@ seq-figures: build/seq-tb/tb_seq
 	[ $$rc -eq 0 ] || [ $$f -gt 0 ]
 
 # Main job: the rx bench at tt, LO 2.4 GHz (gain, rejection, S11).
-rx: layout
+rx: layout extract
 	signoff sim signoff/hinrex.toml rx --corner tt --at flo=2.4e9
 
 # Tests: the measurement scripts' pytest cases, the sequencer's testbench, then a sign-off run of
 # each configuration (the drawn cells first, then the whole macro); each ends with its verdict.
 CONFIGS := signoff/lnta.toml signoff/mixer.toml signoff/lodrv.toml signoff/hinrex.toml
 
-test: seq seq-tb layout
+test: seq seq-tb layout extract
 	python3 -m pytest -q tests
 	$(MAKE) -s signoff
 
-signoff: seq layout
+signoff: seq layout extract
 	@rc=0; for c in $(CONFIGS); do echo "signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
 
 # Layout of the RF core: the kit's PCells placed and wired by layout/core.py, one GDS a cell (never
@@ -56,6 +56,16 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 build/layout/%.gds: layout/core.py cells/%.spice
 	$(KLAYOUT) -r layout/core.py -rd cells=$*
+
+# The drawn cells' extraction as the whole-circuit rows simulate it: Magic's netlist (signoff extract,
+# from each cell's own configuration) with each device's parallel fingers merged into one device of ng
+# fingers, the form the kit's models are written for (doc/blocks/layout.md); every capacitor kept.
+extract: $(LAYOUT_CELLS:%=build/merged/%.spice)
+build/extracted/%.spice: build/layout/%.gds signoff/%.toml
+	signoff extract signoff/$*.toml $*
+build/merged/%.spice: build/extracted/%.spice layout/merge_fingers.py
+	mkdir -p build/merged
+	python3 layout/merge_fingers.py $< $@
 
 layout-png: $(LAYOUT_CELLS:%=doc/img/layout_%.png)
 doc/img/layout_%.png: build/layout/%.gds layout/png.py
@@ -75,7 +85,7 @@ crossed: seq
 
 # Second review, case 2, outside the sign-off run (about an hour of CPU): the LO starting 0.8 us after
 # en; prints t_us and ready_margin_us (ready must not rise before the gain has settled).
-late-lo: seq layout
+late-lo: seq layout extract
 	signoff sim signoff/hinrex.toml wakeup --corner tt --at flo=0.9e9 --at tlos=0.8e-6 --out build/late-lo
 
 clean:

@@ -29,11 +29,21 @@ let qs = mean(dq * sin(w5 * t))
 let z_p5 = sqrt((ic + qs) ^ 2 + (qc - is) ^ 2)
 let z_m5 = sqrt((ic - qs) ^ 2 + (qc + is) ^ 2)
 let irr_db = 20 * log10(z_m5 / z_p5)
+* offset at the quantizer input: integrator 2's differential DC over the window, worse of I and Q
+let qoff_i_mv = 1e3 * mean(v(outip) - v(outin))
+let qoff_q_mv = 1e3 * mean(v(outqp) - v(outqn))
+let qoff_mv = abs(qoff_i_mv)
+if abs(qoff_q_mv) > qoff_mv
+  let qoff_mv = abs(qoff_q_mv)
+end
 echo "z_p5 = $&z_p5"
 echo "z_m5 = $&z_m5"
+echo "qoff_i_mv = $&qoff_i_mv"
+echo "qoff_q_mv = $&qoff_q_mv"
 * no figure unless node M is settled at V_CM
 if settled > 0.5
   echo "irr_db = $&irr_db"
+  echo "qoff_mv = $&qoff_mv"
 end
 shell sh $ROOT/benches/lib/cpu.sh
 .endc

@@ -16,7 +16,7 @@ Hinrex power bench: supply power, loops running
 .control
 set num_threads=1
 save i(vdd) v(xdut.mip) v(xdut.min) v(xdut.mqp) v(xdut.mqn) v(xdut.vcm) v(outip) v(outin) v(outqp) v(outqn)
-tran 10p 200n 100n 25p
+tran 10p 100n 60n 25p
 linearize
 source $ROOT/benches/lib/settled.ctl
 let p_analog_mw = -mean(i(vdd)) * vdd * 1e3

@@ -13,6 +13,7 @@ END_DB = 0.1  # the final windows must agree this well
 END_SPAN = 200e-9  # ... over the last 200 ns of envelope
 CM_ERR_MV = 10.0  # node M's common mode against V_CM over the last END_SPAN (doc/design.md, settled start)
 CM_DRIFT_MV = 5.0
+DT_GRID = 0.1e-9  # the simulator's points are taken onto this uniform grid
 
 
 class Refused(Exception):
@@ -89,9 +90,20 @@ def read_run(run):
     return data, log
 
 
+def uniform(data):
+    """The run's columns on a uniform DT_GRID grid (linear interpolation of the simulator's points)."""
+    t = data[:, 0]
+    keep = np.concatenate(([True], np.diff(t) > 0))
+    if np.any(np.diff(t) < 0):
+        raise Refused("time is not increasing in wakeup.dat")
+    data = data[keep]
+    grid = np.arange(data[0, 0], data[-1, 0] + DT_GRID / 2, DT_GRID)
+    return np.column_stack([grid] + [np.interp(grid, data[:, 0], col) for col in data[:, 1:].T])
+
+
 def figures(data, log):
     """The figures as (name, value) pairs, in print order."""
-    t, di, dq, rdy, cmm, vcm = data.T
+    t, di, dq, rdy, cmm, vcm = uniform(data).T
     ten = logged(log, "ten_s")
     tstop = logged(log, "tstop_s")
     if t[-1] < tstop - 1e-9:

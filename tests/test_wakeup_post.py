@@ -141,3 +141,31 @@ def test_node_m_figures_printed(tmp_path, capsys):
     assert rc == 0
     assert f["cm_m_err_mv"] == pytest.approx(2, abs=1e-3)
     assert f["cm_m_drift_mv"] == pytest.approx(0, abs=1e-3)
+
+
+def test_uneven_simulator_points_give_the_uniform_answer(tmp_path, capsys):
+    # the deck writes the simulator's own points (uneven steps): the script takes them onto a grid
+    rng = np.random.default_rng(7)
+    t = np.sort(np.concatenate(([0.0, TSTOP], rng.uniform(0, TSTOP, 6000))))
+    write_run(tmp_path, tone(t, 500e-9), tone(t, 500e-9), (t >= 700e-9) * 1.2, t)
+    rc, f = run(tmp_path, capsys)
+    assert rc == 0
+    t_set = 500e-9 + LAG
+    assert f["t_us"] == pytest.approx((t_set - TEN) * 1e6, abs=TOL)
+    assert f["ready_margin_us"] == pytest.approx((700e-9 - t_set) * 1e6, abs=TOL)
+
+
+def test_time_going_backwards_is_refused(tmp_path, capsys):
+    t = T.copy()
+    t[100], t[101] = t[101], t[100]
+    write_run(tmp_path, tone(t, 500e-9), tone(t, 500e-9), (t >= 700e-9) * 1.2, t)
+    rc, f = run(tmp_path, capsys)
+    assert rc != 0 and not f
+
+
+def test_run_stopped_before_its_end_is_refused(tmp_path, capsys):
+    # the log names the end the deck aimed at; the data stop 50 ns short of it
+    short = T[T <= TSTOP - 50e-9]
+    write_run(tmp_path, tone(short, 500e-9), tone(short, 500e-9), (short >= 700e-9) * 1.2, short)
+    rc, f = run(tmp_path, capsys)
+    assert rc != 0 and "t_us" not in f

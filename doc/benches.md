@@ -15,7 +15,7 @@ Specification, How each figure is measured: image (stretch). One -35 dBm tone at
 ## power (`benches/power.sp`)
 
 Hinrex power bench: supply power with the loops running, LO 2.4 GHz, typical corner
-Specification, How each figure is measured: power. Mean current of the macro's VDD source times VDD over 100 ns from 100 ns on (240 LO cycles at 2.4 GHz, 40 quantizer cycles), loops closed with the -35 dBm tone at flo + 5 MHz, settled start as the rx bench. Bench loads, quantizers and the sequencer's RTL draw nothing from this source; the sequencer's logic power is added from its Liberty figure (p_logic_mw below; the logic runs as RTL, docs: design, logic power). Prints p_mw (total), p_analog_mw (transistors simulated), p_logic_mw (Liberty).
+Specification, How each figure is measured: power. Mean current of the macro's VDD source times VDD over 40 ns from 60 ns on (96 LO cycles at 2.4 GHz, 16 quantizer cycles; the rx bench settles by 60 ns), loops closed with the -35 dBm tone at flo + 5 MHz, settled start as the rx bench. Bench loads, quantizers and the sequencer's RTL draw nothing from this source; the sequencer's logic power is added from its Liberty figure (p_logic_mw below; the logic runs as RTL, docs: design, logic power). Prints p_mw (total), p_analog_mw (transistors simulated), p_logic_mw (Liberty).
 
 ## pdown (`benches/pdown.sp`)
 
@@ -25,7 +25,7 @@ Specification, How each figure is measured: pdown_current, pdown_levels. en low 
 ## wakeup (`benches/wakeup.sp`)
 
 Hinrex wakeup bench: enable to settled gain, with the sequencer acting
-Specification, How each figure is measured: wakeup, ready_late. flo = 0.9 GHz; the LO, the 40 MHz reference and a -35 dBm tone at flo + 5 MHz run from t = 0; the macro starts in power-down (operating point with en low: node M, integrator 2 and outputs at VSS) and en rises at 20 ns. The whole macro acts: bias start-up, the sequencer (RTL through d_cosim), precharge, cm_ok, release, settling count. The deck writes node M's differential voltages and ready to wakeup.dat; benches/wakeup_post.py takes the 5 MHz envelope (one-period sliding DFT, referred to the window's centre), finds the time it enters and stays within 1 dB of its final value (the last 200 ns of the run), and prints t_us (from en rising) and ready_margin_us (ready rising minus that time). tlos > 0 starts the LO after en (second review, case 2): the run is 1.5 us + tlos long.
+Specification, How each figure is measured: wakeup, ready_late. flo = 0.9 GHz; the LO, the 40 MHz reference and a -35 dBm tone at flo + 5 MHz run from t = 0; the macro starts in power-down (operating point with en low: node M, integrator 2 and outputs at VSS) and en rises at 20 ns. The whole macro acts: bias start-up, the sequencer (RTL through d_cosim), precharge, cm_ok, release, settling count. The run stops 0.4 us after ready rises (at most 1.5 us + tlos): ready may not rise before the gain has settled, so a passing run holds 0.4 us of settled envelope, and a failing one is refused by the final-value check rather than cut short. The deck writes node M's differential voltages and ready at the simulator's own points to wakeup.dat; benches/wakeup_post.py takes them onto a uniform 0.1 ns grid, takes the 5 MHz envelope (one-period sliding DFT, referred to the window's centre), finds the time it enters and stays within 1 dB of its final value (the last 200 ns of the run), and prints t_us (from en rising) and ready_margin_us (ready rising minus that time). tlos > 0 starts the LO after en (second review, case 2).
 
 ## noise (`benches/noise.sp`)
 

@@ -246,3 +246,18 @@ the chosen sizes give 15.33-15.90 dB at 2.4 GHz and 17.2-18.1 dB at 0.9 GHz over
 every run settled, and S11 -7.70 dB at ss_cold, 2.4 GHz: the one binding miss, listed. The drawn
 LNTA costs about 0.6 dB of V_oc/EMF against its schematic (finger metal of MN and MC on rfout), and
 the drawn LO drivers first cost the slow corners their gain entirely (failures 33).
+
+## 13. Offsets over mismatch: node M and the quantizer input (review of the first cut, item 4)
+
+**Quantizer input.** The bench's quantizer has seven thresholds at (j - 4) delta, delta = 28.6 mV,
+symmetric about zero, and a full scale of +-3.5 delta. A differential DC at its input (integrator 2's
+outputs) shifts every threshold alike: under delta/2 the loop's idle pattern keeps its mid-code pair
+and the input range loses less than half a step at either end; over delta/2 it loses a whole code of
+the 3-bit range on one side. The project row `quantizer_offset` therefore holds the DC at the
+quantizer input, worse of I and Q, under delta/2 = 14.3 mV in each of the image bench's ten
+mismatch samples (tt, 2.4 GHz, the tone averaging out over the 200 ns window: one 5 MHz period). The
+figure is withheld, like every closed-loop figure, when node M is not settled.
+
+**Node M.** The settled check's 10 mV (section 12) also bounds node M's common-mode offset over
+mismatch: the LNTA servo's offset, halved by its input dividers and doubled back, adds to the 4-8 mV
+that the closed loop shows at the corners (doc/blocks/lnta.md has the budget).

@@ -203,6 +203,31 @@ XCN row of `LNTA_PASSIVES` in layout/core.py becomes `("XCN", "cmim", 58, 58, "g
 (the two units side by side, plates joined). Tried in a copy of the project: DRC, LVS and the gm row
 all pass (SIGNOFF PASS).
 
+## The extraction that the whole-circuit rows simulate: fingers merged
+
+Magic writes every finger of a drawn multi-finger device as a device of its own (ng = 1, with its
+share of the diffusion). The kit's MOS model is written for one device of ng fingers: its outer
+fringe capacitance is `cfrw = 2e-16 / ng` (the kit's sg13_lv parameter library), fitted on multi-finger devices, so
+a device simulated finger by finger carries the fringe of every finger on both sides. Measured
+(`signoff sim benches/blocks.toml fingers --corner tt`, the LNTA's MN, 65 fingers of 2 um, VGS 0.5 V,
+gate capacitance at 1 GHz): 143.2 fF as the schematic's device (pre-layout estimates in), 98.2 fF as
+one device of 65 fingers with the drawn diffusion (`pre_layout=0`, the extracted form), 149.1 fF
+finger by finger: 51 fF more, which is the fringe term alone (2 sides x 2e-16 F/um x 130 um = 52 fF,
+less the merged device's 0.8 fF).
+The kit's MOS subcircuit notes that the extractor must give a multi-finger device its areas for all its
+fingers. `make extract` therefore writes each drawn cell's netlist as Magic extracts it
+(`signoff extract signoff/CELL.toml`, build/extracted/) and `layout/merge_fingers.py` merges the
+fingers that share gate, bulk, drain/source pair, width and length into one device of ng fingers,
+each diffusion's area and perimeter kept on its own net, every capacitor and other device as
+extracted (build/merged/; lnta 404 fingers in 67 devices, lodrv 247 in 41). signoff/hinrex.toml
+names those netlists (`extracted`), which signoff holds to the schematic and to Magic's
+capacitance in each sign-off run; the blocks' own configurations keep Magic's netlist as it is.
+Effect, `signoff sim signoff/hinrex.toml rx --corner tt --at flo=2.4e9`, lnta and lodrv extracted,
+same cells otherwise: gain 15.90 dB finger by finger, 16.62 dB merged; S11 -14.0 and -13.9 dB;
+CPU 849 and 600 s (both runs on a loaded machine). The merged form is both the model's and
+30 % cheaper; the finger-by-finger figures before it (sign-off run of commit 98d4761 in the README)
+were pessimistic by about 0.7 dB of gain at 2.4 GHz.
+
 ## Benches (one row each, on the extracted cell)
 
 - `benches/mixer_ron.sp`: the mixer alone; 1 mV across each switch in turn (rf at V_CM + 1 mV, node M
