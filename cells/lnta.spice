@@ -22,25 +22,32 @@ XRBP gpb gp vss rppd w=0.5u l=19u                       ; 9.9 kOhm
 * ---- PMOS gate bias: replica diode 1:90 of MP, NMOS replica at vbn plus servo trim ----
 XMPR gpb gpb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1     ; one MP finger: I(MP) = 90 I(MPR)
 XMNR gpb vbn nr vss sg13_lv_nmos w=1.2u l=0.13u ng=1    ; 1:108 of MN: 55-78 % of I(MPR) over corners (wider rails the trim at ff_hot)
-XMNT gpb so nr vss sg13_lv_nmos w=12u l=1u ng=2         ; trim 22-33 uA at so 0.27-0.41 V
+XMNT gpb so nr vss sg13_lv_nmos w=10u l=1u ng=2        ; trim 22-52 uA at so 0.28-0.42 V: inside the saturation of XM2 (top) and XM4 (bottom)
 XMNE nr bu vss vss sg13_lv_nmos w=4u l=0.13u ng=2       ; replica branch on from bias up (gp settled before lo_en), cut in power-down
-* ---- servo sense: fb (joined to rfout at the level above) and vcm halved by rhigh dividers ----
-XRS1 fb sen vss rhigh w=0.5u l=74u                      ; 200 kOhm, isolates RF
-XRS2 sen vss vss rhigh w=0.5u l=74u
-XRC1 vcm ref vss rhigh w=0.5u l=74u
-XRC2 ref vss vss rhigh w=0.5u l=74u
-XCS sen vss cap_cmim w=8u l=8u                          ; 0.1 pF: pole 16 MHz, kills RF, far above the pre-mode crossover
+* ---- servo sense: fb (joined to rfout at the level above) and vcm scaled by 2/3 in rhigh dividers ----
+XRS1A fb s1 vss rhigh w=1.5u l=74u                     ; 6 units of 69 kOhm a divider, tap at 2/3: 138 kOhm isolates RF
+XRS1B s1 sen vss rhigh w=1.5u l=74u                     ; the OTA's offset counts x1.5 at rfout (x2 at 1/2), ratio sigma 0.64 mV (30 samples)
+XRS2A sen s3 vss rhigh w=1.5u l=74u
+XRS2B s3 s4 vss rhigh w=1.5u l=74u
+XRS2C s4 s5 vss rhigh w=1.5u l=74u
+XRS2D s5 vss vss rhigh w=1.5u l=74u
+XRC1A vcm c1 vss rhigh w=1.5u l=74u
+XRC1B c1 ref vss rhigh w=1.5u l=74u
+XRC2A ref c3 vss rhigh w=1.5u l=74u
+XRC2B c3 c4 vss rhigh w=1.5u l=74u
+XRC2C c4 c5 vss rhigh w=1.5u l=74u
+XRC2D c5 vss vss rhigh w=1.5u l=74u
 * ---- servo OTA: PMOS pair, integrator with a zero ----
-XM1 x1 ref tl tl sg13_lv_pmos w=2u l=2u                 ; ~1.5 uA, gm ~15 uS
-XM2 so sen tl tl sg13_lv_pmos w=2u l=2u
-XM3 x1 x1 vss vss sg13_lv_nmos w=1u l=4u
-XM4 so x1 vss vss sg13_lv_nmos w=1u l=4u
+XM1 x1 ref tl tl sg13_lv_pmos w=6u l=5u                 ; ~1.5 uA, gm ~15 uS; 30 um2: pair sigma 0.9 mV at rfout; its 0.23 pF filters RF on sen
+XM2 so sen tl tl sg13_lv_pmos w=6u l=5u
+XM3 x1 x1 vss vss sg13_lv_nmos w=4u l=20u               ; 80 um2, W/L 0.2 (gm3/gm1 0.85): mirror sigma 1.0 mV at rfout; pole at x1 ~2.5 MHz
+XM4 so x1 vss vss sg13_lv_nmos w=4u l=20u
 XM5 tl pb vdd vdd sg13_lv_pmos w=2u l=2u                ; tail = 1x bias branch
 XM6 pb pb vdd vdd sg13_lv_pmos w=2u l=2u
 XM7 pb vbn n7 vss sg13_lv_nmos w=0.6u l=8u              ; 2.4-3.3 uA from vbn
 XM8 n7 en vss vss sg13_lv_nmos w=0.6u l=0.13u
-XRZ so sz vss rhigh w=0.5u l=10u                        ; 27 kOhm: zero at 1.1 MHz, PM >= 60 deg at ss_cold
-XCC sz vss cap_cmim w=60u l=60u                         ; 5.4 pF integrator
+XRZ so sz vss rhigh w=0.5u l=7.5u                       ; 20 kOhm and 7.2 pF: the 1/2-tap loop (27 kOhm, 5.4 pF) scaled by the 2/3 tap, zero at 1.1 MHz
+XCC sz vss cap_cmim w=69u l=69u                         ; 7.2 pF integrator (under the MIM's 5625 um2)
 * ---- wake-up (pre high): fast pair added, zero resistor shorted; gate resistors bypassed in BIAS and pre ----
 XMP1 pren pre vdd vdd sg13_lv_pmos w=0.6u l=0.13u       ; pren = not(pre and en)
 XMP2 pren en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
@@ -53,7 +60,7 @@ XM2B o2b sen tlb tlb sg13_lv_pmos w=8u l=1u
 XM3B x1b x1b vss vss sg13_lv_nmos w=2u l=1u
 XM4B o2b x1b vss vss sg13_lv_nmos w=2u l=1u
 XMSB so prei o2b vss sg13_lv_nmos w=2u l=0.13u           ; isolates the idle fast pair: its weak-inversion leakage cost 18 mV of servo error at ss_hot
-XM5B t5b pb vdd vdd sg13_lv_pmos w=6u l=2u              ; 3x XM6: 5-7 uA, slew ~1 V/us; 12x left 38 deg, 6x 43 deg of pre-mode PM at ss_cold
+XM5B t5b pb vdd vdd sg13_lv_pmos w=8u l=2u              ; 4x XM6 for the 7.2 pF integrator: pre 25-50 ns shorter than 3x, 54 deg of pre-mode PM at ss_cold
 XM5S tlb pren t5b vdd sg13_lv_pmos w=4u l=0.13u         ; drain-side switch: no kick on pb
 XMZ so prei sz vss sg13_lv_nmos w=2u l=0.13u            ; shorts XRZ in pre: no proportional gain at the fast gm
 XMBN gn nbyp vbn vdd sg13_lv_pmos w=16u l=0.13u         ; bypass of XRBN in BIAS and pre: MN gate at vbn before lo_en
@@ -89,7 +96,7 @@ XMU6 prs en pu1 vdd sg13_lv_pmos w=0.6u l=0.13u
 XMRA ra nbu vdd vdd sg13_lv_pmos w=4u l=0.13u           ; header: off in power-down (stacked with XMRB)
 XMRB rb en ra vdd sg13_lv_pmos w=4u l=0.13u             ; off while the LNTA runs
 XRR rb spre vss rppd w=1u l=27u                         ; ~7 kOhm: ~95 uA at 1.2 V, ~50 uA at 1.08 V, wcs
-XMTR spre spre vss vss sg13_lv_nmos w=24u l=1u ng=4     ; 2x MNT: VGS(MNT) at 25-50 uA, the trim's 22-42 uA
+XMTR spre spre vss vss sg13_lv_nmos w=20u l=1u ng=4     ; 2x MNT: VGS(MNT) at 25-50 uA, the trim's 22-52 uA
 XMSZ sz prs spre vss sg13_lv_nmos w=2u l=0.13u          ; presets the integrator capacitor
 XMSO so prs spre vss sg13_lv_nmos w=1u l=0.13u
 .ends lnta

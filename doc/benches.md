@@ -101,6 +101,11 @@ Locked row startup (startup.t_us): time to the core current (M1 of the bias cell
 tb_lnta_wake: LNTA + vcm wake-up, node M emulated by 280 pF through 20 ohm
 bias_en at tbe; the sequencer's timing emulated clock for clock (rtl/seq.sv): bias_ok through two flops, PRE (lo_en, pre) on the third edge; cm_ok through two flops, pre ends on the edge after three consecutive high samples taken in PRE. Prints t_pre_ns (pre rising to falling), node M minus vcm at the end of pre and its extremes after it, the servo output (x1.so) against its final value at pre rising and at the end of pre, and the last time node M is more than 3 mV off its final level.
 
+## tb_lnta_os (`benches/tb_lnta_os.sp`)
+
+tb_lnta_os: the LNTA servo's offset, one operating point a run (block bench lnta_os; `--samples 30` for mismatch)
+LNTA and bias closed as in the macro (fb joined to rfout, pre low, vcm = vdd/4 ideal), node M as 26 pF through 20 ohm (no DC current: node M = rfout). Prints os_mv = rfout - vcm and its parts referred to rfout: div_mv, vcm (k_c/k_f - 1) from the two measured divider ratios; ota_mv, (sen - ref)/k_f, the OTA's input offset; of that pair_mv and mirror_mv from the threshold shifts of XM1/XM2 and XM3/XM4 (the mirror's through gm3/gm1), and rest_mv, the remainder (finite gain times x1 - so, current factors). Also so_v, x1_v, gm1_us, gm3_us and VDS - VDSAT of XM2, XM4 and the tail XM5. About 0.7 CPU-seconds a run.
+
 ## int2_hold (`benches/int2_hold.sp`)
 
 Hinrex int2_hold bench: integrator 2 held by bbgm with the DAC off

@@ -275,3 +275,98 @@ Stability (signoff sim signoff/hinrex.toml stability --corner C --out build/h4/s
 loops as before: LNTA servo pre high 75.4 / 55.9 / 83.3 / 90.2 deg (tt / ss_cold / ss_hot / ff_hot;
 was 72.8 / 52.7 / 81.7 / 88.3); least measured loop 65.6 / 55.9 / 65.6 / 62.4 deg. The bench
 still prints no pm_deg, since bbgm's regulator has no break port. CPU 10.6 / 15.4 / 13.3 / 7.6 s.
+
+## Fifth cut: the servo's offset over mismatch (failures entry 35)
+
+Two image-bench samples (tt, 2.4 GHz) were refused by the settled-state check with node M 17.9 and
+22.3 mV off V_CM (limit 10 mV, doc/design.md section 12). Aim: the systematic part plus three sigma
+of the random part under about 8 mV at tt, with the servo's phase margin and the wake-up kept.
+
+**Where the offset comes from.** The servo forces sen = ref + V_os, with sen = k_f rfout and
+ref = k_c vcm (k = divider ratio), so
+
+    rfout - vcm = vcm (k_c / k_f - 1) + V_os / k_f
+
+and node M follows rfout through the on switches (no DC current in the servo's own bench). The kit's
+mismatch (`sg13g2_moslv_mismatch.lib`, `resistors_mod_mismatch.lib`; one draw an instance, whatever
+its ng): delvto sigma A_VT / sqrt(W L) with A_VT = 3.9 mV um (NMOS) and 2.2 mV um (PMOS); current
+factor 0.5 %um (N), 0.33 %um (P); rhigh sheet resistance 5 %um. With the first cut's sizes (k = 1/2, so
+the OTA's offset counts twice at rfout):
+
+| contributor | first-cut size | derived sigma at rfout | measured, 30 samples (mean / sigma) |
+|---|---|---|---|
+| input pair XM1/XM2 | 2u/2u PMOS | 2 x 2.2 sqrt 2 / 2 = 3.1 mV | -0.32 / 3.05 mV |
+| mirror XM3/XM4 | 1u/4u NMOS, gm3/gm1 = 1.0 | 2 x 3.9 sqrt 2 / 2 = 5.5 mV | 0.90 / 5.12 mV |
+| dividers XRS/XRC | rhigh 0.5u x 74u (0.86 % each) | 0.3 V x 0.86 % = 2.6 mV | -0.28 / 2.10 mV |
+| finite OTA gain (rest) | A = gm/(gds2 + gds4) = 27 | (x1 - so)/A x 2: 5.6 mV systematic | 5.35 / 1.84 mV |
+| all | | | **5.65 / 6.06 mV, -7.7 to +18.3 mV** |
+
+(`signoff sim benches/blocks.toml lnta_os --corner tt --samples 30`, first-cut cell; the parts are
+printed by the bench, doc/benches.md.) The systematic part is in the servo, not in the dividers
+(div_mv 0 at the nominal point) and hardly in the switching between rfout and node M (the rx bench
+at tt gave cm_m_err_mv 5.55 mV where this bench gives rfout 5.84 mV off vcm): the OTA's DC gain is
+only 27, because the sg13_lv devices' output conductance hardly falls with L (gds 0.41 uS for the
+NMOS 1u/4u at 1.6 uA, still 0.25 uS at 4u/20u), and the OTA output so (the trim gate, 0.27-0.45 V over
+corners) sits 10-90 mV from the mirror's diode x1. The same finite gain turns the trim replica's
+mismatch (so moves 18.5 mV sigma between samples: MNR 1.2u/0.13u alone has 10 mV of sigma_VT) into
+1.4 mV at rfout. The fast pair and its switch XMSB are cut from so outside pre and leave nothing in
+the settled figure; they only move where pre ends (lnta_wake, node M at the end of pre).
+
+**Changes.**
+- Divider tap at 2/3 (six rhigh units of 1.5u x 74u a divider, 207 kohm, 2 above the tap): the OTA's
+  offset counts x1.5 at rfout instead of x2, and the ratio's sigma falls to (1 - k) sigma_unit
+  sqrt(1/2 + 1/4) = 0.64 mV. The pair's input then sits at 0.18-0.22 V: tl rises 50 mV, which gives
+  XM2 room for a higher so; the tail XM5 keeps 110 mV at ss_cold.
+- Pair 6u/5u (30 um2), mirror 4u/20u (80 um2, gm3/gm1 0.87).
+- Loop kept: T = k gm (R_z + 1/(s C_c)) ..., so R_z 27 -> 20 kohm and C_c 5.4 -> 7.2 pF keep k R_z and
+  k/C_c (the zero stays at 1.1 MHz). XCS (0.1 pF) removed: the larger pair's gates (0.23 pF) filter
+  RF on sen, and the sen pole stays near 5 MHz.
+- Trim MNT 12u -> 10u (preset XMTR 2x: 20u): so moves up by ~20 mV, closer to x1 (less systematic)
+  while XM2 (top) and XM4 (bottom) stay saturated at every corner.
+- Fast pair's tail 3x -> 4x: the same slew on 7.2 pF (pre 25-50 ns shorter than 3x).
+
+**Runs.** `signoff sim benches/blocks.toml lnta_os --corner tt --samples 30 --out build/hB/os_final`
+(0.5-0.9 CPU-s a run):
+
+| | mean | sigma | range | mean + 3 sigma |
+|---|---|---|---|---|
+| rfout - vcm, first cut | 5.65 | 6.06 | -7.7 .. +18.3 | 23.8 mV |
+| rfout - vcm, fifth cut | 1.29 | 1.63 | -1.4 .. +4.8 | **6.2 mV** |
+| parts (fifth cut): dividers / pair / mirror / rest | 0.13 / 0.07 / -0.16 / 1.26 | 0.64 / 0.92 / 0.98 / 0.61 | | |
+
+Systematic (no mismatch, `lnta_os --corner C`), rfout - vcm in mV: tt 5.84 -> 1.32, ss_cold 4.23 ->
+0.17, ss_hot 0.85 -> -1.36, ff_hot 7.55 -> 2.42. VDS - VDSAT of XM2 / XM4 / XM5: tt 183 / 135 / 245,
+ss_cold 179 / 245 / 110, ss_hot 77 / 191 / 135, ff_hot 176 / 33 / 395 mV.
+
+Phase margin of the LNTA servo (`signoff sim signoff/hinrex.toml stability --corner C`, LNTA
+extracted), run / pre mode, degrees; before = the fourth cut on the same bench:
+
+| | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| before | 84.0 / 76.4 | 79.2 / 58.7 | 90.1 / 84.2 | 85.5 / 90.7 |
+| fifth cut | 72.6 / 67.1 | 62.4 / 53.7 | 81.0 / 77.3 | 76.5 / 83.1 |
+| least loop of the macro | 64.4 | 53.7 | 64.6 | 61.8 |
+
+The run-mode margin lost 9-17 degrees to the mirror's pole (x1: 1.2 pF of gate against gm3, about
+2.5 MHz); the pre mode at ss_cold lost 5 degrees to the 4x tail (3x gave 62.2). CPU 20-40 s a run.
+
+Wake-up (`signoff sim benches/blocks.toml lnta_wake --corner C`), before / fifth cut:
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| t_pre_ns | 350 / 425 | 425 / 475 | 625 / 450 | 325 / 400 |
+| so at pre rising - final, mV | +20 / +18 | -34 / -59 | -65 / -92 | +52 / +53 |
+| node M - vcm after pre, extremes, mV | -12.4 / +3.6 -> -13.8 / +0.9 | -12.4 / +3.7 -> -10.9 / +1.3 | -14.7 / -2.8 -> -3.7 / +7.5 | -2.2 / +3.9 -> -1.6 / +2.0 |
+| node M - vcm at 2 us, mV | +3.4 / +0.3 | +2.4 / -0.6 | -2.9 / -2.0 | +3.8 / +0.7 |
+| last 3 mV off final, ns after pre rising | 670 / 760 | 567 / 685 | 1099 / 1209 | 533 / 370 |
+
+CPU 16-20 s a run. Pre is 50-75 ns longer at tt, ss_cold and ff_hot and 175 ns shorter at ss_hot,
+the corner with the least wake-up margin in the whole-circuit row (0.854 us).
+
+LNTA bench (`signoff sim benches/blocks.toml lnta --corner C`), before / after: gm1 79.0 / 78.8 mS
+(tt), rfout DC 0.3058 / 0.3013 V (tt), 0.2742 / 0.2702 (ss_cold), 0.2709 / 0.2686 (ss_hot), 0.3376 /
+0.3324 (ff_hot); the servo's 10 mV step now ends at 9.87 mV (was 9.67: the loop's DC error); its
+1 % settling 874 -> 1296 ns (tt), 719 -> 698 (ss_cold), 1931 -> 1633 (ss_hot), 1366 -> 1105 (ff_hot),
+overshoot 0.6 -> 2.2 % (tt), 0.06 -> 4.0 % (ss_cold). Drawn: `signoff run signoff/lnta.toml` SIGNOFF
+PASS (DRC, LVS, gm 60.2 mS extracted at tt); the cell grew from 498 to 535 um wide (the twelve divider
+units and the larger C_c).
