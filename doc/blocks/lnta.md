@@ -370,3 +370,35 @@ LNTA bench (`signoff sim benches/blocks.toml lnta --corner C`), before / after: 
 overshoot 0.6 -> 2.2 % (tt), 0.06 -> 4.0 % (ss_cold). Drawn: `signoff run signoff/lnta.toml` SIGNOFF
 PASS (DRC, LVS, gm 60.2 mS extracted at tt); the cell grew from 498 to 535 um wide (the twelve divider
 units and the larger C_c).
+
+Whole circuit (`signoff sim signoff/hinrex.toml rx --corner tt --at flo=2.4e9 --out build/hB/rx_tt`,
+LNTA extracted, 697 CPU-s): cm_m_err_mv 1.04 (was 5.55), settled 1, gain_db 15.83 (15.90), rej_db
+17.10 (16.96), s11_db -13.88 (-14.01). Node M sits 0.3 mV below rfout's servo level in both cuts:
+the switching itself adds almost nothing.
+
+Crossed corners of the wake bench (`lnta_wake --corner C`), before / fifth cut: ss_bcs t_pre 375 /
+300 ns, node M after pre -14.6 .. -1.8 / -4.4 .. +14.2 mV; ss_cold_highv 550 / 625 ns, +4.7 .. +12.7 /
++0.5 .. +19.0 mV. The step after pre is the precharge driver's Gm times the difference between its
+offset and the servo's: with the servo's own systematic part gone it changed sign at ss_bcs. The 3x
+fast tail gives the same (ss_bcs +13.7 mV, ss_cold_highv +15.0 mV and 650 ns).
+
+### Design attempts (fifth cut)
+
+| attempt | os at tt (mV) | sigma, 30 samples | PM ss_cold run / pre | kept? |
+|---|---|---|---|---|
+| PMOS cascodes (gate at ref) and self-cascoded NMOS mirror | +1.2 tt, -6.4 ss_hot | | | no: at ss_hot so (0.47 V) left XM2C 17 mV of VSD |
+| self-cascoded NMOS mirror only, mirror 4u/20u | -4.6 tt, -8.7 ss_cold | | | no: XM4 (VDSAT 0.21 V) in triode under the cascode |
+| k = 1/2, pair 6u/5u, mirror 4u/20u, dividers 3 x 1.5u units a leg, MNT 8u | +1.7 | 1.84 | 58.8 / 52.2 | no: margin (mirror and sen poles) |
+| k = 2/3, XCS removed, C_c 7.2 pF, R_z 20 kohm, mirror 3u/15u | +1.0 | 1.90 | 68.8 / 62.8 | no: sigma |
+| same, mirror 4u/20u, MNT 8u | +0.7 | 1.64 | 65.0 / 62.2 | no: pre 75 ns longer at tt and ss_cold, so preset -70 mV at ss_cold |
+| same, MNT 10u, fast tail 4x | +1.3 | 1.63 | 62.4 / 53.7 | **yes** |
+| same, MNT 10u, fast tail 3x | +1.3 | | (62) | no: pre 25-50 ns longer than 4x |
+
+## Open problems (fifth cut)
+1. The run-mode margin fell 9-17 degrees (mirror pole at x1); the least loop of the macro is now
+   the LNTA servo's pre mode at ss_cold, 53.7 degrees.
+2. Pre lasts 50-75 ns longer at tt, ss_cold and ff_hot (175 ns shorter at ss_hot); the preset of so
+   misses by -59 mV at ss_cold and -92 mV at ss_hot, since the preset current (7 kohm from vdd)
+   does not track the trim current (22-52 uA).
+3. The systematic part left (1.3 mV tt, 2.4 mV ff_hot) is the OTA's finite gain (~45) times x1 - so;
+   a cascode needs headroom the 0.27-0.33 V V_CM does not give (attempts above).
