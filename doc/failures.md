@@ -171,3 +171,22 @@ Each entry names the run that showed it. "Open" means not fixed yet; it is then 
     refused those runs' figures (limit 10 mV). Cause: the LNTA servo's offset over mismatch (its input pair and dividers)
     adds to the systematic 4-8 mV the closed loop shows at the corners. Open (servo_offset_mismatch):
     a larger servo input pair or a chopper-free trim is the next attempt.
+36. **The LNTA servo's offset over mismatch** (entry 35; `lnta_os` block bench, 30 samples at tt):
+    sigma 6.06 mV at rfout, from the mirror (5.1), the pair (3.1), the dividers (2.1), and 5.35 mV
+    systematic from the OTA's finite gain (27: gds barely falls with L on this kit), through which
+    the trim replica's spread also passes. Fix: divider tap at 2/3 (six 1.5u x 74u rhigh units), pair
+    6u/5u, mirror 4u/20u, XCS removed (the pair's gates filter RF), R_z / C_c 20 kohm / 7.2 pF (same
+    zero), XMNT 10u, fast-pair tail 4x: mean 1.29 mV, sigma 1.63 mV; node M 1.04 mV off V_CM in the
+    rx bench at tt (was 5.55). Tried and not kept: PMOS cascodes with the gate at ref (17 mV of
+    headroom left at ss_hot, -6.4 mV), a self-cascoded NMOS mirror (in triode: -4.6 mV at tt),
+    halving dividers with the large devices (52.2 degrees in pre mode at ss_cold), mirror 3u/15u
+    (sigma 1.90 mV), XMNT 8u (so's preset 70 mV off at ss_cold), fast-pair tail 3x (pre 25-50 ns
+    longer). Cost: the servo's least phase margin 53.7 degrees (pre mode, ss_cold; was 58.7), pre
+    50-75 ns longer at tt, ss_cold and ff_hot (doc/blocks/lnta.md).
+37. **The extracted cells were simulated finger by finger** (every whole-circuit row up to the
+    sign-off run of commit 98d4761): Magic writes each finger as a device, and the kit's model gives
+    each its own outer fringe (`cfrw = 2e-16 / ng`): 51 fF more gate capacitance on the LNTA's MN alone
+    (`fingers` block bench: 149.1 against 98.2 fF merged, 143.2 fF schematic), 0.7 dB less gain at
+    tt, 2.4 GHz, and 30 % more CPU. Fix: `make extract` merges each device's fingers into one device of
+    ng fingers (layout/merge_fingers.py), the form the kit's model is written for; the
+    blocks' own configurations keep Magic's netlist (doc/blocks/layout.md).
