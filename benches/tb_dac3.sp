@@ -22,6 +22,16 @@ vd1 d1 0 dc 0 pwl(0 0 2.5n 0 2.53n {vdd} 5n {vdd} 5.03n 0 7.5n 0 7.53n {vdd} 10n
 vd2 d2 0 dc 0 pwl(0 0 2.5n 0 2.53n {vdd} 5n {vdd} 5.03n 0 10n 0 10.03n {vdd} 12.5n {vdd} 12.53n 0
 + 15n 0 15.03n {vdd} 17.5n {vdd} 17.53n 0 20n 0 20.03n {vdd} 27.5n {vdd} 27.53n 0)
 Xdut d0 d1 d2 m_p m_n i2_p i2_n vref vcm en vdd vss dac3
+* Xsu: start-up from power-down (en rises at 100 ns, code 7, outputs held at V_CM), its own supply
+vddsu vddsu 0 {vdd}
+irefsu vddsu vrefsu 10u
+XMrefsu vrefsu vrefsu 0 0 sg13_lv_nmos w=2u l=1u
+vensu ensu 0 pwl(0 0 100n 0 100.1n {vdd})
+vsmp smp 0 {vcm0}
+vsmn smn 0 {vcm0}
+vsip sip 0 {vcm0}
+vsin sin 0 {vcm0}
+Xsu vddsu vddsu vddsu smp smn sip sin vrefsu vcm ensu vddsu vss dac3
 .control
 set num_threads=1
 * ---- static transfer ----
@@ -129,6 +139,18 @@ echo "p_mw = $&p_mw"
 meas tran ioff avg i(vdd) from=120n to=130n
 let i_off_ua = -ioff * 1e6
 echo "i_off_ua = $&i_off_ua"
+* ---- start-up: en rising at 100 ns; the last time either array's differential current is more than
+* 1 % off its value at 1.19 us ----
+save i(vsmp) i(vsmn) i(vsip) i(vsin)
+tran 0.5n 1.2u
+let is1 = (i(vsmp) - i(vsmn)) / 2
+let is2 = (i(vsip) - i(vsin)) / 2
+meas tran fs1 find is1 at=1.19u
+meas tran fs2 find is2 at=1.19u
+let tt = time
+let bad = (tt gt 100n) * ((abs(is1 - fs1) gt abs(fs1) / 100) or (abs(is2 - fs2) gt abs(fs2) / 100))
+let t_start_ns = (vecmax(bad * tt) - 100n) * 1e9
+echo "t_start_ns = $&t_start_ns"
 shell sh $ROOT/benches/lib/cpu.sh
 .endc
 .end

@@ -4,36 +4,64 @@
 * ---- power-down control and bias ---------------------------------------------------------------
 XMpi  pdb pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMni  pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u
-* gb: vb passed while pd is low (gate node only), grounded in power-down.
-XMgbs gb pdb vb vss sg13_lv_nmos w=1u l=0.13u
-XMgbo gb pd vss vss sg13_lv_nmos w=1u l=0.13u
-* PMOS bias pbi: 10 uA from gb (1x the vb diode) into a 4u/1u PMOS diode (the vbp convention).
-XMb1  pbi gb vss vss sg13_lv_nmos w=2u l=1u
-XMb2  pbi pbi vdd vdd sg13_lv_pmos w=4u l=1u
+* vb: not used (port kept for the top level); every current here comes from the PTAT/R loop below.
+* PTAT/R loop: Ma against Mb (K = 8, own well) over Rg, both at 1/10 of M1's current density (weak
+* inversion): I = n Ut ln(K)/Rg. gm2 = I x (gm/ID of M1) then holds over temperature (doc/blocks/bbgm.md).
+XMa   pa pa vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4
+XMbk  xg pa xr xr sg13_lv_pmos w=320u l=0.5u ng=32
+XRg   xr vdd vdd rppd w=1u l=122u
+* Mbsw: cuts Mb's off leakage in power-down (in series, saturated Mb above it: no effect on the loop).
+XMbsw xg pdb nl vss sg13_lv_nmos w=2u l=0.13u
+* NMOS mirror, cascoded (gates vcn): nl, pa, pbi and ot differ by up to 0.5 V; the bottoms' drains match.
+XMvcp vcn pa vdd vdd sg13_lv_pmos w=8u l=0.5u
+XMvcd vcn vcn vss vss sg13_lv_nmos w=0.4u l=10u
+XMn1b n1m nl vss vss sg13_lv_nmos w=2u l=4u
+XMn1t nl vcn n1m vss sg13_lv_nmos w=4u l=1u
+XMn2b n2m nl vss vss sg13_lv_nmos w=2u l=4u
+XMn2t pa vcn n2m vss sg13_lv_nmos w=4u l=1u
+* Start-up: st held up by a weak PMOS while the loop is dead pulls pa low; a cascoded copy of Mn1 (it
+* conducts only with both nl and vcn up: a dead loop can leave nl floating high) then pulls st down.
+XMst  pa st vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMstp st pd vdd vdd sg13_lv_pmos w=0.15u l=10u
+XMstt st vcn stm vss sg13_lv_nmos w=4u l=1u
+XMstn stm nl vss vss sg13_lv_nmos w=2u l=4u
+XMsto st pd vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMpao pa pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMnlo nl pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+* PMOS bias pbi: 4x the loop current (10 uA at tt) into a PMOS diode at L=4u, low density (Vdsat ~0.1 V).
+XMb1b b1m nl vss vss sg13_lv_nmos w=8u l=4u ng=4
+XMb1t pbi vcn b1m vss sg13_lv_nmos w=16u l=1u ng=4
+XMb2  pbi pbi vdd vdd sg13_lv_pmos w=32u l=4u ng=8
 XMpbo pbi pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * ---- replica and source regulator ------------------------------------------------------------
-* Replica current 20 uA (2x pbi): vsr = V_CM,in + VSG(10 uA in 16u/0.5u).
-XMrs  vsr pbi vdd vdd sg13_lv_pmos w=8u l=1u
-XMr1  vss inp vsr vsr sg13_lv_pmos w=16u l=0.5u ng=2
-XMr2  vss inn vsr vsr sg13_lv_pmos w=16u l=0.5u ng=2
-* Error amplifier (NMOS pair at ~0.75 V, 10 uA tail): ox follows (vs - vsr). The pair is wide (weak
-* inversion, VGS ~ 50 mV under a 4u pair) so that ot sits low enough for Mo2 to stay saturated under
-* ox at 1.08 V (4u: 4 mV of VDS - VDSAT at ss_cold, 13 mV at ss_hot, and a 6 mV offset).
+* Replica current 20 uA (2x pbi, L=4u: Mrs at VSD 0.29 V at 1.08 V): vsr = V_CM,in + VSG(10 uA in 16u/0.5u).
+XMrs  vsr pbi vdd vdd sg13_lv_pmos w=64u l=4u ng=16
+XMr1  rd inp vsr vsr sg13_lv_pmos w=16u l=0.5u ng=2
+XMr2  rd inn vsr vsr sg13_lv_pmos w=16u l=0.5u ng=2
+* Replica drains on an NMOS diode near the output level (M1's VSD, not vs - 0: 4 % of ratio at L=0.5u).
+XMrd  rd rd vss vss sg13_lv_nmos w=16u l=1u ng=8
+* Error amplifier (NMOS pair, tail 4x the loop current): ox follows (vs - vsr). Gain is only ~12, so
+* its loads Mo3/Mo4 copy the pass device (L = 0.13u, same density, same header drop via Mh3/Mh4):
+* o1 then sits where ox must, and the offset vs - vsr stays within -0.5..+1.6 mV over corners.
 * vbrk: 0 V loop-break point of the regulator (sense side: gate only), for a voltage-injection
 * stability bench (alter @v.X.vbrk[acmag]).
 vbrk  vsn vs 0
-XMo1  o1 vsn ot vss sg13_lv_nmos w=16u l=0.5u ng=4
-XMo2  ox vsr ot vss sg13_lv_nmos w=16u l=0.5u ng=4
-XMo3  o1 o1 vdd vdd sg13_lv_pmos w=4u l=0.5u
-XMo4  ox o1 vdd vdd sg13_lv_pmos w=4u l=0.5u
-XMo5  ot gb vss vss sg13_lv_nmos w=2u l=1u
-* Pass device: 0.78 mA at VSD 0.24 V (ss_cold, 1.08 V); 320u/0.13u keeps its VSG (and so ox) low
-* enough for the amplifier's headroom at 1.08 V (160u: ox 0.52 V at ss_hot).
+XMo1  o1 vsn ot vss sg13_lv_nmos w=32u l=0.5u ng=8
+XMo2  ox vsr ot vss sg13_lv_nmos w=32u l=0.5u ng=8
+XMo3  o1 o1 h3 vdd sg13_lv_pmos w=3u l=0.13u
+XMo4  ox o1 h4 vdd sg13_lv_pmos w=3u l=0.13u
+XMh3  h3 pd vdd vdd sg13_lv_pmos w=0.75u l=0.13u
+XMh4  h4 pd vdd vdd sg13_lv_pmos w=0.75u l=0.13u
+* Tail 4x the loop current (PTAT like the pass device's load): Mo3/Mo4 stay at the pass device's density.
+XMo5b t5m nl vss vss sg13_lv_nmos w=8u l=4u ng=4
+XMo5t ot vcn t5m vss sg13_lv_nmos w=16u l=1u ng=4
+* Pass device: 0.8 mA; 480u/0.13u keeps its VSG (and so ox) low enough for the amplifier's headroom
+* at 1.08 V (320u: Mo2 at 0.1 V of VDS and 3 mV of offset at ss_hot).
 * Header Mhd (gate pd) stacks the pass device in power-down: the off leakage of 160u of PMOS alone
 * (~3.3 nA/um at ff_hot) is 0.53 uA. On, 120u/0.13u at VSG = VDD drops ~20 mV at 0.8 mA.
 XMhd  vdh pd vdd vdd sg13_lv_pmos w=120u l=0.13u ng=12
-XMpass vs ox vdh vdd sg13_lv_pmos w=320u l=0.13u ng=32
+XMpass vs ox vdh vdd sg13_lv_pmos w=480u l=0.13u ng=48
 XMoxo ox pdb vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * ---- transconductor ------------------------------------------------------------------------------

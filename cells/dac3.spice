@@ -32,11 +32,23 @@ XMus  pb sd vss vss sg13_lv_nmos w=1u l=0.5u
 XMpd  pb pb vdd vdd sg13_lv_pmos w=8u l=2u
 * en low: pb to vdd (sources off); 1u/0.13u pull-up.
 XMpbo pb en vdd vdd sg13_lv_pmos w=1u l=0.13u
-* Bias decoupling: the switching source/sink drains kick pb and nb through Cgd; pb and nb sit behind
-* ~1/gm of a 10 uA diode (~5-10 kOhm), so a kick would decay over tens of ns. 1.4 pF each (30u x 30u
-* cap_cmim) against ~0.1 pF of Cgd keeps the kick under 1/4 LSB.
+* Bias decoupling: the switching source drains kick pb through Cgd; pb sits behind ~1/gm of a 10 uA
+* diode (~5-10 kOhm), so a kick would decay over tens of ns. 1.4 pF (30u x 30u cap_cmim) against
+* ~0.1 pF of Cgd keeps the kick under 1/4 LSB. The sink gate nbl needs none: 6.5 pF of sink gates.
 XCpb  pb vdd cap_cmim w=30u l=30u
-XCnb  nb vss cap_cmim w=30u l=30u
+
+* ---- sink reference nbl (doc/blocks/dac3.md, INL) ----------------------------------------------
+* The sinks are L=4u (area for matching), so they copy a local diode Mnl of their own L, at the b2 unit
+* (40 uA: 4x the gm and charge current of a 10 uA diode for the 6.5 pF of sink gates). Mpl copies the
+* PMOS diode into it (= a b2 source); Mnl's drain is held where the sinks' drains sit, as Mna's is:
+* a b2 switch Mnlsw and a cascode Mcl (4x Mcn, gate vc) whose source sits at V_CM.
+* Mplsw stacks Mpl off while en is low (its leakage, 32u of PMOS, would flow into the nbl pull-down).
+XMpl   pl pb vdd vdd sg13_lv_pmos w=32u l=2u ng=4
+XMplsw nbl enb pl vdd sg13_lv_pmos w=8u l=0.13u
+XMcl   nbl vc ncl vss sg13_lv_nmos w=32u l=1u ng=32
+XMnlsw ncl en nlm vss sg13_lv_nmos w=4u l=0.13u
+XMnl   nlm nbl vss vss sg13_lv_nmos w=24u l=4u ng=4
+XMnblo nbl enb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * ---- code gating: e_k = d_k and en ---------------------------------------------------------
 * In power-down the modulator's code may keep toggling (the bench's quantizer keeps sampling);
@@ -117,18 +129,18 @@ XMb1p tb1 u1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 XMb1n tb1 u1 vss vss sg13_lv_nmos w=1.2u l=0.13u
 XMt1p t1 vss u1 vdd sg13_lv_pmos w=2.4u l=0.13u
 XMt1n t1 vdd u1 vss sg13_lv_nmos w=1.2u l=0.13u
-* b1 (10 uA = b2/4, doc/design.md section 12): source 8u/2u = the PMOS diode, sink 2u/1u = the vref diode
+* b1 (10 uA = b2/4, doc/design.md section 12): source 8u/2u = the PMOS diode, sink 6u/4u = 1/4 of Mnl
 XMs1_1  sp1_1 pb vdd vdd sg13_lv_pmos w=8u l=2u
 XMsp1_1 m_p tb1 sp1_1 vdd sg13_lv_pmos w=2u l=0.13u
 XMsn1_1 m_n t1  sp1_1 vdd sg13_lv_pmos w=2u l=0.13u
-XMk1_1  sk1_1 nb vss vss sg13_lv_nmos w=2u l=1u
+XMk1_1  sk1_1 nbl vss vss sg13_lv_nmos w=6u l=4u
 XMkn1_1 m_n t1  sk1_1 vss sg13_lv_nmos w=1u l=0.13u
 XMkp1_1 m_p tb1 sk1_1 vss sg13_lv_nmos w=1u l=0.13u
-* b2 (40 uA): 4x both; switches 4x wider (same drop).
+* b2 (40 uA): 4x both; switches 4x wider (same drop). Sink 24u/4u = Mnl: 12x the area of 8u/1u for INL.
 XMs2_1  sp2_1 pb vdd vdd sg13_lv_pmos w=32u l=2u ng=4
 XMsp2_1 i2_p tb1 sp2_1 vdd sg13_lv_pmos w=8u l=0.13u
 XMsn2_1 i2_n t1  sp2_1 vdd sg13_lv_pmos w=8u l=0.13u
-XMk2_1  sk2_1 nb vss vss sg13_lv_nmos w=8u l=1u ng=4
+XMk2_1  sk2_1 nbl vss vss sg13_lv_nmos w=24u l=4u ng=4
 XMkn2_1 i2_n t1  sk2_1 vss sg13_lv_nmos w=4u l=0.13u
 XMkp2_1 i2_p tb1 sk2_1 vss sg13_lv_nmos w=4u l=0.13u
 
@@ -141,18 +153,18 @@ XMb2p tb2 u2 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 XMb2n tb2 u2 vss vss sg13_lv_nmos w=1.2u l=0.13u
 XMt2p t2 vss u2 vdd sg13_lv_pmos w=2.4u l=0.13u
 XMt2n t2 vdd u2 vss sg13_lv_nmos w=1.2u l=0.13u
-* b1 (10 uA = b2/4, doc/design.md section 12): source 8u/2u = the PMOS diode, sink 2u/1u = the vref diode
+* b1 (10 uA = b2/4, doc/design.md section 12): source 8u/2u = the PMOS diode, sink 6u/4u = 1/4 of Mnl
 XMs1_2  sp1_2 pb vdd vdd sg13_lv_pmos w=8u l=2u
 XMsp1_2 m_p tb2 sp1_2 vdd sg13_lv_pmos w=2u l=0.13u
 XMsn1_2 m_n t2  sp1_2 vdd sg13_lv_pmos w=2u l=0.13u
-XMk1_2  sk1_2 nb vss vss sg13_lv_nmos w=2u l=1u
+XMk1_2  sk1_2 nbl vss vss sg13_lv_nmos w=6u l=4u
 XMkn1_2 m_n t2  sk1_2 vss sg13_lv_nmos w=1u l=0.13u
 XMkp1_2 m_p tb2 sk1_2 vss sg13_lv_nmos w=1u l=0.13u
-* b2 (40 uA): 4x both; switches 4x wider (same drop).
+* b2 (40 uA): 4x both; switches 4x wider (same drop). Sink 24u/4u = Mnl: 12x the area of 8u/1u for INL.
 XMs2_2  sp2_2 pb vdd vdd sg13_lv_pmos w=32u l=2u ng=4
 XMsp2_2 i2_p tb2 sp2_2 vdd sg13_lv_pmos w=8u l=0.13u
 XMsn2_2 i2_n t2  sp2_2 vdd sg13_lv_pmos w=8u l=0.13u
-XMk2_2  sk2_2 nb vss vss sg13_lv_nmos w=8u l=1u ng=4
+XMk2_2  sk2_2 nbl vss vss sg13_lv_nmos w=24u l=4u ng=4
 XMkn2_2 i2_n t2  sk2_2 vss sg13_lv_nmos w=4u l=0.13u
 XMkp2_2 i2_p tb2 sk2_2 vss sg13_lv_nmos w=4u l=0.13u
 
@@ -165,18 +177,18 @@ XMb3p tb3 u3 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 XMb3n tb3 u3 vss vss sg13_lv_nmos w=1.2u l=0.13u
 XMt3p t3 vss u3 vdd sg13_lv_pmos w=2.4u l=0.13u
 XMt3n t3 vdd u3 vss sg13_lv_nmos w=1.2u l=0.13u
-* b1 (10 uA = b2/4, doc/design.md section 12): source 8u/2u = the PMOS diode, sink 2u/1u = the vref diode
+* b1 (10 uA = b2/4, doc/design.md section 12): source 8u/2u = the PMOS diode, sink 6u/4u = 1/4 of Mnl
 XMs1_3  sp1_3 pb vdd vdd sg13_lv_pmos w=8u l=2u
 XMsp1_3 m_p tb3 sp1_3 vdd sg13_lv_pmos w=2u l=0.13u
 XMsn1_3 m_n t3  sp1_3 vdd sg13_lv_pmos w=2u l=0.13u
-XMk1_3  sk1_3 nb vss vss sg13_lv_nmos w=2u l=1u
+XMk1_3  sk1_3 nbl vss vss sg13_lv_nmos w=6u l=4u
 XMkn1_3 m_n t3  sk1_3 vss sg13_lv_nmos w=1u l=0.13u
 XMkp1_3 m_p tb3 sk1_3 vss sg13_lv_nmos w=1u l=0.13u
-* b2 (40 uA): 4x both; switches 4x wider (same drop).
+* b2 (40 uA): 4x both; switches 4x wider (same drop). Sink 24u/4u = Mnl: 12x the area of 8u/1u for INL.
 XMs2_3  sp2_3 pb vdd vdd sg13_lv_pmos w=32u l=2u ng=4
 XMsp2_3 i2_p tb3 sp2_3 vdd sg13_lv_pmos w=8u l=0.13u
 XMsn2_3 i2_n t3  sp2_3 vdd sg13_lv_pmos w=8u l=0.13u
-XMk2_3  sk2_3 nb vss vss sg13_lv_nmos w=8u l=1u ng=4
+XMk2_3  sk2_3 nbl vss vss sg13_lv_nmos w=24u l=4u ng=4
 XMkn2_3 i2_n t3  sk2_3 vss sg13_lv_nmos w=4u l=0.13u
 XMkp2_3 i2_p tb3 sk2_3 vss sg13_lv_nmos w=4u l=0.13u
 
@@ -189,18 +201,18 @@ XMb4p tb4 u4 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 XMb4n tb4 u4 vss vss sg13_lv_nmos w=1.2u l=0.13u
 XMt4p t4 vss u4 vdd sg13_lv_pmos w=2.4u l=0.13u
 XMt4n t4 vdd u4 vss sg13_lv_nmos w=1.2u l=0.13u
-* b1 (10 uA = b2/4, doc/design.md section 12): source 8u/2u = the PMOS diode, sink 2u/1u = the vref diode
+* b1 (10 uA = b2/4, doc/design.md section 12): source 8u/2u = the PMOS diode, sink 6u/4u = 1/4 of Mnl
 XMs1_4  sp1_4 pb vdd vdd sg13_lv_pmos w=8u l=2u
 XMsp1_4 m_p tb4 sp1_4 vdd sg13_lv_pmos w=2u l=0.13u
 XMsn1_4 m_n t4  sp1_4 vdd sg13_lv_pmos w=2u l=0.13u
-XMk1_4  sk1_4 nb vss vss sg13_lv_nmos w=2u l=1u
+XMk1_4  sk1_4 nbl vss vss sg13_lv_nmos w=6u l=4u
 XMkn1_4 m_n t4  sk1_4 vss sg13_lv_nmos w=1u l=0.13u
 XMkp1_4 m_p tb4 sk1_4 vss sg13_lv_nmos w=1u l=0.13u
-* b2 (40 uA): 4x both; switches 4x wider (same drop).
+* b2 (40 uA): 4x both; switches 4x wider (same drop). Sink 24u/4u = Mnl: 12x the area of 8u/1u for INL.
 XMs2_4  sp2_4 pb vdd vdd sg13_lv_pmos w=32u l=2u ng=4
 XMsp2_4 i2_p tb4 sp2_4 vdd sg13_lv_pmos w=8u l=0.13u
 XMsn2_4 i2_n t4  sp2_4 vdd sg13_lv_pmos w=8u l=0.13u
-XMk2_4  sk2_4 nb vss vss sg13_lv_nmos w=8u l=1u ng=4
+XMk2_4  sk2_4 nbl vss vss sg13_lv_nmos w=24u l=4u ng=4
 XMkn2_4 i2_n t4  sk2_4 vss sg13_lv_nmos w=4u l=0.13u
 XMkp2_4 i2_p tb4 sk2_4 vss sg13_lv_nmos w=4u l=0.13u
 
@@ -213,18 +225,18 @@ XMb5p tb5 u5 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 XMb5n tb5 u5 vss vss sg13_lv_nmos w=1.2u l=0.13u
 XMt5p t5 vss u5 vdd sg13_lv_pmos w=2.4u l=0.13u
 XMt5n t5 vdd u5 vss sg13_lv_nmos w=1.2u l=0.13u
-* b1 (10 uA = b2/4, doc/design.md section 12): source 8u/2u = the PMOS diode, sink 2u/1u = the vref diode
+* b1 (10 uA = b2/4, doc/design.md section 12): source 8u/2u = the PMOS diode, sink 6u/4u = 1/4 of Mnl
 XMs1_5  sp1_5 pb vdd vdd sg13_lv_pmos w=8u l=2u
 XMsp1_5 m_p tb5 sp1_5 vdd sg13_lv_pmos w=2u l=0.13u
 XMsn1_5 m_n t5  sp1_5 vdd sg13_lv_pmos w=2u l=0.13u
-XMk1_5  sk1_5 nb vss vss sg13_lv_nmos w=2u l=1u
+XMk1_5  sk1_5 nbl vss vss sg13_lv_nmos w=6u l=4u
 XMkn1_5 m_n t5  sk1_5 vss sg13_lv_nmos w=1u l=0.13u
 XMkp1_5 m_p tb5 sk1_5 vss sg13_lv_nmos w=1u l=0.13u
-* b2 (40 uA): 4x both; switches 4x wider (same drop).
+* b2 (40 uA): 4x both; switches 4x wider (same drop). Sink 24u/4u = Mnl: 12x the area of 8u/1u for INL.
 XMs2_5  sp2_5 pb vdd vdd sg13_lv_pmos w=32u l=2u ng=4
 XMsp2_5 i2_p tb5 sp2_5 vdd sg13_lv_pmos w=8u l=0.13u
 XMsn2_5 i2_n t5  sp2_5 vdd sg13_lv_pmos w=8u l=0.13u
-XMk2_5  sk2_5 nb vss vss sg13_lv_nmos w=8u l=1u ng=4
+XMk2_5  sk2_5 nbl vss vss sg13_lv_nmos w=24u l=4u ng=4
 XMkn2_5 i2_n t5  sk2_5 vss sg13_lv_nmos w=4u l=0.13u
 XMkp2_5 i2_p tb5 sk2_5 vss sg13_lv_nmos w=4u l=0.13u
 
@@ -237,18 +249,18 @@ XMb6p tb6 u6 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 XMb6n tb6 u6 vss vss sg13_lv_nmos w=1.2u l=0.13u
 XMt6p t6 vss u6 vdd sg13_lv_pmos w=2.4u l=0.13u
 XMt6n t6 vdd u6 vss sg13_lv_nmos w=1.2u l=0.13u
-* b1 (10 uA = b2/4, doc/design.md section 12): source 8u/2u = the PMOS diode, sink 2u/1u = the vref diode
+* b1 (10 uA = b2/4, doc/design.md section 12): source 8u/2u = the PMOS diode, sink 6u/4u = 1/4 of Mnl
 XMs1_6  sp1_6 pb vdd vdd sg13_lv_pmos w=8u l=2u
 XMsp1_6 m_p tb6 sp1_6 vdd sg13_lv_pmos w=2u l=0.13u
 XMsn1_6 m_n t6  sp1_6 vdd sg13_lv_pmos w=2u l=0.13u
-XMk1_6  sk1_6 nb vss vss sg13_lv_nmos w=2u l=1u
+XMk1_6  sk1_6 nbl vss vss sg13_lv_nmos w=6u l=4u
 XMkn1_6 m_n t6  sk1_6 vss sg13_lv_nmos w=1u l=0.13u
 XMkp1_6 m_p tb6 sk1_6 vss sg13_lv_nmos w=1u l=0.13u
-* b2 (40 uA): 4x both; switches 4x wider (same drop).
+* b2 (40 uA): 4x both; switches 4x wider (same drop). Sink 24u/4u = Mnl: 12x the area of 8u/1u for INL.
 XMs2_6  sp2_6 pb vdd vdd sg13_lv_pmos w=32u l=2u ng=4
 XMsp2_6 i2_p tb6 sp2_6 vdd sg13_lv_pmos w=8u l=0.13u
 XMsn2_6 i2_n t6  sp2_6 vdd sg13_lv_pmos w=8u l=0.13u
-XMk2_6  sk2_6 nb vss vss sg13_lv_nmos w=8u l=1u ng=4
+XMk2_6  sk2_6 nbl vss vss sg13_lv_nmos w=24u l=4u ng=4
 XMkn2_6 i2_n t6  sk2_6 vss sg13_lv_nmos w=4u l=0.13u
 XMkp2_6 i2_p tb6 sk2_6 vss sg13_lv_nmos w=4u l=0.13u
 
@@ -261,18 +273,18 @@ XMb7p tb7 u7 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 XMb7n tb7 u7 vss vss sg13_lv_nmos w=1.2u l=0.13u
 XMt7p t7 vss u7 vdd sg13_lv_pmos w=2.4u l=0.13u
 XMt7n t7 vdd u7 vss sg13_lv_nmos w=1.2u l=0.13u
-* b1 (10 uA = b2/4, doc/design.md section 12): source 8u/2u = the PMOS diode, sink 2u/1u = the vref diode
+* b1 (10 uA = b2/4, doc/design.md section 12): source 8u/2u = the PMOS diode, sink 6u/4u = 1/4 of Mnl
 XMs1_7  sp1_7 pb vdd vdd sg13_lv_pmos w=8u l=2u
 XMsp1_7 m_p tb7 sp1_7 vdd sg13_lv_pmos w=2u l=0.13u
 XMsn1_7 m_n t7  sp1_7 vdd sg13_lv_pmos w=2u l=0.13u
-XMk1_7  sk1_7 nb vss vss sg13_lv_nmos w=2u l=1u
+XMk1_7  sk1_7 nbl vss vss sg13_lv_nmos w=6u l=4u
 XMkn1_7 m_n t7  sk1_7 vss sg13_lv_nmos w=1u l=0.13u
 XMkp1_7 m_p tb7 sk1_7 vss sg13_lv_nmos w=1u l=0.13u
-* b2 (40 uA): 4x both; switches 4x wider (same drop).
+* b2 (40 uA): 4x both; switches 4x wider (same drop). Sink 24u/4u = Mnl: 12x the area of 8u/1u for INL.
 XMs2_7  sp2_7 pb vdd vdd sg13_lv_pmos w=32u l=2u ng=4
 XMsp2_7 i2_p tb7 sp2_7 vdd sg13_lv_pmos w=8u l=0.13u
 XMsn2_7 i2_n t7  sp2_7 vdd sg13_lv_pmos w=8u l=0.13u
-XMk2_7  sk2_7 nb vss vss sg13_lv_nmos w=8u l=1u ng=4
+XMk2_7  sk2_7 nbl vss vss sg13_lv_nmos w=24u l=4u ng=4
 XMkn2_7 i2_n t7  sk2_7 vss sg13_lv_nmos w=4u l=0.13u
 XMkp2_7 i2_p tb7 sk2_7 vss sg13_lv_nmos w=4u l=0.13u
 .ends dac3

@@ -6,7 +6,7 @@
 |---|---|
 | inp inn | inputs, node M (DC ~0.3 V) |
 | outp outn | differential output current into integrator 2 (DC ~0.3 V) |
-| vb | gate of the constant-gm NMOS diode (W=2u L=1u, 10 uA) |
+| vb | not used since the fourth cut (PTAT/R loop inside); kept for the top level |
 | pd | power down, active high: no current, outp/outn pulled to vss |
 
 ## Second review, case 1 (VSG = vdd - V_CM): fixed
@@ -139,10 +139,93 @@ The 5.8 mV at ff_hot is a steady offset, not a latch: the same at 5, 10 and 20 u
 the DAC removed (hand run); the off DAC, all cells steered one way at code 0, leaks into one output
 (about 3.3 nA/um of PMOS source at 85 C, 1.32 V) against r_diff.
 
+## gm2 over temperature and process: a PTAT/R bias inside bbgm (fourth cut)
+
+The row gm2_tracking (4.0-5.0 mS a side at the four corners) asks for a window 1.25x wide. With M1
+in moderate inversion, gm2 = I1 (gm/ID)1, and the third cut fed I1 from vb. Two facts ruled vb out:
+(a) a fixed current leaves gm/ID's spread, 1.39x from ss_cold to ss_hot (table below); (b) in the
+macro vb is the constant-gm core's copy, 0.61x (ss_cold) to 1.55x (ff_hot) of tt (`doc/blocks/bias.md`),
+which would move gm2 about 0.8x to 1.3x: the row's bench, with its ideal 10 uA, hid that.
+
+Derivation. gm/ID of M1 (hand op runs of the bench's circuit, `build/hC/hand/op2.sh`, M1 at 0.6-0.8
+uA/um, L = 0.5u), relative to tt: ss_cold 1.35, ss_hot 0.87, ff_hot 0.80. The current that holds gm2 is
+I1 ~ 1/(gm/ID): 0.74, 1.15, 1.25. Candidates, relative to tt:
+
+| current | law | ss_cold | ss_hot | ff_hot | gm2 spread |
+|---|---|---|---|---|---|
+| fixed (the row's bench) | 1 | 1 | 1 | 1 | 1.39x (gm/ID) |
+| constant-gm core (the macro's vb) | 1/(mu R^2) | 0.61 | 0.99 | 1.55 | 1.5x |
+| constant-gm loop at M1's density (built, first attempt) | gm = f/R | | | | 1.38x measured |
+| PTAT over rppd | n Ut ln K / R | 0.71 | 1.08 | 1.31 | 1.22x measured |
+
+T ratios 233/300 and 358/300 make PTAT fit gm/ID's temperature law (needed 0.74 and 1.15; PTAT
+0.78 and 1.19); what is left is rppd's corner spread, 286/234 = 1.22x (wcs at ss, bcs at ff), inside the
+1.25x window with about 1.4 % each side. A loop at M1's own density (gm = f(IC)/R) is worse: f moves
+with the inversion level and the current does not follow T.
+
+Circuit (cells/bbgm.spice): Ma (40u/0.5u) against Mb (K = 8, 320u/0.5u, own well) over Rg (rppd
+1u x 122u, about 32 kOhm), both at a tenth of M1's density (gm/ID of Ma 27 at tt, near weak
+inversion): I = n Ut ln 8 / Rg = 2.3 uA at tt. A cascoded NMOS mirror (bottoms L = 4u, cascode gate vcn
+from a long diode) closes the loop and copies 4x into the PMOS diode pbi and 4x into the error
+amplifier's tail; Mrs gives the replica 20 uA; vb is no longer used (port kept for the top level).
+Start-up: st, held up by a 0.15u/10u PMOS, pulls pa low until a copy of the loop current through a
+cascode on vcn pulls st down (a plain copy on nl failed: with vcn low the dead loop left nl floating at
+0.36 V and the start-up saw a live loop; bench op at ss_cold, gm2 0.001 mS). Power-down: pa and pbi
+to vdd, nl to vss, Mbsw stacks Mb off.
+
+Systematic errors found and mended on the way (hand op runs, I1/I_loop; all vdd-correlated, so they
+widened the ss-to-ff ratio):
+- NMOS mirror drains at 0.4 V (diode) against 0.6-1.0 V (outputs): I_a/I_b 1.10 at tt, 1.12 at ff_hot.
+  Self-cascode left 1.02-1.04; a cascode on vcn (diode 0.4u/10u) leaves 1.003-1.019.
+- Replica drains at vss (VSD 0.73 V) against M1's 0.43 V: the replica now drains into a 16u/1u NMOS
+  diode (0.28-0.39 V); Mrs and the pbi diode at L = 4u (Mrs has 0.29 V of VSD at 1.08 V).
+- Regulator offset vs - vsr: -5.6 mV at ss_hot (gain about 9, Mo2 at 0.1 V of VDS): 8 % of M1's
+  current. Pass device 480u (was 320u) and amplifier loads Mo3/Mo4 as copies of the pass device (3u/0.13u,
+  its density, with the header drop through Mh3/Mh4), tail from the loop: offset +0.65 / -0.47 / +0.11 /
+  +1.62 mV at tt / ss_cold / ss_hot / ff_hot. A longer load (6u/0.26u or 4u/0.2u) gave 2-3 mV at the slow
+  corners.
+
+Hand op runs after the change (`build/hC/hand/op2.sh C 40u 320u 122u`):
+
+| corner | I_loop, uA | I(M1), uA | gm/ID of M1 | vs - vsr, mV | gm2, mS |
+|---|---|---|---|---|---|
+| tt | 2.33 | 263 | 17.1 | +0.65 | 4.49 |
+| ss_cold | 1.61 | 178 | 23.1 | -0.47 | 4.10 |
+| ss_hot | 2.47 | 275 | 14.9 | +0.11 | 4.06 |
+| ff_hot | 3.14 | 359 | 13.7 | +1.62 | 4.93 |
+
+Row bench, `signoff sim signoff/hinrex.toml gm2 --corner C --out build/hC/gm2_C`:
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| gm2_ms (row: 4.0-5.0) | 4.489 | 4.101 | 4.055 | 4.931 |
+| gm2_100m_ms | 4.502 | 4.114 | 4.068 | 4.944 |
+| rout_kohm (outputs held at 0.3 V) | 22.2 | 49.8 | 21.0 | 11.8 |
+| rout_cm_kohm | 1.04 | 1.16 | 1.14 | 0.91 |
+| vout_cm_mv | 323 | 330 | 332 | 319 |
+| cm_step_out_mv | 14.9 | 14.3 | 14.3 | 14.7 |
+| p_mw | 0.787 | 0.465 | 0.735 | 1.195 |
+| i_pd_ua | 0.004 | 0.0004 | 0.013 | 0.205 |
+| cpu_s (two runs at once) | 30 | 46 | 37 | 19 |
+
+Before (third cut): gm2_ms 4.66 / 4.90 / 3.81 / 4.46, p_mw 0.83 / 0.60 / 0.67 / 1.03, i_pd_ua at ff_hot 0.17.
+Crossed corners, `signoff sim benches/blocks.toml bbgm --corner C --out build/hC/bbgm_C`: gm2_ms 4.85
+(ff_hot_lowv), 4.98 (ff_cold_highv), 4.23 (ss_cold_highv), 4.68 (ss_bcs), 4.30 (ff_wcs); p_mw 0.96 /
+0.79 / 0.59 / 0.74 / 0.83; i_pd_ua 0.197 at ff_hot_lowv. ff_cold_highv is 0.5 % under the top.
+The macro now gets the same gm2 as the bench: nothing of vb reaches the transconductor.
+
+Start-up from power-down (hand transient, `build/hC/hand/bbsu`, ff_hot, pd falling at 20 ns, outputs
+held): output current within 1 % of final 95 ns after pd falls; 0.199 uA drawn in power-down before.
+Regulator loop (`signoff sim signoff/hinrex.toml stability --corner C --out build/hC/stab_C`):
+pm_bbgm_reg_deg 89.9 at ss_hot (fc 25.7 MHz, loop gain 17.9 dB at 100 Hz) and 88.7 at ss_cold (fc 24.6
+MHz, 20.4 dB); the bench's minimum over all loops 65.4 deg (ss_hot) and 57.2 deg (ss_cold, servo with
+the precharge), CPU 187 s and 295 s.
+
 ## Open problems
-1. gm2_tracking misses at ss_hot (3.81 mS): a fixed reference current cannot hold gm/ID's 1/T
-   (above); the fix is a bias with a positive temperature coefficient, not yet built.
-2. ff_hot power 1.0 mW (the limit is at tt).
+1. gm2_tracking is met with about 1.4 % each side (4.06 mS at ss_hot, 4.93 at ff_hot): rppd's corner
+   spread (1.22x) uses most of the 1.25x window; mismatch of the loop (Ma, Mb, Rg) and of the
+   replica-to-M1 ratio is not yet run over samples.
+2. ff_hot power 1.2 mW (the limit is at tt); the PTAT current rises 1.37x at ff_hot.
 3. CM-to-differential rejection needs mismatch samples (not run). Large-signal: ±266 uA a side (b2
    full scale) against a 264 uA bias: near cut-off at full scale, to check in the loop.
 
@@ -150,12 +233,12 @@ the DAC removed (hand run); the off DAC, all cells steered one way at code 0, le
 
 Ports: inp inn   inputs (node M, DC 0.3 V)
 outp outn differential output current into integrator 2 (DC 0.3 V)
-vb        gate of the constant-gm NMOS diode (W=2u L=1u, 10 uA)
+vb        not used (fourth cut: the PTAT/R loop inside sets every current)
 pd        power down, active high: no current, outp/outn pulled to vss
 vdd vss
-gm2 tracks 1/R: the PMOS input sources sit on the regulated node vs, held by an amplifier and
-a pass device at the source of a replica pair (Mr1/Mr2, 1/28 of M1/M2, gates on inp/inn, so at the
-input common mode) that carries 20 uA copied from vb. The input devices then carry 28x the
+gm2 = I x gm/ID with I PTAT over rppd (fourth cut): the PMOS input sources sit on the regulated node
+vs, held by an amplifier and a pass device at the source of a replica pair (Mr1/Mr2, 1/28 of M1/M2,
+gates on inp/inn, so at the input common mode) that carries 20 uA from the PTAT/R loop. The input devices then carry 28x the
 replica current whatever VDD is (second review, case 1).
 Common-mode feed-forward: Mf1/Mf2 (1/14 of M1) sum the input currents into Md; the output sinks
 Ms1/Ms2 copy that sum, so the common-mode input current is cancelled at the outputs.
