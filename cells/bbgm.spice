@@ -12,31 +12,32 @@ XMbk  xg pa xr xr sg13_lv_pmos w=320u l=0.5u ng=32
 XRg   xr vdd vdd rppd w=1u l=122u
 * Mbsw: cuts Mb's off leakage in power-down (in series, saturated Mb above it: no effect on the loop).
 XMbsw xg pdb nl vss sg13_lv_nmos w=2u l=0.13u
-* NMOS mirror, cascoded (gates vcn): nl, pa, pbi and ot differ by up to 0.5 V; the bottoms' drains match.
-XMvcp vcn pa vdd vdd sg13_lv_pmos w=8u l=0.5u
-XMvcd vcn vcn vss vss sg13_lv_nmos w=0.4u l=10u
+* NMOS mirror, cascoded (gates vcn, from a copy of Ma): nl, pa, pbi and ot differ by up to 0.5 V.
+XMvcp vcn pa vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4
+XMvcd vcn vcn vss vss sg13_lv_nmos w=2u l=10u
 XMn1b n1m nl vss vss sg13_lv_nmos w=2u l=4u
 XMn1t nl vcn n1m vss sg13_lv_nmos w=4u l=1u
 XMn2b n2m nl vss vss sg13_lv_nmos w=2u l=4u
 XMn2t pa vcn n2m vss sg13_lv_nmos w=4u l=1u
-* Start-up: st held up by a weak PMOS while the loop is dead pulls pa low; a cascoded copy of Mn1 (it
-* conducts only with both nl and vcn up: a dead loop can leave nl floating high) then pulls st down.
-XMst  pa st vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMstp st pd vdd vdd sg13_lv_pmos w=0.15u l=10u
-XMstt st vcn stm vss sg13_lv_nmos w=4u l=1u
-XMstn stm nl vss vss sg13_lv_nmos w=2u l=4u
+* Start-up: st, held up by a weak PMOS while the loop is dead, pulls pa and pbi low; a cascoded 4x copy
+* of Mn1 (it conducts only with both nl and vcn up: a dead loop can leave nl floating high) pulls st down.
+XMst  pa st vss vss sg13_lv_nmos w=2u l=0.13u
+XMst2 pbi st vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMstp st pd vdd vdd sg13_lv_pmos w=0.15u l=2u
+XMstt st vcn stm vss sg13_lv_nmos w=16u l=1u ng=4
+XMstn stm nl vss vss sg13_lv_nmos w=8u l=4u ng=4
 XMsto st pd vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMpao pa pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMnlo nl pd vss vss sg13_lv_nmos w=0.5u l=0.13u
-* PMOS bias pbi: 4x the loop current (10 uA at tt) into a PMOS diode at L=4u, low density (Vdsat ~0.1 V).
+* PMOS bias pbi: 4x the loop current (10 uA at tt) into a PMOS diode, L=2u (L=4u: 3 pF, 150 ns to start).
 XMb1b b1m nl vss vss sg13_lv_nmos w=8u l=4u ng=4
 XMb1t pbi vcn b1m vss sg13_lv_nmos w=16u l=1u ng=4
-XMb2  pbi pbi vdd vdd sg13_lv_pmos w=32u l=4u ng=8
+XMb2  pbi pbi vdd vdd sg13_lv_pmos w=16u l=2u ng=4
 XMpbo pbi pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * ---- replica and source regulator ------------------------------------------------------------
-* Replica current 20 uA (2x pbi, L=4u: Mrs at VSD 0.29 V at 1.08 V): vsr = V_CM,in + VSG(10 uA in 16u/0.5u).
-XMrs  vsr pbi vdd vdd sg13_lv_pmos w=64u l=4u ng=16
+* Replica current 20 uA (2x pbi; Mrs has 0.29 V of VSD at 1.08 V): vsr = V_CM,in + VSG(10 uA in 16u/0.5u).
+XMrs  vsr pbi vdd vdd sg13_lv_pmos w=32u l=2u ng=8
 XMr1  rd inp vsr vsr sg13_lv_pmos w=16u l=0.5u ng=2
 XMr2  rd inn vsr vsr sg13_lv_pmos w=16u l=0.5u ng=2
 * Replica drains on an NMOS diode near the output level (M1's VSD, not vs - 0: 4 % of ratio at L=0.5u).

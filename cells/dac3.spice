@@ -5,7 +5,7 @@
 * enb = not en (minimum inverter; leakage at ff_hot ~ 3.7 nA/um x 0.3 um).
 XMenp enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMenn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
-* nb: sink gate = vref passed while en is high (gate node only, no DC current), else grounded.
+* nb: Mna's gate = vref passed while en is high (gate node only, no DC current), else grounded.
 XMpass nb en vref vss sg13_lv_nmos w=1u l=0.13u
 XMnbo  nb enb vss vss sg13_lv_nmos w=1u l=0.13u
 * Mna copies the reference (same W/L as the vref diode) into the PMOS diode. Its drain sits where the
@@ -34,15 +34,12 @@ XMpd  pb pb vdd vdd sg13_lv_pmos w=8u l=2u
 XMpbo pb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 * Bias decoupling: the switching source drains kick pb through Cgd; pb sits behind ~1/gm of a 10 uA
 * diode (~5-10 kOhm), so a kick would decay over tens of ns. 1.4 pF (30u x 30u cap_cmim) against
-* ~0.1 pF of Cgd keeps the kick under 1/4 LSB. The sink gate nbl needs none: 6.5 pF of sink gates.
+* ~0.1 pF of Cgd keeps the kick under 1/4 LSB. nbl needs none: 7.2 pF of sink gates.
 XCpb  pb vdd cap_cmim w=30u l=30u
 
-* ---- sink reference nbl (doc/blocks/dac3.md, INL) ----------------------------------------------
-* The sinks are L=4u (area for matching), so they copy a local diode Mnl of their own L, at the b2 unit
-* (40 uA: 4x the gm and charge current of a 10 uA diode for the 6.5 pF of sink gates). Mpl copies the
-* PMOS diode into it (= a b2 source); Mnl's drain is held where the sinks' drains sit, as Mna's is:
-* a b2 switch Mnlsw and a cascode Mcl (4x Mcn, gate vc) whose source sits at V_CM.
-* Mplsw stacks Mpl off while en is low (its leakage, 32u of PMOS, would flow into the nbl pull-down).
+* ---- sink reference nbl: a local diode at the sinks' L = 4u (matching area), 40 uA --------------
+* Mpl: copy of pb (= a b2 source); Mplsw stacks it off with en low. Mcl (4x Mcn, gate vc) and Mnlsw
+* (a b2 switch) hold Mnl's drain where the sinks' drains sit, as for Mna.
 XMpl   pl pb vdd vdd sg13_lv_pmos w=32u l=2u ng=4
 XMplsw nbl enb pl vdd sg13_lv_pmos w=8u l=0.13u
 XMcl   nbl vc ncl vss sg13_lv_nmos w=32u l=1u ng=32

@@ -178,55 +178,69 @@ widened the ss-to-ff ratio):
 - NMOS mirror drains at 0.4 V (diode) against 0.6-1.0 V (outputs): I_a/I_b 1.10 at tt, 1.12 at ff_hot.
   Self-cascode left 1.02-1.04; a cascode on vcn (diode 0.4u/10u) leaves 1.003-1.019.
 - Replica drains at vss (VSD 0.73 V) against M1's 0.43 V: the replica now drains into a 16u/1u NMOS
-  diode (0.28-0.39 V); Mrs and the pbi diode at L = 4u (Mrs has 0.29 V of VSD at 1.08 V).
+  diode (0.28-0.39 V). Mrs and the pbi diode at L = 4u took 1 % off the ss-to-tt error but put 3 pF
+  on pbi (150 ns to charge from 10 uA at start-up): back to L = 2u.
 - Regulator offset vs - vsr: -5.6 mV at ss_hot (gain about 9, Mo2 at 0.1 V of VDS): 8 % of M1's
   current. Pass device 480u (was 320u) and amplifier loads Mo3/Mo4 as copies of the pass device (3u/0.13u,
   its density, with the header drop through Mh3/Mh4), tail from the loop: offset +0.65 / -0.47 / +0.11 /
   +1.62 mV at tt / ss_cold / ss_hot / ff_hot. A longer load (6u/0.26u or 4u/0.2u) gave 2-3 mV at the slow
   corners.
 
-Hand op runs after the change (`build/hC/hand/op2.sh C 40u 320u 122u`):
-
-| corner | I_loop, uA | I(M1), uA | gm/ID of M1 | vs - vsr, mV | gm2, mS |
-|---|---|---|---|---|---|
-| tt | 2.33 | 263 | 17.1 | +0.65 | 4.49 |
-| ss_cold | 1.61 | 178 | 23.1 | -0.47 | 4.10 |
-| ss_hot | 2.47 | 275 | 14.9 | +0.11 | 4.06 |
-| ff_hot | 3.14 | 359 | 13.7 | +1.62 | 4.93 |
+Hand op runs (`build/hC/hand/C/op2.sp`, the bench's Xa alone, final cell): vs - vsr +0.66 / -0.45 /
++0.16 / +1.61 mV; PMOS copy into the replica (k2) 0.999 / 0.979 / 0.988 / 1.009 of tt's ratio; gm2
+4.490 / 4.102 / 4.049 / 4.940 mS (tt / ss_cold / ss_hot / ff_hot). Loop current 2.33 uA at tt, 1.61 at
+ss_cold, 2.47 at ss_hot, 3.14 at ff_hot (before the last start-up change; the loop is the same).
 
 Row bench, `signoff sim signoff/hinrex.toml gm2 --corner C --out build/hC/gm2_C`:
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| gm2_ms (row: 4.0-5.0) | 4.489 | 4.101 | 4.055 | 4.931 |
-| gm2_100m_ms | 4.502 | 4.114 | 4.068 | 4.944 |
+| gm2_ms (row: 4.0-5.0) | 4.490 | 4.102 | 4.049 | 4.940 |
+| gm2_100m_ms | 4.502 | 4.115 | 4.061 | 4.953 |
 | rout_kohm (outputs held at 0.3 V) | 22.2 | 49.8 | 21.0 | 11.8 |
 | rout_cm_kohm | 1.04 | 1.16 | 1.14 | 0.91 |
 | vout_cm_mv | 323 | 330 | 332 | 319 |
 | cm_step_out_mv | 14.9 | 14.3 | 14.3 | 14.7 |
-| p_mw | 0.787 | 0.465 | 0.735 | 1.195 |
-| i_pd_ua | 0.004 | 0.0004 | 0.013 | 0.205 |
-| cpu_s (two runs at once) | 30 | 46 | 37 | 19 |
+| p_mw | 0.792 | 0.469 | 0.737 | 1.205 |
+| i_pd_ua | 0.004 | 0.0001 | 0.013 | 0.217 |
+| cpu_s (two runs at once) | 20 | 21 | 20 | 18 |
 
 Before (third cut): gm2_ms 4.66 / 4.90 / 3.81 / 4.46, p_mw 0.83 / 0.60 / 0.67 / 1.03, i_pd_ua at ff_hot 0.17.
-Crossed corners, `signoff sim benches/blocks.toml bbgm --corner C --out build/hC/bbgm_C`: gm2_ms 4.85
-(ff_hot_lowv), 4.98 (ff_cold_highv), 4.23 (ss_cold_highv), 4.68 (ss_bcs), 4.30 (ff_wcs); p_mw 0.96 /
-0.79 / 0.59 / 0.74 / 0.83; i_pd_ua 0.197 at ff_hot_lowv. ff_cold_highv is 0.5 % under the top.
+Crossed corners, `signoff sim benches/blocks.toml bbgm --corner C --out build/hC/bbgm_C`: gm2_ms 4.84
+(ff_hot_lowv), 4.98 (ff_cold_highv), 4.27 (ss_cold_highv), 4.67 (ss_bcs), 4.30 (ff_wcs); p_mw 0.96 /
+0.79 / 0.61 / 0.75 / 0.83; i_pd_ua 0.209 at ff_hot_lowv; CPU 17-23 s. ff_cold_highv is 0.5 % under the top.
 The macro now gets the same gm2 as the bench: nothing of vb reaches the transconductor.
 
-Start-up from power-down (hand transient, `build/hC/hand/bbsu`, ff_hot, pd falling at 20 ns, outputs
-held): output current within 1 % of final 95 ns after pd falls; 0.199 uA drawn in power-down before.
+Start-up from power-down (hand transient `build/hC/hand/bbsu/C.sp`: the bench's Xa alone, inputs and
+outputs held at 0.3 V, pd falling at 20 ns; the last time M1's current is more than 1 % off its value
+at 1 us): 99 / 127 / 439 / 380 ns at tt / ss_cold / ss_hot / ff_hot. The third cut, with vb present,
+took 19-26 ns (same deck): the loop settles slowly from the low current that the start-up hands over
+at the hot corners (vcn, fed by a copy of Ma, trails the loop). Tried without gain: a stronger
+pull-up on st (0.3u/2u) with an 8x sensor (ss_hot 475 ns), 2x the vcn branch (363 ns), a
+self-cascoded loop mirror without vcn (461 ns, and gm2 off by 10 %). Before the start-up change (pull-up
+0.15u/10u, pbi at L = 4u): 239 ns (tt) and 360 ns (ss_cold). bbgm's pd falls with lo_en (PRE); whether
+this reaches the macro's wake-up time (0.854 us at ss_hot, ready margin 0.080 us) needs the wakeup
+bench.
 Regulator loop (`signoff sim signoff/hinrex.toml stability --corner C --out build/hC/stab_C`):
 pm_bbgm_reg_deg 89.9 at ss_hot (fc 25.7 MHz, loop gain 17.9 dB at 100 Hz) and 88.7 at ss_cold (fc 24.6
 MHz, 20.4 dB); the bench's minimum over all loops 65.4 deg (ss_hot) and 57.2 deg (ss_cold, servo with
-the precharge), CPU 187 s and 295 s.
+the precharge), CPU 187 s and 295 s. (Run before the start-up and pbi changes, which leave the
+regulator as it was.)
+
+Gain in the loop, `signoff sim signoff/hinrex.toml rx --corner ss_hot --at flo=2.4e9 --out
+build/hC/rx_ss_hot` (with this cut's DAC; bbgm before the start-up and pbi changes, same operating
+point): settled, gain_db 15.79 (I; Q 16.06), rej_db 21.62, s11_db -8.45; before (README, commit 98d4761)
+15.64 / 21.25 / -8.64. CPU 656 s.
 
 ## Open problems
-1. gm2_tracking is met with about 1.4 % each side (4.06 mS at ss_hot, 4.93 at ff_hot): rppd's corner
+1. gm2_tracking is met with about 1.2 % each side (4.05 mS at ss_hot, 4.94 at ff_hot): rppd's corner
    spread (1.22x) uses most of the 1.25x window; mismatch of the loop (Ma, Mb, Rg) and of the
    replica-to-M1 ratio is not yet run over samples.
 2. ff_hot power 1.2 mW (the limit is at tt); the PTAT current rises 1.37x at ff_hot.
-3. CM-to-differential rejection needs mismatch samples (not run). Large-signal: ±266 uA a side (b2
+3. Start-up from pd: 380-440 ns at the hot corners against 19-26 ns before (above): the wake-up bench
+   must be rerun; a start-up that hands over near the final current (a vb-referenced release level)
+   is the next thing to try.
+4. CM-to-differential rejection needs mismatch samples (not run). Large-signal: ±266 uA a side (b2
    full scale) against a 264 uA bias: near cut-off at full scale, to check in the loop.
 
 ## Ports and header notes (moved from the cell file)

@@ -22,12 +22,13 @@ power-down (`doc/failures.md`, 7). The tables below are the first cut's (b1 = 10
   (2.4u/1.2u); tb_j = not u_j; t_j = u_j through an always-on transmission gate, so t and tb each see
   one stage after u_j and cross together.
 - Cell j (t_j = 1: source into _p, sink from _n; t_j = 0: the opposite): per side (2k - 7) I_u.
-  - b1: PMOS source 8u/2u (1x the internal PMOS diode), NMOS sink 2u/1u (1x the vref diode);
-    PMOS switches 2u/0.13u, NMOS switches 1u/0.13u.
-  - b2: 4x every device (source 32u/2u, sink 8u/1u, switches 8u and 4u).
+  - b1: PMOS source 8u/2u (1x the internal PMOS diode), NMOS sink 6u/4u (1/4 of the local diode
+    Mnl; 2u/1u on vref until the third cut); PMOS switches 2u/0.13u, NMOS switches 1u/0.13u.
+  - b2: 4x every device (source 32u/2u, sink 24u/4u = Mnl, switches 8u and 4u; sink 8u/1u until the
+    third cut).
   - NMOS switches, gate at vdd, in triode: ~8 mV of the 0.3 V. PMOS switches (gate 0, source ~0.6 V)
     sit in saturation and cascode the sources (source-side output resistance 1-5 MOhm, below).
-- Sinks are fixed copies of vref; sources are copies of an internal PMOS diode (8u/2u, L=2u:
+- Sinks are fixed copies of vref (fourth cut: of the local diode Mnl, below); sources are copies of an internal PMOS diode (8u/2u, L=2u:
   ro*I 15-20 V) fed by Mna (2u/1u, copy of vref). Mna's drain sits at the sinks' drain level: a
   replica sink switch Mnsw under a cascode Mcn (8u/1u) whose source is held at V_CM by Mvc on the vcm
   port (third cut, section "Source-sink balance" below). Earlier cuts: Mna at 0.69 V made the
@@ -40,7 +41,8 @@ power-down (`doc/failures.md`, 7). The tables below are the first cut's (b1 = 10
 - en: nb = vref through an NMOS pass switch, grounded when en is low; pb pulled to vdd.
 - pb and nb decoupled by 1.4 pF cap_cmim each (30u x 30u): switching kicks pb/nb through Cgd and
   they sit behind ~1/gm of a 10 uA diode; this cut the settling at ss_cold from 0.68 to 0.56 ns
-  (together with the 2x drivers).
+  (together with the 2x drivers). Fourth cut: the sinks sit on nbl (7.2 pF of their own gates, on a
+  40 uA diode) and Cnb is removed; Cpb stays.
 
 ## Measured (benches/tb_dac3.sp; vref from an ideal 10 uA into the kit diode)
 
@@ -192,19 +194,20 @@ ss_cold, `build/hC/dacold_C`).
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| icm_b2_ua (row: at most 3.8) | -0.36 | -0.21 | SSHOT_ICM2 | FFHOT_ICM2 |
-| icm_b1_ua | -0.07 | 0.01 | SSHOT_ICM1 | FFHOT_ICM1 |
-| i_unit_b1_ua | 9.48 | 8.93 | SSHOT_U1 | FFHOT_U1 |
-| i_unit_b2_ua | 37.91 | 35.77 | SSHOT_U2 | FFHOT_U2 |
-| rout b1 / b2 sink side, kOhm | 54 / 13.4 | 57 / 13.5 | SSHOT_RO | FFHOT_RO |
-| t_settle_ns | 0.55 | 0.78 | SSHOT_TS | FFHOT_TS |
-| t_start_ns (en to 1 %) | 179 | 251 | SSHOT_TST | FFHOT_TST |
-| p_mw | 0.547 | 0.459 | SSHOT_P | FFHOT_P |
-| i_off_ua | 0.090 | 0.096 | SSHOT_OFF | FFHOT_OFF |
-| cpu_s | 232 | 256 | SSHOT_CPU | FFHOT_CPU |
+| icm_b2_ua (row: at most 3.8) | -0.36 | -0.21 | -0.31 | -0.94 |
+| icm_b1_ua | -0.07 | 0.01 | -0.03 | -0.22 |
+| i_unit_b1_ua | 9.48 | 8.93 | 9.24 | 9.90 |
+| i_unit_b2_ua | 37.91 | 35.77 | 36.97 | 39.59 |
+| rout b1 / b2 sink side, kOhm | 54 / 13.4 | 57 / 13.5 | 57 / 14.2 | 52 / 13.1 |
+| t_settle_ns | 0.55 | 0.78 | 0.80 | 0.45 |
+| t_start_ns (en to 1 %) | 179 | 251 | 0.80T | 0.45T |
+| p_mw | 0.547 | 0.459 | 0.471 | 0.638 |
+| i_off_ua | 0.090 | 0.096 | 0.127 | 0.175 |
+| cpu_s | 232 | 256 | 213 | 210 |
 
-Before (third cut, same bench with t_start): icm_b2_ua -0.02 / -2.57 (tt / ss_cold), t_start_ns 377 /
-536, p_mw 0.501 / 0.420, i_off_ua 0.080 / 0.093, sink-side r_out 34 / 8.5 kOhm at tt. Power +0.046 mW
+Before (third cut, same bench with t_start, `build/hC/dacold_C`, ff_hot from a scratch worktree): icm_b2_ua -0.02 / -2.57 / -1.70 (tt /
+ss_cold / ss_hot) and 1.95 at ff_hot, t_start_ns 377 / 536 / 499 / 378, p_mw 0.501 / 0.420 / 0.431 / 0.586,
+i_off_ua 0.080 / 0.093 / 0.115 / 0.162, sink-side r_out 34 / 8.5 kOhm at tt. Power +0.046 mW
 (the 40 uA diode).
 
 Matching, `signoff sim signoff/hinrex.toml dac_match --samples 10 --out build/hC/dm` (tt, CPU 5.5-8.2 s a
