@@ -217,7 +217,8 @@ at 1 us): 99 / 127 / 439 / 380 ns at tt / ss_cold / ss_hot / ff_hot. The third c
 took 19-26 ns (same deck): the loop settles slowly from the low current that the start-up hands over
 at the hot corners (vcn, fed by a copy of Ma, trails the loop). Tried without gain: a stronger
 pull-up on st (0.3u/2u) with an 8x sensor (ss_hot 475 ns), 2x the vcn branch (363 ns), a
-self-cascoded loop mirror without vcn (461 ns, and gm2 off by 10 %). Before the start-up change (pull-up
+self-cascoded loop mirror without vcn (461 ns, and gm2 off by 10 %), vcn from a vb copy (ss_hot 278 ns, ff_hot
+385 ns: not kept, it brings vb back). Before the start-up change (pull-up
 0.15u/10u, pbi at L = 4u): 239 ns (tt) and 360 ns (ss_cold). bbgm's pd falls with lo_en (PRE); whether
 this reaches the macro's wake-up time (0.854 us at ss_hot, ready margin 0.080 us) needs the wakeup
 bench.
