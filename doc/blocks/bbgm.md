@@ -222,6 +222,9 @@ self-cascoded loop mirror without vcn (461 ns, and gm2 off by 10 %), vcn from a 
 0.15u/10u, pbi at L = 4u): 239 ns (tt) and 360 ns (ss_cold). bbgm's pd falls with lo_en (PRE); whether
 this reaches the macro's wake-up time (0.854 us at ss_hot, ready margin 0.080 us) needs the wakeup
 bench.
+
+Power-down row with this cut's bbgm and DAC, `signoff sim signoff/hinrex.toml pdown --corner ff_hot --out
+build/hC/pdown2_ff_hot`: i_ua 4.133 (limit 5; 4.03 before), bb_dev_mv 0.061; CPU 166 s.
 Regulator loop (`signoff sim signoff/hinrex.toml stability --corner C --out build/hC/stab_C`):
 pm_bbgm_reg_deg 89.9 at ss_hot (fc 25.7 MHz, loop gain 17.9 dB at 100 Hz) and 88.7 at ss_cold (fc 24.6
 MHz, 20.4 dB); the bench's minimum over all loops 65.4 deg (ss_hot) and 57.2 deg (ss_cold, servo with
