@@ -190,3 +190,27 @@ Each entry names the run that showed it. "Open" means not fixed yet; it is then 
     tt, 2.4 GHz, and 30 % more CPU. Fix: `make extract` merges each device's fingers into one device of
     ng fingers (layout/merge_fingers.py), the form the kit's model is written for; the
     blocks' own configurations keep Magic's netlist (doc/blocks/layout.md).
+38. **gm2 spread with a fixed reference current** (entry 29): gm/ID of bbgm's input device is 1.35 /
+    0.87 / 0.80 of tt at ss_cold / ss_hot / ff_hot, so the current must follow about 0.74 / 1.15 /
+    1.25; a fixed current leaves 1.39x against the 1.25x window, and the macro's own vb (0.61-1.55x of
+    tt) would have widened it. Three attempts (hand operating points, then `signoff sim
+    signoff/hinrex.toml gm2 --corner C`): (1) a constant-gm loop at M1's density (8u/0.5u, K = 4,
+    plain mirror): 4.93 / 4.26 / 4.02 / 5.53 mS (tt / ss_cold / ss_hot / ff_hot), 1.38x: the loop
+    constant moves with inversion level and the mirror's drain mismatch; (2) a PTAT/R loop in weak
+    inversion (Ma 40u, K = 8) with a self-cascoded mirror: 0.87 / 0.87 / 1.13 of tt, from the
+    regulator's offset (-5.6 mV at ss_hot) and replica drains at vss; (3) kept: (2) with a replica
+    drain diode, a 480 um pass device, amplifier loads copying the pass device, the tail from the loop
+    and a cascoded mirror: 4.490 / 4.102 / 4.049 / 4.940 mS, met (doc/blocks/bbgm.md). A start-up that
+    sensed one mirror node took a dead loop for a live one (0.001 mS at ss_cold): a cascoded sensor.
+39. **bbgm's start-up slowed to 99 / 127 / 439 / 380 ns** (from 19-26 ns; pd falling to M1's current
+    within 1 %, hand transients) with the PTAT/R loop. The PMOS bias diode back at L = 2u and a stronger
+    start-up mended tt and ss_cold. Not kept: an 8x sensor (475 ns), 2x the cascode-bias branch
+    (363 ns), a self-cascoded loop (461 ns, gm2 +10 %), cascode bias from vb (278 / 385 ns, and vb
+    back). Its effect on the wake-up rows is in the sign-off run.
+40. **DAC INL over the SNDR bound** (b2 0.0168, b1 0.0482 LSB): from the kit's mismatch (NMOS 3.9
+    mV um, PMOS 2.2 mV um) and a worst-of-10 factor of 2.3 (calibrated on the old b2 figure) the b2
+    sink needs at least 56 um^2 (the sources' share included). Fix: b2 sinks 24u/4u, b1 6u/4u, on a
+    local 40 uA diode at their own length, its drain held at the sinks' level; the sink gates (7.2 pF)
+    replace the 1.4 pF decoupling. INL b2 0.00547, b1 0.0142, DNL 0.0091 LSB (`signoff sim
+    signoff/hinrex.toml dac_match --samples 10`); the DAC starts faster (179-384 ns from 377-536 ns,
+    `dac` bench); 0.05 mW more a path.
