@@ -50,12 +50,13 @@ signoff: seq layout
 
 # Layout of the RF core: the kit's PCells placed and wired by layout/core.py, one GDS a cell (never
 # committed), and a small picture of each for the block notes (committed).
-LAYOUT_CELLS := mixer lodrv lnta
+LAYOUT_CELLS := mixer mixsw cmarr lodrv lnta
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 build/layout/%.gds: layout/core.py cells/%.spice
 	$(KLAYOUT) -r layout/core.py -rd cells=$*
+build/layout/mixer.gds: cells/mixsw.spice cells/cmarr.spice
 
 layout-png: $(LAYOUT_CELLS:%=doc/img/layout_%.png)
 doc/img/layout_%.png: build/layout/%.gds layout/png.py

@@ -1,4 +1,4 @@
-* mixer_ron: switch on-resistance of the mixer cell, each phase
+* mixer_ron: switch on-resistance of the mixer switch cell, each phase
 
 .param v_cm=0.3
 .param onip=0 onqp=0 onin=0 onqn=0
@@ -14,7 +14,7 @@ vgqp gqp 0 {vdd*onqp}
 vgin gin 0 {vdd*onin}
 vgqn gqn 0 {vdd*onqn}
 vpd pd 0 0
-xdut rf gip gqp gin gqn mip mqp min mqn pd 0 mixer
+xdut rf gip gqp gin gqn mip mqp min mqn pd 0 mixsw
 
 .control
 set num_threads=1

@@ -30,8 +30,8 @@ cpad_r rfin_r 0 200f
 xlnta_r rfin_r rf_r rf_r vbn_r vcm_r vdd 0 vdd 0 lnta
 * LO held: loip = vdd, loin = 0, loqp = 0, loqn = vdd -> gip high, the others low
 xlo_r vdd 0 0 vdd vdd gip_r gqp_r gin_r gqn_r lok_r vdd 0 lodrv
-* mixer with C_M removed (ncm -> 0): the on switch's node-M side carries the translated termination
-xmix_r rf_r gip_r gqp_r gin_r gqn_r mt_r vcmb vcmb vcmb 0 0 mixer ncm=1e-6
+* the mixer's switch cell alone (no C_M): the on switch's node-M side carries the translated termination
+xsw_r rf_r gip_r gqp_r gin_r gqn_r mt_r vcmb vcmb vcmb 0 0 mixsw
 * wire loads as in cells/hinrex.spice
 cw_rf_r rf_r 0 15f
 * termination Z_t (noiseless): conductance gt_r, and ct_r (B > 0) or lt_r with a DC block (B < 0)
@@ -45,9 +45,10 @@ iz_r vcmb mt_r dc 0 ac 0
 * ================= BB copy (5 MHz) ==============================================================
 xbias_b vdd vbn_b vb_b vbp_b vref_b bok_b vdd 0 bias
 xvcm_b vdd 0 vcm_b vcm_b cms_b cmok_b mip min mqp mqn outip outin outqp outqn pbus_b pbus_b vdd 0 vcm
-* mixer: all four switches off, RF side at V_CM; node-M capacitors C_M are the cell's
+* the mixer's two cells: all four switches off, RF side at V_CM; C_M from the array cell
 vrfb rfb vcmb 0
-xmix_b rfb 0 0 0 0 mip mqp min mqn 0 0 mixer
+xsw_b rfb 0 0 0 0 mip mqp min mqn 0 0 mixsw
+xcm_b mip mqp min mqn 0 cmarr
 cw_mip mip 0 20f
 cw_mqp mqp 0 20f
 cw_min min 0 20f
@@ -264,8 +265,16 @@ set frfv = "$&a"
 let a = onoise_rsrc_r^2 / nref
 set pv0 = "$&a"
 * RF contributors (noise factor parts, referred to 4 k T0 R_s); the drawn LNTA and drivers are
-* extracted (devices renumbered), so they count together in rf_lnta_and_drivers
-let a = {onoise_n.xmix_r.xsip.nsg13_lv_nmos}^2 / nref
+* extracted (devices renumbered), so they count together in rf_lnta_and_drivers; rf_switch is the
+* extracted switch cell's devices, one a finger: 4 x 32 switch, 4 x 2 + 1 pull-down = 137
+let q_sw = 0
+let k = 0
+while k < 137
+  set nm = onoise_n.xsw_r.x{$&k}.nsg13_lv_nmos
+  let q_sw = q_sw + $nm^2
+  let k = k + 1
+end
+let a = q_sw / nref
 set pv6 = "$&a"
 let a = $frfv - 1 - $pv6
 set pv7 = "$&a"

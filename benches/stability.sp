@@ -1,4 +1,5 @@
 Hinrex stability bench: phase margin of the feedback amplifiers
+.include $ROOT/cells/mixer.spice
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vpre pre 0 0

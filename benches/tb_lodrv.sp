@@ -1,4 +1,5 @@
 * lodrv bench: pulse timing, power, power-down current
+.include $ROOT/cells/mixer.spice
 
 * flo (LO frequency) is given on the command line: flo=2.5e9 for the checks, 2.4e9 for power
 .param tper={1/flo}

@@ -1,4 +1,5 @@
 * mixer bench: open-loop first stage with an ideal transconductor
+.include $ROOT/cells/mixer.spice
 
 .param v_cm=0.3
 .param gm1=80m

@@ -1,4 +1,5 @@
 * hinrex: top level, core transistors and the sequencer
+.include mixer.spice
 
 .subckt hinrex_core rfin loip loin loqp loqn fbi2 fbi1 fbi0 fbq2 fbq1 fbq0 en clk40
 + outip outin outqp outqn bias_en lo_en pre dac_en clk_g bias_ok cm_ok lo_ok vdd vss
@@ -16,12 +17,9 @@ xlnta rfin rf rf vbn vcm lo_en pre vdd vss lnta
 xlo loip loin loqp loqn lo_en gip gqp gin gqn lo_ok vdd vss lodrv
 xmix rf gip gqp gin gqn mip mqp min mqn pd vss mixer
 
-* ---- estimated wire loads of the routes between blocks (doc/design.md, wire loads)
+* ---- estimated wire loads of the routes between blocks (doc/design.md, wire loads); the LO gate
+* routes are drawn inside lodrv and mixsw (extracted), which abut
 cw_rf rf vss 15f
-cw_gip gip vss 34f
-cw_gqp gqp vss 34f
-cw_gin gin vss 34f
-cw_gqn gqn vss 34f
 cw_mip mip vss 20f
 cw_mqp mqp vss 20f
 cw_min min vss 20f

@@ -101,7 +101,7 @@ class Block:
         self.c.write(path)
 
 
-# ---- mixer: switch halves ip qp in qn | qn in qp ip, C_M in common centroid (doc/blocks/layout.md)
+# ---- mixer: the switch cell (mixsw) over the C_M array cell (cmarr), both placed at the origin
 CM_MAP = [  # A = mip, B = mqp, C = min, D = mqn; 7 x 16, point-symmetric: every centroid at the centre
     "ABCDABCDABCDABCD",
     "CDABCDABCDABCDAB",
@@ -114,16 +114,23 @@ CM_MAP = [  # A = mip, B = mqp, C = min, D = mqn; 7 x 16, point-symmetric: every
 
 
 LO_PIN = [1.22 + 25.0 * k for k in range(4)]   # gate pins: under lodrv's outputs (lodrv at x - 2.5)
+PH = ["mip", "mqp", "min", "mqn"]
+TRK_M = [-3.6 - 1.2 * k for k in range(4)]      # node-M tracks, M4 (mixsw)
+Y_BUS = [-12.0 - 5.0 * k for k in range(4)]     # node-M buses, TopMetal1 (cmarr): the cells meet here
+X_RISE = [34.0 + 3.0 * k for k in range(4)]     # Metal5 risers, track to bus
+CM_P, CM_X, CM_Y = 26.2, 40.0 - (16 * 26.2 - 1.2) / 2, -58.0   # unit pitch, first unit's corner
+CM_TOP = CM_Y + 25.6                            # top edge of the bottom-plate Metal5 plane (vss)
+X_VSS = (-7.5, 103.5)                           # vss rails, tie strip to that plane
 
 
-def mixer(ly):
-    b = Block(ly, "mixer")
-    ph = ["mip", "mqp", "min", "mqn"]
+def mixsw(ly):
+    """Switch halves ip qp in qn | qn in qp ip, pull-downs, LO tracks, node M down to the buses."""
+    b = Block(ly, "mixsw")
     gates = ["gip", "gqp", "gin", "gqn"]
     order = [0, 1, 2, 3, 3, 2, 1, 0]           # halves of ip qp in qn, mirrored: common centroid
     bus_a, bus_rf = (-0.8, -0.35), (-1.9, -1.1)  # node-M segment, shared rf bus: short finger metal
     ya, yrf = -0.575, -1.5                      # their centres
-    trk_m = [-3.6 - 1.2 * k for k in range(4)]  # node-M tracks, M4
+    trk_m = TRK_M
     trk_g = [5.8 + 1.6 * k for k in range(4)]   # LO gate tracks, M3, each between vss shields
     y_pd, y_top = 12.4, 14.0
     x_t0, x_t1 = 0.0, 78.5                      # every LO track spans the same length
@@ -175,11 +182,27 @@ def mixer(ly):
             b.vwire("M2", xr, trk_g[k], y_top, 0.3)
         b.hwire("M2", LO_PIN[k] - 0.75, LO_PIN[k] + 0.75, y_top - 0.2, 0.4)
         b.label("M2", gates[k], LO_PIN[k], y_top - 0.2)
+    # node-M tracks (switches and pull-downs), each on a Metal5 riser to a TopMetal1 landing on its bus
     for k in range(4):
-        b.hwire("M4", 0.0, 96.0, trk_m[k], 0.8)   # node-M tracks: switches and pull-downs
-    # C_M array: 25 um units on a 26.2 um pitch; bottom plates merge into one Metal5 plane on vss
-    P, xa, ya = 26.2, 40.0 - (16 * 26.2 - 1.2) / 2, -58.0
-    y_bus = [-12.0 - 5.0 * k for k in range(4)]  # TopMetal1 node-M buses
+        b.hwire("M4", 0.0, 96.0, trk_m[k], 0.8)
+        b.via(X_RISE[k], trk_m[k], "M4", "M5")
+        b.vwire("M5", X_RISE[k], Y_BUS[k], trk_m[k], 1.46)
+        b.via(X_RISE[k], Y_BUS[k], "M5", "TM1", 2, 2)
+        b.label("TM1", PH[k], X_RISE[k], Y_BUS[k], 1.0, 1.0)
+    # vss: the tie strip down to the array's Metal5 plane at both sides (1 um into it)
+    for xv in X_VSS:
+        b.via(xv, 4.3, "M1", "M5")
+        b.vwire("M5", xv, CM_TOP - 1.0, 4.5, 2.0)
+    b.label("M1", "vss", -8.0, 4.3)
+    b.label("M2", "rf", -11.5, yrf)
+    return b
+
+
+def cmarr(ly):
+    """C_M: 7 x 16 units of 25 um cap_cmim, 28 a phase in CM_MAP, node-M tracks and buses."""
+    b = Block(ly, "cmarr")
+    P, xa, ya = CM_P, CM_X, CM_Y                # 25 um units on a 26.2 um pitch
+    y_bus = Y_BUS
     # TopMetal2 tracks 4 um apart; I+ I- and Q+ Q- side by side, the I-Q neighbours alternate by column
     x_trk = [12.5 + (j - 1.5) * 6.0 for j in range(4)]
     slot = lambda c, k: ([0, 3, 1, 2] if c % 2 == 0 else [0, 2, 1, 3])[k]
@@ -194,7 +217,11 @@ def mixer(ly):
             xt = x + x_trk[slot(c, k)]
             for dy in (6.5, 12.5, 18.5):
                 b.rect("TV2", xt - 0.45, y + dy - 0.45, xt + 0.45, y + dy + 0.45)
-    b.rect("M5", xa - 0.6, ya + 25.6, xa + 16 * P - 0.6, y_bot - 0.6)
+    b.rect("M5", xa - 0.6, CM_TOP + 1.6, xa + 16 * P - 0.6, y_bot - 0.6)   # bottom plates: one plane on vss
+    # substrate tie along the plane's top edge: the array's substrate is vss when drawn alone too
+    b.pcell("ptap1", xa, CM_TOP + 0.4, w="%gu" % (16 * P - 1.2), l="0.6u")
+    for c in range(17):
+        b.via(xa + 0.6 + c * (16 * P - 2.4) / 16, CM_TOP + 0.7, "M1", "M5")
     for c in range(16):
         for k in range(4):
             xt = xa + c * P + x_trk[slot(c, k)]
@@ -202,17 +229,23 @@ def mixer(ly):
             b.rect("TV2", xt - 0.45, y_bus[k] - 0.45, xt + 0.45, y_bus[k] + 0.45)
     for k in range(4):
         b.hwire("TM1", xa, xa + 16 * P - 1.2, y_bus[k], 3.0)
-        xr = 34.0 + 3.0 * k
-        b.via(xr, trk_m[k], "M4", "M5")
-        b.vwire("M5", xr, y_bus[k], trk_m[k], 1.46)
-        b.via(xr, y_bus[k], "M5", "TM1", 2, 2)
-        b.label("TM1", ph[k], xa + 2.0, y_bus[k], 1.0, 1.0)
-    # vss: the tie strip up to the array's Metal5 plane at both sides
-    for xv in (-7.5, 103.5):
-        b.via(xv, 4.3, "M1", "M5")
-        b.vwire("M5", xv, ya + 25.6, 4.5, 2.0)
+        b.label("TM1", PH[k], xa + 2.0, y_bus[k], 1.0, 1.0)
+    b.label("M5", "vss", xa + 2.0, CM_TOP - 2.0, 1.0, 1.0)
+    return b
+
+
+def mixer(ly):
+    """The two cells at one origin: the risers land on the buses, the vss rails on the plane."""
+    b = Block(ly, "mixer")
+    for sub in (mixsw(ly), cmarr(ly)):
+        b.c.insert(pya.DCellInstArray(sub.c.cell_index(), pya.DTrans()))
+    for k, g in enumerate(["gip", "gqp", "gin", "gqn"]):
+        b.label("M2", g, LO_PIN[k], 13.8)
+    for k in range(4):
+        b.label("TM1", PH[k], CM_X + 2.0, Y_BUS[k], 1.0, 1.0)
+    b.label("M2", "pd", 90.0, 13.8)
     b.label("M1", "vss", -8.0, 4.3)
-    b.label("M2", "rf", -11.5, yrf)
+    b.label("M2", "rf", -11.5, -1.5)
     return b
 
 
@@ -667,8 +700,8 @@ def body_of(name):
 
 if __name__ == "__main__":
     os.makedirs(OUT, exist_ok=True)
-    want = globals().get("cells", "mixer,lodrv,lnta").split(",")
-    for name in ("mixer", "lodrv", "lnta"):
+    want = globals().get("cells", "mixer,mixsw,cmarr,lodrv,lnta").split(",")
+    for name in ("mixer", "mixsw", "cmarr", "lodrv", "lnta"):
         if name in want and name in globals():
             ly = pya.Layout()
             ly.technology_name = "sg13g2"

@@ -30,7 +30,7 @@ Specification, How each figure is measured: wakeup, ready_late. flo = 0.9 GHz; t
 ## noise (`benches/noise.sp`)
 
 Hinrex noise bench: DSB noise figure from .noise on the frozen mixer's linear equivalent
-Specification, How each figure is measured: nf (noise.nf_db). Parameters from signoff: vdd, flo (and the corner's models and .temp). Run: signoff sim signoff/hinrex.toml noise --corner C --at flo=F --corner tt flo=2.4e9 (about 40-60 s of CPU, one thread).  Method (the bench's own; derivation in the block notes of the noise bench). The mixer is frozen in phase I+: the LO inputs are held at DC (loip = loqn = vdd, loin = loqp = 0), so that the macro's own LO gating gives gip high and gqp, gin, gqn low. .noise cannot translate frequency, so the netlist holds two disjoint copies of the macro's blocks, each a linear equivalent at its own frequency, tied together by the 4-phase 25 % N-path relations (gamma = 2/pi^2; "A Systematic Design Method for Direct Delta-Sigma Receivers", Section III-D, eqs. 21-26):  RF copy, seen at f_rf = flo + 5 MHz: 50 ohm source, ideal DC block, 200 fF pad, LNTA, LO gating and drivers (DC), the mixer with switch I+ on; the three off switches' node-M sides at V_CM (C_M is a short at RF). The on switch's node-M side is terminated in the N-path's in-band impedance translated to RF:  Z_t = gamma Z_BB(5 MHz) || Z_sh,  Z_BB = the node-M half-circuit (differential-mode) impedance with the loop closed and the RF side removed, from the BB copy; Z_sh = 1 / (sum_{i=3,7,11,15} 1/(i^2 Z_s*(i flo)) + sum_{i=5,9,13} 1/(i^2 Z_s(i flo))), eq. 26, Z_s = R_sw + Z_RF measured by AC at the switch's node-M side of this copy (termination open). The termination is noiseless (VCCS conductance, ideal C or L) and realised at f_rf only. F_RF = 1 + (N_t - N_t,src) / (4 k T0 R_s |V_t/E|^2): every RF-side contributor (source, LNTA, R_f, bias, LO drivers, the on switch) reaches node M through the termination, so the ratio at V_t equals the ratio at node M. Translation RF -> BB: V(M+) - V(M-) at 5 MHz = (pi/sqrt 2) V_t(f_rf). The conversion gain of the linear model is G = (pi/sqrt 2) |V_t / E| (printed as gain_lin_db, to compare with rx.gain_db). BB copy, seen at 5 MHz: node M (mixer cell with its C_M, switches off), two bbgm, integrator 2's C_2, two DACs at the static mid code 4 (d2 d1 d0 = 1 0 0, their transistors and bias real and noisy), V_CM block with its node-M sense resistors, bias, output loads as in the rx bench. The RF side as seen from node M (translated the other way) is a noiseless conductance on each node-M net to V_CM: G_up = gamma Re(1/Z_s(flo) + 1/Z_sh) (a real signal on one path sees only the real part of the RF admittance; the imaginary part couples I into Q and is neglected). Quantizer + DAC = noiseless VCCS from V(outip) - V(outin): per side d i/d v = 2 I_u / delta, delta = 200 mV / 7, I_u the unit currents measured in the DAC at this corner; b1 into node M, b2 into integrator 2, polarities as the macro's top level wires them. The static residue (2k - 7) I_u of code 4 is cancelled by noiseless bench currents; the rest (source/sink imbalance) shows as node M's operating-point error vm_op_err_mv, held by G_up to V_CM. F_BB_added = N_M,BB / (2 4 k T0 R_s G^2): the source's noise reaches the I output from both sidebands (DSB), hence the 2. nf_db = 10 log10(F_RF + F_BB_added) + 10 log10(pi^2/8). Reference temperature T0 = 290 K for the source; circuit at the corner's temperature.  Neglected (stated): noise folded from LO harmonics other than by the 0.91 dB term; I-Q coupling through the reactive part of the RF node; the LO's finite edges and pulse width (switch frozen fully on); quantizer and DAC delay (0.5 ns + half a 2.5 ns hold: about 3 degrees at 5 MHz) and the quantizer's signal-dependent gain (unity gain taken); harmonics of eq. 26 above the 15th; DAC switching noise (the DAC sits at a static code).
+Specification, How each figure is measured: nf (noise.nf_db). Parameters from signoff: vdd, flo (and the corner's models and .temp). Run: signoff sim signoff/hinrex.toml noise --corner C --at flo=F --corner tt flo=2.4e9 (about 2.5 CPU-minutes at 2.4 GHz and 4.4 at 0.9 GHz with lnta, lodrv, mixsw and cmarr extracted, one thread, on a loaded machine).  Method (the bench's own; derivation in the block notes of the noise bench). The mixer is frozen in phase I+: the LO inputs are held at DC (loip = loqn = vdd, loin = loqp = 0), so that the macro's own LO gating gives gip high and gqp, gin, gqn low. .noise cannot translate frequency, so the netlist holds two disjoint copies of the macro's blocks, each a linear equivalent at its own frequency, tied together by the 4-phase 25 % N-path relations (gamma = 2/pi^2; "A Systematic Design Method for Direct Delta-Sigma Receivers", Section III-D, eqs. 21-26):  RF copy, seen at f_rf = flo + 5 MHz: 50 ohm source, ideal DC block, 200 fF pad, LNTA, LO gating and drivers (DC), the mixer's switch cell mixsw alone (no C_M: extracted, as every drawn cell) with switch I+ on; the three off switches' node-M sides at V_CM (C_M is a short at RF). The on switch's node-M side is terminated in the N-path's in-band impedance translated to RF:  Z_t = gamma Z_BB(5 MHz) || Z_sh,  Z_BB = the node-M half-circuit (differential-mode) impedance with the loop closed and the RF side removed, from the BB copy; Z_sh = 1 / (sum_{i=3,7,11,15} 1/(i^2 Z_s*(i flo)) + sum_{i=5,9,13} 1/(i^2 Z_s(i flo))), eq. 26, Z_s = R_sw + Z_RF measured by AC at the switch's node-M side of this copy (termination open). The termination is noiseless (VCCS conductance, ideal C or L) and realised at f_rf only. F_RF = 1 + (N_t - N_t,src) / (4 k T0 R_s |V_t/E|^2): every RF-side contributor (source, LNTA, R_f, bias, LO drivers, the on switch) reaches node M through the termination (rf_switch sums the switch cell's 137 extracted devices, one a finger), so the ratio at V_t equals the ratio at node M. Translation RF -> BB: V(M+) - V(M-) at 5 MHz = (pi/sqrt 2) V_t(f_rf). The conversion gain of the linear model is G = (pi/sqrt 2) |V_t / E| (printed as gain_lin_db, to compare with rx.gain_db). BB copy, seen at 5 MHz: node M (the mixer's two cells, each extracted: mixsw with its switches off and rf at V_CM, and the C_M array cmarr), two bbgm, integrator 2's C_2, two DACs at the static mid code 4 (d2 d1 d0 = 1 0 0, their transistors and bias real and noisy), V_CM block with its node-M sense resistors, bias, output loads as in the rx bench. The RF side as seen from node M (translated the other way) is a noiseless conductance on each node-M net to V_CM: G_up = gamma Re(1/Z_s(flo) + 1/Z_sh) (a real signal on one path sees only the real part of the RF admittance; the imaginary part couples I into Q and is neglected). Quantizer + DAC = noiseless VCCS from V(outip) - V(outin): per side d i/d v = 2 I_u / delta, delta = 200 mV / 7, I_u the unit currents measured in the DAC at this corner; b1 into node M, b2 into integrator 2, polarities as the macro's top level wires them. The static residue (2k - 7) I_u of code 4 is cancelled by noiseless bench currents; the rest (source/sink imbalance) shows as node M's operating-point error vm_op_err_mv, held by G_up to V_CM. F_BB_added = N_M,BB / (2 4 k T0 R_s G^2): the source's noise reaches the I output from both sidebands (DSB), hence the 2. nf_db = 10 log10(F_RF + F_BB_added) + 10 log10(pi^2/8). Reference temperature T0 = 290 K for the source; circuit at the corner's temperature.  Neglected (stated): noise folded from LO harmonics other than by the 0.91 dB term; I-Q coupling through the reactive part of the RF node; the LO's finite edges and pulse width (switch frozen fully on); quantizer and DAC delay (0.5 ns + half a 2.5 ns hold: about 3 degrees at 5 MHz) and the quantizer's signal-dependent gain (unity gain taken); harmonics of eq. 26 above the 15th; DAC switching noise (the DAC sits at a static code).
 
 ## stage1 (`benches/stage1.sp`)
 
@@ -125,3 +125,11 @@ time from pre rising to cm_ok, V_CM, supply current with pre low, en-low current
 
 tb_dac3: static transfer, code-step settling, power and en-low current of one DAC path
 Bench sources are ideal: vref from 10 uA (own supply vddb) into the kit diode (W=2u L=1u), outputs held at V_CM = 0.3 V by voltage sources whose currents are the DAC output currents (positive = into the node).
+
+## mixer_ron (`benches/mixer_ron.sp`)
+
+Switch on-resistance of the mixer's switch cell (mixsw, extracted), row ron of signoff/mixer.toml: 1 mV across each switch in turn (rf at V_CM + 1 mV, node M at V_CM = 0.3 V), its gate at vdd, the others at vss, pd low, body at vss; four operating points. Prints ron_ohm, the worst phase. Run: signoff sim signoff/mixer.toml ron --corner C.
+
+## cmarr_cm (`benches/cmarr_cm.sp`)
+
+Node-M capacitance of the C_M array cell (cmarr, extracted), row cm_iq of signoff/mixer.toml: AC at 5 MHz, each pair driven differentially (+-0.5 V) with the other pair at AC ground, C = Im(I)/(2 pi f); then each phase alone with the other three at AC ground. Prints cdm_i_pf and cdm_q_pf (the pairs' differential capacitance, C_M/2 plus the wiring), cm_iq_pct (their difference over their mean, %), cm_min_pf and cm_max_pf (a phase's total capacitance, least and most of the four). Run: signoff sim signoff/mixer.toml cm --corner C (under a second).
