@@ -207,11 +207,11 @@ loop gave 15.9 dB where sign-off run 1 had 16.8 dB, and 13.4 dB at ss_hot where 
 
 **Wire loads (RV6).** The routes between blocks carry estimated capacitance in the top level
 (`cells/hinrex.spice`), from about 0.12 fF/um (Metal3, 2 um wide, area plus fringe): RF node 15 fF,
-node M 20 fF a net, integrator 2 30 fF a net. The LO gate routes carry 34 fF each, the figure that
-the drawn mixer's extraction gives for them (doc/blocks/layout.md). The drawn LNTA and LO drivers are
-simulated from their extraction in every whole-circuit row (their own wiring included); the mixer is
-drawn and extracted in its own configuration but still simulated as a schematic in the whole-circuit
-rows (pending: layout_mixer_whole).
+node M 20 fF a net, integrator 2 30 fF a net. The LO gate routes carried 34 fF each while the mixer
+was a schematic there (the figure its drawn LO routes extract to); they are drawn inside lodrv and the
+mixer's switch cell, which abut, so the top level no longer adds them. The drawn LNTA, LO drivers and
+mixer (its two cells, mixsw and cmarr: doc/blocks/layout.md) are simulated from their extraction in
+every whole-circuit row, the noise bench's two copies included (their own wiring included).
 
 **C_M, b1 and R_f from the settled loop.** With node M settled, the slow corners lost gain (13.4 dB
 at ss_hot, 2.4 GHz) and S11 missed at every corner but ff_hot (-7.9 dB at tt, -5.7 at ss_hot). The

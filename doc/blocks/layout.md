@@ -15,8 +15,8 @@ ntap1) and wires them with rectangles and via stacks of its own; one GDS a cell 
 `build/layout/` (never committed). `layout/png.py` draws the pictures below.
 
 ```
-make layout        # build/layout/{mixer,lodrv,lnta}.gds
-make layout-png    # doc/img/layout_{mixer,lodrv,lnta}.png
+make layout        # build/layout/{mixer,mixsw,cmarr,lodrv,lnta}.gds
+make layout-png    # doc/img/layout_{mixer,mixsw,cmarr,lodrv,lnta}.png
 signoff run signoff/mixer.toml      # and lodrv, lnta: DRC, LVS, extraction, the block's own row
 ```
 
@@ -26,7 +26,55 @@ buses on the other side (even strips to the near bus, odd strips to the far one)
 on metal in each top cell with the subcircuit's port names. Extraction is capacitance only
 (`parasitics = "c"`); wire resistance is not extracted.
 
-## mixer (cells/mixer.spice)
+## mixer (cells/mixer.spice): two drawn cells, mixsw and cmarr
+
+The mixer is drawn as two cells that the `mixer` cell places at one origin, so that every
+whole-circuit bench (and the noise bench's two copies) can simulate each part's extraction alone:
+
+- `mixsw` (cells/mixsw.spice, 116.5 um x 47.4 um): the switch quad and the five pull-downs, the LO
+  pins, tracks and shields, the substrate tie, the four node-M tracks (Metal4) and their Metal5 risers,
+  each ending on a TopMetal1 landing (the mip mqp min mqn pins of this cell) on its phase's bus, and the
+  two vss rails (Metal5) that reach 1 um into the array's Metal5 plane.
+- `cmarr` (cells/cmarr.spice, 419.2 um x 205.3 um): the 112 cap_cmim units (`CM_MAP`, 28 a phase),
+  their TopMetal2 tracks and TopVia2s, the four TopMetal1 node-M buses (its pins), the bottom-plate
+  Metal5 plane (vss) and, new, a substrate tie (ptap1) along the plane's top edge, joined to the plane
+  by 17 via stacks: drawn alone, the array's substrate is vss (without it, Magic left the substrate
+  under the array as a net of its own, untied_substrate, with 0.58 pF to vss).
+
+The cells meet only where a riser's TopMetal1 landing lies on a bus and where the vss rails lie on
+the plane. Each node-M route is wholly inside one extracted cell: the switch side (stubs, tracks,
+risers) in mixsw, the array side (buses and tracks) in cmarr. What the split loses is the coupling
+across the cells' boundary (a riser or a vss rail over another phase's bus): the mixer extracted
+whole has 2152.5 fF of wiring, the two cells 282.4 + 1863.5 = 2145.9 fF (-6.6 fF, 0.3 %).
+
+Extraction (`signoff extract signoff/mixer.toml`; build/extracted/{mixsw,cmarr,mixer}.spice), wiring
+per net, each net's total to all others:
+
+| net | mixsw (fF) | cmarr (fF) | note |
+|---|---|---|---|
+| gip, gqp, gin, gqn | 33.7, 33.7, 33.8, 33.8 | | equal; to the vss shields |
+| rf | 80.5 | | to the node-M finger metal of each switch, and vss |
+| mip, mqp, min, mqn | 38.9, 48.5, 49.0, 40.0 | 814.8, 844.2, 858.2, 829.9 | 181-293 fF of cmarr's between phases (TopMetal2 tracks side by side) |
+| pd | 8.7 | | |
+| all (CELL.wiring_fF) | 282.4 | 1863.5 | mixer whole: 2152.5 |
+
+Areas: mixsw 5,523.5 um^2, cmarr 86,062 um^2, mixer 96,332 um^2 (unchanged by the split).
+
+`signoff/mixer.toml` lists all three cells (DRC, LVS and extraction of each), with one row on each
+part alone: ron on mixsw (`benches/mixer_ron.sp`, the same figures as on the whole mixer) and cm_iq on
+cmarr (`benches/cmarr_cm.sp`: I against Q differential node-M capacitance, at most 1 %; 0.110-0.133 %);
+figures and the whole-circuit runs with the drawn mixer in doc/blocks/mixer.md. The planted fault
+now removes the vias in mixsw; `make -B build/layout/mixer.gds build/layout/mixsw.gds` redraws both,
+and the mixer's LVS refuses it. `signoff run signoff/mixer.toml`: 19.7 s wall, 37.4 s CPU.
+
+![mixsw](../img/layout_mixsw.png)
+
+![cmarr](../img/layout_cmarr.png)
+
+Pictures: `make layout-png` (build/layout/mixsw.gds, cmarr.gds).
+
+The mixer's picture and the first drawing's notes follow (the array then had 43 units a phase; its
+floorplan is kept, with 28 a phase in a 7 x 16 map).
 
 ![mixer](../img/layout_mixer.png)
 
@@ -225,7 +273,10 @@ Each prints its CPU time (cpu_s, `benches/lib/cpu.sh`).
 
 | cell | DRC (kit deck) | LVS | wiring (fF) | area (um^2) | row |
 |---|---|---|---|---|---|
-| mixer | 0 errors | match: 13 devices (parallel ones as one), 11 ports | 3031 | 140,260 | ron 27.08 ohm at ss_cold, not met (max 19.5) |
+| mixer (first drawing, 43 units a phase) | 0 errors | match: 13 devices (parallel ones as one), 11 ports | 3031 | 140,260 | ron 27.08 ohm at ss_cold, not met (max 19.5) |
+| mixer (now: mixsw and cmarr placed) | 0 errors | match, 11 ports | 2152.5 | 96,332 | |
+| mixsw | 0 errors | match, 11 ports | 282.4 | 5,524 | ron 27.08 ohm at ss_cold, not met (max 19.5) |
+| cmarr | 0 errors | match, 5 ports | 1863.5 | 86,062 | cm_iq 0.133 % at ff_hot, met (max 1) |
 | lodrv | 0 errors | match: 44 devices, 12 ports | 341 | 4,932 | width 20.66 % at ss_cold, met (min 20) |
 | lnta | 1 error (MIM.g, schematic) | match: 81 devices, 9 ports | 1327 | 69,880 | gm 63.35 mS at ff_hot, met (min 43.6) |
 

@@ -1,5 +1,9 @@
 # mixer: 25% quadrature NMOS passive mixer, node-M capacitors, power-down pull-downs
 
+Changed with the drawing (section "Drawn as two cells" below): the cell is the switch cell `mixsw`
+and the C_M array cell `cmarr`, each drawn and extracted alone, and every whole-circuit row
+simulates their extraction.
+
 Changed with the settled closed loop (doc/design.md, section 12): C_M is 28 units a phase, 26.3 pF
 (was 43 units, 40.4 pF), which raises the node-M pole and the gain at 5 MHz at the slow corners; the
 rejection stays at 14.0 dB or more at ff_hot (rx, 2.4 GHz). The tables below are the first cut's.
@@ -21,10 +25,11 @@ transconductor and lodrv); R_on at every corner and the power-down level from `b
 | pd | power-down, active high: rf and the four node-M nets pulled to vss |
 | vss | ground, switch bulk |
 
-| parameter | default | meaning |
-|---|---|---|
-| ncm | 64 | C_M units per phase, 25 x 25 um cap_cmim (0.94 pF at typ): 60 pF. The one place to change C_M |
-| wsw, ngsw | 144u, 48 | switch width and fingers (3 um fingers) |
+The cell has no parameters (it had ncm, wsw and ngsw in the first cut): it places the switch cell
+`mixsw` (cells/mixsw.spice: four 96u/0.13u switches of 32 fingers, the pull-downs) and the array cell
+`cmarr` (cells/cmarr.spice: four cap_cmim instances of m = 28 units of 25 um x 25 um, 26.3 pF a
+phase), each drawn on its own. C_M is changed in cmarr.spice and in `CM_MAP` of layout/core.py
+together; the switch width in mixsw.spice and in `mixsw()` of layout/core.py.
 
 ## Switch size: R_on from the method's eq. (29)
 
@@ -110,6 +115,78 @@ the mixer running (Z_RF in parallel with the mixer's input). Node M's mean sits 
 Commands: `signoff sim benches/blocks.toml mixer --corner tt --at flo=2.4e9` and `... --at flo=0.9e9` (flo has no
 default in the deck). Transient 300 ns, 10 ps maximum step.
 
+## Drawn as two cells: mixsw and cmarr
+
+`cells/mixer.spice` places `mixsw` (cells/mixsw.spice: the four 96 um switches, the five pull-downs)
+and `cmarr` (cells/cmarr.spice: C_M, 28 units of 25 um cap_cmim a phase); layout/core.py draws each
+as its own cell and the mixer cell places both (doc/blocks/layout.md). The split lets the noise
+bench's RF copy hold the switches without C_M (its node-M side carries the translated termination)
+while its BB copy holds both cells, all extracted: the mixer's `ncm` parameter is gone. In
+`signoff/hinrex.toml` and `benches/blocks.toml` mixsw and cmarr are the listed cells and the mixer is
+a level above, included by `cells/hinrex.spice` (and by the decks that place it alone). The top level
+no longer adds 34 fF on each LO gate: that estimate was the mixer's own drawn LO route, now in mixsw.
+
+`signoff run signoff/mixer.toml`: DRC 0 errors and LVS match on mixer, mixsw and cmarr; the planted
+fault (a via left out in mixsw) caught by the mixer's LVS; SIGNOFF OPEN on row ron alone (below).
+Rows, each on one drawn cell:
+
+| row (limit) | cell | tt | ss_cold | ff_hot | cpu_s |
+|---|---|---|---|---|---|
+| ron, ohm (<= 19.5, eq. 29) | mixsw | 12.85 | **27.08** | 9.75 | 2 |
+| cm_iq, % (<= 1) | cmarr | 0.120 | 0.110 | 0.133 | 0.3 |
+
+(`signoff sim signoff/mixer.toml ron|cm --corner CORNER`.) R_on is the same as on the whole mixer.
+cm_iq is the difference of the I and Q pairs' differential node-M capacitance at 5 MHz over their
+mean (13.73 / 13.75 pF at tt), with the array's wiring. Its limit: 30 dB of image rejection allows
+sqrt(e^2 + phi^2) <= 2 / 10^(30/20) = 6.3 % of I/Q gain and phase error in all (IRR = 4/(e^2 + phi^2)
+for small errors); a C_M difference moves the node-M pole and so I against Q by at most as much, and
+the drawn array is given 1 % of the 6.3 %. A phase's total node-M capacitance is 27.18-27.22 pF at
+tt (C_M 26.3 pF and 0.81-0.86 pF of wiring), 29.80-29.84 at ss_cold (cap_wcs), 24.56-24.60 at ff_hot.
+
+**Whole-circuit runs with the drawn mixer** (LNTA, LO drivers, mixsw, cmarr extracted):
+
+Noise bench, tt (`signoff sim signoff/hinrex.toml noise --corner tt --at flo=F --out build/hA/noise_tt_..`),
+before (mixer schematic, commit 6f47dc0) and after:
+
+| flo | nf_db | gain_lin_db | s11_frozen_db | rf_switch | cpu_s |
+|---|---|---|---|---|---|
+| 2.4 GHz | 3.908 -> 3.923 | 15.457 -> 14.959 | -13.03 -> -11.60 | 0.0305 -> 0.0324 | 107 -> 148 |
+| 0.9 GHz | 4.777 -> 3.515 | 36.12 -> 24.18 | -9.07 -> -7.93 | 0.686 -> 0.046 | 100 -> 263 |
+
+(CPU seconds on a machine loaded by other runs.) At 2.4 GHz the drawn mixer costs the frozen model
+0.50 dB of gain and 1.4 dB of S11, and 0.015 dB of noise figure. Where it goes, from hand runs of the
+extracted run's netlist with one group of mixsw's wiring capacitors left out: all of mixsw's wiring
+out 15.356 dB (S11 -12.68), rf's wiring alone out 15.280 dB (S11 -12.41). So the rf node's 80.5 fF
+takes 0.32 dB (64 fF of it to the four node-M nets: the switches' drain and source finger metal, which
+grows with W, not with the number of fingers; node M is an AC ground at RF for the off switches), the
+node-M and gate wiring 0.08 dB, and the devices extracted finger by finger (their own junction
+areas) 0.10 dB.
+
+At 0.9 GHz the frozen model is not a good measure: the translated termination's conductance is
+negative there (gt_s = -2.3 mS: b1 adds in band, so Re Z_BB < 0), and the termination and Z_s sit near
+a pole of the linear model (V_t / V_rf = 17 before, 5 after; gain_lin 36 and 24 dB against rx's 18 dB).
+A 5 % change of the RF node moved the noise figure by 1.3 dB. See doc/failures.md.
+
+rx, 2.4 GHz (`signoff sim signoff/hinrex.toml rx --corner C --at flo=2.4e9 --out build/hA/rx_C`), against
+the sign-off run of commit 98d4761 (mixer schematic, README):
+
+| corner | gain_db | rej_db | s11_db | cpu_s |
+|---|---|---|---|---|
+| tt | 15.208 (15.90) | 16.334 (16.96) | -12.045 (-14.01) | 731.6 |
+| ff_hot | **15.008** (15.33): met by 0.008 dB | 14.593 (14.02) | -16.873 (-18.10) | 836.3 |
+| ss_cold | **14.673** (15.58); Q 15.150 | 20.977 (21.34) | **-6.854** (-7.70) | 670.8 |
+| ss_hot | **14.860** (15.64); Q 15.147 | 21.443 (21.25) | **-7.694** (-8.64) | 634.9 |
+
+With the mixer drawn, the gain row misses at ss_cold and ss_hot (the I path; Q keeps 15.15 dB) and
+S11 misses at ss_hot as well as at ss_cold. At tt and ff_hot I and Q are within 0.03 dB; at the slow
+corners I is 0.3-0.5 dB under Q, where the LO pulses are narrowest at the switch threshold (pending
+lo_driver_timing) and gip carries the LO-activity flag's jumper (21.4 against 18.0 fF in lodrv).
+The top level's LO gate loads are not the cause: the ss_cold run's netlist with the four 34 fF gate
+loads put back (hand run, build/hA/exp_rx_ss_cold_gw) gave I 14.637 / Q 15.258 dB, S11 -6.809 dB.
+
+A first tt run that still had the top level's 34 fF on each LO gate (counted twice with mixsw's
+33.7 fF) gave 15.306 dB, rejection 16.923 dB, S11 -12.027 dB (796.5 s).
+
 ## Open problems
 
 1. G_BB at 2.4 GHz (14.0 dB open loop) is below the gain row with the 144 um switches: switch
@@ -117,3 +194,6 @@ default in the deck). Transient 300 ns, 10 ps maximum step.
 2. C_RF 0.44 pF against the 0.3 pF budget.
 3. eq. (29) at gm1 = 80 mS wants 16.7 ohm at ss_cold; the cell has 18.1 ohm.
 4. The pull-down discharge time is derived, not simulated (wake-up and power-down benches will show it).
+5. Drawn, the rf node carries 80.5 fF of the switches' own wiring (64 fF of it to node M): 0.32 dB of
+   gain and about 1 dB of S11 at 2.4 GHz (noise bench, tt). With the whole core extracted the gain at
+   ff_hot is 15.008 dB against 15 (section "Drawn as two cells").
