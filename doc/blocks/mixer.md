@@ -181,8 +181,12 @@ With the mixer drawn, the gain row misses at ss_cold and ss_hot (the I path; Q k
 S11 misses at ss_hot as well as at ss_cold. At tt and ff_hot I and Q are within 0.03 dB; at the slow
 corners I is 0.3-0.5 dB under Q, where the LO pulses are narrowest at the switch threshold (pending
 lo_driver_timing) and gip carries the LO-activity flag's jumper (21.4 against 18.0 fF in lodrv).
-The top level's LO gate loads are not the cause: the ss_cold run's netlist with the four 34 fF gate
-loads put back (hand run, build/hA/exp_rx_ss_cold_gw) gave I 14.637 / Q 15.258 dB, S11 -6.809 dB.
+The imbalance is not the drawing's: the same ss_cold netlist with the mixer's schematic and the top
+level's four 34 fF gate loads put back (hand run of build/hA/rx_ss_cold's run.sp, as at commit 6f47dc0;
+build/hA/exp_rx_ss_cold_sch, 531.6 s) gave I 15.578 / Q 16.012 dB, rejection 21.341 dB, S11 -7.696 dB:
+the drawn mixer takes 0.9 dB from both paths at ss_cold. With the drawn mixer and the gate loads put
+back (build/hA/exp_rx_ss_cold_gw, 683.5 s): I 14.637 / Q 15.258 dB, S11 -6.809 dB, so dropping the
+gate loads is worth +0.04 dB on I.
 
 A first tt run that still had the top level's 34 fF on each LO gate (counted twice with mixsw's
 33.7 fF) gave 15.306 dB, rejection 16.923 dB, S11 -12.027 dB (796.5 s).
