@@ -50,12 +50,13 @@ signoff: seq layout extract
 
 # Layout of the RF core: the kit's PCells placed and wired by layout/core.py, one GDS a cell (never
 # committed), and a small picture of each for the block notes (committed).
-LAYOUT_CELLS := mixer lodrv lnta
+LAYOUT_CELLS := mixer mixsw cmarr lodrv lnta
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 build/layout/%.gds: layout/core.py cells/%.spice
 	$(KLAYOUT) -r layout/core.py -rd cells=$*
+build/layout/mixer.gds: cells/mixsw.spice cells/cmarr.spice
 
 # The drawn cells' extraction as the whole-circuit rows simulate it: Magic's netlist (signoff extract,
 # from each cell's own configuration) with each device's parallel fingers merged into one device of ng
