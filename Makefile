@@ -61,9 +61,15 @@ build/layout/mixer.gds: cells/mixsw.spice cells/cmarr.spice
 # The drawn cells' extraction as the whole-circuit rows simulate it: Magic's netlist (signoff extract,
 # from each cell's own configuration) with each device's parallel fingers merged into one device of ng
 # fingers, the form the kit's models are written for (doc/blocks/layout.md); every capacitor kept.
-extract: $(LAYOUT_CELLS:%=build/merged/%.spice)
-build/extracted/%.spice: build/layout/%.gds signoff/%.toml
-	signoff extract signoff/$*.toml $*
+EXTRACT_CELLS := lnta lodrv mixsw cmarr
+CONFIG_lnta := signoff/lnta.toml
+CONFIG_lodrv := signoff/lodrv.toml
+CONFIG_mixsw := signoff/mixer.toml
+CONFIG_cmarr := signoff/mixer.toml
+extract: $(EXTRACT_CELLS:%=build/merged/%.spice)
+.SECONDEXPANSION:
+build/extracted/%.spice: build/layout/%.gds $$(CONFIG_$$*)
+	signoff extract $(CONFIG_$*) $*
 build/merged/%.spice: build/extracted/%.spice layout/merge_fingers.py
 	mkdir -p build/merged
 	python3 layout/merge_fingers.py $< $@

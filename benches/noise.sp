@@ -266,11 +266,11 @@ let a = onoise_rsrc_r^2 / nref
 set pv0 = "$&a"
 * RF contributors (noise factor parts, referred to 4 k T0 R_s); the drawn LNTA and drivers are
 * extracted (devices renumbered), so they count together in rf_lnta_and_drivers; rf_switch is the
-* extracted switch cell's devices, one a finger: 4 x 32 switch, 4 x 2 + 1 pull-down = 137
+* extracted switch cell's nine devices (fingers merged, XM0-XM8): four switches, five pull-downs
 let q_sw = 0
 let k = 0
-while k < 137
-  set nm = onoise_n.xsw_r.x{$&k}.nsg13_lv_nmos
+while k < 9
+  set nm = onoise_n.xsw_r.xm{$&k}.nsg13_lv_nmos
   let q_sw = q_sw + $nm^2
   let k = k + 1
 end

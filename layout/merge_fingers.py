@@ -41,7 +41,8 @@ def device(line):
 
 def merge(lines):
     """Merged netlist lines: fingers with the same gate, bulk, drain/source pair, model, W and L
-    become one device of ng fingers; each diffusion's area and perimeter stay on its own net."""
+    become one device of ng fingers, named XM0, XM1, ... in the order of their first finger; each
+    diffusion's area and perimeter stay on its own net."""
     out, groups, order = [], OrderedDict(), []
     for line in lines:
         if line.startswith("+"):
@@ -56,7 +57,7 @@ def merge(lines):
             continue
         key = (model, g, b, frozenset((d, s)), p["w"], p["l"])
         if key not in groups:
-            groups[key] = {"d": d, "s": s, "name": name, "n": 0, "area": {}, "perim": {},
+            groups[key] = {"d": d, "s": s, "name": f"XM{len(order)}", "n": 0, "area": {}, "perim": {},
                            "rest": {k: v for k, v in p.items()
                                     if k not in ("w", "ad", "as", "pd", "ps")}}
             order.append(key)

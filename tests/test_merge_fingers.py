@@ -28,7 +28,7 @@ def merged(text):
 
 def test_three_fingers_of_both_orientations_become_one_device():
     out, fingers, devices = merged(NET)
-    x0 = [line for line in out if line.startswith("X0 ")]
+    x0 = [line for line in out if line.startswith("XM0 ")]
     assert len(x0) == 1
     p = params(x0[0])
     assert x0[0].split()[1:6] == ["vss", "g", "a", "vss", "sg13_lv_nmos"]
@@ -45,8 +45,8 @@ def test_three_fingers_of_both_orientations_become_one_device():
 def test_other_gate_width_and_shorted_dummy_stay_apart():
     out, _, _ = merged(NET)
     names = [line.split()[0] for line in out if "sg13_lv" in line]
-    assert names == ["X0", "X3", "X4", "X5"]
-    x5 = params([line for line in out if line.startswith("X5 ")][0])
+    assert names == ["XM0", "XM1", "X4", "XM2"]  # the shorted dummy keeps its name
+    x5 = params([line for line in out if line.startswith("XM2 ")][0])
     assert x5["ng"] == "1" and float(x5["w"]) == pytest.approx(1e-6)
 
 
