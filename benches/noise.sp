@@ -304,11 +304,11 @@ foreach j 1 2 3 4 5 6 7
   end
 end
 let q_dacb = 0
-foreach d xmna.nsg13_lv_nmos xmcn.nsg13_lv_nmos xmvc.nsg13_lv_nmos xmvcp.nsg13_lv_pmos xmpd.nsg13_lv_pmos xmpass.nsg13_lv_nmos
+foreach d xmna.nsg13_lv_nmos xmcn.nsg13_lv_nmos xmvc.nsg13_lv_nmos xmvcp.nsg13_lv_pmos xmpd.nsg13_lv_pmos xmpass.nsg13_lv_nmos xmpl.nsg13_lv_pmos xmplsw.nsg13_lv_pmos xmcl.nsg13_lv_nmos xmnlsw.nsg13_lv_nmos xmnl.nsg13_lv_nmos
   let q_dacb = q_dacb + {onoise_n.xdaci.$d}^2
 end
 let q_gm = 0
-foreach d xmo3.nsg13_lv_pmos xmo4.nsg13_lv_pmos xm1.nsg13_lv_pmos xm2.nsg13_lv_pmos xmf1.nsg13_lv_pmos xmf2.nsg13_lv_pmos xmld1.nsg13_lv_pmos xmld2.nsg13_lv_pmos xmlx1.nsg13_lv_pmos xmlx2.nsg13_lv_pmos xmpass.nsg13_lv_pmos xmrs.nsg13_lv_pmos xmr1.nsg13_lv_pmos xmr2.nsg13_lv_pmos xmb2.nsg13_lv_pmos xmhd.nsg13_lv_pmos xms1.nsg13_lv_nmos xms2.nsg13_lv_nmos xmd.nsg13_lv_nmos xmb1.nsg13_lv_nmos xmo1.nsg13_lv_nmos xmo2.nsg13_lv_nmos xmo5.nsg13_lv_nmos
+foreach d xmpi.nsg13_lv_pmos xmni.nsg13_lv_nmos xma.nsg13_lv_pmos xmbk.nsg13_lv_pmos xrg.nr1 xmbsw.nsg13_lv_nmos xmvcp.nsg13_lv_pmos xmvcd.nsg13_lv_nmos xmn1b.nsg13_lv_nmos xmn1t.nsg13_lv_nmos xmn2b.nsg13_lv_nmos xmn2t.nsg13_lv_nmos xmst.nsg13_lv_nmos xmst2.nsg13_lv_nmos xmstp.nsg13_lv_pmos xmstt.nsg13_lv_nmos xmstn.nsg13_lv_nmos xmsto.nsg13_lv_nmos xmpao.nsg13_lv_pmos xmnlo.nsg13_lv_nmos xmb1b.nsg13_lv_nmos xmb1t.nsg13_lv_nmos xmb2.nsg13_lv_pmos xmpbo.nsg13_lv_pmos xmrs.nsg13_lv_pmos xmr1.nsg13_lv_pmos xmr2.nsg13_lv_pmos xmrd.nsg13_lv_nmos xmo1.nsg13_lv_nmos xmo2.nsg13_lv_nmos xmo3.nsg13_lv_pmos xmo4.nsg13_lv_pmos xmh3.nsg13_lv_pmos xmh4.nsg13_lv_pmos xmo5b.nsg13_lv_nmos xmo5t.nsg13_lv_nmos xmhd.nsg13_lv_pmos xmpass.nsg13_lv_pmos xmoxo.nsg13_lv_pmos xm1.nsg13_lv_pmos xm2.nsg13_lv_pmos xmf1.nsg13_lv_pmos xmf2.nsg13_lv_pmos xmd.nsg13_lv_nmos xms1.nsg13_lv_nmos xms2.nsg13_lv_nmos xmld1.nsg13_lv_pmos xmld2.nsg13_lv_pmos xmlx1.nsg13_lv_pmos xmlx2.nsg13_lv_pmos xmpo1.nsg13_lv_nmos xmpo2.nsg13_lv_nmos
   let q_gm = q_gm + {onoise_n.xgmi.$d}^2
 end
 let q_vcm = 0
