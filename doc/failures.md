@@ -214,3 +214,18 @@ Each entry names the run that showed it. "Open" means not fixed yet; it is then 
     replace the 1.4 pF decoupling. INL b2 0.00547, b1 0.0142, DNL 0.0091 LSB (`signoff sim
     signoff/hinrex.toml dac_match --samples 10`); the DAC starts faster (179-384 ns from 377-536 ns,
     `dac` bench); 0.05 mW more a path.
+41. **The mixer could not be simulated from its drawing in the noise bench** (its RF copy needs the
+    switches without C_M). Fix: the mixer drawn as two cells, mixsw (switches, pull-downs, LO and
+    node-M routes) and cmarr (the C_M arrays), placed by the mixer cell. First split: cmarr had no
+    substrate tie, and Magic left its substrate as a floating net with 0.58 pF to vss (a ptap1 strip
+    along the plane's edge). First rx run: the top level still added its 34 fF LO-gate wire estimate
+    on top of mixsw's extracted 33.7 fF (removed).
+42. **The drawn mixer cost gain and S11 at 2.4 GHz** (rx, whole core extracted, fingers merged,
+    R_f 350 ohm): ss_cold 16.03 dB and S11 -7.21 dB, ss_hot 15.56 dB and -8.74 dB. Cause: the rf
+    node's own wiring in mixsw, 80.5 fF (64 fF of it to node M, the switches' finger metal), worth
+    0.32 dB in the noise bench at tt; moving the rf bus 0.5 um further from the node-M segments took
+    it to 75.4 fF, about 0.02 dB (not kept). Fourth S11 attempt (after entry 30's three): R_f 350 ->
+    300 ohm (`signoff sim signoff/hinrex.toml rx --corner C --at flo=2.4e9` in a scratch copy):
+    ss_cold 15.62 dB, S11 -8.29 dB; ss_hot 15.10 dB, S11 -10.25 dB. Kept: both rows met at the slow
+    corners, with 0.1 dB of gain (ss_hot) and 0.3 dB of S11 (ss_cold) to spare, against the aimed
+    1 dB and 2 dB.
