@@ -144,7 +144,8 @@ Review of the first cut
    * - RV4
      - The LNTA servo is nearly unstable at ss_cold (25-30 degrees)
      - high
-     - A zero resistor in series with the integrator capacitor (27 kohm)
+     - A zero resistor in series with the integrator capacitor (27 kohm; 20 kohm with 7.2 pF after
+       the servo's offset repair, failures 36)
      - ``stability`` at every corner (locked row)
    * - RV5
      - Precharge ends on one unqualified sample of cm_ok; ready ignores node M after it
@@ -155,9 +156,11 @@ Review of the first cut
    * - RV6
      - No schematic carried an estimated wire load
      - medium
-     - Estimated loads on the routes between blocks (RF node, LO gates, node M, integrator 2) in the
-       top level; the drawn blocks carry their extracted capacitance
-     - every whole-circuit bench (``cells/hinrex.spice``; doc/design.md, section 12)
+     - Estimated loads on the routes between blocks (RF node, node M, integrator 2) in the top
+       level; the drawn core (lnta, lodrv, the mixer's mixsw and cmarr) carries its extracted
+       capacitance, the LO gate routes included, in every whole-circuit row
+     - every whole-circuit bench (``cells/hinrex.spice``; doc/design.md, section 12;
+       doc/blocks/layout.md)
    * - RV7
      - The main function did not gate CI; stability and start-up had no row
      - high
@@ -168,8 +171,12 @@ Review of the first cut
      - The sign-off run does not fit a 2-core CI
      - high
      - Power-down bench with the idle quantizer's clock stopped (7.5 to about 2 CPU-minutes), the
-       closed-loop decks' step limit 25 ps (checked against 10 ps), each deck's CPU time in the README
-     - sign-off run 2 (README, CPU table)
+       closed-loop decks' step limit 25 ps (checked against 10 ps), the extracted cells' fingers
+       merged into one device each (the kit model's form; 30 % off each closed-loop run), the KLU
+       solver (11 %), the wake-up run ended 0.4 us after ready, the power window 40 ns; each deck's
+       CPU time in the README; what remains over 200 CPU-minutes is on the pending list
+     - the sign-off run in the README (CPU table); ``rx`` at tt with ``rusage`` (doc/design.md,
+       section 11)
    * - RV9
      - The first stage runs with positive feedback (T0 = -0.13)
      - method

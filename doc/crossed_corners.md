@@ -57,3 +57,11 @@ What the crossings showed (a row or an open item for each):
   changes sign in its window: a 4 mV offset from the off DAC's leakage, not a latch).
 - Bias start-up, LO-activity flag, bbgm and DAC work at every crossing; bbgm's gm2 spans
   4.23-5.80 mS (the project row's 4.0-5.0 mS window is for the locked corners).
+
+Changed after the table (rerun at the crossings by the block benches named, not by `make crossed`):
+- The LNTA servo's offset repair (failures 36) moved its wake-up at the crossings (`lnta_wake`): pre
+  300 ns at ss_bcs and 625 ns at ss_cold_highv, node M stepping +14.2 and +19.0 mV when pre ends
+  (the precharge driver's offset against the servo's); still listed (pending: crossed_precharge).
+- bbgm's PTAT/R bias (failures 38): gm2 4.84 / 4.98 / 4.27 / 4.67 / 4.30 mS at ff_hot_lowv /
+  ff_cold_highv / ss_cold_highv / ss_bcs / ff_wcs (`bbgm`), inside the 4.0-5.0 mS window at every
+  crossing now.

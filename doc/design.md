@@ -183,12 +183,19 @@ The clock gate for CLK40 is in transistors in the top level and is simulated.
 ## 11. Simulation budget (R8)
 
 Measured CPU minutes of each run are in the README's table (the sign-off run named there). The
-closed-loop decks start settled (section 12) and use gear with reltol = 1e-2 and trtol kept at 7 with
-the XSPICE quantizer in the circuit. Their step limit is 25 ps at 2.4 GHz: against 10 ps the rx
-figures at tt moved by 0.11 dB of gain and CPU fell from 633 to 393 s (`rx`, tt, 2.4 GHz, first cut's
-cells with the settled start); the wake-up deck's limit is 40 ps at 0.9 GHz. The power-down bench
-stops the idle quantizer's clock (its code is static with the outputs at VSS and the DAC's code is
-gated by en): 7.5 to 1.8 CPU-minutes a run (`pdown`, ff_hot).
+closed-loop decks start settled (section 12) and use gear with reltol = 1e-2, trtol kept at 7 with
+the XSPICE quantizer in the circuit, and the KLU solver. Their step limit is 25 ps at both LOs: against
+10 ps the rx figures at tt moved by 0.11 dB of gain and CPU fell from 633 to 393 s (`rx`, tt, 2.4 GHz,
+first cut's cells with the settled start); 67 ps at 0.9 GHz cost 0.29 dB of gain (18.47 against
+18.18 dB, `rx`, tt, 0.9 GHz, --at tmx=67e-12) and was not taken. The wake-up deck's limit is 40 ps at
+0.9 GHz, and its run stops 0.4 us after ready rises (at most at 1.5 us). Where the time goes (the rx
+deck at tt, 2.4 GHz, 30 ns with `rusage`): 1538 accepted steps of 25 ps, 5.5 Newton iterations a step,
+and 92 % of the time in loading the devices' equations (about 750 MOSFETs of the PSP model after
+the fingers' merge, of which the two DACs hold 400); the quantizers' XSPICE elements cost about 8 %,
+a looser charge tolerance (chgtol 1e-13) about 10 % (steps then fixed at the limit: not taken).
+Merging the extracted fingers (doc/blocks/layout.md) took 30 % off each closed-loop run and KLU
+another 11 %. The power-down bench stops the idle quantizer's clock (its code is static with the
+outputs at VSS and the DAC's code is gated by en): 7.5 to 1.8 CPU-minutes a run (`pdown`, ff_hot).
 
 ## 12. The settled closed loop: node-M check, wire loads, C_M, b1 and R_f (review of the first cut)
 
@@ -241,11 +248,15 @@ gain, 2 dB of S11) at ss_cold; the extracted LNTA then costs about 0.6 dB of V_o
 layout.md). The noise figure rises with the lower R_f: 5.27 dB at ss_hot, 0.9 GHz (noise bench,
 limit 5.5 dB).
 
-With the LNTA and the resized LO drivers extracted (the sign-off run in the README, commit 98d4761),
-the chosen sizes give 15.33-15.90 dB at 2.4 GHz and 17.2-18.1 dB at 0.9 GHz over the four corners,
-every run settled, and S11 -7.70 dB at ss_cold, 2.4 GHz: the one binding miss, listed. The drawn
-LNTA costs about 0.6 dB of V_oc/EMF against its schematic (finger metal of MN and MC on rfout), and
-the drawn LO drivers first cost the slow corners their gain entirely (failures 33).
+With the LNTA and the resized LO drivers extracted (the sign-off run of commit 98d4761), the chosen
+sizes gave 15.33-15.90 dB at 2.4 GHz and 17.2-18.1 dB at 0.9 GHz over the four corners, and S11
+-7.70 dB at ss_cold, 2.4 GHz. Two later findings moved those figures: the extracted cells had been
+simulated finger by finger, which the kit's model charges with each finger's fringe capacitance (0.7
+dB of gain at tt, 2.4 GHz; failures 37), and the drawn mixer's rf wiring costs about 0.9 dB at the
+slow corners and S11 (failures 42). With both in (fingers merged, the whole core drawn), R_f went
+from 350 to 300 ohm (`XRF` 2.1 um long) for S11 at ss_cold: 15.62 dB and -8.29 dB there, 15.10 dB
+and -10.25 dB at ss_hot (`signoff sim signoff/hinrex.toml rx --corner C --at flo=2.4e9`, scratch
+copy). The sign-off run in the README has the four corners and both LOs.
 
 ## 13. Offsets over mismatch: node M and the quantizer input (review of the first cut, item 4)
 
@@ -259,5 +270,6 @@ mismatch samples (tt, 2.4 GHz, the tone averaging out over the 200 ns window: on
 figure is withheld, like every closed-loop figure, when node M is not settled.
 
 **Node M.** The settled check's 10 mV (section 12) also bounds node M's common-mode offset over
-mismatch: the LNTA servo's offset, halved by its input dividers and doubled back, adds to the 4-8 mV
-that the closed loop shows at the corners (doc/blocks/lnta.md has the budget).
+mismatch: the LNTA servo's offset (its input dividers tap 2/3 of rfout and V_CM, so the OTA's offset
+counts 1.5 times) adds to the closed loop's systematic error, 1.0 mV at tt after the servo's repair
+(failures 36; doc/blocks/lnta.md has the budget: sigma 1.63 mV over 30 samples).
