@@ -8,7 +8,7 @@ XMP xp gp vdd vdd sg13_lv_pmos w=180u l=0.13u ng=90      ; 6.0 mA, gm/ID ~5.6 (g
 XCN gn rfin cap_cmim w=58u l=58u m=2                  ; 2 x 58u x 58u = 10.1 pF (one MIM under the kit's 5625 um2 limit): gate swing 0.94
 XCP gp rfin cap_cmim w=58u l=58u                        ; 5 pF against ~0.15 pF
 * ---- feedback resistor ----
-XRF rfout rfin vss rppd w=2u l=2.1u                     ; ~300 ohm: S11 <= -8 dB at ss_cold with the drawn mixer (doc/failures.md 42)
+XRF rfout rfin vss rppd w=2u l=2.5u                     ; ~350 ohm: gain at ff_hot against S11 at ss_cold (doc/failures.md 30, 42)
 * ---- cascode gate: two PMOS diodes below vdd, vdd in power-down ----
 XMB1 gb1 gb1 vdd vdd sg13_lv_pmos w=7u l=0.7u           ; vgc = vdd - 2 VSG: 0 V at 1.08 V (ss), ~0.07 V at 1.32 V (ff)
 XMB2 gc gc gb1 gb1 sg13_lv_pmos w=7u l=0.7u              ; 7x (~100 uA): gc leaves vdd in ~20 ns at lo_en (was 150 ns)

@@ -483,7 +483,7 @@ LNTA_DEVICES = [  # name, kind, w, l, ng, parts, drain, gate, source, body (core
     ("XMSO", "nmos", 1, 0.13, 1, 1, "so", "prs", "spre", "vss"),
 ]
 LNTA_PASSIVES = [  # name, kind, w, l, first terminal (top plate, or bottom end), second[, m]
-    ("XRF", "rppd", 2, 2.1, "rfout", "rfin"),
+    ("XRF", "rppd", 2, 2.5, "rfout", "rfin"),
     ("XRBN", "rppd", 0.5, 19, "vbn", "gn"),
     ("XCN", "cmim", 58, 58, "gn", "rfin", 2),
     ("XCP", "cmim", 58, 58, "gp", "rfin"),

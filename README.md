@@ -20,11 +20,11 @@ Design Method for Direct Delta-Sigma Receivers" (Englund et al., IEEE TCAS-I, 20
 
 ## Status
 
-The whole circuit in transistors, with its RF core drawn: the LNTA, the mixer (switch quad and
-node-M capacitor arrays in common centroid) and the LO drivers are drawn by `layout/core.py`, clean
-in the kit's KLayout DRC and in LVS, and extracted; the LNTA and the LO drivers are simulated from
-their extraction in every whole-circuit row (the mixer still from its schematic there: see
-`signoff/pending`). Every closed-loop bench starts from a settled operating point and withholds its
+The whole circuit in transistors, with its RF core drawn: the LNTA, the mixer (its switch quad
+`mixsw` and its node-M capacitor arrays `cmarr` in common centroid) and the LO drivers are drawn by
+`layout/core.py`, clean in the kit's KLayout DRC and in LVS, and extracted; every whole-circuit row
+simulates that extraction, each device's fingers merged into one multi-finger device as the kit's
+model expects (`make extract`; `doc/blocks/layout.md`). Every closed-loop bench starts from a settled operating point and withholds its
 figures unless node M sits at V_CM (`doc/design.md`, section 12). Every unmet row and every part not
 built yet is on `signoff/pending`, which each sign-off run prints. The design's numbers, derived on
 this kit by the method, are in `doc/design.md`; the review findings and their runs in
@@ -84,19 +84,19 @@ make test    # the tests: pytest of the measurement scripts, the sequencer's tes
 ```
 
 `make test` builds what it needs (the sequencer's shared library for d_cosim, its testbench, the
-core's GDS under `build/layout/`) and ends with signoff's verdict line for each configuration. CI
+core's GDS under `build/layout/`, their extraction under `build/extracted/` and `build/merged/`) and ends with signoff's verdict line for each configuration. CI
 (`.ci/run`) installs what is missing and runs `make test`.
 
 ## Layout of the project
 
 | folder | what |
 |---|---|
-| `cells/` | one hand-written SPICE subcircuit a block: lnta, lodrv, mixer, bbgm, dac3, bias, vcm; `hinrex.spice` is the top level (never a listed cell) |
-| `layout/` | `core.py` (klayout.db with the kit's PCells: lnta, mixer, lodrv), `png.py` (the pictures in `doc/img/`) |
+| `cells/` | one hand-written SPICE subcircuit a block: lnta, lodrv, mixsw, cmarr (placed together by mixer), bbgm, dac3, bias, vcm; `hinrex.spice` is the top level (never a listed cell) |
+| `layout/` | `core.py` (klayout.db with the kit's PCells: lnta, mixer with mixsw and cmarr, lodrv), `merge_fingers.py` (the extracted netlists' fingers merged, `make extract`), `png.py` (the pictures in `doc/img/`) |
 | `benches/` | plain ngspice decks: the sign-off benches (rx, noise, power, pdown, wakeup, image, startup, stability, gm2, dac, dac_match), the drawn cells' benches, the block benches listed in `benches/blocks.toml` (with the crossed corners); `lib/` the shared bench environment and the settled-state check |
 | `rtl/` | `seq.sv` (wake-up sequencer), `seq_cosim.v` (d_cosim wrapper), `tb_seq.sv` (its testbench) |
 | `signoff/` | `hinrex.toml` (the macro: cells, drawn core, benches, project rows, planted fault), `lnta.toml`, `mixer.toml`, `lodrv.toml` (the drawn cells), the locked `hinrex.limits.toml`, `pending` |
-| `tests/` | pytest cases of the measurement scripts; `faults/` the planted faults' patches |
+| `tests/` | pytest cases of the measurement scripts and of the finger merge; `faults/` the planted faults' patches |
 | `doc/` | `design.md`, `design_review.rst`, `failures.md`, `crossed_corners.md`, `benches.md`, `blocks/` (per-block notes), `img/` (layout pictures) |
 
 ## CPU time of each bench (one ngspice thread)

@@ -253,10 +253,11 @@ sizes gave 15.33-15.90 dB at 2.4 GHz and 17.2-18.1 dB at 0.9 GHz over the four c
 -7.70 dB at ss_cold, 2.4 GHz. Two later findings moved those figures: the extracted cells had been
 simulated finger by finger, which the kit's model charges with each finger's fringe capacitance (0.7
 dB of gain at tt, 2.4 GHz; failures 37), and the drawn mixer's rf wiring costs about 0.9 dB at the
-slow corners and S11 (failures 42). With both in (fingers merged, the whole core drawn), R_f went
-from 350 to 300 ohm (`XRF` 2.1 um long) for S11 at ss_cold: 15.62 dB and -8.29 dB there, 15.10 dB
-and -10.25 dB at ss_hot (`signoff sim signoff/hinrex.toml rx --corner C --at flo=2.4e9`, scratch
-copy). The sign-off run in the README has the four corners and both LOs.
+slow corners and S11 (failures 42). With both in (fingers merged, the whole core drawn), R_f at 300
+ohm met S11 at ss_cold (-8.29 dB) but cost the gain at ff_hot (14.78 dB); at 350 ohm ff_hot gives
+15.48 dB and ss_cold's S11 is -7.21 dB (`signoff sim signoff/hinrex.toml rx --corner C --at
+flo=2.4e9`). R_f stays 350 ohm: the gain is the main function, and the S11 miss is listed with its
+four attempts. The sign-off run in the README has the four corners and both LOs.
 
 ## 13. Offsets over mismatch: node M and the quantizer input (review of the first cut, item 4)
 

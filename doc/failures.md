@@ -225,7 +225,11 @@ Each entry names the run that showed it. "Open" means not fixed yet; it is then 
     node's own wiring in mixsw, 80.5 fF (64 fF of it to node M, the switches' finger metal), worth
     0.32 dB in the noise bench at tt; moving the rf bus 0.5 um further from the node-M segments took
     it to 75.4 fF, about 0.02 dB (not kept). Fourth S11 attempt (after entry 30's three): R_f 350 ->
-    300 ohm (`signoff sim signoff/hinrex.toml rx --corner C --at flo=2.4e9` in a scratch copy):
-    ss_cold 15.62 dB, S11 -8.29 dB; ss_hot 15.10 dB, S11 -10.25 dB. Kept: both rows met at the slow
-    corners, with 0.1 dB of gain (ss_hot) and 0.3 dB of S11 (ss_cold) to spare, against the aimed
-    1 dB and 2 dB.
+    300 ohm (`signoff sim signoff/hinrex.toml rx --corner C --at flo=2.4e9` in a scratch copy, then the
+    sign-off run of commit dde76e4): S11 -8.29 dB at ss_cold and -10.24 dB at ss_hot (met),
+    but the gain fell to 15.10 dB at ss_hot and 14.78 dB at ff_hot, where R_f 350 ohm gives 15.48 dB
+    (and S11 -19.6 dB). Not kept: R_f moves the ss_cold S11 and the ff_hot gain in opposite
+    directions with no value meeting both (S11 -8 dB at ss_cold wants about 310 ohm, where ff_hot
+    gives about 14.9 dB). R_f stays 350 ohm; S11 at ss_cold, 2.4 GHz, stays unmet (-7.21 dB). The
+    lever left is the LNTA's transconductance at ss_cold (its input resistance is (R_f + Z_L)/(1 +
+    gm1 Z_L)), with its power and a redraw of MN and MP.
