@@ -10,7 +10,7 @@ Specification, How each figure is measured: gain, reject, s11. Two -35 dBm tones
 ## image (`benches/image.sp`)
 
 Hinrex image bench: image rejection of I + jQ at node M, one mismatch sample a run
-Specification, How each figure is measured: image (stretch). One -35 dBm tone at flo + 5 MHz (flo = 2.4 GHz), loops closed, untrimmed; signoff draws the mismatch sample (fixed seeds). Same settled start and 200 ns coherent window as the rx bench. I = V(mip) - V(min), Q = V(mqp) - V(mqn). With the specification's LO phase order (Q+ at 90 degrees, lagging I+), the 25% pulses give Q = -sin where I = cos for a tone above the LO, so the wanted tone lies at -5 MHz of I + jQ and its image at +5 MHz (docs: review, image definition). Prints irr_db = 20 log10(|wanted| / |image|) = the -5 MHz over the +5 MHz component, and both components (z_m5, z_p5) so that the sign convention can be read off the log.
+Specification, How each figure is measured: image (stretch). One -35 dBm tone at flo + 5 MHz (flo = 2.4 GHz), loops closed, untrimmed; signoff draws the mismatch sample (fixed seeds). Same settled start and 200 ns coherent window as the rx bench. I = V(mip) - V(min), Q = V(mqp) - V(mqn). With the specification's LO phase order (Q+ at 90 degrees, lagging I+), the 25% pulses give Q = -sin where I = cos for a tone above the LO, so the wanted tone lies at -5 MHz of I + jQ and its image at +5 MHz (docs: review, image definition). Prints irr_db = 20 log10(|wanted| / |image|) = the -5 MHz over the +5 MHz component, and both components (z_m5, z_p5) so that the sign convention can be read off the log. Also prints qoff_mv, the project row quantizer_offset: integrator 2's differential DC (the quantizer input) over the same window, the worse of I and Q (qoff_i_mv, qoff_q_mv), withheld like irr_db unless node M is settled (doc/design.md, section 13).
 
 ## power (`benches/power.sp`)
 
@@ -138,3 +138,12 @@ Switch on-resistance of the mixer's switch cell (mixsw, extracted), row ron of s
 ## cmarr_cm (`benches/cmarr_cm.sp`)
 
 Node-M capacitance of the C_M array cell (cmarr, extracted), row cm_iq of signoff/mixer.toml: AC at 5 MHz, each pair driven differentially (+-0.5 V) with the other pair at AC ground, C = Im(I)/(2 pi f); then each phase alone with the other three at AC ground. Prints cdm_i_pf and cdm_q_pf (the pairs' differential capacitance, C_M/2 plus the wiring), cm_iq_pct (their difference over their mean, %), cm_min_pf and cm_max_pf (a phase's total capacitance, least and most of the four). Run: signoff sim signoff/mixer.toml cm --corner C (under a second).
+
+## fingers (`benches/fingers.sp`)
+
+Hinrex finger bench: one multi-finger device against its fingers (block bench fingers)
+The LNTA's MN (65 fingers of 2 um, L 0.13 um) at VGS 0.5 V, VDS 0.6 V in three forms: the schematic's
+device (areas from the model, pre-layout estimates on), one device of 65 fingers with the drawn
+diffusion (`pre_layout=0`, the merged extraction's form), and 65 single-finger devices with each
+finger's share of it (Magic's form). Prints cgg_sch_ff, cgg_merged_ff, cgg_fingers_ff: the gate
+capacitance at 1 GHz with the drain at AC ground. Under a CPU-second.
