@@ -90,7 +90,7 @@ crossed: seq
 	    signoff sim benches/blocks.toml $$0 --corner $$1 $$at --out build/crossed/run_$$0_$$1 \
 	    > build/crossed/$$0_$$1.txt 2>&1 || echo "$$0 $$1: failed"'
 
-# Second review, case 2, outside the sign-off run (about an hour of CPU): the LO starting 0.8 us after
+# Second review, case 2, outside the sign-off run (about 23 CPU-minutes): the LO starting 0.8 us after
 # en; prints t_us and ready_margin_us (ready must not rise before the gain has settled).
 late-lo: seq layout extract
 	signoff sim signoff/hinrex.toml wakeup --corner tt --at flo=0.9e9 --at tlos=0.8e-6 --out build/late-lo

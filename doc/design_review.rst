@@ -98,9 +98,9 @@ Second review of the plan
      - high
      - lodrv's LO-activity flag gates the settling count, which restarts when it drops
      - ``lodet`` block bench; ``seq`` testbench (late and stopped LO) in every run; the whole
-       circuit with the LO starting 0.8 us after en as ``make late-lo`` (about an hour of CPU, outside
-       the sign-off run): met, ready 0.226 us after the gain settled at 0.907 us (tt, the run of
-       commit 1e1990c's cells, 56 CPU-minutes)
+       circuit with the LO starting 0.8 us after en as ``make late-lo`` (outside the sign-off run):
+       met, ready 0.219 us after the gain settled at 0.914 us (tt, commit b0e362d's cells, the whole
+       core extracted, 22.5 CPU-minutes)
    * - 3
      - Two common-mode servos on one DC node through the switches
      - medium

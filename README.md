@@ -33,38 +33,42 @@ this kit by the method, are in `doc/design.md`; the review findings and their ru
 
 ## Results
 
-From the clean-clone run of `.ci/run` on commit 98d4761 (2026-12-20, this machine, 8 cores, empty
-HOME): the figures of its sign-off run of `signoff/hinrex.toml` (LNTA and LO drivers extracted, the
-other blocks schematic with estimated wire loads), as each bench printed them. That run had not
-ended its verdict when this was written: its last run, the second review's late-LO case, which the
-next commit moved out of the sign-off run for its cost (`make late-lo`), was still going. Rows with
-a miss are on `signoff/pending`.
+From the clean-clone run of `.ci/run` on commit b0e362d (2026-12-20, this machine, 8 cores, empty
+HOME; 47 minutes of wall time, "ci: 85 passed, 0 failed", SIGNOFF OPEN for the macro): the figures
+of its sign-off run of `signoff/hinrex.toml`, with the whole RF core (LNTA, LO drivers, the mixer's
+mixsw and cmarr) simulated from its extraction, fingers merged, and the other blocks schematic with
+estimated wire loads, as each bench printed them. Rows with a miss are on `signoff/pending`.
 
 | row (limit) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| conversion gain, 2.4 / 0.9 GHz (>= 15 dB) | 15.90 / 18.11 | 15.58 / 17.92 | 15.64 / 17.22 | 15.33 / 17.52 |
-| rejection 5 vs 100 MHz, 2.4 / 0.9 GHz (>= 12 dB) | 16.96 / 16.83 | 21.34 / 19.75 | 21.25 / 19.19 | 14.02 / 15.01 |
-| S11, 2.4 / 0.9 GHz (<= -8 dB) | -14.01 / -12.90 | **-7.70** / -9.70 | -8.64 / -12.35 | -18.10 / -15.91 |
-| noise figure, 2.4 / 0.9 GHz (<= 5.5 dB) | 3.91 / 4.78 | 3.80 / 4.74 | 4.81 / 5.21 | 4.07 / 4.89 |
-| supply power, 2.4 GHz (<= 30 mW) | 25.35 | | | |
-| power-down current (<= 5 uA; judged at ff_hot) | 0.25 | 0.18 | 0.27 | 4.03 |
-| power-down level error (<= 10 mV) | 0.0015 | 0.0002 | 0.0051 | 0.058 |
-| wake-up, en to gain within 1 dB, 0.9 GHz (<= 1 us) | 0.614 | 0.809 | 0.854 | 0.561 |
-| ready margin, ready minus settled (>= 0 us) | 0.194 | 0.324 | 0.080 | 0.223 |
+| conversion gain, 2.4 / 0.9 GHz (>= 15 dB) | 16.23 / 18.18 | 16.03 / 18.32 | 15.56 / 17.43 | 15.48 / 17.05 |
+| rejection 5 vs 100 MHz, 2.4 / 0.9 GHz (>= 12 dB) | 17.15 / 17.75 | 19.45 / 20.29 | 19.15 / 19.37 | 13.80 / 14.53 |
+| S11, 2.4 / 0.9 GHz (<= -8 dB) | -12.97 / -11.60 | **-7.21** / -8.13 | -8.74 / -11.00 | -19.56 / -16.80 |
+| noise figure, 2.4 / 0.9 GHz (<= 5.5 dB) | 3.79 / 4.73 | 4.35 / 5.07 | 4.66 / 5.36 | 3.95 / 4.56 |
+| supply power, 2.4 GHz (<= 30 mW) | 22.27 | | | |
+| power-down current (<= 5 uA; judged at ff_hot) | 0.26 | 0.19 | 0.29 | 4.12 |
+| power-down level error (<= 10 mV) | 0.0027 | 0.0026 | 0.0057 | 0.061 |
+| wake-up, en to gain within 1 dB, 0.9 GHz (<= 1 us) | 0.628 | 0.688 | 0.611 | 0.653 |
+| ready margin, ready minus settled (>= 0 us) | 0.405 | 0.421 | 0.672 | 0.230 |
 | bias start-up (<= 0.3 us) | 0.019 | 0.042 | 0.058 | 0.036 |
-| least phase margin of the feedback loops (>= 45 deg) | 65.3 | 58.7 | 65.4 | 62.3 |
-| bbgm gm2, project row (4.0-5.0 mS) | 4.66 | 4.90 | **3.81** | 4.46 |
-| DAC b2 common-mode residue, project row (<= 3.8 uA) | -0.02 | -2.57 | -1.70 | 1.95 |
+| least phase margin of the feedback loops (>= 45 deg) | 64.4 | 53.8 | 64.6 | 61.8 |
+| bbgm gm2, project row (4.0-5.0 mS) | 4.49 | 4.10 | 4.05 | 4.94 |
+| DAC b2 common-mode residue, project row (<= 3.8 uA) | -0.36 | -0.21 | -0.31 | -0.94 |
 
-Gain and S11 are the weaker of I and Q. The drawn cells: lnta SIGNOFF PASS, lodrv SIGNOFF PASS, mixer
-SIGNOFF OPEN (its switch R_on, 27.1 ohm at ss_cold against eq. 29's 19.5 ohm).
+Gain and S11 are the weaker of I and Q. The one binding miss, S11 at ss_cold and 2.4 GHz, has four
+recorded attempts (doc/failures.md 30, 42): R_f at 300 ohm meets it but takes the ff_hot gain under
+15 dB. The noise figures at 0.9 GHz come from a frozen-switch model that the pending list marks as
+unverified there (its linear gain disagrees with the rx bench's). The drawn cells: lnta SIGNOFF
+PASS, lodrv SIGNOFF PASS, mixer SIGNOFF OPEN (its switch R_on, 27.08 ohm at ss_cold against eq. 29's
+19.5 ohm).
 
-Mismatch at tt (10 samples): image rejection 38.7 dB worst of the eight samples that gave a figure
-(stretch row, >= 30 dB); samples 7 and 9 were refused by the settled-state check, node M 17.9 and
-22.3 mV off V_CM (the LNTA servo's offset over mismatch; pending). DAC INL 0.0168 LSB (b2) and 0.0482
-LSB (b1) worst, against the project's 0.0067 and 0.035 (pending); DNL 0.039 LSB (<= 0.5). The
-sequencer's testbench: 46 passed, 0 failed. The late-LO case of the second review (`make late-lo`, outside the
-sign-off run, 56 CPU-minutes): gain settled 0.907 us after en, ready 0.226 us later (met).
+Mismatch at tt (10 samples, every one settled: node M within 4.3 mV of V_CM): image rejection 28.75
+dB in sample 6 and 32.7-48.0 dB in the others (stretch row, >= 30 dB, missed); offset at the quantizer
+input 3.45 mV worst (project row, <= 14.3 mV); DAC INL 0.0055 LSB (b2) and 0.0142 LSB (b1) worst
+(<= 0.0067 and 0.035), DNL 0.0091 LSB (<= 0.5). The sequencer's testbench: 46 passed, 0 failed. The
+planted circuit fault (V_CM buffer's Miller capacitor) fails the stability row, as it must. The
+late-LO case of the second review (`make late-lo`, outside the sign-off run, on the same commit's
+cells, 22.5 CPU-minutes): gain settled 0.914 us after en, ready 0.219 us later (met).
 
 ## Tools this project needs
 
@@ -105,24 +109,25 @@ Each deck prints its own CPU time (`cpu_s`, user + system of its ngspice process
 `benches/lib/cpu.sh`). The sign-off run named under Results, on this 8-core machine with signoff
 running eight at a time; the table is the output of `python3 benches/cpu_table.py` on that run's
 folder (generated). The planted fault reruns the stability row (4 runs of under a minute); the drawn
-cells' configurations add about 3 CPU-minutes; `make late-lo` (outside the run) about an hour.
+cells' configurations add about 3 CPU-minutes; `make late-lo` (outside the run) about 23 CPU-minutes.
 
 | bench | runs with a CPU figure | CPU minutes a run (least - most) | CPU minutes in all |
 |---|---|---|---|
-| dac | 4 | 1.1 - 1.5 | 5 |
-| dac_match | 10 | 0.0 - 0.1 | 0 |
-| gm2 | 4 | 0.1 - 0.1 | 1 |
-| image | 10 | 10.1 - 11.3 | 106 |
-| noise | 8 | 1.2 - 2.4 | 14 |
-| pdown | 4 | 2.3 - 2.6 | 10 |
-| power | 1 | 7.9 - 7.9 | 8 |
-| rx | 8 | 8.4 - 12.5 | 79 |
-| stability | 4 | 0.4 - 0.9 | 2 |
-| startup | 4 | 2.3 - 2.6 | 10 |
-| wakeup | 4 | 37.4 - 38.9 | 152 |
-| **all decks** | | | **387** |
+| dac | 4 | 3.4 - 3.8 | 15 |
+| dac_match | 10 | 0.1 - 0.1 | 1 |
+| gm2 | 4 | 0.2 - 0.3 | 1 |
+| image | 10 | 8.0 - 9.0 | 83 |
+| noise | 8 | 1.1 - 3.4 | 15 |
+| pdown | 4 | 1.5 - 1.6 | 6 |
+| power | 1 | 2.9 - 2.9 | 3 |
+| rx | 8 | 6.0 - 10.1 | 59 |
+| stability | 4 | 0.2 - 0.3 | 1 |
+| startup | 4 | 2.1 - 2.3 | 9 |
+| wakeup | 4 | 23.8 - 28.1 | 106 |
+| **all decks** | | | **298** |
 
-A whole sign-off run costs about 390 CPU-minutes, over the 200 planned (pending: sim_budget): the
-wake-up runs (1.5 us of transient with the core extracted, 37-39 minutes each) and the ten image
-samples. The clean-clone `.ci/run` took about 55 minutes of wall time on 8 cores up to its last
-sign-off figure (the run above, which also held the late-LO case that now runs outside it).
+A whole sign-off run costs about 300 CPU-minutes, still over the 200 planned (pending: sim_budget),
+after the extracted fingers' merge (30 % off each closed-loop run), KLU (11 %), the wake-up run's end
+0.4 us after ready and a 40 ns power window (doc/design.md, section 11): the four wake-up runs (24-28
+minutes each) and the ten image samples (8-9 each) are two thirds of it. The clean-clone `.ci/run`
+took 47 minutes of wall time on 8 cores; on 2 cores the sign-off run alone would take about 150.

@@ -21,3 +21,14 @@ Facts met while drawing and simulating this project (in addition to the workplac
 - An ngspice vector made in one analysis's plot is gone after the next analysis: carry a value over
   in a `set` variable (`set a = "$&v"`), as the benches do.
 - A ngspice `.include` inside an included file resolves relative to that file's folder.
+- Magic writes a drawn multi-finger MOS as one device a finger; the sg13_lv model's outer fringe is
+  `cfrw = 2e-16 / ng`, so finger by finger a device carries every finger's fringe (the LNTA's MN: 149
+  against 98 fF of gate capacitance merged; `fingers` block bench). Simulate the extraction with the
+  fingers merged (`make extract`), which is also 30 % cheaper.
+- signoff's `signoff extract CONFIG CELL` writes the project's own netlist when the configuration
+  names one (`extracted = ...`): extract from the cell's own configuration.
+- ngspice: `stop when v(x) > a` ends a transient early and `resume` goes on; `delete all` drops the
+  condition (the saved vectors stay bound to the running plot). `linearize` after such a stop runs to
+  the analysis' tstop: take the simulator's own points instead.
+- Time in the closed-loop decks (rx, tt, 2.4 GHz, `rusage`): 92 % device loading, 5.5 Newton
+  iterations a 25 ps step; KLU 11 % less, the XSPICE quantizers about 8 %.
