@@ -16,8 +16,9 @@ Facts met while drawing and simulating this project (in addition to the workplac
 - A drawn cell with no substrate tie of its own (the C_M array, cmarr) extracts its substrate as a
   net of its own, `untied_substrate` (0.58 pF to vss there): give every cell that is simulated alone
   its own tie.
-- Magic extracts a multi-finger MOS one instance a finger (X0, X1, ...): a .noise contribution is
-  read as `onoise_n.XINST.xN.nsg13_lv_nmos`, summed over the cell's devices (benches/noise.sp).
+- Magic extracts a multi-finger MOS one instance a finger (X0, X1, ...); after `make extract` each
+  device is one instance XM0, XM1, ...: a .noise contribution is read as
+  `onoise_n.XINST.xmN.nsg13_lv_nmos`, summed over the cell's devices (benches/noise.sp).
 - An ngspice vector made in one analysis's plot is gone after the next analysis: carry a value over
   in a `set` variable (`set a = "$&v"`), as the benches do.
 - A ngspice `.include` inside an included file resolves relative to that file's folder.
