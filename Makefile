@@ -70,6 +70,7 @@ extract: $(EXTRACT_CELLS:%=build/merged/%.spice)
 .SECONDEXPANSION:
 build/extracted/%.spice: build/layout/%.gds $$(CONFIG_$$*)
 	signoff extract $(CONFIG_$*) $*
+.PRECIOUS: build/extracted/%.spice
 build/merged/%.spice: build/extracted/%.spice layout/merge_fingers.py
 	mkdir -p build/merged
 	python3 layout/merge_fingers.py $< $@

@@ -92,11 +92,10 @@ def read_run(run):
 
 def uniform(data):
     """The run's columns on a uniform DT_GRID grid (linear interpolation of the simulator's points)."""
-    t = data[:, 0]
-    keep = np.concatenate(([True], np.diff(t) > 0))
-    if np.any(np.diff(t) < 0):
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
         raise Refused("time is not increasing in wakeup.dat")
-    data = data[keep]
+    data = data[np.concatenate(([True], step > 0))]
     grid = np.arange(data[0, 0], data[-1, 0] + DT_GRID / 2, DT_GRID)
     return np.column_stack([grid] + [np.interp(grid, data[:, 0], col) for col in data[:, 1:].T])
 

@@ -43,7 +43,7 @@ def merge(lines):
     """Merged netlist lines: fingers with the same gate, bulk, drain/source pair, model, W and L
     become one device of ng fingers, named XM0, XM1, ... in the order of their first finger; each
     diffusion's area and perimeter stay on its own net."""
-    out, groups, order = [], OrderedDict(), []
+    out, groups = [], OrderedDict()
     for line in lines:
         if line.startswith("+"):
             raise Garbled("continuation lines are not read")
@@ -57,10 +57,9 @@ def merge(lines):
             continue
         key = (model, g, b, frozenset((d, s)), p["w"], p["l"])
         if key not in groups:
-            groups[key] = {"d": d, "s": s, "name": f"XM{len(order)}", "n": 0, "area": {}, "perim": {},
+            groups[key] = {"d": d, "s": s, "name": f"XM{len(groups)}", "n": 0, "area": {}, "perim": {},
                            "rest": {k: v for k, v in p.items()
-                                    if k not in ("w", "ad", "as", "pd", "ps")}}
-            order.append(key)
+                                    if k not in ("w", "l", "ad", "as", "pd", "ps")}}
             out.append(key)
         grp = groups[key]
         grp["n"] += 1
@@ -73,14 +72,14 @@ def merge(lines):
             grp = groups[item]
             model, g, b, _, w, l = item
             d, s, n = grp["d"], grp["s"], grp["n"]
-            rest = " ".join(f"{k}={v}" for k, v in grp["rest"].items() if k != "l")
+            rest = " ".join(f"{k}={v}" for k, v in grp["rest"].items())
             text.append(f"{grp['name']} {d} {g} {s} {b} {model} w={n * value(w):.6g} l={l} ng={n} "
                         f"ad={grp['area'][d]:.6g} as={grp['area'][s]:.6g} "
                         f"pd={grp['perim'][d]:.6g} ps={grp['perim'][s]:.6g}"
                         + (f" {rest}" if rest else "") + "\n")
         else:
             text.append(item)
-    return text, sum(groups[k]["n"] for k in order), len(order)
+    return text, sum(grp["n"] for grp in groups.values()), len(groups)
 
 
 def main(argv):

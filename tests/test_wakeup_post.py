@@ -40,8 +40,16 @@ LAG = (10 ** (-1 / 20) * 200 - 100) * 1e-9
 TOL = 0.015
 
 
-def test_step_envelope_known_time_and_margin(tmp_path, capsys):
-    write_run(tmp_path, tone(T, 500e-9), tone(T, 500e-9), (T >= 700e-9) * 1.2, T)
+def uneven_times():
+    """The simulator's own points: uneven steps over the same span as T."""
+    rng = np.random.default_rng(7)
+    return np.sort(np.concatenate(([0.0, TSTOP], rng.uniform(0, TSTOP, 6000))))
+
+
+@pytest.mark.parametrize("even", [True, False])
+def test_step_envelope_known_time_and_margin(tmp_path, capsys, even):
+    t = T if even else uneven_times()
+    write_run(tmp_path, tone(t, 500e-9), tone(t, 500e-9), (t >= 700e-9) * 1.2, t)
     rc, f = run(tmp_path, capsys)
     assert rc == 0
     t_set = 500e-9 + LAG
@@ -141,18 +149,6 @@ def test_node_m_figures_printed(tmp_path, capsys):
     assert rc == 0
     assert f["cm_m_err_mv"] == pytest.approx(2, abs=1e-3)
     assert f["cm_m_drift_mv"] == pytest.approx(0, abs=1e-3)
-
-
-def test_uneven_simulator_points_give_the_uniform_answer(tmp_path, capsys):
-    # the deck writes the simulator's own points (uneven steps): the script takes them onto a grid
-    rng = np.random.default_rng(7)
-    t = np.sort(np.concatenate(([0.0, TSTOP], rng.uniform(0, TSTOP, 6000))))
-    write_run(tmp_path, tone(t, 500e-9), tone(t, 500e-9), (t >= 700e-9) * 1.2, t)
-    rc, f = run(tmp_path, capsys)
-    assert rc == 0
-    t_set = 500e-9 + LAG
-    assert f["t_us"] == pytest.approx((t_set - TEN) * 1e6, abs=TOL)
-    assert f["ready_margin_us"] == pytest.approx((700e-9 - t_set) * 1e6, abs=TOL)
 
 
 def test_time_going_backwards_is_refused(tmp_path, capsys):

@@ -233,3 +233,9 @@ Each entry names the run that showed it. "Open" means not fixed yet; it is then 
     gives about 14.9 dB). R_f stays 350 ohm; S11 at ss_cold, 2.4 GHz, stays unmet (-7.21 dB). The
     lever left is the LNTA's transconductance at ss_cold (its input resistance is (R_f + Z_L)/(1 +
     gm1 Z_L)), with its power and a redraw of MN and MP.
+43. **Two bench slips in the merge of the helpers' work.** The noise bench summed bbgm's contributors
+    by the old device names (xmb1, xmo5) after bbgm's new bias: ngspice stopped on the missing vectors
+    and the nf row had no figure (`noise`, tt, 2.4 GHz). Fix: the sum lists every device of the new
+    cell, and the DAC's new diode devices too. The quantizer_offset row first had no LO of its own:
+    signoff ran ten more image samples without flo, all voided (sign-off run of commit dde76e4). Fix:
+    `at = {flo = 2.4e9}`, the image row's runs serve both rows.
