@@ -110,7 +110,9 @@ alter vd0 dc = 0
 alter vd1 dc = 0
 alter vd2 dc = 0
 save i(vmp) i(vmn) i(vip) i(vin) i(vdd)
-tran 5p 130n
+* step limit 20 ps (30 ps code edges): 124 against 300 CPU-seconds at 5 ps, settling 0.540 against 0.553 ns,
+* the rest unchanged (dac, tt)
+tran 5p 130n 0 20p
 let id1 = (i(vmp) - i(vmn)) / 2
 let id2 = (i(vip) - i(vin)) / 2
 * settling: last time within the 2.5 ns window that the current is off its final value by more than
