@@ -4,7 +4,7 @@ SHELL := /bin/bash
 SEQ_SO := build/seq/seq_cosim.so
 VERILATOR_FLAGS := --binary --timing -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL
 
-.PHONY: all seq seq-tb seq-figures rx test signoff clean layout extract layout-png crossed late-lo
+.PHONY: all seq seq-tb seq-figures seq-reset seq-reset-figures flow flow-figures rx test signoff clean layout extract layout-png crossed late-lo
 
 all: seq
 
@@ -33,6 +33,46 @@ seq-figures: build/seq-tb/tb_seq
 	echo "passed = $$p" ; echo "failures = $$f" ; \
 	[ $$rc -eq 0 ] || [ $$f -gt 0 ]
 
+# The sequencer's reset test (Icarus): every input X, reset with the clock running and stopped;
+# prints "seq_reset: N checks, M unknown" (output bits found X or Z while checked).
+build/seq-reset/tb_seq_reset.vvp: rtl/seq.sv rtl/tb_seq_reset.sv
+	rm -rf build/seq-reset && mkdir -p build/seq-reset
+	iverilog -g2012 -Wall -o $@ rtl/seq.sv rtl/tb_seq_reset.sv > build/seq-reset/build.log 2>&1 || { cat build/seq-reset/build.log; exit 1; }
+
+seq-reset: build/seq-reset/tb_seq_reset.vvp
+	vvp -n $<
+
+# signoff's command bench: unknown output bits as a figure; a failed compile or run exits non-zero.
+seq-reset-figures: build/seq-reset/tb_seq_reset.vvp
+	@out=$$(vvp -n $< 2>&1) || { echo "$$out"; exit 1; } ; \
+	line=$$(grep -E '^seq_reset: [0-9]+ checks, [0-9]+ unknown$$' <<< "$$out") || { echo "$$out"; exit 1; } ; \
+	n=$$(sed -E 's/^seq_reset: ([0-9]+) checks.*/\1/' <<< "$$line") ; u=$$(sed -E 's/.* ([0-9]+) unknown$$/\1/' <<< "$$line") ; \
+	[ $$n -gt 0 ] || { echo "$$out"; exit 1; } ; \
+	echo "checks = $$n" ; echo "unknown_outputs = $$u"
+
+# The sequencer through the stock ORFS flow on sg13g2_stdcell (flow/flow.sh, one thread, about 2
+# CPU-minutes), into build/flow/; remade only when its inputs change.
+export FLOW_HOME ?= /opt/orfs/flow
+FLOW_ODB := build/flow/results/ihp-sg13g2/seq/base/6_final.odb
+FLOW_IN := rtl/seq.sv flow/flow.sh flow/config.mk flow/seq.sdc flow/tracks.tcl flow/fastroute.tcl flow/post_cts.tcl
+flow: $(FLOW_ODB)
+$(FLOW_ODB): $(FLOW_IN)
+	flow/flow.sh
+
+# Each library corner loaded alone in OpenSTA on the final database (flow/sta.tcl).
+build/flow/sta/%.log: $(FLOW_ODB) flow/sta.tcl flow/seq.sdc
+	mkdir -p build/flow/sta
+	HINREX_CORNER=$* HINREX_ODB=$(FLOW_ODB) HINREX_SDC=flow/seq.sdc HINREX_OUT=build/flow/sta \
+	  /usr/bin/time -f '%U %S' -o build/flow/sta/$*.cpu \
+	  openroad -no_init -threads 1 -exit flow/sta.tcl > $@.tmp 2>&1 || { tail -20 $@.tmp; exit 1; }
+	mv $@.tmp $@
+
+# signoff's command bench: worst setup and hold slack of the two corners, detailed-route violations,
+# and cpu_s (the flow's build and both timing runs); a missing report or unparsed line exits non-zero.
+flow-figures: build/flow/sta/slow.log build/flow/sta/fast.log flow/figures.py
+	@python3 flow/figures.py build/flow
+	@set -o pipefail; cat build/flow/cpu.txt build/flow/sta/slow.cpu build/flow/sta/fast.cpu | awk '{s += $$1 + $$2} END {printf "cpu_s = %.1f\n", s}'
+
 # Main job: the rx bench at tt, LO 2.4 GHz (gain, rejection, S11).
 rx: layout extract
 	signoff sim signoff/hinrex.toml rx --corner tt --at flo=2.4e9
@@ -41,7 +81,7 @@ rx: layout extract
 # each configuration (the drawn cells first, then the whole macro); each ends with its verdict.
 CONFIGS := signoff/lnta.toml signoff/mixer.toml signoff/lodrv.toml signoff/hinrex.toml
 
-test: seq seq-tb layout extract
+test: seq seq-tb flow layout extract
 	python3 -m pytest -q tests
 	$(MAKE) -s signoff
 
