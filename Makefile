@@ -4,7 +4,7 @@ SHELL := /bin/bash
 SEQ_SO := build/seq/seq_cosim.so
 VERILATOR_FLAGS := --binary --timing -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL
 
-.PHONY: all seq seq-tb seq-figures seq-reset seq-reset-figures flow flow-figures rx test signoff clean layout extract layout-png crossed late-lo
+.PHONY: all seq seq-tb seq-figures seq-reset seq-reset-figures flow flow-figures flow-power rx test signoff clean layout extract layout-png crossed late-lo
 
 all: seq
 
@@ -72,6 +72,22 @@ build/flow/sta/%.log: $(FLOW_ODB) flow/sta.tcl flow/seq.sdc
 flow-figures: build/flow/sta/slow.log build/flow/sta/fast.log flow/figures.py
 	@python3 flow/figures.py build/flow
 	@set -o pipefail; cat build/flow/cpu.txt build/flow/sta/slow.cpu build/flow/sta/fast.cpu | awk '{s += $$1 + $$2} END {printf "cpu_s = %.1f\n", s}'
+
+# The synthesised sequencer's power from the routed database (flow/power.tcl, OpenSTA, nominal RC): at
+# typical, 40 MHz, idle (only CLK40 toggles) and busy (10 % input toggles); leakage alone (clock
+# stopped, as in power-down) from the fast and the 1.35 V, 125 C libraries. Figures for doc/design.md.
+STDLIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell
+FLOW_RES := build/flow/results/ihp-sg13g2/seq/base
+flow-power: $(FLOW_ODB) flow/power.tcl
+	@mkdir -p build/flow/power ; set -o pipefail ; \
+	for run in typ_1p20V_25C,idle,p_typ_idle_uw,total typ_1p20V_25C,busy,p_typ_busy_uw,total \
+	           fast_1p32V_m40C,idle,leak_fast_1p32V_m40C_nw,leak slow_1p35V_125C,idle,leak_slow_1p35V_125C_nw,leak ; do \
+	  IFS=, read -r lib act name col <<< "$$run" ; log=build/flow/power/$${lib}_$$act.log ; \
+	  HINREX_LIB=$(STDLIB)_$$lib.lib HINREX_ODB=$(FLOW_ODB) HINREX_SDC=flow/seq.sdc HINREX_SPEF=$(FLOW_RES)/6_final.spef \
+	    HINREX_ACT=$$act openroad -no_init -threads 1 -exit flow/power.tcl > $$log 2>&1 || { tail $$log; exit 1; } ; \
+	  awk -v n=$$name -v c=$$col '/^Total / {v = (c == "leak") ? $$4 * 1e9 : $$5 * 1e6; printf "%s = %.4g\n", n, v; f = 1} \
+	    END {exit !f}' $$log || { echo "flow-power: no Total line in $$log" ; exit 1; } ; \
+	done
 
 # Main job: the rx bench at tt, LO 2.4 GHz (gain, rejection, S11).
 rx: layout extract
