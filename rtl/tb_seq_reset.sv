@@ -55,24 +55,24 @@ module tb_seq_reset;
   end
 
   // Clock stopped: reset from the unknown state, inputs still X; then flags low and en high
-  // (clock gate opens); then reset again in operation, clock stopped, flags X.
+  // (the clock gate opens 10 ns later); then reset again in operation, clock stopped, flags X.
   initial begin
     #3 stop_s = 1'b1;
     en_s = 1'b0;
     arm_s = 1;
     #200 {bok_s, cok_s, lok_s} = 3'b000;
     #50 en_s = 1'b1;
-    gate_s = 1'b1;
-    #1000 {bok_s, cok_s, lok_s} = 3'bxxx;
+    #10 gate_s = 1'b1;  // the gate opens while CLK40 is low (no edge on en's own edge)
+    #990 {bok_s, cok_s, lok_s} = 3'bxxx;
     gate_s = 1'b0;
     en_s = 1'b0;
     #300;
   end
 
-  // Clock running: X clock edges first, then reset with the clock running and flags X; then flags
+  // Clock running: reset from the unknown state, flags X, CLK40 running through it; then flags
   // low and en high; then reset again in operation with the clock running and flags X.
   initial begin
-    #28 en_r = 1'b0;
+    #18 en_r = 1'b0;  // before CLK40's first rising edge (25 ns): the state is still X
     arm_r = 1;
     #250 {bok_r, cok_r, lok_r} = 3'b000;
     #25 en_r = 1'b1;

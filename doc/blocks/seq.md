@@ -11,20 +11,20 @@ figures taken from the flow's netlist.
 
 | copy | clock during reset | sequence |
 |---|---|---|
-| u_stop | stopped (the macro's clock gate closed; X until 3 ns, then low) | en low at 3 ns with bias_ok, cm_ok, lo_ok X; flags low at 203 ns; en high and the gate opened at 253 ns; after 1 us in operation, en low again with the flags X and the clock stopped |
-| u_run | CLK40 running (X until 12.5 ns, X edges first) | en low at 28 ns with the flags X; flags low at 278 ns; en high at 303 ns; after 1 us, en low again with the flags X and the clock running |
+| u_stop | stopped (the macro's clock gate closed; X until 3 ns, then low) | en low at 3 ns with bias_ok, cm_ok, lo_ok X; flags low at 203 ns; en high at 253 ns and the gate opened at 263 ns, while CLK40 is low; after 1 us in operation, en low again with the flags X and the clock stopped |
+| u_run | CLK40 running (X until 12.5 ns, first rising edge at 25 ns) | en low at 18 ns, the state still X, with the flags X; flags low at 268 ns; en high at 293 ns; after 1 us, en low again with the flags X and the clock running |
 
 From the moment en falls, every output bit of both copies is sampled on a 1 ns grid (0.7 ns off the
 stimulus), through reset, after en rises with the flags low, and through the second reset; a bit
 found X or Z counts once a sample. The deck prints `seq_reset: N checks, M unknown`; the make target
 prints `checks = N` and `unknown_outputs = M`, and exits non-zero on a failed compile or run, a
-missing line or zero checks. Run `signoff sim signoff/hinrex.toml seq_reset` (no corners): 16845
+missing line or zero checks. Run `signoff sim signoff/hinrex.toml seq_reset` (no corners): 16895
 checks, unknown_outputs = 0, about 0.2 CPU-seconds.
 
 Planted fault `tests/faults/seq_state_reset_slip.patch` (the state register left out of the reset
-branch): the same run on a patched copy printed unknown_outputs = 1250 (by hand: `patch -p1` on a
+branch): the same run on a patched copy printed unknown_outputs = 2770 (by hand: `patch -p1` on a
 copy, `make -s seq-reset-figures`). The state holds its power-up X through a reset with the clock
-stopped, and with it every output decoded from the state.
+stopped or running, and with it every output decoded from the state.
 
 ## Flow (locked rows flow_setup, flow_hold, flow_route)
 
