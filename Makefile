@@ -50,7 +50,7 @@ seq-reset-figures: build/seq-reset/tb_seq_reset.vvp
 	[ $$n -gt 0 ] || { echo "$$out"; exit 1; } ; \
 	echo "checks = $$n" ; echo "unknown_outputs = $$u"
 
-# The sequencer through the stock ORFS flow on sg13g2_stdcell (flow/flow.sh, one thread, about 2
+# The sequencer through the stock ORFS flow on sg13g2_stdcell (flow/flow.sh, one thread, about 1.5
 # CPU-minutes), into build/flow/; remade only when its inputs change.
 export FLOW_HOME ?= /opt/orfs/flow
 FLOW_ODB := build/flow/results/ihp-sg13g2/seq/base/6_final.odb
@@ -88,6 +88,18 @@ flow-power: $(FLOW_ODB) flow/power.tcl
 	  awk -v n=$$name -v c=$$col '/^Total / {v = (c == "leak") ? $$4 * 1e9 : $$5 * 1e6; printf "%s = %.4g\n", n, v; f = 1} \
 	    END {exit !f}' $$log || { echo "flow-power: no Total line in $$log" ; exit 1; } ; \
 	done
+
+# The routed netlist on the kit's standard-cell SPICE views, for the block bench seq_gates
+# (benches/tb_seq_gates.sp): write_cdl, names made SPICE-safe, the used cells' subcircuits appended.
+STDSPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+build/flow/seq_gates.spice: $(FLOW_ODB) flow/cdl.tcl
+	HINREX_ODB=$(FLOW_ODB) HINREX_CDL=build/flow/seq.cdl openroad -no_init -threads 1 -exit flow/cdl.tcl \
+	  > build/flow/cdl.log 2>&1 || { tail build/flow/cdl.log; exit 1; }
+	sed -e 's/\\\[/_/g; s/\\\]/_/g; s/\$$/_/g' build/flow/seq.cdl > $@.tmp
+	cells=$$(grep -o 'sg13g2_[a-z0-9_]*' $@.tmp | sort -u | tr '\n' ' ') ; \
+	awk -v want=" $$cells" 'tolower($$1) == ".subckt" {on = index(want, " " $$2 " ") > 0} \
+	  on {print} tolower($$1) == ".ends" {on = 0}' $(STDSPICE) >> $@.tmp
+	mv $@.tmp $@
 
 # Main job: the rx bench at tt, LO 2.4 GHz (gain, rejection, S11).
 rx: layout extract

@@ -175,7 +175,8 @@ Self-checking testbench of the wake-up sequencer (Verilator --binary --timing). 
 The sequencer runs as RTL (d_cosim), which draws no supply current in simulation. The benches add
 figures from the kit's Liberty (sg13g2_stdcell), estimated before it was synthesised; the flow's
 netlist (`flow/`, `make flow-power`) gives 46 uW idle and 54 uW busy at typical, 40 MHz, and 36 nA
-(fast, -40 C) to 109 nA (1.35 V, 125 C) of leakage (doc/blocks/seq.md). The estimates in the benches:
+(fast, -40 C) to 109 nA (1.35 V, 125 C) of leakage in OpenSTA; on the kit's standard-cell SPICE views
+(block bench seq_gates) it leaks 0.83 uA at ff_hot (doc/blocks/seq.md). The estimates in the benches:
 - leakage, power-down bench: 13 flip-flops (sg13g2_dfrbp_1) and about 30 two-input gates at the
   library corner above ff_hot (slow, 1.35 V, 125 C: 4.17 nW a flop, 0.70 nW a gate) = 75 nW, 57 nA at
   1.32 V; 0.1 uA is added to pdown.i_ua.

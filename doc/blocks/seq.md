@@ -87,3 +87,24 @@ idle figure (0.046 mW: the flow's netlist has 17 flops, a clock tree and hold bu
 estimate counted 13 flops); the pdown bench adds i_logic_ua = 0.1, about the hot bound (0.11 uA) and
 three times the fast library's -40 C figure. In the idle case, a duty of 1 on the static inputs made
 OpenSTA give toggles to nets behind the flops (83 uW); the figures use a duty of 0.5 with no toggles.
+
+### The routed netlist on the kit's standard-cell SPICE views (block bench seq_gates)
+
+`benches/tb_seq_gates.sp` (`signoff sim benches/blocks.toml seq_gates --corner C`; netlist from `make
+build/flow/seq_gates.spice`: write_cdl of the routed database, the kit's sg13g2_stdcell.spice
+subcircuits, no wire capacitance): power-down for 300 ns (en low, clock stopped, flags low), then en,
+CLK40 and every flag high; READY 410 ns after en at every corner run. i_pd_na is the mean supply current
+over the last 100 ns of power-down, p_idle_uw the mean power over four CLK40 periods in READY.
+
+| corner | i_pd_na | p_idle_uw | t_ready_ns | cpu_s |
+|---|---|---|---|---|
+| tt | 16.95 | 22.29 | 410.3 | 105.3 |
+| ss_hot | 13.58 | 17.28 | 410.8 | 84.8 |
+| ff_hot | 825.4 | 29.90 | 410.1 | 96.7 |
+
+At tt the leakage agrees with OpenSTA's typical Liberty (22 nW, 18 nA at 1.2 V). At ff_hot, the corner
+that judges pdown_current, the kit's ff models give 0.83 uA: eight times the 0.1 uA that the pdown bench
+adds, which came from the slow-process library at 1.35 V, 125 C (a slow process leaks far less than
+ff at 85 C: about 3.7 nA/um of NMOS width, kit notes). With it the pdown figure at ff_hot (4.12 uA in
+the README's run) would read about 4.85 uA against 5 uA. The idle power without wires is half of
+OpenSTA's 46 uW with the routed wires; both are under 0.05 mW.
