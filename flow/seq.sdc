@@ -7,10 +7,11 @@ create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]  ;# CLK40's jitter from the microcontroller's PLL
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
-# Inputs: en comes from the microcontroller's register on the same CLK40 through about 1 mm of
-# wire across the macro (clock-to-out plus wire, 5 ns at most, 20 % of the period); bias_ok,
-# cm_ok and lo_ok are comparator outputs, asynchronous, taken by two-flop synchronisers, given
-# the same budget so that their first flop is reached within the cycle. Earliest arrival 0.
+# Inputs: en (the microcontroller's enable: asynchronous clear, released through two flops) and
+# bias_ok, cm_ok, lo_ok (comparator outputs into two-flop synchronisers) have no timing relation
+# to CLK40 that the RTL relies on. They are held to 5 ns after the clock (20 % of the period: a
+# driver and about 1 mm of wire across the macro), so that each path to its first flop, and en's
+# recovery and removal, stay bounded within the cycle. Earliest arrival 0.
 set inputs [get_ports {en bias_ok cm_ok lo_ok}]
 set_input_delay -max 5.0 -clock clk $inputs
 set_input_delay -min 0.0 -clock clk $inputs

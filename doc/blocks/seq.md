@@ -36,10 +36,11 @@ sign-off runs. Settings and why:
 - CORNERS = slow fast with the kit's Liberty (`$PDK_ROOT/.../sg13g2_stdcell/lib`: slow 1.08 V 125 C,
   fast 1.32 V -40 C); HOLD_SLACK_MARGIN = 0.1 ns, since sign-off judges each corner alone.
 - SDC `flow/seq.sdc`: 25 ns on clk (CLK40); 5 % derate early and late; 0.2 ns setup and 0.05 ns hold
-  uncertainty. Input delay 5 ns max (20 % of the period: en from the microcontroller's CLK40 register
-  across about 1 mm of the macro; bias_ok, cm_ok and lo_ok are asynchronous comparator outputs into
-  two-flop synchronisers, held to the same budget so that their first flop is reached within the
-  cycle), 0 min; driven by sg13g2_buf_4. Output delay 5 ns max (the analog blocks' level shifters and
+  uncertainty. Input delay 5 ns max (20 % of the period: a driver and about 1 mm of wire across the
+  macro), 0 min, driven by sg13g2_buf_4. The RTL relies on no timing relation between CLK40 and its
+  inputs (en clears at once and is released through two flops; bias_ok, cm_ok and lo_ok enter
+  two-flop synchronisers): the budget only keeps each path to its first flop, and en's recovery and
+  removal, bounded within the cycle. Output delay 5 ns max (the analog blocks' level shifters and
   switch drivers settle within it; ready is taken by the microcontroller on its next edge), 0 min;
   20 fF load. The en paths are timed as recovery and removal to the flops they clear.
 - IHP traps (`signoff help closing`): CTS_CLUSTER_SIZE = 8 (Liberty's fanout limit), CTS_BUF_DISTANCE =
