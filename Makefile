@@ -27,10 +27,11 @@ seq-tb: build/seq-tb/tb_seq
 
 # signoff's command bench: the testbench's counts as figures.
 seq-figures: build/seq-tb/tb_seq
-	@out=$$(build/seq-tb/tb_seq) ; rc=$$? ; \
+	@out=$$(/usr/bin/time -f '%U %S' -o build/seq-tb/cpu.txt build/seq-tb/tb_seq) ; rc=$$? ; \
 	line=$$(grep -E '^seq: [0-9]+ passed, [0-9]+ failed$$' <<< "$$out") || { echo "$$out"; exit 1; } ; \
 	p=$$(sed -E 's/^seq: ([0-9]+) passed.*/\1/' <<< "$$line") ; f=$$(sed -E 's/.* ([0-9]+) failed$$/\1/' <<< "$$line") ; \
 	echo "passed = $$p" ; echo "failures = $$f" ; \
+	awk 'NF == 2 {printf "cpu_s = %.2f\n", $$1 + $$2; f = 1} END {exit !f}' build/seq-tb/cpu.txt || exit 1 ; \
 	[ $$rc -eq 0 ] || [ $$f -gt 0 ]
 
 # The sequencer's reset test (Icarus): every input X, reset with the clock running and stopped;
@@ -44,11 +45,12 @@ seq-reset: build/seq-reset/tb_seq_reset.vvp
 
 # signoff's command bench: unknown output bits as a figure; a failed compile or run exits non-zero.
 seq-reset-figures: build/seq-reset/tb_seq_reset.vvp
-	@out=$$(vvp -n $< 2>&1) || { echo "$$out"; exit 1; } ; \
+	@out=$$(/usr/bin/time -f '%U %S' -o build/seq-reset/cpu.txt vvp -n $< 2>&1) || { echo "$$out"; exit 1; } ; \
 	line=$$(grep -E '^seq_reset: [0-9]+ checks, [0-9]+ unknown$$' <<< "$$out") || { echo "$$out"; exit 1; } ; \
 	n=$$(sed -E 's/^seq_reset: ([0-9]+) checks.*/\1/' <<< "$$line") ; u=$$(sed -E 's/.* ([0-9]+) unknown$$/\1/' <<< "$$line") ; \
 	[ $$n -gt 0 ] || { echo "$$out"; exit 1; } ; \
-	echo "checks = $$n" ; echo "unknown_outputs = $$u"
+	echo "checks = $$n" ; echo "unknown_outputs = $$u" ; \
+	awk 'NF == 2 {printf "cpu_s = %.2f\n", $$1 + $$2; f = 1} END {exit !f}' build/seq-reset/cpu.txt
 
 # The sequencer through the stock ORFS flow on sg13g2_stdcell (flow/flow.sh, one thread, about 1.5
 # CPU-minutes), into build/flow/; remade only when its inputs change.
@@ -109,11 +111,12 @@ rx: layout extract
 # each configuration (the drawn cells first, then the whole macro); each ends with its verdict.
 CONFIGS := signoff/lnta.toml signoff/mixer.toml signoff/lodrv.toml signoff/hinrex.toml
 
-test: seq seq-tb flow layout extract
+test: seq seq-tb flow build/flow/seq_gates.spice layout extract
 	python3 -m pytest -q tests
 	$(MAKE) -s signoff
 
-signoff: seq layout extract
+# the pdown and power benches run the sequencer's routed netlist (build/flow/seq_gates.spice)
+signoff: seq flow build/flow/seq_gates.spice layout extract
 	@rc=0; for c in $(CONFIGS); do echo "signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
 
 # Layout of the RF core: the kit's PCells placed and wired by layout/core.py, one GDS a cell (never

@@ -9,11 +9,12 @@ Hinrex pdown bench: power-down current and levels
 .param lohigh = 1
 .include $ROOT/cells/hinrex.spice
 .include $ROOT/benches/lib/env.inc
-.include $ROOT/benches/lib/macro.inc
-.model seq_rtl d_cosim(simulation="$ROOT/build/seq/seq_cosim.so" delay=10p)
+* the macro with its sequencer in the kit's standard-cell transistors (the flow's routed netlist):
+* the logic's leakage is part of the measured supply current
+.include $ROOT/build/flow/seq_gates.spice
+xdut rfin loip loin loqp loqn fbi2 fbi1 fbi0 fbq2 fbq1 fbq0 en clk40
++ outip outin outqp outqn ready vdd 0 hinrex_gl
 ven en 0 0
-* Liberty bound of the sequencer's leakage at 1.35 V, 125 C (above ff_hot): 0.1 uA (docs: design)
-.csparam i_logic_ua = 0.1
 
 .control
 set num_threads=1
@@ -33,7 +34,7 @@ foreach held 1 0
       let dev = d
     end
   end
-  echo "lo_held_$held: i_analog_ua = $&i_ua dev_mv = $&dev"
+  echo "lo_held_$held: i_macro_ua = $&i_ua dev_mv = $&dev"
   if i_ua > i_worst
     let i_worst = i_ua
   end
@@ -41,7 +42,7 @@ foreach held 1 0
     let dev_worst = dev
   end
 end
-let i_ua = i_worst + i_logic_ua
+let i_ua = i_worst
 echo "i_ua = $&i_ua"
 echo "bb_dev_mv = $&dev_worst"
 shell sh $ROOT/benches/lib/cpu.sh

@@ -78,3 +78,13 @@ aseqout [d_bias_en d_lo_en d_pre d_dac_en d_ready] [bias_en lo_en pre dac_en rea
 .model seq_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model seq_dac dac_bridge(out_low=0 out_high={vdd} out_undef=0 input_load=1f t_rise=50p t_fall=50p)
 .ends hinrex
+
+* The macro with its sequencer as the flow's routed netlist on the kit's standard-cell SPICE views
+* (subcircuit seq of build/flow/seq_gates.spice, which the deck includes: make build/flow/seq_gates.spice).
+* The power-down bench runs this one, so the logic's leakage is simulated, not estimated.
+.subckt hinrex_gl rfin loip loin loqp loqn fbi2 fbi1 fbi0 fbq2 fbq1 fbq0 en clk40
++ outip outin outqp outqn ready vdd vss
+xcore rfin loip loin loqp loqn fbi2 fbi1 fbi0 fbq2 fbq1 fbq0 en clk40
++ outip outin outqp outqn bias_en lo_en pre dac_en clk_g bias_ok cm_ok lo_ok vdd vss hinrex_core
+xseq bias_en bias_ok clk_g cm_ok dac_en en lo_en lo_ok pre ready vdd vss seq
+.ends hinrex_gl

@@ -239,3 +239,29 @@ Each entry names the run that showed it. "Open" means not fixed yet; it is then 
     cell, and the DAC's new diode devices too. The quantizer_offset row first had no LO of its own:
     signoff ran ten more image samples without flo, all voided (sign-off run of commit dde76e4). Fix:
     `at = {flo = 2.4e9}`, the image row's runs serve both rows.
+44. **The logic's Liberty estimates were low.** The pdown bench added 0.1 uA for the sequencer (the
+    slow-process library at 1.35 V, 125 C, 13 flops). The routed netlist (17 flops, 106 cells) on the
+    kit's standard-cell transistor views leaks 0.83 uA at ff_hot (`signoff sim benches/blocks.toml
+    seq_gates --corner ff_hot`): the ff models at 85 C leak far more than the slow library. The power
+    bench's 0.02 mW was under OpenSTA's 0.046 mW idle at typical (`make flow-power`). Fix: the pdown
+    and power benches now run the routed netlist in transistors (`hinrex_gl`, and an instance in
+    the power bench); neither adds an estimate.
+45. **The reset test, first cut.** The running-clock copy's reset came after CLK40's first rising
+    edge, when an X state had already decoded to S_OFF through the `default` branch, so the reset
+    never started from X; the stopped-clock copy's clock gate opened on en's own edge (a race). Fix:
+    reset at 18 ns, before the first edge; the gate opens 10 ns after en while CLK40 is low. The
+    planted fault then went from 1250 to 2770 unknown samples.
+46. **Logic power with a duty of 1 on the static inputs.** OpenSTA then toggled nets behind the flops
+    (83 uW idle). A duty of 0.5 with no toggles gives 46 uW (`make flow-power`).
+47. **Simulation budget: three cuts measured, two not taken** (tt, this session). (a) A shorter
+    measurement window (least-squares fit of the tones over 100-150 ns instead of the 200 ns DFT,
+    from one rx run's and two image samples' waveforms): gain within 0.03 dB over 150 ns, but the
+    rejection and S11 moved by up to 0.15 dB and the image figure by up to 3 dB at the 30 dB level
+    (sample 2: 32.7 dB over 200 ns, 29.2-33.1 dB over 150 ns windows); the specification also sets
+    a coherent 200 ns window for the gain. Not taken. (b) The wake-up deck's step limit from 40 to
+    67 ps: the same figures (0.6277 us, margin 0.4055 us) for 13 % less CPU (1397 against 1605 s):
+    the steps follow the LO's 30 ps edges, not the limit. Not taken (too little for the change).
+    (c) The DAC bench's code transient at a 20 ps limit instead of the 5 ps print step: 124 against
+    300 CPU-seconds, the same figures but the settling time (0.540 against 0.553 ns). Taken. Tolerances
+    (vntol 1e-5, abstol 1e-10) gave 4 % (`rx`, tt, 30 ns, 4.9 Newton iterations a point, 91 % of the
+    time in device evaluation).
