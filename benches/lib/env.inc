@@ -41,11 +41,15 @@ bloqp loqp 0 v = {lo0} + ({vdd} / 2 * (1 + tanh({lsk} * sin(2 * pi * {flo} * tim
 bloin loin 0 v = {lo0} + ({vdd} / 2 * (1 + tanh({lsk} * sin(2 * pi * {flo} * time - pi))) - {lo0}) * {lorun} * max(0, min(1, (time - {tlos}) / 30e-12))
 bloqn loqn 0 v = {lo0} + ({vdd} / 2 * (1 + tanh({lsk} * sin(2 * pi * {flo} * time - 3 * pi / 2))) - {lo0}) * {lorun} * max(0, min(1, (time - {tlos}) / 30e-12))
 
-* ---- 40 MHz reference clock, 0 to vdd (edges kept off the quantizer's edges)
-vclk40 clk40 0 pulse(0 {vdd} 3n 100p 100p 12.4n 25n)
+* The two bench clocks below are breakpoint-free, as the LO is: a pulse source's corners are breakpoints,
+* and each cuts the next steps to a tenth (15 % less CPU a closed-loop run, doc/design.md, section 11).
+* ---- 40 MHz reference clock, 0 to vdd (edges kept off the quantizer's edges): rising through vdd/2 at
+* 3.05 ns + k 25 ns, falling 12.5 ns later, 100 ps 10-90% edges: s = 2 atanh(0.8) / (2 pi 40 MHz 100 ps)
+bclk40 clk40 0 v = {vdd} / 2 * (1 + tanh(87.4 * sin(2 * pi * 40e6 * (time - 3.05e-9))))
 
-* ---- quantizer clock, 400 MHz (qper = 2.5 ns); samples on its rising edges at 1.25 ns + k 2.5 ns
-vqclk qclk 0 pulse(-1 1 1.24n 20p 20p 1.23n {qper})
+* ---- quantizer clock, 400 MHz (qper = 2.5 ns), -1 to 1: samples where it rises through zero, at
+* 1.25 ns + k qper, 20 ps edges (s as above); a qper of 1 s gives the one edge of an idle quantizer
+bqclk qclk 0 v = tanh({2 * 1.0986 * qper / (2 * 3.14159265 * 20e-12)} * sin(2 * pi / {qper} * (time - 1.25e-9)))
 
 * ---- 3-bit quantizers closing the I and Q loops
 xqi outip outin qclk fbi2 fbi1 fbi0 quant3

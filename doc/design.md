@@ -172,15 +172,16 @@ Self-checking testbench of the wake-up sequencer (Verilator --binary --timing). 
 
 ## 10. Logic power (R2)
 
-The sequencer runs as RTL (d_cosim), which draws no supply current in simulation. The benches add
-figures from the kit's Liberty (sg13g2_stdcell), estimated before it was synthesised; the flow's
-netlist (`flow/`, `make flow-power`) gives 46 uW idle and 54 uW busy at typical, 40 MHz, and 36 nA
-(fast, -40 C) to 109 nA (1.35 V, 125 C) of leakage in OpenSTA; on the kit's standard-cell SPICE views
-(block bench seq_gates) it leaks 0.83 uA at ff_hot (doc/blocks/seq.md). The estimates in the benches:
-- leakage, power-down bench: 13 flip-flops (sg13g2_dfrbp_1) and about 30 two-input gates at the
-  library corner above ff_hot (slow, 1.35 V, 125 C: 4.17 nW a flop, 0.70 nW a gate) = 75 nW, 57 nA at
-  1.32 V; 0.1 uA is added to pdown.i_ua.
-- power, power bench: 0.02 mW is added to power.p_mw as a bound on 13 flops clocked at 40 MHz.
+The sequencer runs as RTL (d_cosim) in the wake-up bench, where its supply current does not matter.
+The power-down and power benches run it as the flow's routed netlist (`flow/`, 17 flops and 106
+cells) on the kit's standard-cell SPICE views (`hinrex_gl` in `cells/hinrex.spice`; an instance on
+the macro's supply in the power bench), so its current is part of the measured VDD current; no
+estimate is added. Figures: the macro's power-down current at ff_hot 4.84 uA with the netlist
+against 4.12 uA with the former Liberty bound of 0.1 uA (`pdown`, ff_hot); power 22.29 mW at tt over
+two CLK40 periods (`power`, tt, 2.4 GHz). The netlist alone (block bench seq_gates, doc/blocks/seq.md)
+leaks 0.83 uA at ff_hot and 17 nA at tt; OpenSTA on the routed database (`make flow-power`) gives
+46 uW idle and 54 uW busy at typical, 40 MHz, and 36 nA (fast, -40 C) to 109 nA (1.35 V, 125 C)
+of leakage: the slow-process Liberty leaks far less than the ff models at 85 C (doc/failures.md 44).
 The clock gate for CLK40 is in transistors in the top level and is simulated.
 
 ## 11. Simulation budget (R8)
@@ -197,7 +198,14 @@ and 92 % of the time in loading the devices' equations (about 750 MOSFETs of the
 the fingers' merge, of which the two DACs hold 400); the quantizers' XSPICE elements cost about 8 %,
 a looser charge tolerance (chgtol 1e-13) about 10 % (steps then fixed at the limit: not taken).
 Merging the extracted fingers (doc/blocks/layout.md) took 30 % off each closed-loop run and KLU
-another 11 %. The power-down bench stops the idle quantizer's clock (its code is static with the
+another 11 %. The bench's two clocks (CLK40 and the quantizer's) are breakpoint-free tanh-of-sine
+sources as the LO is (the sampling instants unchanged): a pulse source's corners are breakpoints, each
+cutting the next steps to a tenth, and the change took 17 % off the rx run (428 against 517 CPU-s,
+tt, 2.4 GHz: gain 16.19 / 16.23 dB against 16.28 / 16.23 dB for I / Q, rejection 16.95 against 17.15 dB,
+S11 -13.00 against -12.99 dB, a spread like that of the 200 ns window's placement in failures 47) and
+30 % off the power-down run (147 against 211 CPU-s, ff_hot, 4.83 against 4.84 uA). The DAC's code
+edges (XSPICE dac_bridge ramps) still set breakpoints: 1329 accepted and 213 rejected points in 30 ns
+against 1200 at the step limit (`rx`, tt, with `rusage`). The power-down bench stops the idle quantizer's clock (its code is static with the
 outputs at VSS and the DAC's code is gated by en): 7.5 to 1.8 CPU-minutes a run (`pdown`, ff_hot).
 
 ## 12. The settled closed loop: node-M check, wire loads, C_M, b1 and R_f (review of the first cut)

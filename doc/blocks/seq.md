@@ -83,10 +83,11 @@ one Liberty at a time):
 | leakage, clock stopped (power-down) | fast 1.32 V -40 C | 47.1 nW (36 nA at 1.32 V) |
 | leakage, clock stopped | slow 1.35 V 125 C (the hot bound for ff_hot's 85 C) | 147.6 nW (109 nA at 1.35 V) |
 
-Against the benches' Liberty estimates: the power bench adds p_logic_mw = 0.02, under half the
-idle figure (0.046 mW: the flow's netlist has 17 flops, a clock tree and hold buffers where the
-estimate counted 13 flops); the pdown bench adds i_logic_ua = 0.1, about the hot bound (0.11 uA) and
-three times the fast library's -40 C figure. In the idle case, a duty of 1 on the static inputs made
+Against the benches' former Liberty estimates (replaced: the pdown and power benches now run this
+netlist in transistors, doc/design.md section 10): the power bench added p_logic_mw = 0.02, under
+half the idle figure (0.046 mW: the flow's netlist has 17 flops, a clock tree and hold buffers where
+the estimate counted 13 flops); the pdown bench added i_logic_ua = 0.1, about the hot bound (0.11 uA)
+and three times the fast library's -40 C figure. In the idle case, a duty of 1 on the static inputs made
 OpenSTA give toggles to nets behind the flops (83 uW); the figures use a duty of 0.5 with no toggles.
 
 ### The routed netlist on the kit's standard-cell SPICE views (block bench seq_gates)
