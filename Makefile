@@ -4,7 +4,7 @@ SHELL := /bin/bash
 SEQ_SO := build/seq/seq_cosim.so
 VERILATOR_FLAGS := --binary --timing -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL
 
-.PHONY: all seq seq-tb seq-figures rx test signoff clean layout extract layout-png crossed late-lo
+.PHONY: all seq seq-tb seq-figures rx test signoff clean layout extract layout-png crossed late-lo model-check
 
 all: seq
 
@@ -32,6 +32,11 @@ seq-figures: build/seq-tb/tb_seq
 	p=$$(sed -E 's/^seq: ([0-9]+) passed.*/\1/' <<< "$$line") ; f=$$(sed -E 's/.* ([0-9]+) failed$$/\1/' <<< "$$line") ; \
 	echo "passed = $$p" ; echo "failures = $$f" ; \
 	[ $$rc -eq 0 ] || [ $$f -gt 0 ]
+
+# The behavioural model on the blocks' schematics at tt, no transistor run (about a CPU-minute): the gain
+# row's 15 dB at 0.9 and 2.4 GHz and a stable loop; the planted model fault must fail it.
+model-check:
+	python3 model/bench.py --check
 
 # Main job: the rx bench at tt, LO 2.4 GHz (gain, rejection, S11).
 rx: layout extract
