@@ -76,8 +76,8 @@ to node M's signal in band (`cells/hinrex.spice`), a mild positive first-stage f
 |T0| times the N-path's own in band, and vanishes above the loop's bandwidth), so the first stage
 stays stable; the gain's sensitivity to the loop is 1/(1 + T0), 1.15 at 2.4 GHz. The b2 loop around
 integrator 2 stays negative. The cost is in-band noise shaping: the quantization noise in band is
-shaped by (b2 - b1 gm2 R_M) instead of (b2 + b1 gm2 R_M), which the behavioural model (not built yet)
-must quantify for the SNDR stretch row.
+shaped by (b2 - b1 gm2 R_M) instead of (b2 + b1 gm2 R_M). The behavioural model puts the cost at
+2.7 dB of peak SNDR at tt, 2.4 GHz (53.6 dB with b1 adding, 56.3 dB with b1 off; doc/blocks/model.md).
 
 ## 4. Mixer switch resistance from the blocker attenuation (eq. 29; R5)
 

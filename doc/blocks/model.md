@@ -101,23 +101,51 @@ dB with b1 subtracting (11.78 dB): b1 costs 2.7 dB of SNDR and buys 2.2 dB of ga
 `signoff sim signoff/hinrex.toml model --corner C --at flo=F` (branch hM on commit d0bbc47's cells,
 extracted core, fingers merged); gain_tr_db is the bench's own rx run:
 
-RESULTS_TABLE
+| corner, LO | gm1 mS | R_sw ohm | C_M pF | gm2 mS | C_2 pF | I_u1 / I_u2 uA | T0 | model gain dB | transistor gain dB | gain_err_db | sndr_db | CPU s (params / model / rx) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 2.4 GHz | 78.8 | 12.85 | 29.4 | 4.49 | 9.70 | 9.69 / 38.76 | -0.274 | 15.78 | 16.23 | 0.45 | 53.6 | 34 / 21 / 442 |
+| tt, 0.9 GHz | 78.8 | 12.85 | 29.4 | 4.49 | 9.70 | 9.69 / 38.76 | -0.304 | 18.02 | 18.18 | 0.16 | 53.9 | 16 / 10 / 341 |
+| ss_cold, 2.4 GHz | 61.9 | 22.33 | 31.9 | 4.14 | 10.30 | 5.51 / 22.07 | -0.342 | 15.41 | 16.03 | 0.61 | 47.9 | 33 / 16 / 434 |
+| ss_cold, 0.9 GHz | 61.9 | 22.33 | 31.9 | 4.14 | 10.30 | 5.51 / 22.07 | -0.394 | 18.03 | 18.32 | 0.28 | 47.5 | 34 / 14 / 348 |
+| ss_hot, 2.4 GHz | 67.1 | 21.01 | 32.0 | 4.07 | 10.41 | 9.23 / 36.95 | -0.291 | 14.71 | 15.56 | 0.85 | 52.2 | 19 / 13 / 370 |
+| ss_hot, 0.9 GHz | 67.1 | 21.01 | 32.0 | 4.07 | 10.41 | 9.23 / 36.95 | -0.326 | 17.11 | 17.43 | 0.32 | 52.7 | 19 / 13 / 320 |
+| ff_hot, 2.4 GHz | 96.7 | 10.29 | 26.9 | 4.92 | 9.16 | 15.45 / 61.80 | -0.235 | 15.36 | 15.47 | 0.11 | 54.6 | 12 / 11 / 602 |
+| ff_hot, 0.9 GHz | 96.7 | 10.29 | 26.9 | 4.92 | 9.16 | 15.45 / 61.80 | -0.252 | 17.05 | 17.05 | 0.01 | 54.5 | 24 / 15 / 281 |
+
+model_gain (at most 1 dB) is met at every corner and both LOs, worst 0.85 dB at ss_hot, 2.4 GHz; the
+model reads low everywhere (next section). The stretch row sndr (at least 60 dB) is missed: 47.5-54.6
+dB. The in-band shaping is first order (integrator 2; node M's pole is a filter, not an integrator),
+weakened further by b1 adding in band: T0 = -0.34 at ss_cold gives its 47.5-47.9 dB. The peak sits
+at 0 dB of the in-band full scale at every corner (+1.5 dB overloads the loop).
 
 ## What the model leaves out (the residual)
 
-The model reads low by 0.1 to 0.9 dB, most at the slow corners and at 2.4 GHz. Two terms, examined
-with an exact periodic-steady-state (LPTV) computation of ideal switches and an R-C fit of the
-measured Z_RF (build/hM/lptv.py, not kept):
-- the LO pulse: lodrv's pulses at the switch threshold are 18.5-19.4 % wide at ss (doc/failures.md
-  33), and a window of 19 % instead of 25 % raises G_BB by 1.1 dB there (the window's average
-  sinc(pi D) and the longer hold); the bench does not measure the pulse yet;
-- eq. 26 for a capacitive RF node: with the R-C fit at ss_hot, 2.4 GHz, eqs. 22/26 give 0.790 of V_oc
-  and the LPTV computation 0.714 (0.9 dB lower); a brute-force integration of the same circuit
-  agrees with the LPTV figure (0.736 with a 2 pF C_M).
-The two act in opposite directions and are not in the model: the pulse width would have to be
-measured on lodrv at each corner and LO, and the harmonic term computed for the measured pulse.
+The model reads low by 0.01 to 0.85 dB, most at the slow corners and at 2.4 GHz. Two terms were
+examined with an exact periodic-steady-state computation of the same first stage with ideal
+switches (state-transition matrices over one LO period; the RF node as the R-C that fits the measured
+Z_RF at flo; parameters of the runs in the table; a scratch script, not in the project), DC gain
+with the b1 loop closed:
+
+| parameters of | eqs. 22/24 | ideal switches, 25 % | ideal switches, pulse width at the switch threshold |
+|---|---|---|---|
+| tt, 2.4 GHz | 16.78 dB (Y 4.10 mS) | 16.44 dB (Y 4.10 mS) | 22 %: 17.54 dB |
+| ss_hot, 2.4 GHz | 16.15 (3.50) | 15.52 (3.55) | 19 %: 17.60 |
+| ss_cold, 2.4 GHz | 17.55 (3.02) | 16.54 (3.10) | 19 %: 18.87 |
+| ff_hot, 2.4 GHz | 15.86 (5.24) | 15.84 (5.17) | 26.3 % (5.4 ps overlap): 14.15 |
+| tt, 0.9 GHz | 18.93 (3.69) | 18.97 (3.67) | |
+
+(Widths: doc/failures.md 5 and 33, lodrv's block bench; 22 % at tt is a guess.) Node M's
+conductance of eq. 24 agrees with the exact computation within 2 %. Eq. 22 with eq. 26 gives up to
+1.0 dB more than the exact computation at 2.4 GHz, where the RF node is capacitive (a brute-force
+integration of the same circuit agrees with the exact figure), and none at 0.9 GHz. The pulse moves
+the gain by 1-2 dB either way, so the width at the threshold is too coarse a measure: the term needs
+the switch conductance over the measured gate waveform of lodrv at each corner and LO. Neither term
+is in the model; the next attempt is that pulse measured in the parameter deck (a lodrv transient of
+a few LO periods) and G_BB computed for it.
 
 ## CPU
 
-A model run: parameter deck 26-34 CPU-s, the model itself about 20 CPU-s (SNDR sweep), the rx
-transistor run 440 CPU-s at tt, 2.4 GHz. `make model-check`: about 55 CPU-s (two parameter decks).
+A model run (table above): parameter deck 12-34 CPU-s, the model itself 10-21 CPU-s (mostly the SNDR
+sweep), the rx transistor run 281-602 CPU-s; the eight runs of a sign-off (four corners, two LOs)
+about 60 CPU-minutes, of which the transistor runs are 55. `make model-check`: about 55 CPU-s (two
+parameter decks at tt).
