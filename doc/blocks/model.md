@@ -55,11 +55,12 @@ differential node-M gain is 2 G_BB. All quantities are complex at flo: a reactiv
 Q in baseband, and the model keeps I + jQ as one complex envelope.
 
 tt, 2.4 GHz (same run): Z_s = 67.2 - j22.0 ohm, Z_sh = 144.9 + j23.8 ohm, 2 |G_BB| = 14.10 dB,
-omega_p / 2 pi = 22.2 MHz open loop (b1 off), and eq. 27's C_BB for G_1 = 15 dB and a 10 MHz pole
-with these numbers is 2 x 33 pF.
+omega_p / 2 pi = 22.2 + j3.6 MHz (the N-path alone, b1 off), and eq. 27 for G_1 = 15 dB and a 10 MHz
+pole, in the same per-EMF frame (G_1/2 a net, |g_RF| = 56.4 mS), gives C_BB = 119 pF, 60 pF a net: the
+design's 29.4 pF a net sets the pole higher and leaves the in-band gain to b1 (doc/design.md section 12).
 
 **Eq. 29** with the measured figures (tt, 2.4 GHz, G_blocker 1.19): R_sw < 1/(78.8 mS/1.19 -
-1/|Z_RF|) = 19.3 ohm (R_sw 12.85 ohm). **Eqs. 19-20**: g_m,min = eta/(R_s (F - 1)) (eta 1.09, F_LNTA
+1/|Z_RF|) = 20.3 ohm (R_sw 12.85 ohm; 21.0 ohm at ss_hot, 22.3 ohm at ss_cold: not met there). **Eqs. 19-20**: g_m,min = eta/(R_s (F - 1)) (eta 1.09, F_LNTA
 1.5: 43.6 mS); F_k limits by eq. 19 (the method's F_2 < 13.65 is a test). The SNDR's thermal noise
 is the specification's budget F_DEV = 2.5 with the 0.91 dB folding term (10 log10 pi^2/8), as
 EMF-referred white noise of 4 k T R_s F per quadrature component (fixed seed).
