@@ -4,7 +4,7 @@ SHELL := /bin/bash
 SEQ_SO := build/seq/seq_cosim.so
 VERILATOR_FLAGS := --binary --timing -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL
 
-.PHONY: all seq seq-tb seq-figures seq-reset seq-reset-figures flow flow-figures flow-power rx test signoff clean layout extract layout-png crossed late-lo
+.PHONY: all seq seq-tb seq-figures seq-reset seq-reset-figures flow flow-figures flow-power rx test signoff clean layout extract layout-png crossed late-lo model-check
 
 all: seq
 
@@ -102,6 +102,11 @@ build/flow/seq_gates.spice: $(FLOW_ODB) flow/cdl.tcl
 	awk -v want=" $$cells" 'tolower($$1) == ".subckt" {on = index(want, " " $$2 " ") > 0} \
 	  on {print} tolower($$1) == ".ends" {on = 0}' $(STDSPICE) >> $@.tmp
 	mv $@.tmp $@
+
+# The behavioural model on the blocks' schematics at tt, no transistor run (about a CPU-minute): the gain
+# row's 15 dB at 0.9 and 2.4 GHz and a stable loop; the planted model fault must fail it.
+model-check:
+	python3 model/bench.py --check
 
 # Main job: the rx bench at tt, LO 2.4 GHz (gain, rejection, S11).
 rx: layout extract
