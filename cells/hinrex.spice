@@ -36,7 +36,7 @@ xgmq mqp mqn outqp outqn vb pd vdd vss bbgm
 xdaci fbi0 fbi1 fbi2 min mip outin outip vref vcm dac_en vdd vss dac3
 xdacq fbq0 fbq1 fbq2 mqn mqp outqn outqp vref vcm dac_en vdd vss dac3
 
-* integrator 2: C_2 = 3 x 4.7 pF = 14 pF a side
+* integrator 2: C_2 = 3 x 2.34 pF = 7.0 pF a side (1.5 fF/um2), 9.7 pF with its loads (doc/design.md, section 7)
 xc2ip outip vss cap_cmim w=39.5u l=39.5u m=3
 xc2in outin vss cap_cmim w=39.5u l=39.5u m=3
 xc2qp outqp vss cap_cmim w=39.5u l=39.5u m=3

@@ -121,12 +121,18 @@ C_M is revisited in section 12.
 
 ## 7. Integrator 2, f_ns and zeta (eq. 17; R9)
 
-gm2 = 4.51 mS a side (`tb_bbgm.sp`, tt), C_2 = 14 pF a side (3 x 4.7 pF cap_cmim in the top level).
-The b2 loop around integrator 2 has unity gain at f_ns = 4 I_u2 / (2 pi delta C_2) =
-4 x 38.1 uA / (2 pi x 28.6 mV x 14 pF) = **60.6 MHz** (< f_s/4 = 100 MHz), and the method's
-pre-distortion is **zeta = 1 - 2 f_ns / f_s = 1 - 2 x 60.6/400 = 0.70**: the continuous-time design
-value f_ns/zeta = 87 MHz, realised as 60.6 MHz with the quantizer's hold in the loop. The loop is
-closed in every rx run; its in-band shaping is the model's to quantify (pending).
+gm2 = 4.51 mS a side (`tb_bbgm.sp`, tt). C_2 is 3 cap_cmim of 39.5 um x 39.5 um a side in the top
+level, 7.0 pF (1.5 fF/um2), and 9.70 pF with bbgm's outputs, the b2 array, the bench's load and the
+wire (measured by the model's parameter deck, `model`, tt). The first cut's notes took a unit as
+4.7 pF and C_2 as 14 pF, and gave f_ns = 60.6 MHz and zeta = 0.70 from them (corrected here; the
+circuit is unchanged). The b2 loop around integrator 2 has unity gain at
+f_ns = 4 I_u2 / (2 pi delta C_2) = 4 x 38.8 uA / (2 pi x 28.6 mV x 9.70 pF) = **89 MHz** at tt
+(< f_s/4 = 100 MHz), and the method's pre-distortion is zeta = 1 - 2 f_ns / f_s = **0.55**. I_u2
+follows the macro's own bias, so f_ns moves with the corner: 48 MHz at ss_cold, 79 MHz at ss_hot and
+150 MHz at ff_hot, above f_s/4 (the model's parameter runs, `model` at each corner, doc/blocks/model.md).
+The loop is closed in every rx run and its settled-state check holds at all four corners; the
+model's in-band shaping and SNDR at each corner are in doc/blocks/model.md (47.5-54.6 dB against the
+stretch row's 60 dB: first-order in-band shaping, b1 adding in band costs 2.7 dB).
 
 ## 8. Noise split (eqs. 19-20; R3)
 
