@@ -4,7 +4,8 @@ SHELL := /bin/bash
 SEQ_SO := build/seq/seq_cosim.so
 VERILATOR_FLAGS := --binary --timing -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL
 
-.PHONY: all seq seq-tb seq-figures rx test signoff clean layout extract layout-png crossed late-lo
+.PHONY: all seq seq-tb seq-figures rx test signoff clean layout extract layout-png crossed late-lo \
+  curves curves-runs
 
 all: seq
 
@@ -95,6 +96,33 @@ crossed: seq
 # en; prints t_us and ready_margin_us (ready must not rise before the gain has settled).
 late-lo: seq layout extract
 	signoff sim signoff/hinrex.toml wakeup --corner tt --at flo=0.9e9 --at tlos=0.8e-6 --out build/late-lo
+
+# Datasheet curves (doc/curves.md), outside the sign-off run: whole-circuit runs at tt with the core
+# extracted (rx and noise at eight LOs, the offset bench at two LOs and at half its tone level, one
+# wake-up run; about 150 CPU-minutes, two at a time), then doc/curves.py draws doc/img/curve_*.png.
+# A run is kept once made (its log in CURVES_RUNS/NAME.log): delete it to run it again.
+CURVES_RUNS ?= build/curves
+CURVE_LOS := 800 1000 1200 1500 1800 2100 2400 2500
+CURVE_SIMS := wakeup_900 $(CURVE_LOS:%=rx_%) $(CURVE_LOS:%=noise_%)
+CURVE_OFFSETS := offset_900 offset_2400 offset_900_half offset_2400_half
+curves: seq layout extract
+	@$(MAKE) -s -k -j2 curves-runs; rc=$$?; \
+	mkdir -p $(CURVES_RUNS)/layout && \
+	for c in mixer lnta lodrv mixsw; do $(KLAYOUT) -r layout/png.py -rd cell=$$c -rd out=$(CURVES_RUNS)/layout; done && \
+	python3 doc/curves.py $(CURVES_RUNS) && exit $$rc
+
+curves-runs: $(CURVE_SIMS:%=$(CURVES_RUNS)/%.log) $(CURVE_OFFSETS:%=$(CURVES_RUNS)/%.log)
+# BENCH_FLO-in-MHz: a whole-circuit bench of signoff/hinrex.toml at tt
+$(CURVE_SIMS:%=$(CURVES_RUNS)/%.log): $(CURVES_RUNS)/%.log:
+	mkdir -p $(CURVES_RUNS)
+	b=$*; signoff sim signoff/hinrex.toml $${b%_*} --corner tt --at flo=$${b##*_}e6 \
+	  --out $(CURVES_RUNS)/$* > $@.tmp 2>&1 && mv $@.tmp $@
+# offset_FLO-in-MHz[_half]: benches/curves_offset.sp, _half with each tone 6 dB lower (linearity)
+$(CURVE_OFFSETS:%=$(CURVES_RUNS)/%.log): $(CURVES_RUNS)/%.log:
+	mkdir -p $(CURVES_RUNS)
+	b=$*; b=$${b#offset_}; at=""; case $$b in *_half) b=$${b%_half}; at="--at pdbm=-53.02" ;; esac; \
+	  signoff sim benches/curves.toml offset --corner tt --at flo=$${b}e6 $$at \
+	  --out $(CURVES_RUNS)/$* > $@.tmp 2>&1 && mv $@.tmp $@
 
 clean:
 	rm -rf build

@@ -20,6 +20,7 @@ ven en 0 pwl(0 0 {ten} 0 {ten + 50p} {vdd})
 .control
 set num_threads=1
 save v(xdut.xcore.mip) v(xdut.xcore.min) v(xdut.xcore.mqp) v(xdut.xcore.mqn) v(xdut.xcore.vcm) v(ready)
+save v(en) v(xdut.bias_en) v(xdut.lo_en) v(xdut.pre) v(xdut.dac_en)
 * the run ends 0.4 us after ready rises, or at tstop: the settled check needs 0.4 us after the gain
 stop when v(ready) > $&vhalf
 tran 0.1n $&tstop 0 40p
@@ -41,6 +42,8 @@ let cmm = (v(xdut.xcore.mip) + v(xdut.xcore.min) + v(xdut.xcore.mqp) + v(xdut.xc
 set wr_singlescale
 set wr_vecnames
 wrdata wakeup.dat di dq v(ready) cmm v(xdut.xcore.vcm)
+* the sequencer's steps, for the datasheet's wake-up curve (doc/curves.py)
+wrdata wakeup_seq.dat v(en) v(xdut.bias_en) v(xdut.lo_en) v(xdut.pre) v(xdut.dac_en) v(ready)
 echo "ten_s = $&ten"
 echo "tstop_s = $&tend"
 echo "vemf_v = $&vemf"

@@ -25,7 +25,11 @@ Specification, How each figure is measured: pdown_current, pdown_levels. en low 
 ## wakeup (`benches/wakeup.sp`)
 
 Hinrex wakeup bench: enable to settled gain, with the sequencer acting
-Specification, How each figure is measured: wakeup, ready_late. flo = 0.9 GHz; the LO, the 40 MHz reference and a -35 dBm tone at flo + 5 MHz run from t = 0; the macro starts in power-down (operating point with en low: node M, integrator 2 and outputs at VSS) and en rises at 20 ns. The whole macro acts: bias start-up, the sequencer (RTL through d_cosim), precharge, cm_ok, release, settling count. The run stops 0.4 us after ready rises (at most 1.5 us + tlos): ready may not rise before the gain has settled, so a passing run holds 0.4 us of settled envelope, and a failing one is refused by the final-value check rather than cut short. The deck writes node M's differential voltages and ready at the simulator's own points to wakeup.dat; benches/wakeup_post.py takes them onto a uniform 0.1 ns grid, takes the 5 MHz envelope (one-period sliding DFT, referred to the window's centre), finds the time it enters and stays within 1 dB of its final value (the last 200 ns of the run), and prints t_us (from en rising) and ready_margin_us (ready rising minus that time). tlos > 0 starts the LO after en (second review, case 2).
+Specification, How each figure is measured: wakeup, ready_late. flo = 0.9 GHz; the LO, the 40 MHz reference and a -35 dBm tone at flo + 5 MHz run from t = 0; the macro starts in power-down (operating point with en low: node M, integrator 2 and outputs at VSS) and en rises at 20 ns. The whole macro acts: bias start-up, the sequencer (RTL through d_cosim), precharge, cm_ok, release, settling count. The run stops 0.4 us after ready rises (at most 1.5 us + tlos): ready may not rise before the gain has settled, so a passing run holds 0.4 us of settled envelope, and a failing one is refused by the final-value check rather than cut short. The deck writes node M's differential voltages and ready at the simulator's own points to wakeup.dat; benches/wakeup_post.py takes them onto a uniform 0.1 ns grid, takes the 5 MHz envelope (one-period sliding DFT, referred to the window's centre), finds the time it enters and stays within 1 dB of its final value (the last 200 ns of the run), and prints t_us (from en rising) and ready_margin_us (ready rising minus that time). tlos > 0 starts the LO after en (second review, case 2). It also writes en, the sequencer's steps (bias_en, lo_en, pre, dac_en) and ready to wakeup_seq.dat, for the datasheet's wake-up curve (doc/curves.md).
+
+## offset (`benches/curves_offset.sp`, configuration `benches/curves.toml`)
+
+Hinrex offset bench: gain against tone offset (the N-path filter's shape), for the datasheet (doc/curves.md); no row. The rx bench's macro, environment and settled start (cells/hinrex.spice, benches/lib/env.inc, benches/lib/core_run.inc, the same 200 ns window from 60 ns on and the same node-M check), with twelve tones at once at flo + 5, 10, 15, 20, 30, 40, 50, 70, 100, 130, 160 and 200 MHz, each of pdbm (default -47 dBm; -53.02 dBm, half the EMF, for the linearity check). The 5 MHz tone is env.inc's own source; the others are ideal current sources of vemf / 50 into the source's 50 ohm side of the DC block (node x1), which is the same as an EMF of vemf in series with the source (Norton), so env.inc stays as every bench has it. Phases after Schroeder (-180 k (k - 1) / 12 degrees, k = 1..12) keep the sum's crest factor low. Each offset is read by a single-bin DFT of V(M+) - V(M-) of I and of Q over the window (a whole number of 5 MHz periods, so every tone is orthogonal to the others) and printed as gain_i_F and gain_q_F (dB, node M over one tone's EMF), F in MHz, only when node M is settled. Its configuration benches/curves.toml lists the drawn cells' merged extraction as signoff/hinrex.toml does. Run: signoff sim benches/curves.toml offset --corner tt --at flo=2.4e9 (about 9 CPU-minutes).
 
 ## noise (`benches/noise.sp`)
 
