@@ -90,7 +90,8 @@ def plot_rx(runs):
     a2.set_ylabel("S11 (dB)")
     a2.set_xlabel("LO frequency (GHz)")
     a2.set_xlim(0.7, 2.6)
-    a2.legend(loc="lower right", ncol=2)
+    a2.set_ylim(min(-16.5, g("s11_db").min() - 2.5), -6.5)
+    a2.legend(loc="lower left", ncol=2)
     fig.tight_layout()
     save(fig, "curve_gain_s11.png")
     for m in sorted(rx):
