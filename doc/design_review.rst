@@ -72,7 +72,8 @@ Review of the plan
      - A type-0 bench loop barely shapes the quantization noise
      - medium
      - b2 array into integrator 2 (CIFB)
-     - every ``rx`` run closes both loops; the SNDR is the model's (pending: model)
+     - every ``rx`` run closes both loops; the ``model`` bench at every corner and both LOs: SNDR
+       47.5-54.6 dB against the 60 dB stretch row (pending: sndr_stretch; doc/blocks/model.md)
 
 Second review of the plan
 -------------------------
@@ -173,8 +174,9 @@ Review of the first cut
      - Power-down bench with the idle quantizer's clock stopped (7.5 to about 2 CPU-minutes), the
        closed-loop decks' step limit 25 ps (checked against 10 ps), the extracted cells' fingers
        merged into one device each (the kit model's form; 30 % off each closed-loop run), the KLU
-       solver (11 %), the wake-up run ended 0.4 us after ready, the power window 40 ns; each deck's
-       CPU time in the README; what remains over 200 CPU-minutes is on the pending list
+       solver (11 %), the wake-up run ended 0.4 us after ready, breakpoint-free bench clocks (17 % off
+       each closed-loop run); each deck's CPU time in the README; what remains over 200 CPU-minutes
+       is on the pending list (sim_budget)
      - the sign-off run in the README (CPU table); ``rx`` at tt with ``rusage`` (doc/design.md,
        section 11)
    * - RV9
@@ -183,7 +185,8 @@ Review of the first cut
      - Kept: T0 >= 1 at 2.4 GHz is out of reach (R1); the b1 array adding in band is what holds the
        gain at the slow corners; its cost (sensitivity, first-order in-band shaping) in doc/design.md,
        section 3
-     - ``rx`` at every corner; the SNDR is the model's (pending)
+     - ``rx`` at every corner; the ``model`` bench quantifies it: b1 adding in band costs 2.7 dB of
+       SNDR and buys 2.2 dB of gain (tt, 2.4 GHz; doc/blocks/model.md)
    * - RV10
      - The wake-up figure was measured against an end that had not settled
      - high

@@ -31,6 +31,14 @@ this kit by the method, are in `doc/design.md`; the review findings and their ru
 `doc/design_review.rst`; the failures met in `doc/failures.md`; the crossed corners in
 `doc/crossed_corners.md`; the drawn core in `doc/blocks/layout.md`.
 
+The behavioural model (`model/hinrex.py`: the method's eqs. 19-29, the N-path first stage and the
+second-order 3-bit loop in discrete time) is a sign-off bench of its own (`model`): it measures its
+parameters on the blocks at each corner and compares its gain with its own transistor run. The
+wake-up sequencer (`rtl/seq.sv`) has a Verilator testbench, an Icarus reset test and a pass through
+the stock OpenROAD flow on sg13g2_stdcell (`flow/`); its routed netlist, in the kit's standard-cell
+transistors, runs in the power-down and power benches. The datasheet is `doc/datasheet.md`, with
+its curves (`doc/curves.md`, `make curves`).
+
 ## Results
 
 From the clean-clone run of `.ci/run` on commit b0e362d (2026-12-20, this machine, 8 cores, empty
@@ -76,8 +84,10 @@ cells, 22.5 CPU-minutes): gain settled 0.914 us after en, ready 0.219 us later (
   locked specification rows, and the drawn cells by DRC, LVS and extraction. Only a last line of
   **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on the pending
   list.
-- ngspice 45 (with `vlnggen` and XSPICE), Verilator 5, KLayout with the kit's PCells, the IHP SG13G2
-  kit under `$PDK_ROOT`, GNU make, Python 3 with numpy and pytest.
+- ngspice 45 (with `vlnggen` and XSPICE), Verilator 5, Icarus Verilog (`iverilog`, `vvp`), OpenROAD
+  and Yosys with the stock OpenROAD flow scripts at `$FLOW_HOME` (platform ihp-sg13g2), KLayout with
+  the kit's PCells, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, GNU time (`/usr/bin/time`),
+  Python 3 with numpy, scipy and pytest; matplotlib for `make curves` only.
 
 ## The two commands
 
@@ -87,8 +97,14 @@ make test    # the tests: pytest of the measurement scripts, the sequencer's tes
              # sign-off run of each configuration (lnta, mixer, lodrv, then the whole macro)
 ```
 
+Other targets: `make model-check` (the model on the blocks at tt, no transistor run: gain and a
+stable loop), `make curves` (the datasheet's curves: tt runs, about 130 CPU-minutes, then
+`doc/img/curve_*.png`), `make flow-power` (the sequencer's power from OpenSTA), `make crossed`,
+`make late-lo`.
+
 `make test` builds what it needs (the sequencer's shared library for d_cosim, its testbench, the
-core's GDS under `build/layout/`, their extraction under `build/extracted/` and `build/merged/`) and ends with signoff's verdict line for each configuration. CI
+core's GDS under `build/layout/`, their extraction under `build/extracted/` and `build/merged/`, the
+sequencer through the flow under `build/flow/`) and ends with signoff's verdict line for each configuration. CI
 (`.ci/run`) installs what is missing and runs `make test`.
 
 ## Layout of the project
@@ -97,11 +113,13 @@ core's GDS under `build/layout/`, their extraction under `build/extracted/` and 
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block: lnta, lodrv, mixsw, cmarr (placed together by mixer), bbgm, dac3, bias, vcm; `hinrex.spice` is the top level (never a listed cell) |
 | `layout/` | `core.py` (klayout.db with the kit's PCells: lnta, mixer with mixsw and cmarr, lodrv), `merge_fingers.py` (the extracted netlists' fingers merged, `make extract`), `png.py` (the pictures in `doc/img/`) |
-| `benches/` | plain ngspice decks: the sign-off benches (rx, noise, power, pdown, wakeup, image, startup, stability, gm2, dac, dac_match), the drawn cells' benches, the block benches listed in `benches/blocks.toml` (with the crossed corners); `lib/` the shared bench environment and the settled-state check |
-| `rtl/` | `seq.sv` (wake-up sequencer), `seq_cosim.v` (d_cosim wrapper), `tb_seq.sv` (its testbench) |
-| `signoff/` | `hinrex.toml` (the macro: cells, drawn core, benches, project rows, planted fault), `lnta.toml`, `mixer.toml`, `lodrv.toml` (the drawn cells), the locked `hinrex.limits.toml`, `pending` |
-| `tests/` | pytest cases of the measurement scripts and of the finger merge; `faults/` the planted faults' patches |
-| `doc/` | `design.md`, `design_review.rst`, `failures.md`, `crossed_corners.md`, `benches.md`, `blocks/` (per-block notes), `img/` (layout pictures) |
+| `benches/` | plain ngspice decks: the sign-off benches (rx, noise, power, pdown, wakeup, image, startup, stability, gm2, dac, dac_match, the model's `model_params.sp`), the drawn cells' benches, the block benches listed in `benches/blocks.toml` (with the crossed corners and the sequencer's gates), the offset curve's deck (`curves_offset.sp`, `curves.toml`); `lib/` the shared bench environment and the settled-state check; `cpu_table.py` (the CPU table below) |
+| `model/` | `hinrex.py` (the behavioural model), `bench.py` (the sign-off command bench `model` and `make model-check`) |
+| `rtl/` | `seq.sv` (wake-up sequencer), `seq_cosim.v` (d_cosim wrapper), `tb_seq.sv` (its Verilator testbench), `tb_seq_reset.sv` (the Icarus reset test) |
+| `flow/` | the sequencer through the stock ORFS flow (`flow.sh`, `config.mk`, `seq.sdc` and the flow's Tcl hooks), its timing per library corner (`sta.tcl`), power (`power.tcl`), SPICE netlist (`cdl.tcl`) and figures (`figures.py`) |
+| `signoff/` | `hinrex.toml` (the macro: cells, drawn core, benches, project rows, planted faults), `lnta.toml`, `mixer.toml`, `lodrv.toml` (the drawn cells), the locked `hinrex.limits.toml`, `pending` |
+| `tests/` | pytest cases of the measurement scripts, the model, the flow's figures, the results table and the finger merge (inputs in `cases/`); `faults/` the planted faults' patches |
+| `doc/` | `datasheet.md`, `design.md`, `design_review.rst`, `failures.md`, `crossed_corners.md`, `benches.md`, `curves.md` with `curves.py` (the datasheet's curves), `results_table.py` (the results table from a sign-off run), `blocks/` (per-block notes), `img/` (layout pictures and curves) |
 
 ## CPU time of each bench (one ngspice thread)
 

@@ -82,7 +82,20 @@ periods, 250 ns, counted only while the LO runs and node M's common mode holds) 
 corner delays READY instead of letting it rise early; a LO that stops drops READY and restarts the
 count.
 
-RESULTS_TIMING
+Wake-up at tt, LO 0.9 GHz (`wakeup` bench, the run behind the wake-up curve below, doc/curves.md):
+
+| event, after EN rises | time |
+|---|---|
+| bias_en (BIAS) | 0.058 us |
+| lo_en and pre (PRE) | 0.133 us |
+| pre released, DAC enabled (SETTLE) | 0.533 us |
+| gain within 1 dB of its final value and staying there | 0.628 us (row: at most 1 us) |
+| READY | 1.033 us (0.405 us after the gain settled; row: not before it) |
+
+At every corner the wake-up and READY's margin are in the results table. Power-down is immediate:
+EN low clears the sequencer asynchronously. The power-down current is judged at ff_hot with the LO
+held high and held low (the worse counts) and CLK40 running; the sequencer's leakage is in it, its
+routed netlist simulated in the kit's standard-cell transistors.
 
 ## Results
 
@@ -90,8 +103,47 @@ RESULTS_TABLE
 
 ## Main curves
 
-CURVES
+All at tt, the RF core simulated from its extraction (doc/curves.md names each run and its CPU time;
+`make curves` remakes them).
+
+![Conversion gain and S11 against LO frequency](img/curve_gain_s11.png)
+
+Conversion gain (I and Q) falls from 18.2 dB at 0.8 GHz to 16.0 dB at 2.5 GHz; S11 stays between
+-11.5 and -14.3 dB over the band (rx bench, eight LOs).
+
+![Gain against tone offset](img/curve_offset.png)
+
+The N-path filter's shape at node M: 3 dB under the 5 MHz gain near 14 MHz (0.9 GHz) and 15 MHz
+(2.4 GHz) offset; from 70 MHz on the points carry 1-2 dB of the loop's own noise (crosses: the same
+tones 6 dB lower).
+
+![Noise figure against LO](img/curve_nf.png)
+
+The noise figure comes from a frozen-switch linear model of the mixer (.noise) plus 0.91 dB of
+folding. That model agrees with the transistor gain only at 2.4 and 2.5 GHz (3.8 dB); at the other
+LOs its own gain is 6-18 dB off and its figures (open circles, up to 14 dB) are not a measurement of
+the circuit. The noise row's figures are therefore unverified (limits below).
+
+![Wake-up with READY](img/curve_wakeup.png)
+
+![The drawn core](img/curve_layout.png)
+
+The drawn RF core: LNTA, LO drivers, the mixer (switch quad and its node-M capacitor arrays in common
+centroid). The baseband blocks, the DAC, bias and V_CM are schematics in this release.
 
 ## Limits of this release
 
-PENDING
+Every open item is on the sign-off's pending list, printed by each sign-off run. In short:
+- **S11 at ss_cold, 2.4 GHz** misses the -8 dB row (see the table); met at the other corners.
+- **Noise figure unverified:** the noise bench's frozen-switch model is trusted at 2.4-2.5 GHz only
+  (its gain agrees there); the row's printed figures meet 5.5 dB but stand unverified.
+- **Stretch rows** (gate nothing): image rejection over mismatch, worst sample under 30 dB; the
+  model's peak SNDR in 10 MHz, 47.5-54.6 dB against 60 dB (first-order in-band shaping: the first
+  stage runs with b1 adding in band, T0 about -0.3).
+- **Mixer switch resistance** at ss_cold above the method's eq. 29 value; the LO drivers' pulse width
+  at the slow corners just under 20 % of the period; the crossed corners (fast devices at 1.08 V,
+  85 C; slow devices with fast passives) are not all met (doc/crossed_corners.md).
+- **Power-down current** at ff_hot sits about 3 % under its 5 uA limit.
+- **Simulation cost:** a whole sign-off run costs more than the 200 CPU-minutes planned.
+- Not characterised: other output loads, LO duty cycles or edges than the benches', blocker levels,
+  linearity (IIP3, compression) beyond the offset curve's level check.

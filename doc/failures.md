@@ -265,3 +265,30 @@ Each entry names the run that showed it. "Open" means not fixed yet; it is then 
     300 CPU-seconds, the same figures but the settling time (0.540 against 0.553 ns). Taken. Tolerances
     (vntol 1e-5, abstol 1e-10) gave 4 % (`rx`, tt, 30 ns, 4.9 Newton iterations a point, 91 % of the
     time in device evaluation).
+48. **Behavioural model, first cuts** (`model` bench, tt; doc/blocks/model.md). (1) Eq. 26 as the text
+    writes it (sums inside the reciprocals) diverges for any switch resistance: replaced by
+    Z_sh = 1 / sum 1/(i^2 Z_s), which gives the ideal 4-path limits (Z_s/(pi^2/8 - 1), sinc^2(pi/4));
+    known-answer tests. (2) C_BB read as one net puts the pole at twice the charge-balance value; read
+    as the two nets of a path (test of the ideal filter's 4 R C). (3) The parameter deck first swept the
+    DAC code over eight instances with an analysis per harmonic: 125, then 59 CPU-s (each operating point
+    about 15 s with eight DACs); now two DAC instances (codes 0 and 7) and one swept analysis, 12-34
+    CPU-s. (4) `source` of a generated control file inside .control replaced the circuit (ngspice loads
+    a sourced file as a circuit): the LNTA's device names are substituted into the deck instead. (5) The
+    model reads 0.01-0.85 dB low (worst ss_hot, 2.4 GHz): an exact one-period computation with ideal
+    switches finds eqs. 22/26 up to 1.0 dB high at 2.4 GHz for a capacitive RF node, and the LO pulse
+    width worth 1-2 dB either way; neither is in the model yet (it needs the drivers' gate waveform at
+    each corner and LO). model_gain is met at every corner.
+49. **Datasheet curves: the offset bench's tone levels** (`benches/curves_offset.sp`, tt, twelve tones
+    at flo + 5 to 200 MHz at once). Kept: -47 dBm each; halving each tone's EMF moves the gain by at
+    most 0.23 dB (0.9 GHz) and 0.60 dB (2.4 GHz) up to 50 MHz, with no consistent sign; from 70 MHz
+    on by up to 1.4 and 2.3 dB either way (the loop's noise at node M in a 5 MHz bin). Not kept: the
+    tones from 50 MHz on at -35 dBm: at 2.4 GHz node M's common mode sat 14.4 mV off V_CM and drifted
+    -29.9 mV over the window, and the settled check refused the run. The curve draws the halved-level
+    points to show the uncertainty above 50 MHz (doc/curves.md).
+50. **The noise bench's frozen-switch model holds only at 2.4 and 2.5 GHz** (`signoff sim
+    signoff/hinrex.toml noise --corner tt --at flo=F`, eight LOs from 0.8 to 2.5 GHz; doc/curves.md).
+    Its linear gain is within 0.12 dB of the rx gain at 2.4 and 2.5 GHz and 6.2-18.5 dB high from 0.8
+    to 2.1 GHz, where its NF reads 3.48-14.11 dB (14.11 at 1.2 GHz, 11.28 at 1.8 GHz). The translated
+    termination's conductance is negative at every LO (gt_s -1.47 mS at 1.8 GHz to -0.55 mS at 2.5
+    GHz): the cause noted at 0.9 GHz (pending noise_0g9) is not confined to 0.9 GHz, and the 2.4 GHz
+    figures rest on the same termination. Not mended: pending key noise_model.
