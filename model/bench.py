@@ -151,6 +151,7 @@ def main():
     print(f"gain_tr_db = {rx['gain_db']:.4f}")
     print(f"gain_err_db = {abs(mf['gain_db'] - rx['gain_db']):.4f}")
     print(f"cpu_rx_s = {cpu_rx:.1f}")
+    print(f"cpu_s = {cpu_p + cpu_model + cpu_rx:.1f}")
 
 
 def check():
