@@ -41,42 +41,57 @@ its curves (`doc/curves.md`, `make curves`).
 
 ## Results
 
-From the clean-clone run of `.ci/run` on commit b0e362d (2026-12-20, this machine, 8 cores, empty
-HOME; 47 minutes of wall time, "ci: 85 passed, 0 failed", SIGNOFF OPEN for the macro): the figures
-of its sign-off run of `signoff/hinrex.toml`, with the whole RF core (LNTA, LO drivers, the mixer's
-mixsw and cmarr) simulated from its extraction, fingers merged, and the other blocks schematic with
-estimated wire loads, as each bench printed them. Rows with a miss are on `signoff/pending`.
+From the clean-clone run of `.ci/run` on commit 98f4ab3 (2026-12-20, this machine, 8 cores, empty
+HOME; 49 minutes of wall time, "ci: 107 passed, 0 failed"; lnta and lodrv SIGNOFF PASS, mixer and
+hinrex SIGNOFF OPEN with every failing item on `signoff/pending`): the figures of its sign-off run
+of `signoff/hinrex.toml` as each bench printed them, made into this table by
+`python3 doc/results_table.py signoff/hinrex.toml build/signoff/hinrex/spec/values.csv` (generated;
+the datasheet's table is the same). Two LOs are given as 2.4 / 0.9 GHz; gain and S11 are the weaker
+of I and Q; samples rows give the worst of their samples. "whole circuit, core extracted": the RF
+core (LNTA, LO drivers, the mixer's mixsw and cmarr) from its extraction, fingers merged, the other
+blocks schematic with estimated wire loads.
 
-| row (limit) | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| conversion gain, 2.4 / 0.9 GHz (>= 15 dB) | 16.23 / 18.18 | 16.03 / 18.32 | 15.56 / 17.43 | 15.48 / 17.05 |
-| rejection 5 vs 100 MHz, 2.4 / 0.9 GHz (>= 12 dB) | 17.15 / 17.75 | 19.45 / 20.29 | 19.15 / 19.37 | 13.80 / 14.53 |
-| S11, 2.4 / 0.9 GHz (<= -8 dB) | -12.97 / -11.60 | **-7.21** / -8.13 | -8.74 / -11.00 | -19.56 / -16.80 |
-| noise figure, 2.4 / 0.9 GHz (<= 5.5 dB) | 3.79 / 4.73 | 4.35 / 5.07 | 4.66 / 5.36 | 3.95 / 4.56 |
-| supply power, 2.4 GHz (<= 30 mW) | 22.27 | | | |
-| power-down current (<= 5 uA; judged at ff_hot) | 0.26 | 0.19 | 0.29 | 4.12 |
-| power-down level error (<= 10 mV) | 0.0027 | 0.0026 | 0.0057 | 0.061 |
-| wake-up, en to gain within 1 dB, 0.9 GHz (<= 1 us) | 0.628 | 0.688 | 0.611 | 0.653 |
-| ready margin, ready minus settled (>= 0 us) | 0.405 | 0.421 | 0.672 | 0.230 |
-| bias start-up (<= 0.3 us) | 0.019 | 0.042 | 0.058 | 0.036 |
-| least phase margin of the feedback loops (>= 45 deg) | 64.4 | 53.8 | 64.6 | 61.8 |
-| bbgm gm2, project row (4.0-5.0 mS) | 4.49 | 4.10 | 4.05 | 4.94 |
-| DAC b2 common-mode residue, project row (<= 3.8 uA) | -0.36 | -0.21 | -0.31 | -0.94 |
+| row (limit) | tt | ss_cold | ss_hot | ff_hot | from |
+|---|---|---|---|---|---|
+| gain, 2.4 / 0.9 GHz (>= 15 dB) | 16.19 / 18.21 | 16.05 / 18.32 | 15.58 / 17.46 | 15.48 / 17.04 | whole circuit, core extracted |
+| reject, 2.4 / 0.9 GHz (>= 12 dB) | 16.95 / 17.71 | 19.55 / 20.33 | 18.89 / 19.49 | 13.64 / 14.40 | whole circuit, core extracted |
+| s11, 2.4 / 0.9 GHz (<= -8 dB) | -13.00 / -11.56 | -7.19 / -8.12 | -8.72 / -10.95 | -19.48 / -16.97 | whole circuit, core extracted |
+| nf, 2.4 / 0.9 GHz (<= 5.5 dB) | 3.79 / 4.73 | 4.35 / 5.07 | 4.66 / 5.36 | 3.95 / 4.56 | whole circuit, core extracted |
+| power, 2.4 GHz (<= 30 mW) | 22.31 |  |  |  | whole circuit, core extracted |
+| pdown_current (<= 5 uA) |  |  |  | 4.83 | whole circuit, core extracted |
+| pdown_levels (<= 10 mV) | 0.00243 | 0.00193 | 0.00572 | 0.0607 | whole circuit, core extracted |
+| wakeup, 0.9 GHz (<= 1 us) | 0.628 | 0.684 | 0.612 | 0.621 | whole circuit, core extracted |
+| ready_late, 0.9 GHz (>= 0 us) | 0.406 | 0.425 | 0.672 | 0.237 | whole circuit, core extracted |
+| image (stretch), 2.4 GHz, worst of 10 samples (>= 30 dB) | 26.41 |  |  |  | whole circuit, core extracted |
+| sndr (stretch), 2.4 / 0.9 GHz (>= 60 dB) | 53.62 / 53.88 | 47.88 / 47.47 | 52.21 / 52.67 | 54.62 / 54.52 | model (blocks measured at the corner) |
+| model_gain, 2.4 / 0.9 GHz (<= 1 dB) | 0.405 / 0.185 | 0.641 / 0.285 | 0.872 / 0.347 | 0.12 / 0.0096 | model (blocks measured at the corner) |
+| gain_typical, 2.4 / 0.9 GHz (>= 15 dB) | 16.19 / 18.21 |  |  |  | whole circuit, core extracted |
+| startup (<= 0.3 us) | 0.0192 | 0.0423 | 0.0577 | 0.0359 | schematic block |
+| stability (>= 45 deg) | 64.43 | 53.82 | 64.63 | 61.77 | whole circuit, core extracted |
+| seq_bench (<= 0) | 0 |  |  |  | RTL (Verilator) |
+| seq_reset (<= 0) | 0 |  |  |  | RTL (Icarus) |
+| flow_setup (>= 0 ns) | 18.22 |  |  |  | OpenROAD flow |
+| flow_hold (>= 0 ns) | 0.112 |  |  |  | OpenROAD flow |
+| flow_route (<= 0) | 0 |  |  |  | OpenROAD flow |
+| gm2_tracking (4.0-5.0 mS) | 4.49 | 4.10 | 4.05 | 4.94 | schematic block |
+| dac_cm_residue (<= 3.8 uA) | -0.361 | -0.211 | -0.31 | -0.939 | schematic block |
+| dac_inl_b2, worst of 10 samples (<= 0.0067 LSB) | 0.00547 |  |  |  | schematic block |
+| dac_inl_b1, worst of 10 samples (<= 0.035 LSB) | 0.0142 |  |  |  | schematic block |
+| dac_dnl, worst of 10 samples (<= 0.5 LSB) | 0.00914 |  |  |  | schematic block |
+| quantizer_offset, 2.4 GHz, worst of 10 samples (<= 14.3 mV) | 3.47 |  |  |  | whole circuit, core extracted |
 
-Gain and S11 are the weaker of I and Q. The one binding miss, S11 at ss_cold and 2.4 GHz, has four
-recorded attempts (doc/failures.md 30, 42): R_f at 300 ohm meets it but takes the ff_hot gain under
-15 dB. The noise figures at 0.9 GHz come from a frozen-switch model that the pending list marks as
-unverified there (its linear gain disagrees with the rx bench's). The drawn cells: lnta SIGNOFF
-PASS, lodrv SIGNOFF PASS, mixer SIGNOFF OPEN (its switch R_on, 27.08 ohm at ss_cold against eq. 29's
-19.5 ohm).
-
-Mismatch at tt (10 samples, every one settled: node M within 4.3 mV of V_CM): image rejection 28.75
-dB in sample 6 and 32.7-48.0 dB in the others (stretch row, >= 30 dB, missed); offset at the quantizer
-input 3.45 mV worst (project row, <= 14.3 mV); DAC INL 0.0055 LSB (b2) and 0.0142 LSB (b1) worst
-(<= 0.0067 and 0.035), DNL 0.0091 LSB (<= 0.5). The sequencer's testbench: 46 passed, 0 failed. The
-planted circuit fault (V_CM buffer's Miller capacitor) fails the stability row, as it must. The
-late-LO case of the second review (`make late-lo`, outside the sign-off run, on the same commit's
-cells, 22.5 CPU-minutes): gain settled 0.914 us after en, ready 0.219 us later (met).
+The one binding miss, S11 at ss_cold and 2.4 GHz, has four recorded attempts (doc/failures.md 30,
+42): R_f at 300 ohm meets it but takes the ff_hot gain under 15 dB. The noise figures come from a
+frozen-switch linear model that agrees with the transistor gain only at 2.4-2.5 GHz (pending:
+noise_model): they meet the row but are not verified. The stretch rows miss: image rejection 26.41
+dB in sample 6 and 29.89 dB in sample 4 (the other eight 33.5-49.0 dB), the model's SNDR 47.5-54.6
+dB.
+The power-down and power figures include the sequencer's routed netlist in the kit's standard-cell
+transistors. The drawn cells: lnta SIGNOFF PASS, lodrv SIGNOFF PASS, mixer SIGNOFF OPEN (its switch
+R_on, 27.08 ohm at ss_cold against eq. 29's 19.5 ohm). The three planted faults (the V_CM buffer's
+Miller capacitor, the sequencer's state register out of its reset, the DAC's b1 cells sized as b2's)
+are each caught. The late-LO case of the second review (`make late-lo`, outside the sign-off run, on
+commit b0e362d's cells, 22.5 CPU-minutes): gain settled 0.914 us after en, ready 0.219 us later (met).
 
 ## Tools this project needs
 
@@ -124,28 +139,40 @@ sequencer through the flow under `build/flow/`) and ends with signoff's verdict 
 ## CPU time of each bench (one ngspice thread)
 
 Each deck prints its own CPU time (`cpu_s`, user + system of its ngspice process, from
-`benches/lib/cpu.sh`). The sign-off run named under Results, on this 8-core machine with signoff
-running eight at a time; the table is the output of `python3 benches/cpu_table.py` on that run's
-folder (generated). The planted fault reruns the stability row (4 runs of under a minute); the drawn
-cells' configurations add about 3 CPU-minutes; `make late-lo` (outside the run) about 23 CPU-minutes.
+`benches/lib/cpu.sh`); the command benches print theirs (the model: its parameter deck, the model
+and its transistor run; the flow: the flow's build and both timing runs). The sign-off run named
+under Results, on this 8-core machine with signoff running eight at a time; the table is the output
+of `python3 benches/cpu_table.py build/signoff/hinrex` on that run's folder (generated), planted
+faults' reruns included. Not in it: the model fault's two `make model-check` runs (clean and
+patched copy, about half a CPU-minute each), the drawn cells' configurations (about 3 CPU-minutes)
+and the builds before the runs (extraction, the flow: about 2 CPU-minutes); `make late-lo` (outside
+the run) about 23 CPU-minutes.
 
 | bench | runs with a CPU figure | CPU minutes a run (least - most) | CPU minutes in all |
 |---|---|---|---|
-| dac | 4 | 3.4 - 3.8 | 15 |
-| dac_match | 10 | 0.1 - 0.1 | 1 |
-| gm2 | 4 | 0.2 - 0.3 | 1 |
-| image | 10 | 8.0 - 9.0 | 83 |
-| noise | 8 | 1.1 - 3.4 | 15 |
-| pdown | 4 | 1.5 - 1.6 | 6 |
-| power | 1 | 2.9 - 2.9 | 3 |
-| rx | 8 | 6.0 - 10.1 | 59 |
-| stability | 4 | 0.2 - 0.3 | 1 |
-| startup | 4 | 2.1 - 2.3 | 9 |
-| wakeup | 4 | 23.8 - 28.1 | 106 |
-| **all decks** | | | **298** |
+| dac | 4 | 1.1 - 1.2 | 4.6 |
+| dac_match | 10 | 0.0 - 0.1 | 0.6 |
+| flow | 1 | 1.3 - 1.3 | 1.3 |
+| gm2 | 4 | 0.2 - 0.2 | 0.8 |
+| image | 10 | 7.2 - 7.9 | 75.2 |
+| model | 8 | 5.9 - 10.9 | 60.4 |
+| noise | 8 | 1.3 - 3.7 | 17.0 |
+| pdown | 4 | 2.4 - 2.7 | 10.2 |
+| power | 1 | 7.0 - 7.0 | 7.0 |
+| rx | 8 | 5.6 - 10.4 | 56.9 |
+| seq | 1 | 0.0 - 0.0 | 0.0 |
+| seq_reset | 1 | 0.0 - 0.0 | 0.0 |
+| stability | 4 | 0.2 - 0.4 | 1.3 |
+| startup | 4 | 2.0 - 2.4 | 8.8 |
+| wakeup | 4 | 19.1 - 23.9 | 89.4 |
+| fault seq_state_reset_slip: seq_reset | 1 | 0.0 - 0.0 | 0.0 |
+| fault vcm_miller_cap_slip: stability | 4 | 0.2 - 0.2 | 0.8 |
+| **all runs** | | | **334** |
 
-A whole sign-off run costs about 300 CPU-minutes, still over the 200 planned (pending: sim_budget),
-after the extracted fingers' merge (30 % off each closed-loop run), KLU (11 %), the wake-up run's end
-0.4 us after ready and a 40 ns power window (doc/design.md, section 11): the four wake-up runs (24-28
-minutes each) and the ten image samples (8-9 each) are two thirds of it. The clean-clone `.ci/run`
-took 47 minutes of wall time on 8 cores; on 2 cores the sign-off run alone would take about 150.
+A whole sign-off run costs about 335 CPU-minutes, over the 200 planned (pending: sim_budget): the
+four wake-up runs, the ten image samples, and the eight rx runs with the model's own eight
+transistor runs are 85 % of it. Cuts taken: the extracted fingers merged (30 % off each closed-loop
+run), KLU (11 %), breakpoint-free bench clocks (17 %), the wake-up run's end 0.4 us after ready,
+the DAC bench's step limit; cuts measured and not taken are in doc/failures.md 47. The clean-clone
+`.ci/run` took 49 minutes of wall time on 8 cores; on 2 cores the sign-off run alone would take
+about 170.
