@@ -26,13 +26,16 @@ build/seq-tb/tb_seq: rtl/seq.sv rtl/tb_seq.sv
 seq-tb: build/seq-tb/tb_seq
 	build/seq-tb/tb_seq
 
+# A command bench's CPU figure from /usr/bin/time -f '%U %S' output (user + system seconds).
+CPU_FIGURE := awk 'NF == 2 {printf "cpu_s = %.2f\n", $$1 + $$2; f = 1} END {exit !f}'
+
 # signoff's command bench: the testbench's counts as figures.
 seq-figures: build/seq-tb/tb_seq
 	@out=$$(/usr/bin/time -f '%U %S' -o build/seq-tb/cpu.txt build/seq-tb/tb_seq) ; rc=$$? ; \
 	line=$$(grep -E '^seq: [0-9]+ passed, [0-9]+ failed$$' <<< "$$out") || { echo "$$out"; exit 1; } ; \
 	p=$$(sed -E 's/^seq: ([0-9]+) passed.*/\1/' <<< "$$line") ; f=$$(sed -E 's/.* ([0-9]+) failed$$/\1/' <<< "$$line") ; \
 	echo "passed = $$p" ; echo "failures = $$f" ; \
-	awk 'NF == 2 {printf "cpu_s = %.2f\n", $$1 + $$2; f = 1} END {exit !f}' build/seq-tb/cpu.txt || exit 1 ; \
+	$(CPU_FIGURE) build/seq-tb/cpu.txt || exit 1 ; \
 	[ $$rc -eq 0 ] || [ $$f -gt 0 ]
 
 # The sequencer's reset test (Icarus): every input X, reset with the clock running and stopped;
@@ -51,7 +54,7 @@ seq-reset-figures: build/seq-reset/tb_seq_reset.vvp
 	n=$$(sed -E 's/^seq_reset: ([0-9]+) checks.*/\1/' <<< "$$line") ; u=$$(sed -E 's/.* ([0-9]+) unknown$$/\1/' <<< "$$line") ; \
 	[ $$n -gt 0 ] || { echo "$$out"; exit 1; } ; \
 	echo "checks = $$n" ; echo "unknown_outputs = $$u" ; \
-	awk 'NF == 2 {printf "cpu_s = %.2f\n", $$1 + $$2; f = 1} END {exit !f}' build/seq-reset/cpu.txt
+	$(CPU_FIGURE) build/seq-reset/cpu.txt
 
 # The sequencer through the stock ORFS flow on sg13g2_stdcell (flow/flow.sh, one thread, about 1.5
 # CPU-minutes), into build/flow/; remade only when its inputs change.

@@ -31,25 +31,20 @@ module tb_seq_reset;
   // Checks: every output bit of both copies on a 1 ns grid while armed (0.7 ns off the stimulus).
   bit arm_s = 0, arm_r = 0;
   int checks = 0, unknown = 0;
+  task automatic check(string name, logic [4:0] out);
+    for (int i = 0; i < 5; i++) begin
+      checks++;
+      if (out[i] === 1'bx || out[i] === 1'bz) begin
+        unknown++;
+        if (unknown <= 20) $display("UNKNOWN %s out[%0d]=%b at %0t", name, i, out[i], $time);
+      end
+    end
+  endtask
   initial begin
     #0.7;
     forever begin
-      for (int i = 0; i < 5; i++) begin
-        if (arm_s) begin
-          checks++;
-          if (out_s[i] === 1'bx || out_s[i] === 1'bz) begin
-            unknown++;
-            if (unknown <= 20) $display("UNKNOWN u_stop out[%0d]=%b at %0t", i, out_s[i], $time);
-          end
-        end
-        if (arm_r) begin
-          checks++;
-          if (out_r[i] === 1'bx || out_r[i] === 1'bz) begin
-            unknown++;
-            if (unknown <= 20) $display("UNKNOWN u_run out[%0d]=%b at %0t", i, out_r[i], $time);
-          end
-        end
-      end
+      if (arm_s) check("u_stop", out_s);
+      if (arm_r) check("u_run", out_r);
       #1;
     end
   end

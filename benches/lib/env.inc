@@ -42,7 +42,7 @@ bloin loin 0 v = {lo0} + ({vdd} / 2 * (1 + tanh({lsk} * sin(2 * pi * {flo} * tim
 bloqn loqn 0 v = {lo0} + ({vdd} / 2 * (1 + tanh({lsk} * sin(2 * pi * {flo} * time - 3 * pi / 2))) - {lo0}) * {lorun} * max(0, min(1, (time - {tlos}) / 30e-12))
 
 * The two bench clocks below are breakpoint-free, as the LO is: a pulse source's corners are breakpoints,
-* and each cuts the next steps to a tenth (15 % less CPU a closed-loop run, doc/design.md, section 11).
+* and each cuts the next steps to a tenth (17 % less CPU on the rx run at tt, doc/design.md, section 11).
 * ---- 40 MHz reference clock, 0 to vdd (edges kept off the quantizer's edges): rising through vdd/2 at
 * 3.05 ns + k 25 ns, falling 12.5 ns later, 100 ps 10-90% edges: s = 2 atanh(0.8) / (2 pi 40 MHz 100 ps)
 bclk40 clk40 0 v = {vdd} / 2 * (1 + tanh(87.4 * sin(2 * pi * 40e6 * (time - 3.05e-9))))
