@@ -96,12 +96,15 @@ flow-power: $(FLOW_ODB) flow/power.tcl
 	done
 
 # The routed netlist on the kit's standard-cell SPICE views, for the block bench seq_gates
-# (benches/tb_seq_gates.sp): write_cdl, names made SPICE-safe, the used cells' subcircuits appended.
+# (benches/tb_seq_gates.sp) and the power-down and power benches: write_cdl, names made SPICE-safe,
+# each net's routing capacitance from the flow's SPEF added (flow/spef_caps.py), the used cells'
+# subcircuits appended.
 STDSPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-build/flow/seq_gates.spice: $(FLOW_ODB) flow/cdl.tcl
+build/flow/seq_gates.spice: $(FLOW_ODB) flow/cdl.tcl flow/spef_caps.py
 	HINREX_ODB=$(FLOW_ODB) HINREX_CDL=build/flow/seq.cdl openroad -no_init -threads 1 -exit flow/cdl.tcl \
 	  > build/flow/cdl.log 2>&1 || { tail build/flow/cdl.log; exit 1; }
 	sed -e 's/\\\[/_/g; s/\\\]/_/g; s/\$$/_/g' build/flow/seq.cdl > $@.tmp
+	python3 flow/spef_caps.py $(FLOW_RES)/6_final.spef $@.tmp seq
 	cells=$$(grep -o 'sg13g2_[a-z0-9_]*' $@.tmp | sort -u | tr '\n' ' ') ; \
 	awk -v want=" $$cells" 'tolower($$1) == ".subckt" {on = index(want, " " $$2 " ") > 0} \
 	  on {print} tolower($$1) == ".ends" {on = 0}' $(STDSPICE) >> $@.tmp

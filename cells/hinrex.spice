@@ -42,9 +42,22 @@ xc2in outin vss cap_cmim w=39.5u l=39.5u m=3
 xc2qp outqp vss cap_cmim w=39.5u l=39.5u m=3
 xc2qn outqn vss cap_cmim w=39.5u l=39.5u m=3
 
-* ---- CLK40 clock gate: latch (transparent while clk40 low) + NAND; in power-down only ckb toggles
-xck1 ckb clk40 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+* ---- CLK40 clock gate: latch (transparent while clk40 low) + NAND. In power-down no net charged from
+* VDD toggles: ckb's inverter has a header cut by en low, so ckb stays low (the NMOS pulls it down at
+* the first clk40 high), which is the latch's hold state (keeper on, input stage off) with xb held
+* high by both; en rising restores ckb = not clk40, glitch-free: ckb = 0 is the opaque phase.
+xen1 enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xen2 enb en vss vss sg13_lv_nmos w=0.15u l=0.13u
+xckh ckh enb vdd vdd sg13_lv_pmos w=0.6u l=0.13u        ; header: 2x the inverter's PMOS, off in power-down
+xck1 ckb clk40 ckh vdd sg13_lv_pmos w=0.3u l=0.13u
 xck2 ckb clk40 vss vss sg13_lv_nmos w=0.15u l=0.13u
+* estimated wire loads of the clock gate's nets that toggle (0.12 fF/um, as the routes above): CLK40
+* from the macro's pin to the gate, 100 um (the bench's clock charges it); ckb, the inverter to its
+* two gates in the latch, 20 um; clk_g, the gate to the sequencer's clock pin, 20 um (the
+* sequencer's own routing is in its netlist). In power-down only clk40 toggles.
+cw_clk40 clk40 vss 12f
+cw_ckb ckb vss 2.4f
+cw_clkg clk_g vss 2.4f
 * tristate input stage: xb = not en while clk40 is low
 xl1 l1 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xl2 xb clk40 l1 vdd sg13_lv_pmos w=0.3u l=0.13u

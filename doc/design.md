@@ -190,6 +190,20 @@ leaks 0.83 uA at ff_hot and 17 nA at tt; OpenSTA on the routed database (`make f
 of leakage: the slow-process Liberty leaks far less than the ff models at 85 C (doc/failures.md 44).
 The clock gate for CLK40 is in transistors in the top level and is simulated.
 
+**Capacitance in the power-down figure (RV15).** With CLK40 running in power-down, 1 fF that toggles
+from VDD costs 1.32 V x 40 MHz x 1 fF = 0.053 uA at ff_hot, so the row's margin is worth a few fF.
+Every net that toggles carries its wire now: the sequencer's routed netlist has each net's total
+capacitance from the flow's SPEF (wire and coupling taken to VSS, 276 fF over 108 nets,
+`flow/spef_caps.py` in `make build/flow/seq_gates.spice`; static in power-down behind the gate), and
+the top level estimates the clock gate's nets at 0.12 fF/um: CLK40 from the pin, 100 um, 12 fF
+(charged by the driving clock, not VDD), ckb 20 um, 2.4 fF, clk_g 20 um, 2.4 fF. ckb was the one net
+charged from VDD: with its wire the figure read 4.960 uA (doc/failures.md 61). Its inverter now has a
+header cut by en low, so ckb rests low, the latch's hold state, and only CLK40 toggles: 4.764 uA at
+ff_hot with the LO held high, 4.587 uA held low (`signoff sim signoff/hinrex.toml pdown --corner
+ff_hot`, 151 CPU-s; the sign-off run in the README has the row's figure). On wake, en rising enables
+ckb's inverter: with CLK40 high ckb stays low (the latch opaque, as it would be), with CLK40 low it
+rises and the latch opens, so no clock edge is cut short.
+
 ## 11. Simulation budget (R8)
 
 Measured CPU minutes of each run are in the README's table (the sign-off run named there). The

@@ -292,3 +292,13 @@ Each entry names the run that showed it. "Open" means not fixed yet; it is then 
     termination's conductance is negative at every LO (gt_s -1.47 mS at 1.8 GHz to -0.55 mS at 2.5
     GHz): the cause noted at 0.9 GHz (pending noise_0g9) is not confined to 0.9 GHz, and the 2.4 GHz
     figures rest on the same termination. Not mended: pending key noise_model.
+61. **The power-down margin rested on capacitance that nothing estimated** (RV15). The clock gate's
+    inverted clock ckb, the one net charged from VDD in power-down, had no wire load, and the
+    sequencer's routed netlist carried no routing capacitance. With both in (ckb 2.4 fF, CLK40 12 fF
+    and clk_g 2.4 fF of estimated wire in the top level; each of the sequencer's 108 nets with its
+    total from the flow's SPEF, 276 fF in all, `flow/spef_caps.py`), the current at ff_hot rose from
+    4.833 to 4.960 uA (`signoff sim signoff/hinrex.toml pdown --corner ff_hot`, LO held high; 0.127 uA,
+    the 2.4 fF at 1.32 V and 40 MHz): 0.8 % under the 5 uA row. Fix: ckb's inverter gets a header that
+    en low cuts (and an inverter for en), so ckb rests low in power-down, the latch's hold state; no
+    net charged from VDD toggles. 4.764 uA at ff_hot with every estimate in (same bench; LO held low
+    4.587 uA), 0.24 uA under the row.

@@ -94,7 +94,8 @@ OpenSTA give toggles to nets behind the flops (83 uW); the figures use a duty of
 
 `benches/tb_seq_gates.sp` (`signoff sim benches/blocks.toml seq_gates --corner C`; netlist from `make
 build/flow/seq_gates.spice`: write_cdl of the routed database, the kit's sg13g2_stdcell.spice
-subcircuits, no wire capacitance): power-down for 300 ns (en low, clock stopped, flags low), then en,
+subcircuits; the runs in the table below carried no wire capacitance, and since RV15 the netlist
+carries each net's routing capacitance from the flow's SPEF, `flow/spef_caps.py`): power-down for 300 ns (en low, clock stopped, flags low), then en,
 CLK40 and every flag high; READY 410 ns after en at every corner run. i_pd_na is the mean supply current
 over the last 100 ns of power-down, p_idle_uw the mean power over four CLK40 periods in READY.
 
@@ -109,4 +110,8 @@ that judges pdown_current, the kit's ff models give 0.83 uA: eight times the 0.1
 adds, which came from the slow-process library at 1.35 V, 125 C (a slow process leaks far less than
 ff at 85 C: about 3.7 nA/um of NMOS width, kit notes). With it the pdown figure at ff_hot (4.12 uA in
 the README's run) would read about 4.85 uA against 5 uA. The idle power without wires is half of
-OpenSTA's 46 uW with the routed wires; both are under 0.05 mW.
+OpenSTA's 46 uW with the routed wires; both are under 0.05 mW. With the SPEF's 276 fF on its 108
+nets (RV15) the netlist gives 23.38 uW idle and the same 16.95 nA of leakage at tt, READY at
+410.4 ns (`signoff sim benches/blocks.toml seq_gates --corner tt`, 87 CPU-s): the routed
+capacitance is on the clock and state nets, which are static in power-down behind the macro's
+clock gate.
