@@ -1,4 +1,10 @@
-Hinrex noise bench: DSB noise figure, frozen switches
+Hinrex noise bench, frozen equivalent: DSB noise figure (run by benches/noise.py)
+* Stage 1: the baseband side's node-M admittance at 5 MHz, for the switching run's linear stand-in.
+* Stage 2: the RF termination fitted to the switching run's measured mixer input admittance Y_mix, the
+* frozen equivalent's gain and S11 for the consistency check, and the two .noise runs.
+* benches/noise.py appends stage, ymix_re and ymix_im (S), and stage 1's RF-side figures zs_re, zs_im,
+* ys_p, ys_m, ysh_re, ysh_im for stage 2, as .param lines; they have no defaults here.
+* Method and translation: doc/blocks/noise.md.
 
 .param fbb = 5e6
 .param frf = {flo + fbb}
@@ -8,12 +14,25 @@ Hinrex noise bench: DSB noise figure, frozen switches
 .csparam fbb = {fbb}
 .csparam frf = {frf}
 .csparam delta = {delta}
+.csparam stage = {stage}
+.csparam ymr = {ymix_re}
+.csparam ymi = {ymix_im}
+.csparam p_zsr = {zs_re}
+.csparam p_zsi = {zs_im}
+.csparam p_ysp = {ys_p}
+.csparam p_ysm = {ys_m}
+.csparam p_yshr = {ysh_re}
+.csparam p_yshi = {ysh_im}
 * constants of the control section (.csparam vectors stay visible in every plot)
 .csparam kb = 1.380649e-23
 .csparam t0 = 290
 .csparam rs = 50
 .csparam gam = 0.20264236728467555
 .csparam wrf = {6.283185307179586 * frf}
+.csparam wbb = {6.283185307179586 * fbb}
+* termination conductances of the fit: g1 known, gbig stands for a short (1 kS against 0.1 S of switch)
+.csparam g1 = 0.01
+.csparam gbig = 1000
 
 vdd vdd 0 {vdd}
 * bench V_CM (AC ground of both copies): the V_CM block's own value, vdd/4
@@ -30,15 +49,19 @@ cpad_r rfin_r 0 200f
 xlnta_r rfin_r rf_r rf_r vbn_r vcm_r vdd 0 vdd 0 lnta
 * LO held: loip = vdd, loin = 0, loqp = 0, loqn = vdd -> gip high, the others low
 xlo_r vdd 0 0 vdd vdd gip_r gqp_r gin_r gqn_r lok_r vdd 0 lodrv
-* the mixer's switch cell alone (no C_M): the on switch's node-M side carries the translated termination
-xsw_r rf_r gip_r gqp_r gin_r gqn_r mt_r vcmb vcmb vcmb 0 0 mixsw
+* the mixer's switch cell alone (no C_M): the on switch's node-M side carries the termination Y_t,
+* fitted so that the frozen mixer's input admittance at rfm_r is the switching run's Y_mix
+vimix_r rf_r rfm_r 0
+xsw_r rfm_r gip_r gqp_r gin_r gqn_r mt_r vcmb vcmb vcmb 0 0 mixsw
 * wire loads as in cells/hinrex.spice
 cw_rf_r rf_r 0 15f
-* termination Z_t (noiseless): conductance gt_r, and ct_r (B > 0) or lt_r with a DC block (B < 0)
-gt_r mt_r vcmb mt_r vcmb 1e-3
-ct_r mt_r vcmb 1e-18
-lt_r mt_r lx_r 1e3
-cbl_r lx_r vcmb 1
+* termination Y_t (noiseless) behind an ideal DC block, so that no operating point sees it (a 1 kS
+* conductance at DC would pull the RF node's servo): conductance gt_r (negative allowed), and ct_r
+* (B > 0) or lt_r (B < 0); lt_r's 1 kH also gives tx_r its DC level
+cbt_r mt_r tx_r 1
+gt_r tx_r vcmb tx_r vcmb 0
+ct_r tx_r vcmb 1e-18
+lt_r tx_r vcmb 1e3
 * Z_s probe (ac only while Z_s is measured)
 iz_r vcmb mt_r dc 0 ac 0
 
@@ -62,7 +85,7 @@ xgmq mqp mqn outqp outqn vb_b 0 vdd 0 bbgm
 * DACs at code 4 (d0 d1 d2 = 0 0 1), wired as the top level wires them
 xdaci 0 0 vdd min mip outin outip vref_b vcm_b vdd vdd 0 dac3
 xdacq 0 0 vdd mqn mqp outqn outqp vref_b vcm_b vdd vdd 0 dac3
-* integrator 2 capacitors as in the top level (C_2 = 14 pF a side)
+* integrator 2 capacitors as in the top level (C_2 = 3 x 2.34 pF = 7.0 pF a side)
 xc2ip outip 0 cap_cmim w=39.5u l=39.5u m=3
 xc2in outin 0 cap_cmim w=39.5u l=39.5u m=3
 xc2qp outqp 0 cap_cmim w=39.5u l=39.5u m=3
@@ -104,6 +127,28 @@ gupqn mqn vcmb mqn vcmb 2m
 * differential-mode test current: +1 into M+, -1 from M- (Z_BB probe and noise input)
 iacp vcmb mip dc 0 ac 1
 iacn min vcmb dc 0 ac 1
+* the same on the Q pair (stage 1 only: the stand-in of each pair)
+iaqp vcmb mqp dc 0 ac 0
+iaqn mqn vcmb dc 0 ac 0
+
+* ================= passive copy (stage 1): the mixer's cells, switches off, with node M's wire loads ===
+* what the switching run keeps of node M in transistors; the BB copy's admittance less this one is the
+* stand-in (1 Gohm to V_CM only gives its floating nets a DC level: 1 nS)
+vrfp rfp vcmb 0
+xsw_p rfp 0 0 0 0 pip pqp pin pqn 0 0 mixsw
+xcm_p pip pqp pin pqn 0 cmarr
+cw_pip pip 0 20f
+cw_pqp pqp 0 20f
+cw_pin pin 0 20f
+cw_pqn pqn 0 20f
+rdc_pip pip vcmb 1g
+rdc_pqp pqp vcmb 1g
+rdc_pin pin vcmb 1g
+rdc_pqn pqn vcmb 1g
+iapp vcmb pip dc 0 ac 0
+iapn pin vcmb dc 0 ac 0
+iaqpp vcmb pqp dc 0 ac 0
+iaqpn pqn vcmb dc 0 ac 0
 
 .options method=gear reltol=1e-4
 
@@ -149,49 +194,69 @@ alter icmqn dc = $&c1q
 alter icoqn dc = $&c2q
 alter icoqp dc = $&c2q
 *
-* ---- 2. Z_s = R_sw + Z_RF at the on switch's node-M side: termination open, EMF shorted
-alter gt_r gain = 0
-alter ct_r = 1e-18
-alter lt_r = 1e3
-alter vemf_r acmag = 0
-alter iz_r acmag = 1
-let fa = frf
-ac lin 1 $&fa $&fa
-let a = real(v(mt_r))
-set zsr = "$&a"
-let a = imag(v(mt_r))
-set zsi = "$&a"
-let a = real(1 / v(mt_r))
-set ysp = "$&a"
-let fa = flo - fbb
-ac lin 1 $&fa $&fa
-let a = real(1 / v(mt_r))
-set ysm = "$&a"
-* Z_sh from eq. 26: conjugate terms at i = 3, 7, 11, 15, direct ones at 5, 9, 13
-set yshr = 0
-set yshi = 0
-foreach n 3 7 11 15
-  let fa = $n * flo
-  ac lin 1 $&fa $&fa
-  let y = 1 / ($n * $n * conj(v(mt_r)))
-  let a = $yshr + real(y)
-  let b = $yshi + imag(y)
-  set yshr = "$&a"
-  set yshi = "$&b"
-end
-foreach n 5 9 13
-  let fa = $n * flo
-  ac lin 1 $&fa $&fa
-  let y = 1 / ($n * $n * v(mt_r))
-  let a = $yshr + real(y)
-  let b = $yshi + imag(y)
-  set yshr = "$&a"
-  set yshi = "$&b"
-end
-alter iz_r acmag = 0
-alter vemf_r acmag = 1
 *
-* ---- 3. BB side: RF side seen from node M, G_up = gamma Re(Y_s(flo) + Y_sh); operating point
+* ---- 2. Z_s = R_sw + Z_RF at the on switch's node-M side: termination open, EMF shorted
+* (stage 1; stage 2 takes them from stage 1's figures: the same circuit, the same corner)
+if stage < 1.5
+  alter gt_r gain = 0
+  alter ct_r = 1e-18
+  alter lt_r = 1e3
+  alter vemf_r acmag = 0
+  alter iz_r acmag = 1
+  let fa = frf
+  ac lin 1 $&fa $&fa
+  let a = real(v(mt_r))
+  set zsr = "$&a"
+  let a = imag(v(mt_r))
+  set zsi = "$&a"
+  let a = real(1 / v(mt_r))
+  set ysp = "$&a"
+  let fa = flo - fbb
+  ac lin 1 $&fa $&fa
+  let a = real(1 / v(mt_r))
+  set ysm = "$&a"
+  * harmonic shunt Y_sh = sum 1/(i^2 Z_s(i flo)): conjugate terms at i = 3, 7, 11, 15, direct at 5, 9, 13
+  set yshr = 0
+  set yshi = 0
+  foreach n 3 7 11 15
+    let fa = $n * flo
+    ac lin 1 $&fa $&fa
+    let y = 1 / ($n * $n * conj(v(mt_r)))
+    let a = $yshr + real(y)
+    let b = $yshi + imag(y)
+    set yshr = "$&a"
+    set yshi = "$&b"
+  end
+  foreach n 5 9 13
+    let fa = $n * flo
+    ac lin 1 $&fa $&fa
+    let y = 1 / ($n * $n * v(mt_r))
+    let a = $yshr + real(y)
+    let b = $yshi + imag(y)
+    set yshr = "$&a"
+    set yshi = "$&b"
+  end
+  alter iz_r acmag = 0
+  alter vemf_r acmag = 1
+else
+  let a = p_zsr
+  set zsr = "$&a"
+  let a = p_zsi
+  set zsi = "$&a"
+  let a = p_ysp
+  set ysp = "$&a"
+  let a = p_ysm
+  set ysm = "$&a"
+  let a = p_yshr
+  set yshr = "$&a"
+  let a = p_yshi
+  set yshi = "$&a"
+end
+alter gt_r gain = 0
+*
+* ---- 3. BB copy: node M loaded by the whole RF side as a baseband noise current sees it,
+* G_up = gamma Re(Y_s(flo +- 5 MHz) + Y_sh) to V_CM on each net (it also holds node M's common mode at
+* DC); operating point and its errors
 let a = gam * (($ysp + $ysm) / 2 + $yshr)
 set gup = "$&a"
 alter gupip gain = $gup
@@ -222,20 +287,88 @@ let a = 1000 * vcmv
 set opv5 = "$&a"
 let a = 1000 * (v(mt_r) - v(vcmb))
 set opv6 = "$&a"
-* Z_BB: differential-mode half circuit at 5 MHz, loop closed; the RF side's G_up removed
+* Y_BB: node M's differential half-circuit admittance at 5 MHz, loop closed, with G_up taken out again
+* (a shunt at the driven node): what node M presents with no RF side at all
+if stage < 1.5
+  alter iaqp acmag = 1
+  alter iaqn acmag = 1
+  alter iapp acmag = 1
+  alter iapn acmag = 1
+  alter iaqpp acmag = 1
+  alter iaqpn acmag = 1
+end
 let fa = fbb
 ac lin 1 $&fa $&fa
-let zl = (v(mip) - v(min)) / 2
-let zbb = 1 / (1 / zl - $gup)
-let a = real(zbb)
-let b = imag(zbb)
-set zbbr = "$&a"
-set zbbi = "$&b"
+let ybb = 2 / (v(mip) - v(min)) - $gup
+let a = real(ybb)
+let b = imag(ybb)
+set ybbr = "$&a"
+set ybbi = "$&b"
+if stage < 1.5
+* ---- stage 1: the stand-in Y_x = Y_BB - Y_pass on each pair (Y_pass: the cells the switching run keeps)
+  let ybq = 2 / (v(mqp) - v(mqn)) - $gup
+  let ypi = 2 / (v(pip) - v(pin))
+  let ypq = 2 / (v(pqp) - v(pqn))
+  let yx_g_i = real(ybb - ypi)
+  let yx_b_i = imag(ybb - ypi)
+  let yx_g_q = real(ybq - ypq)
+  let yx_b_q = imag(ybq - ypq)
+  let ypass_c_pf = 1e12 * imag(ypi) / wbb
+  echo "yx_g_i = $&yx_g_i"
+  echo "yx_b_i = $&yx_b_i"
+  echo "yx_g_q = $&yx_g_q"
+  echo "yx_b_q = $&yx_b_q"
+  echo "ypass_c_pf = $&ypass_c_pf"
+  echo "ybb_re_s = $ybbr"
+  echo "ybb_im_s = $ybbi"
+  echo "g_up_s = $gup"
+  echo "vm_op_err_mv = $opv1"
+  echo "zs_re = $zsr"
+  echo "zs_im = $zsi"
+  echo "ys_p = $ysp"
+  echo "ys_m = $ysm"
+  echo "ysh_re = $yshr"
+  echo "ysh_im = $yshi"
+* (its CPU time: benches/noise.py measures each ngspice run)
+  quit
+end
 *
-* ---- 4. RF termination: Y_t = 1/(gamma Z_BB) + Y_sh at f_rf
-let yt = 1 / (gam * ($zbbr + j($zbbi))) + $yshr + j($yshi)
+* ---- 4. RF termination fitted to the switching run: the frozen mixer's input admittance at rfm_r is a
+* bilinear map of Y_t, Y_in = (Y_0 + b Y_t) / (1 + d Y_t); three AC runs (Y_t = 0, g1, gbig) give it,
+* then Y_t for Y_in = Y_mix. Y_in = I_mix / V(rfm_r) does not depend on the source.
+let fa = frf
+ac lin 1 $&fa $&fa
+let y = i(vimix_r) / v(rfm_r)
+let a = real(y)
+let b = imag(y)
+set y0r = "$&a"
+set y0i = "$&b"
+alter gt_r gain = $&g1
+let fa = frf
+ac lin 1 $&fa $&fa
+let y = i(vimix_r) / v(rfm_r)
+let a = real(y)
+let b = imag(y)
+set y1r = "$&a"
+set y1i = "$&b"
+alter gt_r gain = $&gbig
+let fa = frf
+ac lin 1 $&fa $&fa
+let y = i(vimix_r) / v(rfm_r)
+let a = real(y)
+let b = imag(y)
+set ybr = "$&a"
+set ybi = "$&b"
+let y0 = $y0r + j($y0i)
+let y1 = $y1r + j($y1i)
+let yinf = $ybr + j($ybi)
+let ym = ymr + j(ymi)
+let dd = (y0 - y1) / (g1 * (y1 - yinf))
+let yt = (y0 - ym) / (dd * (ym - yinf))
 let gt = real(yt)
 let bt = imag(yt)
+set gtv = "$&gt"
+set btv = "$&bt"
 alter gt_r gain = $&gt
 if bt > 0
   let ct = bt / wrf
@@ -244,19 +377,46 @@ else
   let lt = -1 / (wrf * bt)
   alter lt_r = $&lt
 end
-set gtv = "$&gt"
-set btv = "$&bt"
+* the termination's theory for comparison (printed only): Y_t = (Y_BB + gamma Y_sh) / gamma
+let a = ($ybbr + gam * $yshr) / gam
+set ytgth = "$&a"
+let a = ($ybbi + gam * $yshi) / gam
+set ytbth = "$&a"
+*
+* ---- frozen figures at f_rf: its Y_in (against Y_mix), I_mix / E, S11, and the frozen conversion gain
+* G = (pi / sqrt 2) |V_t / E| (the 25 % window's voltage translation: V(M+) - V(M-) at 5 MHz is pi/sqrt 2
+* times the on switch's node-M side at flo + 5 MHz). Printed beside it, not checked: the baseband
+* copy's own prediction |I_t| |Z_dd| / (pi sqrt 2), I_t = Y_t V_t the on switch's channel current (only
+* it translates: about a third to two thirds of I_mix is the switch cell's capacitive current at rfm),
+* Z_dd = 2 / (Y_BB + gamma Y_sh) node M's differential impedance with the harmonic shunt
 let fa = frf
 ac lin 1 $&fa $&fa
+let y = i(vimix_r) / v(rfm_r)
+let a = real(y)
+set yinr = "$&a"
+let a = imag(y)
+set yini = "$&a"
+let a = mag(i(vimix_r))
+set imixv = "$&a"
 let a = mag(v(mt_r))
 set vtv = "$&a"
 let zin = v(rfin_r) / (v(s_r) - v(rfin_r)) * rs
 let a = 20 * log10(mag((zin - rs) / (zin + rs)))
 set s11v = "$&a"
-let a = mag(v(rf_r) / v(mt_r))
+let a = mag(v(rfm_r) / v(mt_r))
 set vrf_vt = "$&a"
+let zdd = 2 / ($ybbr + j($ybbi) + gam * ($yshr + j($yshi)))
+let gbbm = mag(v(mt_r) * ($gtv + j($btv))) * mag(zdd) / (pi * sqrt(2))
+let a = 20 * log10(gbbm)
+set gbbmv = "$&a"
+let a = mag(zdd)
+set zddv = "$&a"
+let a = (pi / sqrt(2)) * $vtv
+set gfrv = "$&a"
 *
-* ---- 5. RF noise at f_rf, output V_t (termination node against the AC ground vcmb)
+* ---- 5. RF noise at f_rf, output V_t (termination node against the AC ground vcmb): every RF-side
+* contributor reaches node M only through the on switch's current, so the ratio at V_t is the ratio at
+* node M
 let fa = frf
 noise v(mt_r) vemf_r lin 1 $&fa $&fa 1
 let nref = 4 * kb * t0 * rs * $vtv^2
@@ -279,10 +439,11 @@ set pv6 = "$&a"
 let a = $frfv - 1 - $pv6
 set pv7 = "$&a"
 *
-* ---- 6. BB noise at 5 MHz, output V(M+) - V(M-)
+* ---- 6. BB noise at 5 MHz, output V(M+) - V(M-), node M loaded by G_up; the source's share through the
+* frozen gain from both sidebands
 let fa = fbb
 noise v(mip, min) iacp lin 1 $&fa $&fa 1
-let g2 = (pi^2 / 2) * $vtv^2
+let g2 = $gfrv^2
 let nrefb = 2 * 4 * kb * t0 * rs * g2
 let f_bb_added = onoise_spectrum^2 / nrefb
 * BB contributors: DAC I (unit cells, its bias devices), bbgm I, V_CM sense resistors, bias
@@ -328,17 +489,29 @@ let pb_vcm_sense = q_vcm / nrefb
 let pb_bias = q_bias / nrefb
 let pb_rest = f_bb_added - pb_dac_cells - pb_dac_bias - pb_bbgm - pb_vcm_sense - pb_bias
 *
-* ---- 7. figures
+*
+* ---- 7. figures: benches/noise.py prints nf_db from nf_frozen_db only when the check passes
 let f_rf = $frfv
 let f_total = f_rf + f_bb_added
-let nf_db = 10 * log10(f_total) + 10 * log10(pi^2 / 8)
-let gain_lin_db = 10 * log10(g2)
-echo "nf_db = $&nf_db"
+let nf_frozen_db = 10 * log10(f_total) + 10 * log10(pi^2 / 8)
+let gain_frozen_db = 20 * log10($gfrv)
+let imix_fr_db = 20 * log10($imixv)
+let zdd_ohm = $zddv
+echo "nf_frozen_db = $&nf_frozen_db"
 echo "f_rf = $&f_rf"
 echo "f_bb_added = $&f_bb_added"
 echo "f_total = $&f_total"
-echo "gain_lin_db = $&gain_lin_db"
+echo "gain_frozen_db = $&gain_frozen_db"
 echo "s11_frozen_db = $s11v"
+echo "imix_fr_db = $&imix_fr_db"
+echo "zdd_ohm = $&zdd_ohm"
+echo "gain_bb_model_db = $gbbmv"
+echo "yin_fr_re_s = $yinr"
+echo "yin_fr_im_s = $yini"
+echo "yt_g_s = $gtv"
+echo "yt_b_s = $btv"
+echo "yt_theory_g_s = $ytgth"
+echo "yt_theory_b_s = $ytbth"
 echo "vm_op_err_mv = $opv1"
 echo "vm_dm_err_mv = $opv2"
 echo "vout_dm_mv = $opv3"
@@ -361,13 +534,11 @@ echo "zs_im_ohm = $zsi"
 echo "ysh_re_s = $yshr"
 echo "ysh_im_s = $yshi"
 echo "g_up_s = $gup"
-echo "zbb_re_ohm = $zbbr"
-echo "zbb_im_ohm = $zbbi"
-echo "gt_s = $gtv"
-echo "bt_s = $btv"
+echo "ybb_re_s = $ybbr"
+echo "ybb_im_s = $ybbi"
 echo "vrf_over_vt = $vrf_vt"
 echo "iu_b1_ua = $iu1"
 echo "iu_b2_ua = $iu2"
-shell sh $ROOT/benches/lib/cpu.sh
+* (its CPU time: benches/noise.py measures each ngspice run)
 .endc
 .end

@@ -1,0 +1,162 @@
+"""Hinrex noise bench (noise.nf_db): the frozen equivalent checked against the running mixer.
+
+Three ngspice runs at the corner and LO that signoff sets (doc/blocks/noise.md):
+1. benches/noise.sp, stage 1: node M's baseband admittance at 5 MHz (loop closed, BB copy);
+2. benches/noise_sw.sp: the switching run (RF side in transistors, node M with that admittance as its
+   stand-in): gain, the mixer's input admittance Y_mix and S11, measured;
+3. benches/noise.sp, stage 2: the frozen RF termination fitted to Y_mix, the frozen gain and S11
+   (predicted through the translation), and the .noise runs.
+nf_db is printed only when the frozen gain is within 0.5 dB and the frozen S11 within 1 dB of the
+switching run's, and the switching run is settled; otherwise the check's figures alone, so that the
+row fails.
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.getcwd()
+FIG = re.compile(r'^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$')
+GAIN_TOL_DB = 0.5           # the check's limits (review RV11)
+S11_TOL_DB = 1.0
+FBB = 5e6                   # baseband tone (the specification's flo + 5 MHz)
+# stage 1's RF-side figures that stage 2 takes over (Z_s at f_rf, Re Y_s at flo +- 5 MHz, Y_sh)
+RF_SIDE = ('zs_re', 'zs_im', 'ys_p', 'ys_m', 'ysh_re', 'ysh_im')
+
+
+def figures(text):
+    """the 'name = number' lines of an ngspice log"""
+    out = {}
+    for line in text.splitlines():
+        m = FIG.match(line)
+        if m:
+            out[m.group(1)] = float(m.group(2))
+    return out
+
+
+def stand_in(stage1):
+    """the switching run's node-M stand-in, half circuit: conductance and capacitance at 5 MHz"""
+    w = 2 * math.pi * FBB
+    return {'gx_i': stage1['yx_g_i'], 'cx_i': stage1['yx_b_i'] / w,
+            'gx_q': stage1['yx_g_q'], 'cx_q': stage1['yx_b_q'] / w}
+
+
+def verdict(sw, fr):
+    """the consistency check: (lines to print, passed). Gain: the I pair (the BB copy's output)."""
+    need_sw = ('gain_sw_i_db', 'gain_sw_q_db', 's11_sw_db', 'settled')
+    need_fr = ('gain_frozen_db', 's11_frozen_db', 'nf_frozen_db')
+    missing = [k for k in need_sw if k not in sw] + [k for k in need_fr if k not in fr]
+    if missing:
+        return [f"noise: no figure for {' '.join(missing)}"], False
+    dg = fr['gain_frozen_db'] - sw['gain_sw_i_db']
+    ds = fr['s11_frozen_db'] - sw['s11_sw_db']
+    vals = [dg, ds, fr['nf_frozen_db']]
+    finite = all(math.isfinite(v) for v in vals)
+    settled = sw['settled'] > 0.5
+    ok = finite and settled and abs(dg) <= GAIN_TOL_DB and abs(ds) <= S11_TOL_DB
+    lines = [f"gain_sw_db = {sw['gain_sw_i_db']:.4f}",
+             f"gain_sw_q_db = {sw['gain_sw_q_db']:.4f}",
+             f"gain_frozen_db = {fr['gain_frozen_db']:.4f}",
+             f"gain_diff_db = {dg:.4f}",
+             f"s11_sw_db = {sw['s11_sw_db']:.4f}",
+             f"s11_frozen_db = {fr['s11_frozen_db']:.4f}",
+             f"s11_diff_db = {ds:.4f}",
+             f"check_passed = {1 if ok else 0}"]
+    if ok:
+        lines.append(f"nf_db = {fr['nf_frozen_db']:.4f}")
+    else:
+        why = []
+        if not settled:
+            why.append("switching run not settled")
+        if not finite:
+            why.append("a figure is not a number")
+        if finite and abs(dg) > GAIN_TOL_DB:
+            why.append(f"gain differs by {dg:+.2f} dB (limit {GAIN_TOL_DB})")
+        if finite and abs(ds) > S11_TOL_DB:
+            why.append(f"S11 differs by {ds:+.2f} dB (limit {S11_TOL_DB})")
+        lines.append("noise: nf_db withheld, the frozen equivalent fails its check: " + "; ".join(why))
+    return lines, ok
+
+
+def spiceinit(folder):
+    pdk = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'), 'ihp-sg13g2', 'libs.tech', 'ngspice')
+    lines = ['set num_threads=1', 'set ng_nomodcheck', 'set norefvalue', 'set numdgt=10']
+    lines += [f"osdi {pdk}/osdi/{m}.osdi" for m in ('mosvar', 'psp103', 'psp103_nqs', 'r3_cmc')]
+    lines += [f"setcs sourcepath = ( $sourcepath '{ROOT}' '{ROOT}/cells' )"]
+    with open(os.path.join(folder, '.spiceinit'), 'w') as f:
+        f.write('\n'.join(lines) + '\n')
+
+
+def write_deck(path, title, header, netlist, body, params):
+    """title, the corner's header, the cells, the deck's body ($ROOT set), then its .param lines"""
+    with open(header) as f:
+        head = f.read()
+    text = body.split('\n', 1)[1].replace('$ROOT', ROOT)
+    text = re.sub(r'^\.end\s*$', '', text.rstrip(), flags=re.M | re.I)
+    pl = ''.join(f".param {k} = {v:.10g}\n" for k, v in params.items())
+    with open(path, 'w') as f:
+        f.write(f"* {title}\n{head}\n.include {netlist}\n{text}\n{pl}.end\n")
+
+
+def run(folder, name):
+    """run a deck; its figures (with its CPU time, user + system, as cpu_s), or exit non-zero"""
+    t0 = os.times()
+    r = subprocess.run(['ngspice', '-b', name], cwd=folder, capture_output=True, text=True)
+    t1 = os.times()
+    log = r.stdout + r.stderr
+    with open(os.path.join(folder, name + '.log'), 'w') as f:
+        f.write(log)
+    if r.returncode != 0 or re.search(r'^\s*Error', log, re.M):
+        sys.exit(f"noise: {name} failed (see {folder}/{name}.log)")
+    f = figures(r.stdout)
+    f['cpu_s'] = (t1.children_user - t0.children_user) + (t1.children_system - t0.children_system)
+    return f
+
+
+def main():
+    folder = os.environ['SIGNOFF_DIR']
+    header, netlist = os.environ['SIGNOFF_HEADER'], os.environ['SIGNOFF_NETLIST']
+    spiceinit(folder)
+    body = {n: open(os.path.join(ROOT, 'benches', n)).read() for n in ('noise.sp', 'noise_sw.sp')}
+    cpu = 0.0
+
+    write_deck(os.path.join(folder, 'bb.sp'), 'noise bench, stage 1', header, netlist, body['noise.sp'],
+               dict(stage=1, ymix_re=0, ymix_im=0, **{k: 0 for k in RF_SIDE}))
+    s1 = run(folder, 'bb.sp')
+    cpu += s1.get('cpu_s', float('nan'))
+    missing = [k for k in RF_SIDE + ('yx_g_i', 'yx_b_i', 'yx_g_q', 'yx_b_q') if k not in s1]
+    if missing:
+        sys.exit(f"noise: stage 1 gave no {' '.join(missing)}")
+    si = stand_in(s1)
+    for k, v in si.items():
+        print(f"{k} = {v:.6g}")
+
+    write_deck(os.path.join(folder, 'sw.sp'), 'noise bench, switching run', header, netlist,
+               body['noise_sw.sp'], si)
+    sw = run(folder, 'sw.sp')
+    cpu += sw.get('cpu_s', float('nan'))
+    for k in ('ymix_re', 'ymix_im', 'imix_sw_db', 'cm_m_err_mv', 'cm_m_drift_mv', 'settled'):
+        if k in sw:
+            print(f"{k} = {sw[k]:.6g}")
+    if 'ymix_re' not in sw or 'ymix_im' not in sw:
+        sys.exit("noise: the switching run gave no Y_mix")
+
+    write_deck(os.path.join(folder, 'fr.sp'), 'noise bench, stage 2', header, netlist, body['noise.sp'],
+               dict(stage=2, ymix_re=sw['ymix_re'], ymix_im=sw['ymix_im'], **{k: s1[k] for k in RF_SIDE}))
+    fr = run(folder, 'fr.sp')
+    cpu += fr.get('cpu_s', float('nan'))
+    # the frozen run's own figures (its NF only through the check, below)
+    for k, v in fr.items():
+        if k not in ('nf_frozen_db', 'gain_frozen_db', 's11_frozen_db', 'cpu_s'):
+            print(f"{k} = {v:.6g}")
+    lines, _ = verdict(sw, fr)
+    print('\n'.join(lines))
+    print(f"cpu_bb_s = {s1.get('cpu_s', float('nan')):.1f}")
+    print(f"cpu_sw_s = {sw.get('cpu_s', float('nan')):.1f}")
+    print(f"cpu_fr_s = {fr.get('cpu_s', float('nan')):.1f}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == '__main__':
+    main()
