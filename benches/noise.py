@@ -122,7 +122,7 @@ def main():
     cpu = 0.0
 
     write_deck(os.path.join(folder, 'bb.sp'), 'noise bench, stage 1', header, netlist, body['noise.sp'],
-               dict(stage=1, ymix_re=0, ymix_im=0, **{k: 0 for k in RF_SIDE}))
+               dict(stage=1, ymix_re=0, ymix_im=0, zn_re=0, zn_im=0, **{k: 0 for k in RF_SIDE}))
     s1 = run(folder, 'bb.sp')
     cpu += s1.get('cpu_s', float('nan'))
     missing = [k for k in RF_SIDE + ('yx_g_i', 'yx_b_i', 'yx_g_q', 'yx_b_q') if k not in s1]
@@ -136,14 +136,16 @@ def main():
                body['noise_sw.sp'], si)
     sw = run(folder, 'sw.sp')
     cpu += sw.get('cpu_s', float('nan'))
-    for k in ('ymix_re', 'ymix_im', 'imix_sw_db', 'cm_m_err_mv', 'cm_m_drift_mv', 'settled'):
+    for k in ('ymix_re', 'ymix_im', 'imix_sw_db', 'zn_re', 'zn_im', 'cm_m_err_mv', 'cm_m_drift_mv', 'settled'):
         if k in sw:
             print(f"{k} = {sw[k]:.6g}")
-    if 'ymix_re' not in sw or 'ymix_im' not in sw:
-        sys.exit("noise: the switching run gave no Y_mix")
+    missing = [k for k in ('ymix_re', 'ymix_im', 'zn_re', 'zn_im') if k not in sw]
+    if missing:
+        sys.exit(f"noise: the switching run gave no {' '.join(missing)}")
 
     write_deck(os.path.join(folder, 'fr.sp'), 'noise bench, stage 2', header, netlist, body['noise.sp'],
-               dict(stage=2, ymix_re=sw['ymix_re'], ymix_im=sw['ymix_im'], **{k: s1[k] for k in RF_SIDE}))
+               dict(stage=2, ymix_re=sw['ymix_re'], ymix_im=sw['ymix_im'], zn_re=sw['zn_re'], zn_im=sw['zn_im'],
+                    **{k: s1[k] for k in RF_SIDE}))
     fr = run(folder, 'fr.sp')
     cpu += fr.get('cpu_s', float('nan'))
     # the frozen run's own figures (its NF only through the check, below)

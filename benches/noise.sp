@@ -2,8 +2,9 @@ Hinrex noise bench, frozen equivalent: DSB noise figure (run by benches/noise.py
 * Stage 1: the baseband side's node-M admittance at 5 MHz, for the switching run's linear stand-in.
 * Stage 2: the RF termination fitted to the switching run's measured mixer input admittance Y_mix, the
 * frozen equivalent's gain and S11 for the consistency check, and the two .noise runs.
-* benches/noise.py appends stage, ymix_re and ymix_im (S), and stage 1's RF-side figures zs_re, zs_im,
-* ys_p, ys_m, ysh_re, ysh_im for stage 2, as .param lines; they have no defaults here.
+* benches/noise.py appends stage, ymix_re and ymix_im (S), zn_re and zn_im (ohm: node M's half-circuit
+* impedance at 10 MHz in the switching run), and stage 1's RF-side figures zs_re, zs_im, ys_p, ys_m,
+* ysh_re, ysh_im for stage 2, as .param lines; they have no defaults here.
 * Method and translation: doc/blocks/noise.md.
 
 .param fbb = 5e6
@@ -23,6 +24,9 @@ Hinrex noise bench, frozen equivalent: DSB noise figure (run by benches/noise.py
 .csparam p_ysm = {ys_m}
 .csparam p_yshr = {ysh_re}
 .csparam p_yshi = {ysh_im}
+.csparam znr = {zn_re}
+.csparam zni = {zn_im}
+.csparam ftest = 10e6
 * constants of the control section (.csparam vectors stay visible in every plot)
 .csparam kb = 1.380649e-23
 .csparam t0 = 290
@@ -124,6 +128,24 @@ gupip mip vcmb mip vcmb 2m
 gupin min vcmb min vcmb 2m
 gupqp mqp vcmb mqp vcmb 2m
 gupqn mqn vcmb mqn vcmb 2m
+* the RF side's load on node M as measured (stage 2): a noiseless admittance a net, AC only (behind an
+* ideal DC block, so that the operating point keeps G_up): gc (either sign) and cc (either sign)
+cdc_ip mip xip 1
+gcip xip vcmb xip vcmb 0
+ccip xip vcmb 1e-18
+lcip xip vcmb 1e3
+cdc_in min xin 1
+gcin xin vcmb xin vcmb 0
+ccin xin vcmb 1e-18
+lcin xin vcmb 1e3
+cdc_qp mqp xqp 1
+gcqp xqp vcmb xqp vcmb 0
+ccqp xqp vcmb 1e-18
+lcqp xqp vcmb 1e3
+cdc_qn mqn xqn 1
+gcqn xqn vcmb xqn vcmb 0
+ccqn xqn vcmb 1e-18
+lcqn xqn vcmb 1e3
 * differential-mode test current: +1 into M+, -1 from M- (Z_BB probe and noise input)
 iacp vcmb mip dc 0 ac 1
 iacn min vcmb dc 0 ac 1
@@ -203,39 +225,31 @@ if stage < 1.5
   alter lt_r = 1e3
   alter vemf_r acmag = 0
   alter iz_r acmag = 1
-  let fa = frf
-  ac lin 1 $&fa $&fa
-  let a = real(v(mt_r))
-  set zsr = "$&a"
-  let a = imag(v(mt_r))
-  set zsi = "$&a"
-  let a = real(1 / v(mt_r))
-  set ysp = "$&a"
+* flo - 5 MHz, flo, flo + 5 MHz in one AC run
   let fa = flo - fbb
-  ac lin 1 $&fa $&fa
-  let a = real(1 / v(mt_r))
+  let fb = frf
+  ac lin 3 $&fa $&fb
+  let zz = v(mt_r)
+  let a = real(zz[2])
+  set zsr = "$&a"
+  let a = imag(zz[2])
+  set zsi = "$&a"
+  let a = real(1 / zz[2])
+  set ysp = "$&a"
+  let a = real(1 / zz[0])
   set ysm = "$&a"
-  * harmonic shunt Y_sh = sum 1/(i^2 Z_s(i flo)): conjugate terms at i = 3, 7, 11, 15, direct at 5, 9, 13
-  set yshr = 0
-  set yshi = 0
-  foreach n 3 7 11 15
-    let fa = $n * flo
-    ac lin 1 $&fa $&fa
-    let y = 1 / ($n * $n * conj(v(mt_r)))
-    let a = $yshr + real(y)
-    let b = $yshi + imag(y)
-    set yshr = "$&a"
-    set yshi = "$&b"
-  end
-  foreach n 5 9 13
-    let fa = $n * flo
-    ac lin 1 $&fa $&fa
-    let y = 1 / ($n * $n * v(mt_r))
-    let a = $yshr + real(y)
-    let b = $yshi + imag(y)
-    set yshr = "$&a"
-    set yshi = "$&b"
-  end
+* harmonic shunt Y_sh = sum 1/(i^2 Z_s(i flo)), i = 3, 5, ... 15 in one AC run (a linear grid of
+* step 2 flo): conjugate terms at i = 3, 7, 11, 15, direct at 5, 9, 13
+  let fa = 3 * flo
+  let fb = 15 * flo
+  ac lin 7 $&fa $&fb
+  let zh = v(mt_r)
+  let yc = 1 / conj(zh)
+  let ysh = yc[0] / 9 + 1 / (25 * zh[1]) + yc[2] / 49 + 1 / (81 * zh[3]) + yc[4] / 121 + 1 / (169 * zh[5]) + yc[6] / 225
+  let a = real(ysh)
+  let b = imag(ysh)
+  set yshr = "$&a"
+  set yshi = "$&b"
   alter iz_r acmag = 0
   alter vemf_r acmag = 1
 else
@@ -439,8 +453,37 @@ set pv6 = "$&a"
 let a = $frfv - 1 - $pv6
 set pv7 = "$&a"
 *
-* ---- 6. BB noise at 5 MHz, output V(M+) - V(M-), node M loaded by G_up; the source's share through the
-* frozen gain from both sidebands
+* ---- 6. node M's load from the RF side, as the baseband noise sees it, measured: the switching run's
+* half-circuit impedance Z_n at 10 MHz (a differential test current into the I pair) against this
+* copy's with G_up (predicted, printed); the difference set as an AC-only admittance on each net
+let fa = ftest
+ac lin 1 $&fa $&fa
+let zmod = (v(mip) - v(min)) / 2
+let zmeas = znr + j(zni)
+let dy = 1 / zmeas - 1 / zmod
+let a = mag(zmod)
+set zmodv = "$&a"
+let a = real(dy)
+set dyg = "$&a"
+let a = imag(dy) / (2 * pi * ftest)
+set dyc = "$&a"
+let a = real(1 / zmeas) - real(1 / zmod) + $gup
+set gupcal = "$&a"
+alter gcip gain = $dyg
+alter gcin gain = $dyg
+alter gcqp gain = $dyg
+alter gcqn gain = $dyg
+alter ccip = $dyc
+alter ccin = $dyc
+alter ccqp = $dyc
+alter ccqn = $dyc
+let fa = ftest
+ac lin 1 $&fa $&fa
+let a = mag((v(mip) - v(min)) / 2)
+set zcalv = "$&a"
+*
+* ---- 7. BB noise at 5 MHz, output V(M+) - V(M-), node M loaded as measured; the source's share through
+* the frozen gain from both sidebands
 let fa = fbb
 noise v(mip, min) iacp lin 1 $&fa $&fa 1
 let g2 = $gfrv^2
@@ -490,13 +533,14 @@ let pb_bias = q_bias / nrefb
 let pb_rest = f_bb_added - pb_dac_cells - pb_dac_bias - pb_bbgm - pb_vcm_sense - pb_bias
 *
 *
-* ---- 7. figures: benches/noise.py prints nf_db from nf_frozen_db only when the check passes
+* ---- 8. figures: benches/noise.py prints nf_db from nf_frozen_db only when the check passes
 let f_rf = $frfv
 let f_total = f_rf + f_bb_added
 let nf_frozen_db = 10 * log10(f_total) + 10 * log10(pi^2 / 8)
 let gain_frozen_db = 20 * log10($gfrv)
 let imix_fr_db = 20 * log10($imixv)
 let zdd_ohm = $zddv
+let zn_sw_ohm = mag(znr + j(zni))
 echo "nf_frozen_db = $&nf_frozen_db"
 echo "f_rf = $&f_rf"
 echo "f_bb_added = $&f_bb_added"
@@ -506,6 +550,11 @@ echo "s11_frozen_db = $s11v"
 echo "imix_fr_db = $&imix_fr_db"
 echo "zdd_ohm = $&zdd_ohm"
 echo "gain_bb_model_db = $gbbmv"
+echo "zn_sw_ohm = $&zn_sw_ohm"
+echo "zn_model_ohm = $zmodv"
+echo "zn_set_ohm = $zcalv"
+echo "g_up_measured_s = $gupcal"
+echo "c_up_measured_f = $dyc"
 echo "yin_fr_re_s = $yinr"
 echo "yin_fr_im_s = $yini"
 echo "yt_g_s = $gtv"

@@ -6,7 +6,8 @@ Hinrex noise bench, switching run: the mixer running, node M with its baseband s
 * 5 MHz (stage 1): a conductance gx and a capacitance cx a half circuit, either sign, on each pair.
 * benches/noise.py appends gx_i cx_i gx_q cx_q (S, F) as .param lines; they have no defaults here.
 * Prints the measured figures of the consistency check: node M's 5 MHz tone (gain), the mixer's input
-* admittance Y_mix = I_mix / V(rfm) at flo + 5 MHz, S11 from V and I at RFIN (as the rx bench).
+* admittance Y_mix = I_mix / V(rfm) at flo + 5 MHz, S11 from V and I at RFIN (as the rx bench); and
+* node M's half-circuit impedance at 10 MHz with the mixer running (the load its baseband noise sees).
 .param pdbm = -35
 .param tmx = 25p
 .param vemf = {sqrt(8 * 50 * 1e-3 * 10 ** (pdbm / 10))}
@@ -52,6 +53,11 @@ cw_mqn mqn 0 20f
 * ---- node M's baseband side: the BB copy's differential half-circuit admittance at 5 MHz less the mixer's
 * own cells (gx + j 2 pi 5 MHz cx a half circuit), as a floating VCCS and a floating capacitor on each pair
 * (half of each: the pair's differential voltage is twice the half circuit's); common mode untouched
+* node M's load as the baseband noise sees it: a differential test current of 10 uA at 10 MHz into the
+* I pair (+ into M+, - from M-), read over the same window (coherent: two periods); 10 uA gives tens of
+* mV at node M, under the 5 MHz tone's hundred
+iti 0 mip sin(0 10u 10e6)
+itn min 0 sin(0 10u 10e6)
 gxi mip min mip min {gx_i / 2}
 cxi mip min {cx_i / 2}
 gxq mqp mqn mqp mqn {gx_q / 2}
@@ -80,6 +86,11 @@ let vrf = 2 * mean(v(rfm) * cos(wr * t)) - 2 * j(mean(v(rfm) * sin(wr * t)))
 let imx = 2 * mean(i(vimix) * cos(wr * t)) - 2 * j(mean(i(vimix) * sin(wr * t)))
 let vin = 2 * mean(v(rfin) * cos(wr * t)) - 2 * j(mean(v(rfin) * sin(wr * t)))
 let iin = 2 * mean(i(vim) * cos(wr * t)) - 2 * j(mean(i(vim) * sin(wr * t)))
+let vmt = 2 * mean(di * cos(2 * wb * t)) - 2 * j(mean(di * sin(2 * wb * t)))
+* the test current 10 uA sin(2 wb t) is the phasor -j 10 uA; half circuit: half the pair's voltage
+let zn = vmt / 2 / (-j(10e-6))
+let zn_re = real(zn)
+let zn_im = imag(zn)
 let ymix = imx / vrf
 let gain_sw_i_db = 20 * log10(mag(vmi) / vemf)
 let gain_sw_q_db = 20 * log10(mag(vmq) / vemf)
@@ -103,6 +114,8 @@ echo "imix_sw_db = $&imix_sw_db"
 echo "ymix_re = $&ymix_re"
 echo "ymix_im = $&ymix_im"
 echo "s11_sw_db = $&s11_sw_db"
+echo "zn_re = $&zn_re"
+echo "zn_im = $&zn_im"
 echo "cm_m_err_mv = $&cm_m_err_mv"
 echo "cm_m_drift_mv = $&cm_m_drift_mv"
 echo "settled = $&settled"
