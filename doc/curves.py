@@ -15,11 +15,10 @@ from PIL import Image  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 IMG = os.path.join(ROOT, "doc", "img")
-LOS_MHZ = [800, 1000, 1200, 1500, 1800, 2100, 2400, 2500]  # rx and noise LO list
+LOS_MHZ = [800, 1000, 1200, 1500, 1800, 2100, 2400, 2500]  # rx LO list (the Makefile's CURVE_LOS)
 OFFSET_LOS_MHZ = [900, 2400]
 OFFSETS_MHZ = [5, 10, 15, 20, 30, 40, 50, 70, 100, 130, 160, 200]  # benches/curves_offset.sp
-NF_TRUSTED_MHZ = 1500  # below: frozen-switch model unverified (signoff/pending noise_0g9)
-NF_GAIN_TOL_DB = 1.0  # the model's linear gain against the rx gain at the same LO: else unverified
+NF_LOS_MHZ = [800, 900, 1000, 1200, 1500, 1800, 2100, 2400, 2500]  # noise runs drawn where present
 SIZE = (6.4, 4.0)  # inches at 100 dpi: 640 x 400 px
 DPI = 100
 GAIN_MIN_DB, REJ_MIN_DB, S11_MAX_DB, NF_MAX_DB, WAKE_MAX_US = 15.0, 12.0, -8.0, 5.5, 1.0
@@ -29,8 +28,10 @@ plt.rcParams.update({"font.size": 8, "axes.titlesize": 8.5, "legend.fontsize": 7
 
 
 def run_log(runs, name):
-    """run.log of one signoff sim run folder (one corner, one LO); None if absent."""
+    """run.log (a deck bench) or command.log (a command bench) of one signoff sim run folder (one
+    corner, one LO); None if absent."""
     logs = sorted(glob.glob(os.path.join(runs, name, "spec", "*", "*", "run.log")))
+    logs = logs or sorted(glob.glob(os.path.join(runs, name, "spec", "*", "*", "command.log")))
     return logs[0] if logs else None
 
 
@@ -146,33 +147,40 @@ def plot_offset(runs):
 
 
 def plot_nf(runs):
-    """(c) noise figure against LO; open markers where the frozen-switch model is unverified."""
-    nf = collect(runs, {f: f"noise_{f}" for f in LOS_MHZ}, ["nf_db"])
-    if not nf:
+    """(c) noise figure against LO: the noise bench's nf_db where its frozen equivalent passed its own
+    check against the switching run; where the check refused it, the point is missing and named."""
+    names = {f: f"noise_{f}" for f in NF_LOS_MHZ if os.path.isdir(os.path.join(runs, f"noise_{f}"))}
+    runs_ok = collect(runs, names, ["gain_sw_db", "gain_frozen_db", "s11_sw_db", "s11_frozen_db"])
+    if not runs_ok:
         return
-    rx = collect(runs, {f: f"rx_{f}" for f in LOS_MHZ}, ["gain_db"])
-    f = np.array(sorted(nf))
-    v = np.array([nf[m]["nf_db"] for m in f])
-    dg = np.array([nf[m].get("gain_lin_db", np.nan) - rx[m]["gain_db"] if m in rx else np.nan for m in f])
-    ok = (f >= NF_TRUSTED_MHZ) & (np.abs(dg) <= NF_GAIN_TOL_DB)
+    f = np.array(sorted(runs_ok))
+    nf = {m: runs_ok[m] for m in f if "nf_db" in runs_ok[m]}
+    refused = [m for m in f if m not in nf]
     fig, ax = plt.subplots(figsize=SIZE)
-    ax.plot(f / 1e3, v, ":", color="C0", lw=0.8)
-    ax.plot(f[ok] / 1e3, v[ok], "o", color="C0", label="frozen-switch .noise + 0.91 dB")
-    ax.plot(f[~ok] / 1e3, v[~ok], "o", mfc="none", color="C0",
-            label="unverified: below 1.5 GHz, or the model's gain > 1 dB off the rx gain")
+    fn = np.array(sorted(nf))
+    v = np.array([nf[m]["nf_db"] for m in fn])
+    ax.plot(fn / 1e3, v, "o-", color="C0", label="nf_db: frozen equivalent's .noise + 0.91 dB (check passed)")
+    for m in refused:
+        ax.axvline(m / 1e3, color="0.6", ls=":", lw=1)
+    if refused:
+        ax.plot([], [], ls=":", color="0.6", label="check refused: no figure")
     ax.axhline(NF_MAX_DB, color="r", ls="--", lw=1, label="limit 5.5 dB")
-    ax.set_ylim(0, max(7.0, v.max() + 0.5))
+    ax.set_ylim(0, 7.0)
     ax.set_xlim(0.7, 2.6)
     ax.set_xlabel("LO frequency (GHz)")
     ax.set_ylabel("DSB noise figure (dB)")
-    ax.set_title("Noise figure against LO; tt, extracted core, noise bench (open: model unverified)")
+    ax.set_title("Noise figure against LO; tt, extracted core, noise bench (checked against the running mixer)")
     ax.legend(loc="lower right")
     fig.tight_layout()
     save(fig, "curve_nf.png")
-    for m, d, k in zip(f, dg, ok):
-        print(f"noise {m} MHz: nf {nf[m]['nf_db']:.2f} dB, its linear gain {nf[m].get('gain_lin_db', np.nan):.2f} dB"
-              f" ({d:+.2f} dB against rx), {'drawn filled' if k else 'drawn open'}")
-    cpu_line("noise", nf)
+    for m in f:
+        r = runs_ok[m]
+        nfs = f"nf {r['nf_db']:.2f} dB" if m in nf else "nf refused by the check"
+        print(f"noise {m} MHz: {nfs}; gain switching {r['gain_sw_db']:.2f} / frozen {r['gain_frozen_db']:.2f} dB,"
+              f" S11 switching {r['s11_sw_db']:.2f} / frozen {r['s11_frozen_db']:.2f} dB,"
+              f" f_rf {r.get('f_rf', np.nan):.3f}, f_bb_added {r.get('f_bb_added', np.nan):.3f},"
+              f" cpu {r.get('cpu_s', np.nan) / 60:.1f} min")
+    cpu_line("noise", runs_ok)
 
 
 def wakeup_post():

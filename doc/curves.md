@@ -16,7 +16,7 @@ The runs are not committed, only the pictures.
 
 ## The pictures and the runs that made them
 
-All runs on the cells of commit d0bbc47 (branch hD: benches and pictures only), `signoff sim ...
+All runs but the NF curve's (its row names them) on the cells of commit d0bbc47 (branch hD: benches and pictures only), `signoff sim ...
 --corner tt --out build/hD/NAME` as `make curves CURVES_RUNS=build/hD` runs them, 2026-12-20, this machine (8 cores shared, two of these runs at a time). CPU
 time is each deck's own `cpu_s` (user + system of its ngspice process).
 
@@ -24,7 +24,7 @@ time is each deck's own `cpu_s` (user + system of its ngspice process).
 |---|---|---|---|---|
 | `img/curve_gain_s11.png`: conversion gain (I, Q) and S11 against LO | rx (`signoff sim signoff/hinrex.toml rx --corner tt --at flo=F`) | tt | 0.8, 1.0, 1.2, 1.5, 1.8, 2.1, 2.4, 2.5 | 5.0-8.8 / 55.8 (8 runs) |
 | `img/curve_offset.png`: gain against tone offset | offset (`signoff sim benches/curves.toml offset --corner tt --at flo=F`, and `--at pdbm=-53.02` for the halved levels) | tt | 0.9, 2.4 | 5.8-9.3 / 31.2 (2 LOs x 2 levels) |
-| `img/curve_nf.png`: noise figure against LO | noise (`signoff sim signoff/hinrex.toml noise --corner tt --at flo=F`) | tt | 0.8, 1.0, 1.2, 1.5, 1.8, 2.1, 2.4, 2.5 | 1.0-2.0 / 13.0 (8 runs) |
+| `img/curve_nf.png`: noise figure against LO | noise (`signoff sim signoff/hinrex.toml noise --corner tt --at flo=F`; runs of commit aa32380 on branch hA, `--out build/curves/noise_F`, 2026-12-21, this machine, two at a time; 0.9 and 2.4 GHz are the sign-off runs of doc/blocks/noise.md; the picture by `doc/curves.py`'s `plot_nf` on that folder) | tt | 0.8, 0.9, 1.2, 1.5, 1.8, 2.1, 2.4, 2.5 | 2.6-3.8 / 24.8 (8 runs; the CPU figure is the bench's cpu_s, its three ngspice runs) |
 | `img/curve_wakeup.png`: wake-up with ready | wakeup (`signoff sim signoff/hinrex.toml wakeup --corner tt --at flo=0.9e9`) | tt | 0.9 | 28.8 (1 run) |
 | `img/curve_layout.png`: the drawn core | `make layout`, then `layout/png.py` (`-rd out=DIR`: the picture and its box in um) | none | none | none |
 
@@ -37,19 +37,34 @@ time is each deck's own `cpu_s` (user + system of its ngspice process).
 ## Figures
 
 Printed by `python3 doc/curves.py build/hD` from the runs above (gain, S11, rejection: weaker /
-smaller of I and Q unless both given; NF: the noise bench's nf_db and its linear gain beside the
-rx gain).
+smaller of I and Q unless both given).
 
-| LO (GHz) | gain I / Q (dB, >= 15) | rejection 5 vs 100 MHz (dB, >= 12) | S11 (dB, <= -8) | NF (dB, <= 5.5) | NF model's gain minus rx gain (dB) |
-|---|---|---|---|---|---|
-| 0.8 | 18.24 / 18.22 | 17.83 | -11.53 | 4.73 (open) | +18.47 |
-| 1.0 | 18.05 / 18.09 | 17.72 | -12.03 | 3.48 (open) | +6.23 |
-| 1.2 | 17.95 / 17.90 | 17.55 | -12.43 | **14.11** (open) | +6.40 |
-| 1.5 | 17.46 / 17.44 | 17.47 | -13.68 | 4.68 (open) | +17.30 |
-| 1.8 | 17.00 / 17.00 | 17.01 | -14.31 | **11.28** (open) | +7.38 |
-| 2.1 | 16.68 / 16.64 | 17.17 | -14.01 | 4.33 (open) | +13.67 |
-| 2.4 | 16.28 / 16.23 | 17.15 | -12.97 | 3.79 | +0.10 |
-| 2.5 | 16.06 / 16.02 | 16.80 | -12.67 | 3.81 | +0.12 |
+| LO (GHz) | gain I / Q (dB, >= 15) | rejection 5 vs 100 MHz (dB, >= 12) | S11 (dB, <= -8) |
+|---|---|---|---|
+| 0.8 | 18.24 / 18.22 | 17.83 | -11.53 |
+| 1.0 | 18.05 / 18.09 | 17.72 | -12.03 |
+| 1.2 | 17.95 / 17.90 | 17.55 | -12.43 |
+| 1.5 | 17.46 / 17.44 | 17.47 | -13.68 |
+| 1.8 | 17.00 / 17.00 | 17.01 | -14.31 |
+| 2.1 | 16.68 / 16.64 | 17.17 | -14.01 |
+| 2.4 | 16.28 / 16.23 | 17.15 | -12.97 |
+| 2.5 | 16.06 / 16.02 | 16.80 | -12.67 |
+
+Noise figure (noise bench, tt; printed by `doc/curves.py`'s NF part from the runs named in the table
+above): nf_db where the frozen equivalent passed its check against the switching run, with the
+check's figures (the bench's gain is node M's I pair over the EMF with the loop closed by its linear
+equivalent; the rx bench's, with the 3-bit quantizer, is in the table above).
+
+| LO (GHz) | NF (dB, <= 5.5) | F_RF / F_BB_added | gain switching / frozen (dB; check 0.5 dB) | S11 switching / frozen (dB; check 1 dB) | check | CPU minutes |
+|---|---|---|---|---|---|---|
+| 0.8 | 3.55 | 1.778 / 0.058 | 18.54 / 18.66 | -10.59 / -10.50 | passed | 2.7 |
+| 0.9 | 3.56 | 1.778 / 0.061 | 18.49 / 18.59 | -10.74 / -10.63 | passed | 2.6 |
+| 1.2 | 3.57 | 1.783 / 0.063 | 18.31 / 18.39 | -11.35 / -11.22 | passed | 2.7 |
+| 1.5 | 3.61 | 1.794 / 0.068 | 17.61 / 17.71 | -13.24 / -13.06 | passed | 3.3 |
+| 1.8 | 3.65 | 1.809 / 0.068 | 17.16 / 17.29 | -13.88 / -13.75 | passed | 3.8 |
+| 2.1 | 3.71 | 1.829 / 0.074 | 16.71 / 16.80 | -13.99 / -13.95 | passed | 3.6 |
+| 2.4 | 3.79 | 1.851 / 0.088 | 16.36 / 16.61 | -12.85 / -12.85 | passed | 2.7 |
+| 2.5 | 3.81 | 1.860 / 0.089 | 16.31 / 16.57 | -12.58 / -12.61 | passed | 3.3 |
 
 Gain against offset (offset bench, tt, twelve tones of -47 dBm at once, node M over one tone's EMF,
 I / Q in dB):
@@ -85,16 +100,13 @@ limit 1 us), ready 1.033 us (ready_margin_us 0.405); final tone at node M 93.1 m
   in a 5 MHz bin, not the tones; the spread of the crosses there is the curve's uncertainty. Raising
   the tones from 50 MHz on by 12 dB to lift them over that floor moved node M's common mode by 30 mV
   over the window, and the run was refused (doc/failures.md).
-- **Noise figure** is the noise bench's nf_db (frozen switches, .noise, plus 0.91 dB). A point is
-  drawn open where the frozen-switch model is not verified: below 1.5 GHz (signoff/pending,
-  noise_0g9), and wherever the model's own linear gain (gain_lin_db) is more than 1 dB off the rx
-  gain at the same LO. Only 2.4 and 2.5 GHz pass (+0.10 and +0.12 dB); from 0.8 to 2.1 GHz the
-  model's gain is 6-18 dB high and its NF swings from 3.5 to 14.1 dB. The cause is the one on the
-  pending list, at every LO: Z_BB has a negative real part with b1 in band (zbb_re_ohm = -502 ohm)
-  and the translated termination's conductance is negative (gt_s = -1.47 mS at 1.8 GHz, -1.08 at
-  2.1, -0.68 at 2.4, -0.55 at 2.5 GHz); where it nearly cancels the RF side's own conductance the
-  model resonates. At 2.4 and 2.5 GHz it is small enough that the model's gain agrees with the rx
-  bench, which is a check of the gain, not of the noise.
+- **Noise figure** is the noise bench's nf_db (doc/blocks/noise.md): .noise on the frozen
+  equivalent whose RF termination is fitted to the running mixer's measured input admittance, plus
+  0.91 dB, printed only where the frozen gain is within 0.5 dB and the frozen S11 within 1 dB of the
+  bench's own switching run at that LO. A LO whose check fails would be drawn as a dotted line with
+  no point (none did). The curve's points are the sign-off runs at tt, 0.9 and 2.4 GHz, and six more
+  LOs; `make curves` runs the noise bench at the rx list of LOs (1.0 GHz where this curve has 0.9),
+  and `doc/curves.py` draws whichever `noise_F` runs its folder holds.
 - **Wake-up** is one run of the wakeup bench: the deck writes node M and ready (wakeup.dat) and the
   sequencer's steps (wakeup_seq.dat); `doc/curves.py` takes the 5 MHz envelope and the settled time
   with `benches/wakeup_post.py`'s own functions, so the marked time is the row's figure.

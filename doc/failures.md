@@ -291,4 +291,37 @@ Each entry names the run that showed it. "Open" means not fixed yet; it is then 
     to 2.1 GHz, where its NF reads 3.48-14.11 dB (14.11 at 1.2 GHz, 11.28 at 1.8 GHz). The translated
     termination's conductance is negative at every LO (gt_s -1.47 mS at 1.8 GHz to -0.55 mS at 2.5
     GHz): the cause noted at 0.9 GHz (pending noise_0g9) is not confined to 0.9 GHz, and the 2.4 GHz
-    figures rest on the same termination. Not mended: pending key noise_model.
+    figures rest on the same termination. Not mended: pending key noise_model. Superseded by the
+    bench of entries 51-53: its RF termination is fitted to the running mixer's measured input
+    admittance and nf_db stands on a check against the switching run (doc/blocks/noise.md).
+51. **The fitted RF termination first moved the noise bench's operating point** (`signoff sim
+    signoff/hinrex.toml noise --corner tt --at flo=0.9e9`, first cut of the switching check). The
+    bilinear fit sets the termination to 0, 10 mS and 1 kS in turn; the termination's conductance
+    sat on the node at DC as well, so 1 kS tied the on switch's node-M side to the bench's V_CM source
+    (1.15 mV from the V_CM block's level) and the LNTA's servo and the switch saw another operating
+    point in that AC run. The fit then found a termination whose frozen input admittance was
+    20.0 + j2.9 mS where the switching run measured -1.75 + j6.39 mS (frozen S11 1.2 dB off). Fix:
+    the termination behind an ideal 1 F DC block, its inductor giving the inner node its DC level;
+    the frozen input admittance now matches the measured one within 0.1 % in every run. The old
+    bench also held its (translated, negative) termination conductance at DC; whether that was part
+    of the mismatch that review RV11's AC check found at ss_hot, 905 MHz, was not tested.
+52. **The noise bench's first check translated the mixer's whole input current** (same runs, tt):
+    the frozen gain as |I_mix / E| |Z_dd| / (pi sqrt 2), I_mix the current into the mixer's rf pin
+    and Z_dd node M's differential impedance from the BB copy with the ideal-window harmonic shunt,
+    read 8.0 dB above the switching run at 2.4 GHz (24.33 against 16.36 dB) and 2.4 dB at 0.9 GHz.
+    Cause: only the switches' channel current translates, and I_mix also charges the switch cell's
+    own capacitance at its rf pin (the channel current I_t = Y_t V_t is 0.34 of |I_mix| at tt,
+    2.4 GHz, and 0.70 at 0.9 GHz); with I_t the same prediction reads 1.3 dB (2.4 GHz) and 0.7 dB
+    (0.9 GHz) under the switching run, the ideal windows' harmonic shunt loading node M less than
+    the real pulses do (one LO period of the switching run's gates at tt, 2.4 GHz, the switching deck
+    run by hand with the gates saved, 53 CPU-s: 30 ps edges that cross near 0.75 V). Kept: the window's voltage translation, V(M+) - V(M-) = (pi / sqrt 2) V_t,
+    on the fitted termination (within 0.09-0.24 dB of the switching run in every run); the BB copy's
+    prediction is printed beside it (`gain_bb_model_db`) and enters no figure.
+53. **Two slips in the first noise-bench runs.** (a) The control section set the AC frequency once
+    and reused it after the next analysis: a vector lives in its plot, and each AC run makes a new
+    current plot, so the next `ac` had no frequency (ngspice's defaults) and the fit divided by zero.
+    Fix: the frequency set before every analysis, as the old deck did. (b) The decks' `cpu_s` line
+    from `benches/lib/cpu.sh` was written into ngspice's stdout while ngspice still held buffered
+    text (the kit's resistor-model warnings), so it came out glued to the end of a warning line and
+    the driver read no CPU time (nan). Fix: benches/noise.py measures each ngspice run's user and
+    system time itself (as the model bench does) and prints cpu_s for the three.
