@@ -3,9 +3,11 @@
 Three ngspice runs at the corner and LO that signoff sets (doc/blocks/noise.md):
 1. benches/noise.sp, stage 1: node M's baseband admittance at 5 MHz (loop closed, BB copy);
 2. benches/noise_sw.sp: the switching run (RF side in transistors, node M with that admittance as its
-   stand-in): gain, the mixer's input admittance Y_mix and S11, measured;
+   stand-in): gain, the mixer's input admittance Y_mix, S11, and node M's impedance at 10 MHz with the
+   mixer running, measured;
 3. benches/noise.sp, stage 2: the frozen RF termination fitted to Y_mix, the frozen gain and S11
-   (predicted through the translation), and the .noise runs.
+   (predicted through the translation), node M's RF-side load set to the measured impedance, and the
+   .noise runs.
 nf_db is printed only when the frozen gain is within 0.5 dB and the frozen S11 within 1 dB of the
 switching run's, and the switching run is settled; otherwise the check's figures alone, so that the
 row fails.

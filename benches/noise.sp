@@ -401,7 +401,8 @@ set ytbth = "$&a"
 * G = (pi / sqrt 2) |V_t / E| (the 25 % window's voltage translation: V(M+) - V(M-) at 5 MHz is pi/sqrt 2
 * times the on switch's node-M side at flo + 5 MHz). Printed beside it, not checked: the baseband
 * copy's own prediction |I_t| |Z_dd| / (pi sqrt 2), I_t = Y_t V_t the on switch's channel current (only
-* it translates: about a third to two thirds of I_mix is the switch cell's capacitive current at rfm),
+* it translates: I_t is 0.26-0.74 of |I_mix| over the corners and LOs, the rest the switch cell's
+* capacitive current at rfm),
 * Z_dd = 2 / (Y_BB + gamma Y_sh) node M's differential impedance with the harmonic shunt
 let fa = frf
 ac lin 1 $&fa $&fa
