@@ -26,6 +26,15 @@ bench, then one 5 MHz period, coherent for 5 MHz, 10 MHz and flo + 5 MHz), the r
 (gear, reltol 1e-2, KLU). No run reads another bench's results; the three runs of one bench pass
 their figures on as .param lines (benches/noise.py).
 
+Tolerance, checked against reltol 1e-3 (kit notes) on the switching run of the sign-off runs at tt
+and ss_hot, 2.4 GHz (their `sw.sp` run by hand with reltol 1e-3, then their stage 2 by hand with the
+new Y_mix and Z_n): the switching gain moves by +0.10 dB (tt) and +0.30 dB (ss_hot), Y_mix by
+1.5 % and 3.0 %, S11 by under 0.06 dB; the check's gain difference falls from +0.24 to +0.07 dB
+(tt) and from +0.15 to +0.02 dB (ss_hot), and nf_db moves from 3.79 to 3.76 dB and from 4.68 to
+4.66 dB. At 1e-3 the switching run costs 6-9 minutes of wall time against 1-2 (two runs at once), so
+the bench keeps 1e-2: its gain differences carry up to 0.3 dB of the solver's error, and nf_db
+about 0.03 dB.
+
 The stand-in is exact at 5 MHz, where run 2's gain is read. At 10 MHz, where Z_n is read, its flat
 G and C leave out how b1's loop conductance turns with frequency: integrator 2 with b2 has its pole
 near 45 MHz (at tt about 2.7 mS of b2 on 9.7 pF), so the loop's -1.09 mS falls to about -1.04 mS and
