@@ -315,7 +315,7 @@ Each entry names the run that showed it. "Open" means not fixed yet; it is then 
     (0.9 GHz) under the switching run, the ideal windows' harmonic shunt loading node M less than
     the real pulses do (one LO period of the switching run's gates at tt, 2.4 GHz, the switching deck
     run by hand with the gates saved, 53 CPU-s: 30 ps edges that cross near 0.75 V). Kept: the window's voltage translation, V(M+) - V(M-) = (pi / sqrt 2) V_t,
-    on the fitted termination (within 0.09-0.24 dB of the switching run in every run); the BB copy's
+    on the fitted termination (+0.06 to +0.25 dB from the switching run in all fourteen runs of doc/blocks/noise.md); the BB copy's
     prediction is printed beside it (`gain_bb_model_db`) and enters no figure.
 53. **Two slips in the first noise-bench runs.** (a) The control section set the AC frequency once
     and reused it after the next analysis: a vector lives in its plot, and each AC run makes a new
