@@ -314,9 +314,11 @@ Each entry names the run that showed it. "Open" means not fixed yet; it is then 
     2.4 GHz, and 0.70 at 0.9 GHz); with I_t the same prediction reads 1.3 dB (2.4 GHz) and 0.7 dB
     (0.9 GHz) under the switching run, the ideal windows' harmonic shunt loading node M less than
     the real pulses do (one LO period of the switching run's gates at tt, 2.4 GHz, the switching deck
-    run by hand with the gates saved, 53 CPU-s: 30 ps edges that cross near 0.75 V). Kept: the window's voltage translation, V(M+) - V(M-) = (pi / sqrt 2) V_t,
-    on the fitted termination (+0.06 to +0.25 dB from the switching run in all fourteen runs of doc/blocks/noise.md); the BB copy's
-    prediction is printed beside it (`gain_bb_model_db`) and enters no figure.
+    run by hand with the gates saved, 53 CPU-s: 30 ps edges that cross near 0.75 V). Kept: the
+    window's voltage translation, V(M+) - V(M-) = (pi / sqrt 2) V_t, on the fitted termination
+    (+0.06 to +0.25 dB from the switching run in all fourteen runs of doc/blocks/noise.md); the BB
+    copy's prediction is printed beside it (`gain_bb_model_db`: -3.4 to +0.8 dB off over those
+    runs) and enters no figure.
 53. **Two slips in the first noise-bench runs.** (a) The control section set the AC frequency once
     and reused it after the next analysis: a vector lives in its plot, and each AC run makes a new
     current plot, so the next `ac` had no frequency (ngspice's defaults) and the fit divided by zero.
