@@ -185,7 +185,9 @@ late-lo: seq layout extract
 # A run is kept once made (its log in CURVES_RUNS/NAME.log): delete it to run it again.
 CURVES_RUNS ?= build/curves
 CURVE_LOS := 800 1000 1200 1500 1800 2100 2400 2500
-CURVE_SIMS := wakeup_900 $(CURVE_LOS:%=rx_%) $(CURVE_LOS:%=noise_%)
+# the NF curve's LOs: the rx curve's with the sign-off row's 0.9 GHz in place of 1.0 GHz
+NOISE_LOS := 800 900 1200 1500 1800 2100 2400 2500
+CURVE_SIMS := wakeup_900 $(CURVE_LOS:%=rx_%) $(NOISE_LOS:%=noise_%)
 CURVE_OFFSETS := offset_900 offset_2400 offset_900_half offset_2400_half
 curves: seq layout extract
 	@$(MAKE) -s -k -j2 curves-runs; rc=$$?; \

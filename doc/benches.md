@@ -31,10 +31,19 @@ Specification, How each figure is measured: wakeup, ready_late. flo = 0.9 GHz; t
 
 Hinrex offset bench: gain against tone offset (the N-path filter's shape), for the datasheet (doc/curves.md); no row. The rx bench's macro, environment and settled start (cells/hinrex.spice, benches/lib/env.inc, benches/lib/core_run.inc, the same 200 ns window from 60 ns on and the same node-M check), with twelve tones at once at flo + 5, 10, 15, 20, 30, 40, 50, 70, 100, 130, 160 and 200 MHz, each of pdbm (default -47 dBm; -53.02 dBm, half the EMF, for the linearity check). The 5 MHz tone is env.inc's own source; the others are ideal current sources of vemf / 50 into the source's 50 ohm side of the DC block (node x1), which is the same as an EMF of vemf in series with the source (Norton), so env.inc stays as every bench has it. Phases after Schroeder (-180 k (k - 1) / 12 degrees, k = 1..12) keep the sum's crest factor low. Each offset is read by a single-bin DFT of V(M+) - V(M-) of I and of Q over the window (a whole number of 5 MHz periods, so every tone is orthogonal to the others) and printed as gain_i_F and gain_q_F (dB, node M over one tone's EMF), F in MHz, only when node M is settled. Its configuration benches/curves.toml lists the drawn cells' merged extraction as signoff/hinrex.toml does. Run: signoff sim benches/curves.toml offset --corner tt --at flo=2.4e9 (about 9 CPU-minutes).
 
-## noise (`benches/noise.sp`)
+## noise (`benches/noise.py` with `benches/noise.sp` and `benches/noise_sw.sp`)
 
-Hinrex noise bench: DSB noise figure from .noise on the frozen mixer's linear equivalent
-Specification, How each figure is measured: nf (noise.nf_db). Parameters from signoff: vdd, flo (and the corner's models and .temp). Run: signoff sim signoff/hinrex.toml noise --corner C --at flo=F --corner tt flo=2.4e9 (about 2.5 CPU-minutes at 2.4 GHz and 4.4 at 0.9 GHz with lnta, lodrv, mixsw and cmarr extracted, one thread, on a loaded machine).  Method (the bench's own; derivation in the block notes of the noise bench). The mixer is frozen in phase I+: the LO inputs are held at DC (loip = loqn = vdd, loin = loqp = 0), so that the macro's own LO gating gives gip high and gqp, gin, gqn low. .noise cannot translate frequency, so the netlist holds two disjoint copies of the macro's blocks, each a linear equivalent at its own frequency, tied together by the 4-phase 25 % N-path relations (gamma = 2/pi^2; "A Systematic Design Method for Direct Delta-Sigma Receivers", Section III-D, eqs. 21-26):  RF copy, seen at f_rf = flo + 5 MHz: 50 ohm source, ideal DC block, 200 fF pad, LNTA, LO gating and drivers (DC), the mixer's switch cell mixsw alone (no C_M: extracted, as every drawn cell) with switch I+ on; the three off switches' node-M sides at V_CM (C_M is a short at RF). The on switch's node-M side is terminated in the N-path's in-band impedance translated to RF:  Z_t = gamma Z_BB(5 MHz) || Z_sh,  Z_BB = the node-M half-circuit (differential-mode) impedance with the loop closed and the RF side removed, from the BB copy; Z_sh = 1 / (sum_{i=3,7,11,15} 1/(i^2 Z_s*(i flo)) + sum_{i=5,9,13} 1/(i^2 Z_s(i flo))), eq. 26, Z_s = R_sw + Z_RF measured by AC at the switch's node-M side of this copy (termination open). The termination is noiseless (VCCS conductance, ideal C or L) and realised at f_rf only. F_RF = 1 + (N_t - N_t,src) / (4 k T0 R_s |V_t/E|^2): every RF-side contributor (source, LNTA, R_f, bias, LO drivers, the on switch) reaches node M through the termination (rf_switch sums the switch cell's 137 extracted devices, one a finger), so the ratio at V_t equals the ratio at node M. Translation RF -> BB: V(M+) - V(M-) at 5 MHz = (pi/sqrt 2) V_t(f_rf). The conversion gain of the linear model is G = (pi/sqrt 2) |V_t / E| (printed as gain_lin_db, to compare with rx.gain_db). BB copy, seen at 5 MHz: node M (the mixer's two cells, each extracted: mixsw with its switches off and rf at V_CM, and the C_M array cmarr), two bbgm, integrator 2's C_2, two DACs at the static mid code 4 (d2 d1 d0 = 1 0 0, their transistors and bias real and noisy), V_CM block with its node-M sense resistors, bias, output loads as in the rx bench. The RF side as seen from node M (translated the other way) is a noiseless conductance on each node-M net to V_CM: G_up = gamma Re(1/Z_s(flo) + 1/Z_sh) (a real signal on one path sees only the real part of the RF admittance; the imaginary part couples I into Q and is neglected). Quantizer + DAC = noiseless VCCS from V(outip) - V(outin): per side d i/d v = 2 I_u / delta, delta = 200 mV / 7, I_u the unit currents measured in the DAC at this corner; b1 into node M, b2 into integrator 2, polarities as the macro's top level wires them. The static residue (2k - 7) I_u of code 4 is cancelled by noiseless bench currents; the rest (source/sink imbalance) shows as node M's operating-point error vm_op_err_mv, held by G_up to V_CM. F_BB_added = N_M,BB / (2 4 k T0 R_s G^2): the source's noise reaches the I output from both sidebands (DSB), hence the 2. nf_db = 10 log10(F_RF + F_BB_added) + 10 log10(pi^2/8). Reference temperature T0 = 290 K for the source; circuit at the corner's temperature.  Neglected (stated): noise folded from LO harmonics other than by the 0.91 dB term; I-Q coupling through the reactive part of the RF node; the LO's finite edges and pulse width (switch frozen fully on); quantizer and DAC delay (0.5 ns + half a 2.5 ns hold: about 3 degrees at 5 MHz) and the quantizer's signal-dependent gain (unity gain taken); harmonics of eq. 26 above the 15th; DAC switching noise (the DAC sits at a static code).
+Hinrex noise bench: DSB noise figure from .noise on the frozen mixer's linear equivalent, checked
+against a short switching run. Specification, How each figure is measured: nf (noise.nf_db). A
+command bench (`python3 benches/noise.py`; signoff passes the corner's header and the cells' netlist)
+that makes three ngspice runs: the frozen deck's first stage (node M's baseband side at 5 MHz, the
+RF side's Z_s), the switching run (the RF side in transistors with the specification's LO, node M's
+baseband side as a linear stand-in, a -35 dBm tone at flo + 5 MHz: node M's tone, the mixer's input
+admittance, S11, node M's impedance with the mixer running), and the frozen deck's second stage (the
+RF termination fitted to the measured input admittance, the two .noise runs). nf_db is printed only
+when the frozen equivalent's gain is within 0.5 dB and its S11 within 1 dB of the switching run's.
+The method, the translation and the results are in `doc/blocks/noise.md`. Run: `signoff sim
+signoff/hinrex.toml noise --corner C --at flo=F` (2.3-3.3 CPU-minutes).
 
 ## stage1 (`benches/stage1.sp`)
 

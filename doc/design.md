@@ -136,18 +136,23 @@ stretch row's 60 dB: first-order in-band shaping, b1 adding in band costs 2.7 dB
 
 ## 8. Noise split (eqs. 19-20; R3)
 
-Frozen-switch bench (`benches/noise.sp`; its method and translation are in its header and in
-`doc/blocks/noise.md`), tt:
+Noise bench (`benches/noise.py`: the frozen-switch .noise with its RF termination fitted to the
+running mixer's measured input admittance and its figure withheld unless the frozen gain and S11
+agree with a switching run; method and translation in `doc/blocks/noise.md`), tt, the runs of that
+note (`signoff sim signoff/hinrex.toml noise --corner tt --at flo=F`):
 
 | contributor | 2.4 GHz | 0.9 GHz |
 |---|---|---|
-| F_RF (source, LNTA, R_f, switch, drivers, bias) | 1.674 | 1.612 |
-| F_BB added (node M, bbgm, DAC, integrator 2) | 0.033 | 0.023 |
-| F = F_RF + F_BB | 1.707 | 1.635 |
-| nf_db = 10 log F + 0.91 | 3.24 dB | 3.05 dB |
+| F_RF (source, LNTA, R_f, switch, drivers, bias) | 1.851 | 1.778 |
+| F_BB added (node M, bbgm, DAC, integrator 2) | 0.088 | 0.061 |
+| F = F_RF + F_BB | 1.939 | 1.839 |
+| nf_db = 10 log F + 0.91 | 3.79 dB | 3.56 dB |
 
-F1 (the first stage: LNTA, R_f, switches, DAC) against its budget of 2: the largest parts at 2.4 GHz
-are the LNTA's PMOS and NMOS and R_f (at tt, 2.4 GHz, relative to the source: LNTA PMOS 0.25, LNTA NMOS 0.23, R_f 0.14, cascode 0.013, bias resistors 0.009, switch 0.018, LO drivers 0.002; on the baseband side the DAC cells 0.024 and bbgm 0.009. F1 - 1 = 0.67 against the budget of 1: within it).
+F1 (the first stage: LNTA, R_f, switches, DAC) against its budget of 2: F_RF is 1.85 at tt, 2.4 GHz,
+within it, but 2.22 at ss_hot, 2.4 GHz (2.09 at 0.9 GHz), over it: the LNTA with its drivers is the
+largest part (1.16 of F_RF - 1 at ss_hot, 2.4 GHz). The row (5.5 dB) still holds there at 4.68 dB;
+the method's split is not met at ss_hot. (The figures before this bench, 3.24 and 3.05 dB at tt, came
+from a translated termination that did not describe the running mixer: doc/failures.md 50-52.)
 
 ## 9. Common modes, power-down and wake-up (R2, R5, R6, R7; second review cases 1 and 3)
 
