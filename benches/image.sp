@@ -29,6 +29,14 @@ let qs = mean(dq * sin(w5 * t))
 let z_p5 = sqrt((ic + qs) ^ 2 + (qc - is) ^ 2)
 let z_m5 = sqrt((ic - qs) ^ 2 + (qc + is) ^ 2)
 let irr_db = 20 * log10(z_m5 / z_p5)
+* conversion gain as the rx bench defines it: peak node-M amplitude at 5 MHz over the EMF, weaker of
+* I and Q (project row gain_samples: the gain over mismatch)
+let gain_i_db = 20 * log10(2 * sqrt(ic ^ 2 + is ^ 2) / vemf)
+let gain_q_db = 20 * log10(2 * sqrt(qc ^ 2 + qs ^ 2) / vemf)
+let gain_db = gain_i_db
+if gain_q_db < gain_i_db
+  let gain_db = gain_q_db
+end
 * offset at the quantizer input: integrator 2's differential DC over the window, worse of I and Q
 let qoff_i_mv = 1e3 * mean(v(outip) - v(outin))
 let qoff_q_mv = 1e3 * mean(v(outqp) - v(outqn))
@@ -36,14 +44,22 @@ let qoff_mv = abs(qoff_i_mv)
 if abs(qoff_q_mv) > qoff_mv
   let qoff_mv = abs(qoff_q_mv)
 end
+* the 5 MHz DFT sums of each path, for the I/Q complex gains (benches/image_iq.py)
+echo "ic = $&ic"
+echo "is = $&is"
+echo "qc = $&qc"
+echo "qs = $&qs"
 echo "z_p5 = $&z_p5"
 echo "z_m5 = $&z_m5"
 echo "qoff_i_mv = $&qoff_i_mv"
 echo "qoff_q_mv = $&qoff_q_mv"
+echo "gain_i_db = $&gain_i_db"
+echo "gain_q_db = $&gain_q_db"
 * no figure unless node M is settled at V_CM
 if settled > 0.5
   echo "irr_db = $&irr_db"
   echo "qoff_mv = $&qoff_mv"
+  echo "gain_db = $&gain_db"
 end
 shell sh $ROOT/benches/lib/cpu.sh
 .endc
