@@ -8,6 +8,10 @@ Hinrex image bench: image rejection, one mismatch sample
 .param tone2 = 0
 .include $ROOT/cells/hinrex.spice
 .include $ROOT/benches/lib/env.inc
+* reltol 1e-3 for this deck (it overrides env.inc's 1e-2; gear, xtrtol and KLU kept): at 1e-2 the
+* solver's tolerance puts a phase error of about 5 degrees between I and Q, and sample 6 read 26.41 dB
+* where 1e-3 reads 52.14 dB (doc/failures.md 60); 3.8x the CPU of a 1e-2 run
+.options reltol=1e-3
 .include $ROOT/benches/lib/core_run.inc
 .csparam vemf = {vemf}
 

@@ -74,3 +74,13 @@ def test_withheld_unless_settled(tmp_path):
     assert rc == 0
     assert f["settled"] == 0
     assert "gain_i_db" in f and "irr_db" not in f and "gain_db" not in f and "qoff_mv" not in f
+
+
+def test_tolerance_after_environment():
+    # the image needs reltol 1e-3 (doc/failures.md 60): the deck's own .options line must come after
+    # the bench environment's reltol 1e-2, since ngspice takes the last value given
+    lines = DECK.read_text().splitlines()
+    env = next(i for i, l in enumerate(lines) if l.startswith(".include") and "benches/lib/env.inc" in l)
+    tol = [i for i, l in enumerate(lines) if l.startswith(".options") and "reltol=" in l]
+    assert tol and tol[-1] > env
+    assert "reltol=1e-3" in lines[tol[-1]].split()

@@ -276,7 +276,7 @@ ohm met S11 at ss_cold (-8.29 dB) but cost the gain at ff_hot (14.78 dB); at 350
 flo=2.4e9`). R_f stays 350 ohm: the gain is the main function, and the S11 miss is listed with its
 four attempts. The sign-off run in the README has the four corners and both LOs.
 
-## 13. Offsets over mismatch: node M and the quantizer input (review of the first cut, item 4)
+## 13. Over mismatch: node M, the quantizer input and the gain (review of the first cut, item 4; review of the built brief, RV13)
 
 **Quantizer input.** The bench's quantizer has seven thresholds at (j - 4) delta, delta = 28.6 mV,
 symmetric about zero, and a full scale of +-3.5 delta. A differential DC at its input (integrator 2's
@@ -291,3 +291,41 @@ figure is withheld, like every closed-loop figure, when node M is not settled.
 mismatch: the LNTA servo's offset (its input dividers tap 2/3 of rfout and V_CM, so the OTA's offset
 counts 1.5 times) adds to the closed loop's systematic error, 1.0 mV at tt after the servo's repair
 (failures 36; doc/blocks/lnta.md has the budget: sigma 1.63 mV over 30 samples).
+
+**Conversion gain (RV13).** The gain's least margin is at ff_hot, 2.4 GHz: 15.48 dB against the
+gain row's 15 dB, 0.48 dB (clean-clone sign-off run in the README, no mismatch). It rests on b1: the
+gain goes as 1/(1 + T0), T0 from -0.24 to -0.39 (model bench), so 10 % of g_FB = gm2 I_u1 / I_u2
+moves it about 0.46 dB, and mismatch moves gm2 and the DAC's b1 and b2 units of each path on their
+own. The project row `gain_samples` judges the gain as the rx bench defines it (20 log10 of the
+differential node-M amplitude at 5 MHz over the EMF, weaker of I and Q, the same 200 ns window and
+settled check) in each of the image bench's ten mismatch samples (tt, 2.4 GHz), against 15 dB, from
+those same runs (no run of its own). Runs (tt, 2.4 GHz): `signoff sim signoff/hinrex.toml image
+--samples 2 -j 1 --at flo=2.4e9` (samples 1 and 2, before the bench's tolerance was mended; the row
+reads them, "met", 16.17 dB); sample 6, the worst image sample, from signoff's own deck with
+`.option seed=6` (failures 59, 60); signoff's deck of sample 2 with the kit's plain tt model sections
+and no seed (no mismatch):
+
+| run | reltol | gain I / Q (dB) | weaker | CPU-s |
+|---|---|---|---|---|
+| no mismatch (image deck, one tone) | 1e-2 | 16.22 / 16.23 | 16.22 | 525 |
+| no mismatch (rx deck, two tones; section 11) | 1e-2 | 16.19 / 16.23 | 16.19 | 428 |
+| sample 1 | 1e-2 | 16.38 / 16.49 | 16.38 | 554 |
+| sample 2 | 1e-2 | 16.17 / 16.32 | 16.17 | 488 |
+| sample 6 | 1e-2 | 16.45 / 16.23 | 16.23 | 930 (400 ns) |
+| sample 6 | 1e-3 | 16.33 / 16.28 | 16.28 | 3963 (400 ns) |
+
+The image deck's gain agrees with the rx deck's at tt (16.22 against 16.19 dB for I, 16.23 for Q,
+without mismatch), so the row measures the gain row's figure. Over the three samples the weaker path
+lies 0.05 dB under to 0.16 dB over that nominal (figures at 1e-2 carry the tolerance's error: 0.12 dB
+on sample 6's I path); at 1e-3 sample 6's I and Q differ by 0.04 dB (failures 60), so mismatch moves
+the two paths mostly together, and the weaker of the two follows their common gain. The spread of three samples is no worst of ten: their standard deviation, 0.11 dB, puts the
+worst of ten normal draws about 1.5 of it under their mean, near 16.09 dB, 0.13 dB under nominal (an
+estimate; the row's figure comes with the next sign-off run of the mended bench).
+
+**The ff_hot margin against that spread.** Mismatch is run at tt only (as the specification's own
+mismatch rows); carried to ff_hot unchanged, a spread of 0.13 dB under nominal leaves the worst of
+ten samples near 15.35 dB, 0.35 dB over the row, and the observed worst (0.05 dB under nominal) leaves
+0.43 dB. Neither is measured at ff_hot, and the spread's g_FB part scales with 1/(1 + T0), which is
+not the same at every corner. The b1 path (bbgm, dac3 and bias) is a schematic with estimated wire
+loads: its drawn devices and wiring move gm2 and the unit currents, hence g_FB and 1/(1 + T0), so
+this margin is not claimed for a drawn b1 path.

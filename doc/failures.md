@@ -258,7 +258,10 @@ Each entry names the run that showed it. "Open" means not fixed yet; it is then 
     from one rx run's and two image samples' waveforms): gain within 0.03 dB over 150 ns, but the
     rejection and S11 moved by up to 0.15 dB and the image figure by up to 3 dB at the 30 dB level
     (sample 2: 32.7 dB over 200 ns, 29.2-33.1 dB over 150 ns windows); the specification also sets
-    a coherent 200 ns window for the gain. Not taken. (b) The wake-up deck's step limit from 40 to
+    a coherent 200 ns window for the gain. Not taken. (Amended by entry 60: those image figures came
+    from reltol 1e-2, where the solver's tolerance, not the circuit, makes the image; their spread
+    over windows is that error moving, and the reading that the image follows the loop's noise
+    realisation by 2-3 dB is withdrawn.) (b) The wake-up deck's step limit from 40 to
     67 ps: the same figures (0.6277 us, margin 0.4055 us) for 13 % less CPU (1397 against 1605 s):
     the steps follow the LO's 30 ps edges, not the limit. Not taken (too little for the change).
     (c) The DAC bench's code transient at a 20 ps limit instead of the 5 ps print step: 124 against
@@ -292,3 +295,53 @@ Each entry names the run that showed it. "Open" means not fixed yet; it is then 
     termination's conductance is negative at every LO (gt_s -1.47 mS at 1.8 GHz to -0.55 mS at 2.5
     GHz): the cause noted at 0.9 GHz (pending noise_0g9) is not confined to 0.9 GHz, and the 2.4 GHz
     figures rest on the same termination. Not mended: pending key noise_model.
+
+## Mismatch: the gain and the image figure (review of the built brief, RV13, RV14)
+
+59. **One mismatch sample could not be drawn alone.** `signoff sim signoff/hinrex.toml image
+    --samples 1` is refused ("--samples 0, or 2 or more"), and `--seed S` draws samples S x 10000 + k
+    (seen in the generated decks: `.option seed=60001` for `--seed 6`), so neither reruns sample 6 of a
+    sign-off run. signoff writes sample k of a row as its deck with `.option seed=k`
+    (`build/.../spec/image/tt_flo_2400000000.0_sample_k/run.sp`). Fix for the investigation runs: the
+    deck signoff generated (with its cells and its `.spiceinit`, found through SPICE_USERINIT_DIR),
+    the seed line set to 6, run by ngspice in a folder of its own. It gave 26.4115 dB, the sign-off
+    run's sample-6 figure (26.41 dB), so the draw is the same. The check of the gain row ran two
+    samples (`--samples 2 -j 1`).
+60. **The image figure was the solver's tolerance, not the circuit** (RV14). The image row's worst
+    sample (sample 6: 26.41 dB at tt, 2.4 GHz, in the clean-clone sign-off run) rerun from signoff's
+    own deck with the same draw (entry 59), the LO unchanged, the tone at flo + 5 MHz, over 400 ns:
+    three 200 ns windows from 60, 160 and 260 ns (a scratch copy of the deck; `benches/image_iq.py`
+    and a sliding window on the written waveforms):
+
+    | run (sample 6) | image, windows from 60 / 160 / 260 ns (dB) | g (dB) | theta (deg) | gain I / Q (dB) | CPU-s |
+    |---|---|---|---|---|---|
+    | reltol 1e-2, 400 ns | 26.41 / 27.11 / 26.92 | -0.21 to -0.23 | -4.7 to -5.3 | 16.45 / 16.23 | 930 |
+    | reltol 3e-3, 200 ns | 45.10 | -0.032 | -0.60 | 16.40 / 16.37 | 1123 |
+    | reltol 1e-3, 400 ns | 52.14 / 48.76 / 46.86 | -0.04 to -0.07 | +0.03 to -0.23 | 16.33 / 16.28 | 3963 |
+    | reltol 1e-3, 200 ns, tone at flo - 5 MHz | 47.98 | -0.049 | +0.32 | 17.23 / 17.18 | 1999 |
+
+    g e^(j theta) is the Q path's complex gain over the I path's, less the ideal quadrature; gains from
+    the first window (the bench's), g and theta over window starts 60-260 ns in 20 ns steps. At
+    1e-2 the image is a phase error of about 5 degrees between I and Q; at 1e-3 the same draw has
+    almost none, and its image comes from a gain error of 0.04-0.07 dB. From the two 1e-3 runs, the
+    receiver's image rejection (the flo + 5 MHz tone's wanted component at -5 MHz of I + jQ over the
+    flo - 5 MHz tone's component in that same bin, the same EMF) is 47.09 dB; the flo - 5 MHz tone sees
+    0.9 dB more gain. Cause: reltol bounds each node's error relative to its level, 3 mV of node M's
+    0.3 V at 1e-2, which is the size of the 3.5 mV image component the 1e-2 run shows; the rx bench's
+    gain, rejection and S11 agree within 0.02 dB at 1e-2 and 1e-3 (simulation cost, section 11), but
+    the image is a -26 to -50 dB residue of two such waveforms. The explanation that the figure follows
+    the loop's noise realisation by 2-3 dB does not survive: the earlier 28.75 dB (commit b0e362d)
+    against 26.41 dB, and the window spread of entry 47, were the tolerance's error moving with the
+    bench clocks and the window; the behavioural model with matched I and Q (65-73 dB in this window,
+    RV14) agrees that the loop's quantization cannot make a -26 dB image. The window's start (about four
+    node-M time constants after the start, RV14) does not set the figure either: at 1e-3 every 200 ns
+    window starting between 60 and 260 ns reads 46.9-52.2 dB. Fix: the image bench runs at reltol 1e-3 (its own
+    `.options` line after the bench environment; 3.8x the CPU: 1999 against 488-554 CPU-s a sample).
+    Convergence: in the bench's window the image component falls from 3.52 mV (1e-2) to 0.41 mV (3e-3)
+    in the same direction (phase error -5.3, then -0.6 degrees), 8.5 times for a tolerance 3.3 times
+    tighter; at 1e-3 it is 0.18 mV in another direction, a gain error with no phase error. If the
+    solver's part keeps falling at least in proportion to reltol, at most 0.14 mV of it is left at
+    1e-3, and the figure is 47 dB or more in that window. Open: a run at 1e-4 (about four times 1e-3's
+    CPU again) was not made, and at 1e-3 the image component rises with the window's start (0.18 to
+    0.33 mV, 52.1 to 46.9 dB; the Q gain drifts 0.03 dB over 400 ns, a slow settling or the solver's). The other nine samples were not rerun at 1e-3: the mended bench's next
+    sign-off run gives them.
