@@ -328,20 +328,25 @@ Each entry names the run that showed it. "Open" means not fixed yet; it is then 
     flo - 5 MHz tone's component in that same bin, the same EMF) is 47.09 dB; the flo - 5 MHz tone sees
     0.9 dB more gain. Cause: reltol bounds each node's error relative to its level, 3 mV of node M's
     0.3 V at 1e-2, which is the size of the 3.5 mV image component the 1e-2 run shows; the rx bench's
-    gain, rejection and S11 agree within 0.02 dB at 1e-2 and 1e-3 (simulation cost, section 11), but
+    gain, rejection and S11 agree within 0.02 dB at 1e-2 and 1e-3 (the bench environment's note), but
     the image is a -26 to -50 dB residue of two such waveforms. The explanation that the figure follows
     the loop's noise realisation by 2-3 dB does not survive: the earlier 28.75 dB (commit b0e362d)
     against 26.41 dB, and the window spread of entry 47, were the tolerance's error moving with the
     bench clocks and the window; the behavioural model with matched I and Q (65-73 dB in this window,
     RV14) agrees that the loop's quantization cannot make a -26 dB image. The window's start (about four
     node-M time constants after the start, RV14) does not set the figure either: at 1e-3 every 200 ns
-    window starting between 60 and 260 ns reads 46.9-52.2 dB. Fix: the image bench runs at reltol 1e-3 (its own
-    `.options` line after the bench environment; 3.8x the CPU: 1999 against 488-554 CPU-s a sample).
+    window starting between 60 and 260 ns reads 46.9-52.2 dB. Fix: the image bench runs at reltol
+    1e-3 (its own `.options` line after the bench environment; 3.8x the CPU: 1999 against 488-554
+    CPU-s a sample).
     Convergence: in the bench's window the image component falls from 3.52 mV (1e-2) to 0.41 mV (3e-3)
     in the same direction (phase error -5.3, then -0.6 degrees), 8.5 times for a tolerance 3.3 times
     tighter; at 1e-3 it is 0.18 mV in another direction, a gain error with no phase error. If the
     solver's part keeps falling at least in proportion to reltol, at most 0.14 mV of it is left at
     1e-3, and the figure is 47 dB or more in that window. Open: a run at 1e-4 (about four times 1e-3's
     CPU again) was not made, and at 1e-3 the image component rises with the window's start (0.18 to
-    0.33 mV, 52.1 to 46.9 dB; the Q gain drifts 0.03 dB over 400 ns, a slow settling or the solver's). The other nine samples were not rerun at 1e-3: the mended bench's next
-    sign-off run gives them.
+    0.33 mV, 52.1 to 46.9 dB; the Q gain drifts 0.03 dB over 400 ns, a slow settling or the
+    solver's). The mended bench (signoff's deck of sample 1, reltol 1e-3, run by ngspice as in entry
+    59): 53.27 dB (39.07 dB at 1e-2), gain 16.49 / 16.53 dB, quantizer offset 2.83 mV, 2316 CPU-s.
+    Sample 4, the other sample under 30 dB at 1e-2 (29.89 dB): 38.28 dB at 1e-3 (g +0.08 dB, theta
+    -1.29 degrees), gain 16.18 / 16.26 dB, 0.76 mV, 2217 CPU-s. The other eight samples at 1e-3 come
+    with the mended bench's next sign-off run.
