@@ -318,12 +318,13 @@ and no seed (no mismatch):
 
 The image deck's gain agrees with the rx deck's at tt (16.22 against 16.19 dB for I, 16.23 for Q,
 without mismatch), so the row measures the gain row's figure. Over the three samples the weaker path
-lies 0.05 dB under to 0.16 dB over that nominal (figures at 1e-2 carry the tolerance's error: 0.12 dB
-on sample 6's I path, 0.11 dB on sample 1's); at 1e-3 sample 6's I and Q differ by 0.04 dB (failures 60), so mismatch moves
-the two paths mostly together, and the weaker of the two follows their common gain. The spread of three samples is no worst of ten: their standard deviation, 0.11 dB, puts the
-worst of ten normal draws about 1.5 of it under their mean, near 16.09 dB, 0.13 dB under nominal (an
-estimate; at 1e-3 samples 1, 4 and 6 give 16.18-16.49 dB; the row's figure comes with the next
-sign-off run of the mended bench).
+lies 0.05 dB under to 0.16 dB over that nominal (figures at 1e-2 carry the tolerance's error: 0.12
+dB on sample 6's I path, 0.11 dB on sample 1's); at 1e-3 sample 6's I and Q differ by 0.04 dB
+(failures 60), so mismatch moves the two paths mostly together, and the weaker of the two follows
+their common gain. The spread of three samples is no worst of ten: their standard deviation, 0.11
+dB, puts the worst of ten normal draws about 1.5 of it under their mean, near 16.09 dB, 0.13 dB
+under nominal (an estimate; at 1e-3 samples 1, 4 and 6 give 16.18-16.49 dB; the row's figure comes
+with the next sign-off run of the mended bench).
 
 **The ff_hot margin against that spread.** Mismatch is run at tt only (as the specification's own
 mismatch rows); carried to ff_hot unchanged, a spread of 0.13 dB under nominal leaves the worst of
