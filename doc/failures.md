@@ -385,6 +385,8 @@ Each entry names the run that showed it. "Open" means not fixed yet; it is then 
     Sample 4, the other sample under 30 dB at 1e-2 (29.89 dB): 38.28 dB at 1e-3 (g +0.08 dB, theta
     -1.29 degrees), gain 16.18 / 16.26 dB, 0.76 mV, 2217 CPU-s. The other eight samples at 1e-3 come
     with the mended bench's next sign-off run.
+## Power-down (review of the built brief, RV15)
+
 61. **The power-down margin rested on capacitance that nothing estimated** (RV15). The clock gate's
     inverted clock ckb, the one net charged from VDD in power-down, had no wire load, and the
     sequencer's routed netlist carried no routing capacitance. With both in (ckb 2.4 fF, CLK40 12 fF
