@@ -274,7 +274,8 @@ slow corners and S11 (failures 42). With both in (fingers merged, the whole core
 ohm met S11 at ss_cold (-8.29 dB) but cost the gain at ff_hot (14.78 dB); at 350 ohm ff_hot gives
 15.48 dB and ss_cold's S11 is -7.21 dB (`signoff sim signoff/hinrex.toml rx --corner C --at
 flo=2.4e9`). R_f stays 350 ohm: the gain is the main function, and the S11 miss is listed with its
-four attempts. The sign-off run in the README has the four corners and both LOs.
+four attempts. The sign-off run in the README has the four corners and both LOs. Section 14 measures
+the input impedance and meets the row with MN's bias shaped over corners.
 
 ## 13. Offsets over mismatch: node M and the quantizer input (review of the first cut, item 4)
 
@@ -291,3 +292,162 @@ figure is withheld, like every closed-loop figure, when node M is not settled.
 mismatch: the LNTA servo's offset (its input dividers tap 2/3 of rfout and V_CM, so the OTA's offset
 counts 1.5 times) adds to the closed loop's systematic error, 1.0 mV at tt after the servo's repair
 (failures 36; doc/blocks/lnta.md has the budget: sigma 1.63 mV over 30 samples).
+
+## 14. S11 at ss_cold against the gain at ff_hot: the LNTA's input (RV12)
+
+**Bench.** `benches/tb_lnta_zin.sp` runs the whole core switching exactly as the rx bench does
+(tones, settled start, 200 ns window; its s11_db and gain_db are the rx bench's figures) and prints,
+at f1 = flo + 5 MHz, the port's Z_in = R + jX (the bench's 200 fF pad included), the macro's input
+admittance Y_mac = G + jB (pad removed), A = v(rf)/v(rfin), gm1 (a static copy of the LNTA with its
+own bias cell, rfout at AC ground, 100 MHz), R_f (a copy of the rppd device at the corner), and the
+split of Y_mac by the linear model
+
+    Y_mac = (1 - A) (G_f + j w C_f) + Y_g,        Y_copy (A = 0) = G_f + j w C_f + Y_g
+
+so that G_f + j w C_f = (Y_copy - Y_mac) / A: G_f is the feedback resistor as the circuit sees it
+(printed beside 1/R_f as the model's check), C_f the capacitance from rfin to rf (MN's C_gd and
+wiring: the Miller term), C_g the rest to ground (the gates through the coupling capacitors, their
+bottom plates, wiring). The real part is printed term by term:
+
+    G = (1 - Re A) G_f  +  w C_f Im A  +  G_rest
+
+`signoff sim benches/drawn.toml lnta_zin --corner C --at flo=F` runs it on the drawn core's
+extraction (the view of the whole-circuit rows); the same deck is in `benches/blocks.toml` for the
+schematic core. CPU 360-720 s a run (the rx bench's run plus a static copy).
+
+**Figures** (drawn core, R_f 350 ohm drawn, the design of commit ca81d36):
+
+| corner, LO | S11 dB | gain dB | Z_in ohm | G mS | B mS | A | gm1 mS | R_f ohm | G_f mS | C_f fF | C_g fF | G: R_f / C_f / rest mS | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold, 2.4 GHz | -7.19 | 16.05 | 117.7 -31.2j | 7.94 | -0.92 | -0.81 +3.75j | 58.6 | 389 | 2.44 (2.57) | 56 | 445 | 4.64 / 3.15 / 0.15 | 535 |
+| ss_hot, 2.4 GHz | -8.72 | 15.58 | 94.1 -31.1j | 9.57 | 0.14 | -1.51 +3.57j | 62.9 | 392 | 2.44 (2.55) | 57 | 440 | 6.41 / 3.10 / 0.07 | 399 |
+| ff_hot, 2.4 GHz | -19.48 | 15.48 | 57.1 -8.9j | 17.10 | -0.34 | -3.43 +3.73j | 91.2 | 327 | 3.01 (3.06) | 61 | 448 | 13.56 / 3.45 / 0.09 | 720 |
+| ss_cold, 0.9 GHz | -8.12 | 18.32 | 56.7 +45.0j | 10.83 | -9.73 | -2.58 +5.20j | 58.6 | 389 | 2.56 (2.57) | 50 | 452 | 9.21 / 1.46 / 0.15 | 363 |
+| ss_cold devices with typical resistors, 2.4 GHz | -8.36 | 16.34 | 110.5 -10.6j | 8.97 | -2.16 | -0.96 +3.94j | 62.8 | 357 | 2.68 (2.80) | 56 | 446 | 5.50 / 3.32 / 0.15 | 481 |
+
+(`signoff sim benches/drawn.toml lnta_zin --corner C --at flo=F --out build/hB/zin_C_F`; Z_in at the
+port, G and B of the macro without the pad; gm1 of the drawn copy; G_f with 1/R_f in brackets; the
+last row is the corner `ss_cold_rtyp` of benches/drawn.toml. Not run: tt, ff_hot and ss_hot at 0.9
+GHz, tt at 2.4 GHz, the other corners with typical resistors.)
+
+The linear model holds: G_f comes out within 0.4-5 % of 1/R_f in every run above.
+
+**What S11 at ss_cold depends on.** At ss_cold, 2.4 GHz the macro's input susceptance is almost
+nil (B = -0.9 mS): the R_f path's -Im(A)/R_f (-9.6 mS, inductive, from A's phase) cancels the gates'
+C_g (+6.7 mS) and C_f. The port then sees the pad's 3.0 mS and G = 7.9 mS, and S11 is a matter of G
+alone: at the port's 2.1 mS, -8 dB needs G >= 8.7 mS (+10 %) and -10 dB (the aimed 2 dB of margin)
+G >= 10.6 mS (+33 %); the susceptance is worth 0.1 dB. Less capacitance to ground does not help
+(100 fF less: -7.28 dB by the model; the bottom plates moved off rfin: -7.15 dB measured, failures
+54). G has two parts of about equal weight at ss_cold: the feedback resistor's (1 - Re A)/R_f, 4.6
+mS, and the Miller capacitance's w C_f Im A, 3.2 mS (C_f = 56 fF: with A rotated, C_f is a
+conductance).
+
+**Why A is small and rotated at ss_cold.** A = -0.81 + j3.75 at ss_cold against -3.43 + j3.73 at
+ff_hot: the same imaginary part, a real part four times smaller. Read as A = -(gm1 - G_f) / Y_L, the
+RF node's load at flo + 5 MHz is Y_L = 3.1 + j14.3 mS at ss_cold and 11.8 + j12.8 mS at ff_hot: about the
+same susceptance (0.85-0.95 pF: drains, switches, the mixer's rf wiring, and node M's capacitance
+translated), a conductance a quarter as large. A reading not separated by a run: the tone at 5 MHz
+sits above node M's pole, whose resistance b1 raises most at the slow corners (section 12), and R_on
+(27 ohm at ss_cold) adds to the switch path. So at ss_cold the LNTA drives a mostly capacitive load, A is mostly imaginary, and (1 - Re A) is 1.8
+where it is 4.4 at ff_hot.
+
+**R^2.** The rppd corner alone (ss_cold devices, supply and temperature with typical resistors: R_f
+389 -> 357 ohm, gm1 58.6 -> 62.8 mS through the constant-gm bias) moves S11 from -7.19 to -8.36 dB
+and the gain from 16.05 to 16.34 dB: the resistor's 10 % is worth 1.2 dB of S11 through both R_f
+and gm1, as the review's (R_f + Z_L)/(1 + gm1 Z_L) says. The rest of the miss is the devices, 1.08 V
+and -40 C: gm1 is 58.6 mS at ss_cold against 91.2 mS at ff_hot (the drawn copy; the schematic
+block bench gives 62.1 / 79.0 / 97.1 mS at ss_cold / tt / ff_hot), while the LNTA's current falls
+to 3.57 mA (6.03 mA at tt). The constant-gm core holds the gm of its own L = 1 um devices in
+moderate inversion, not MN's at L = 0.13 um; that their gm/ID moves apart at -40 C is the reading
+consistent with these currents, not a separate measurement.
+
+**What moves the gain at ff_hot.** At ff_hot G = 17.1 mS (R_in 58 ohm): anything that adds input
+conductance there lowers the input voltage (1/|1 + 50 Y_port|; 1 mS is 0.2 dB) faster than it adds
+transconductance. Measured on the rx bench: R_f 350 -> 300 ohm, 14.78 dB (-0.70 dB, failures 42);
+the LNTA's bias current x 1.21 (gm1 +8 %), 15.22 dB (-0.26 dB); x 0.86, 15.61 dB (+0.13 dB). So the
+ff_hot gain wants less gm1 and a larger R_f, the ss_cold S11 more gm1 and a smaller R_f.
+
+**Which levers break the dependence.** A lever is judged by the input conductance it adds at
+ss_cold against what it adds at ff_hot:
+- R_f: (1 - Re A) dG_f, 1.8 against 4.4: the worst ratio; every R_f that meets S11 at ss_cold takes
+  the ff_hot gain under 15 dB (failures 30, 42).
+- C_f (a capacitor from rfin to rfout): w dC_f Im A, 3.75 against 3.73, and the MIM's own corner
+  (x1.1 at ss_cold, x0.9 at ff_hot): even. But it costs the ss_cold gain (40 fF: S11 -9.14 dB,
+  gain 14.96 dB at ss_cold; failures 55).
+- Input capacitance (plates, gates): none; B is already near zero at ss_cold (failures 54).
+- gm1 at the slow corners only: adds G at ss_cold and nothing at ff_hot, and raises the ss_cold
+  gain as well. The LNTA's bias current x 1.21 at ss_cold (gm1 +10 % on the schematic block bench)
+  gave S11 -8.29 dB and gain 16.48 dB; x 0.86 at ff_hot gave 15.61 dB (failures 56). Scaled at every
+  corner the same way it is no lever: x 1.21 takes the ff_hot gain to 15.22 dB, MN's VDS margin at
+  ss_hot from 20 to 2 mV and the replica MNR into triode (-25 mV), for 1.4 mW more at tt.
+- A per-die trim of R_f or gm1: the same gm1 shape picked by code, for new pins and a mode
+  (below).
+
+**The lever kept: MN's bias shaped over corners** (`cells/bias.spice`, the vbn branch; failures 58).
+The LNTA's current wants about +20 % at ss_cold, nothing at ss_hot (MN's VDS margin there is 20 mV)
+and less at ff_hot. The vbn diode now takes a fifth of its current from the constant-gm core as
+before (XMPN, 30 uA at tt) and the rest, I_x = 110 uA at tt, from a copy of the core current through
+a PMOS mirror degenerated by rhigh on its input and rppd on its output: with 0.2 V across each
+resistor against the devices' V_SG spread, I_x = I_c R_h/R_p. rhigh's corner (+25 % at wcs, -25 % at
+bcs) and its temperature coefficient (-2300 ppm/K) against rppd's (+-10 %, 170 ppm/K) make R_h/R_p
+about 1.34 at ss_cold, 0.98 at ss_hot and 0.72 at ff_hot, which offsets the core's 0.59 / 0.94 /
+1.57 (its current against tt). The first cut, with the mirror's devices at 5 uA/um, lost 13 % at
+ss_hot: its output device sat at the edge of saturation at 1.08 V (V_SG 0.77 V, V_SD 0.20 V); at
+1.25 uA/um (V_SG 0.61 V) the shape comes out as designed, though the output device is still at the
+edge of saturation at the slow corners (doc/blocks/lnta.md). The mirror is schematic (the bias cell is not drawn): no redraw of the LNTA.
+The lnta block bench (schematic, `signoff sim benches/blocks.toml lnta --corner C`), before / after:
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| LNTA current, mA | 6.01 / 6.68 | 3.56 / 4.54 | 5.67 / 5.67 | 9.44 / 8.99 |
+| gm1, mS | 78.8 / 83.1 | 61.9 / 70.4 | 67.1 / 67.0 | 96.7 / 94.5 |
+| VDS - VDSAT of MN, mV | 57 / 48 | 78 / 62 | 18 / 18 | 31 / 36 |
+| VDS - VDSAT of MC, mV | 137 / 140 | 249 / 257 | 177 / 177 | 35 / 33 |
+| VDS - VDSAT of MNR, mV | 223 / 195 | 133 / 81 | 31 / 32 | 308 / 324 |
+
+Every locked row that the LNTA's bias touches, rechecked with the change (the whole circuit with the
+drawn core extracted; before = the README's clean-clone run of commit 98f4ab3, same cells otherwise;
+`signoff sim signoff/hinrex.toml BENCH --corner C [--at flo=F] --out build/hB/...`):
+
+| row (limit) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| gain 2.4 / 0.9 GHz (>= 15 dB), before | 16.19 / 18.21 | 16.05 / 18.32 | 15.58 / 17.46 | 15.48 / 17.04 |
+| gain 2.4 / 0.9 GHz, after | 16.25 / 18.11 | 16.57 / 18.43 | 15.57 / 17.47 | 15.54 / 17.16 |
+| S11 2.4 / 0.9 GHz (<= -8 dB), before | -13.00 / -11.56 | **-7.19** / -8.12 | -8.72 / -10.95 | -19.48 / -16.97 |
+| S11 2.4 / 0.9 GHz, after | -13.98 / -12.48 | -8.63 / -9.53 | -8.71 / -10.94 | -19.75 / -16.05 |
+| rejection 2.4 / 0.9 GHz (>= 12 dB), after | 16.57 / 17.44 | 19.29 / 19.67 | 19.25 / 19.34 | 14.22 / 14.66 |
+| rx CPU s, 2.4 / 0.9 GHz | 548.5 / 299.2 | 337.2 / 339.6 | 364.4 / 339.6 | 562.0 / 408.6 |
+| stability, least loop (>= 45 deg), before / after | 64.43 / 64.42 | 53.82 / 57.52 | 64.63 / 64.63 | 61.77 / 61.78 |
+| LNTA servo, run / pre mode, after | 73.0 / 65.5 | 61.5 / 57.5 | 81.2 / 77.4 | 76.9 / 83.8 |
+| stability CPU s | 16.9 | 29.1 | 17.2 | 17.5 |
+| startup (<= 0.3 us), before / after | 0.0192 / 0.0109 | 0.0423 / 0.0267 | 0.0577 / 0.0391 | 0.0359 / 0.0218 |
+| startup CPU s | 153.0 | 129.5 | 133.8 | 157.4 |
+| pdown_current at ff_hot (<= 5 uA), before / after | | | | 4.83 / 4.865 (169.8 CPU-s) |
+| LNTA wake-up block bench: pre, ns, before / after | 425 / 425 | 475 / 500 | 450 / 500 | 400 / 400 |
+| same: node M - vcm after pre, mV, after | -14.4 / +0.5 | -8.2 / +0.6 | -5.2 / +4.3 | -1.0 / +2.6 |
+| same: servo preset error (so at pre rising - final), mV, before / after | +18 / +0.5 | -59 / -127 | -92 / -111 | +53 / +61 |
+
+The power-down current rises 35 nA (the mirror's output device, 88 um at L = 1u, off with its gate
+at vdd): 0.135 uA of margin at ff_hot where there was 0.17 (review RV15 has that margin as an open
+point). The servo's preset (the precharge of its integrator while the bias runs) tracks the trim
+current less well with the LNTA's current shaped: pre lasts 25-50 ns longer at ss_cold and ss_hot
+on the block bench (`signoff sim benches/blocks.toml lnta_wake --corner C`, 13-22 CPU-s a run).
+
+Not rerun: the wake-up bench (19-24 CPU-minutes a corner; the LNTA's own wake-up block bench is in
+its place, below), the noise bench (being reworked), the image and model benches, the crossed
+corners. The noise figure was not measured with the change. From the rx figures: at ss_hot, where
+the nf row is closest (5.36 dB at 0.9 GHz against 5.5), the LNTA's current, gain and S11 are
+unchanged (5.67 mA, 17.47 dB, -10.94 dB); at tt and ss_cold gm1 rises 5 % and 14 % for the same R_f,
+which lowers the LNTA's input-referred noise (eq. 20); at ff_hot gm1 falls 2 % (NF 3.95 / 4.56 dB
+there).
+
+**Conclusion.** S11 at ss_cold and the gain at ff_hot are both met with the shaped bias, S11 -8.63
+dB at ss_cold and 15.54 dB at ff_hot (2.4 GHz), with 0.63 dB and 0.54 dB of margin: short of the
+aimed 2 dB and 1 dB. More of the same shape is bounded by ss_hot, where MN has 18 mV of VDS margin
+and its current cannot rise, and by the mirror's output device, already at its V_DSAT at 1.08 V
+(V_SD 0.12-0.15 V over vbn at ss_hot and ss_cold, PSP's vdss 0.15-0.22 V; less drop on R_p would
+give it room at the cost of the ratio's accuracy: not tried). What is left for the margins: a
+per-die trim of MN's bias (a 2-3 bit code on the vbn mirror, picked by a search bench at each corner
+as the method proposes for its adjustable components; it costs the user a trim step at power-up, the
+code from a one-time measurement of the LNTA's current or of S11, two or three pins or a register,
+and a mode in the sequencer), or a reference that the macro does not have (failures 57). Not built.
