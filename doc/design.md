@@ -330,7 +330,9 @@ port, G and B of the macro without the pad; gm1 of the drawn copy; G_f with 1/R_
 last row is the corner `ss_cold_rtyp` of benches/drawn.toml. Not run: tt, ff_hot and ss_hot at 0.9
 GHz, tt at 2.4 GHz, the other corners with typical resistors.)
 
-The linear model holds: G_f comes out within 0.4-5 % of 1/R_f in every run above.
+The linear model holds: G_f comes out within 0.4-5 % of 1/R_f in every run above. C_g (about 445
+fF) holds the coupling capacitors' bottom plates (98 fF, the extraction's rfin to vss), the gates
+of MN and MP through those capacitors, and wiring; the bench does not split it further.
 
 **What S11 at ss_cold depends on.** At ss_cold, 2.4 GHz the macro's input susceptance is almost
 nil (B = -0.9 mS): the R_f path's -Im(A)/R_f (-9.6 mS, inductive, from A's phase) cancels the gates'
@@ -424,6 +426,8 @@ drawn core extracted; before = the README's clean-clone run of commit 98f4ab3, s
 | startup CPU s | 153.0 | 129.5 | 133.8 | 157.4 |
 | pdown_current at ff_hot (<= 5 uA), before / after | | | | 4.83 / 4.865 (169.8 CPU-s) |
 | power at tt, 2.4 GHz (<= 30 mW), before / after | 22.31 / 23.14 (502.5 CPU-s) | | | |
+| wake-up at 0.9 GHz (<= 1 us), before / after | | 0.684 / 0.715 (1493.8 CPU-s) | 0.612 / 0.686 (1259.9 CPU-s) | |
+| ready_late (>= 0 us), before / after | | 0.425 / 0.368 | 0.672 / 0.247 | |
 | LNTA wake-up block bench: pre, ns, before / after | 425 / 425 | 475 / 500 | 450 / 500 | 400 / 400 |
 | same: node M - vcm after pre, mV, after | -14.4 / +0.5 | -8.2 / +0.6 | -5.2 / +4.3 | -1.0 / +2.6 |
 | same: servo preset error (so at pre rising - final), mV, before / after | +18 / +0.5 | -59 / -127 | -92 / -111 | +53 / +61 |
@@ -434,8 +438,8 @@ point). The servo's preset (the precharge of its integrator while the bias runs)
 current less well with the LNTA's current shaped: pre lasts 25-50 ns longer at ss_cold and ss_hot
 on the block bench (`signoff sim benches/blocks.toml lnta_wake --corner C`, 13-22 CPU-s a run).
 
-Not rerun: the wake-up bench (19-24 CPU-minutes a corner; the LNTA's own wake-up block bench is in
-its place, below), the noise bench (being reworked), the image and model benches, the crossed
+Not rerun: the wake-up bench at tt and ff_hot (19-24 CPU-minutes a corner; the LNTA's own wake-up
+block bench above stands in), the noise bench (being reworked), the image and model benches, the crossed
 corners. The noise figure was not measured with the change. From the rx figures: at ss_hot, where
 the nf row is closest (5.36 dB at 0.9 GHz against 5.5), the LNTA's current, gain and S11 are
 unchanged (5.67 mA, 17.47 dB, -10.94 dB); at tt and ss_cold gm1 rises 5 % and 14 % for the same R_f,
