@@ -8,17 +8,19 @@ Hinrex image bench: image rejection, one mismatch sample
 .param tone2 = 0
 .include $ROOT/cells/hinrex.spice
 .include $ROOT/benches/lib/env.inc
-* reltol 1e-3 for this deck (it overrides env.inc's 1e-2; gear, xtrtol and KLU kept): at 1e-2 the
-* solver's tolerance puts a phase error of about 5 degrees between I and Q, and sample 6 read 26.41 dB
-* where 1e-3 reads 52.14 dB (doc/failures.md 60); 3.8x the CPU of a 1e-2 run
-.options reltol=1e-3
+* step limit 12 ps (the other closed-loop decks take 25 ps): with 25 ps the integration error puts a
+* phase error of about 5 degrees between I and Q, and sample 6 read 26.41 dB; the same draw reads
+* 44.2 / 50.4 / 53.6 dB at 16 / 12 / 8 ps (reltol 1e-2) and 52.1 dB at 25 ps with reltol 1e-3, for
+* 1.0 / 1.2 / 1.6 / 3.7 times the CPU of the 25 ps run (doc/failures.md 60)
+.param tmx = 12p
 .include $ROOT/benches/lib/core_run.inc
 .csparam vemf = {vemf}
+.csparam tmx = {tmx}
 
 .control
 set num_threads=1
 save v(xdut.mip) v(xdut.min) v(xdut.mqp) v(xdut.mqn) v(xdut.vcm) v(outip) v(outin) v(outqp) v(outqn)
-tran 2.5p 260n 60n 25p
+tran 2.5p 260n 60n $&tmx
 linearize
 source $ROOT/benches/lib/settled.ctl
 let t = time

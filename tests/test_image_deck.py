@@ -76,11 +76,10 @@ def test_withheld_unless_settled(tmp_path):
     assert "gain_i_db" in f and "irr_db" not in f and "gain_db" not in f and "qoff_mv" not in f
 
 
-def test_tolerance_after_environment():
-    # the image needs reltol 1e-3 (doc/failures.md 60): the deck's own .options line must come after
-    # the bench environment's reltol 1e-2, since ngspice takes the last value given
+def test_step_limit():
+    # the image needs a 12 ps step limit (doc/failures.md 60: 26.4 dB at 25 ps, 50.4 dB at 12 ps for
+    # the same draw): the transient takes its limit from the deck's own parameter
     lines = DECK.read_text().splitlines()
-    env = next(i for i, l in enumerate(lines) if l.startswith(".include") and "benches/lib/env.inc" in l)
-    tol = [i for i, l in enumerate(lines) if l.startswith(".options") and "reltol=" in l]
-    assert tol and tol[-1] > env
-    assert "reltol=1e-3" in lines[tol[-1]].split()
+    assert ".param tmx = 12p" in lines
+    tran = [l.split() for l in lines if l.startswith("tran ")]
+    assert len(tran) == 1 and tran[0][-1] == "$&tmx"

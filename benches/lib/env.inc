@@ -10,6 +10,8 @@
 * XSPICE quantizer and sequencer in the circuit (xtrtol; ngspice otherwise drops trtol to 1). The rx
 * bench at tt, 2.4 GHz, gave the same gain, rejection and S11 within 0.02 dB at reltol = 1e-2, 3e-3
 * and 1e-3 (docs: failures, simulation cost). KLU: the same figures, 11 % less CPU (rx, tt).
+* The image bench's residue of I and Q needs a shorter step than the others' 25 ps (12 ps: its deck;
+* doc/failures.md 60).
 .options method=gear reltol=1e-2 xtrtol=7 klu
 
 * ---- supply of the macro (its current is the measured one; the bench elements below have their own)

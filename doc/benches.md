@@ -10,7 +10,7 @@ Specification, How each figure is measured: gain, reject, s11. Two -35 dBm tones
 ## image (`benches/image.sp`)
 
 Hinrex image bench: image rejection of I + jQ at node M, one mismatch sample a run
-Specification, How each figure is measured: image (stretch). One -35 dBm tone at flo + 5 MHz (flo = 2.4 GHz), loops closed, untrimmed; signoff draws the mismatch sample (fixed seeds). Same settled start and 200 ns coherent window as the rx bench. Tolerance: reltol 1e-3 (an `.options` line after the bench environment, which sets 1e-2): at 1e-2 the solver's error made a 5 degree phase error between I and Q and read 26.41 dB where 1e-3 reads 52.14 dB (sample 6; doc/failures.md 60); about 33 CPU-minutes a sample. I = V(mip) - V(min), Q = V(mqp) - V(mqn). With the specification's LO phase order (Q+ at 90 degrees, lagging I+), the 25% pulses give Q = -sin where I = cos for a tone above the LO, so the wanted tone lies at -5 MHz of I + jQ and its image at +5 MHz (docs: review, image definition). Prints irr_db = 20 log10(|wanted| / |image|) = the -5 MHz over the +5 MHz component, and both components (z_m5, z_p5) so that the sign convention can be read off the log. Also prints qoff_mv, the project row quantizer_offset: integrator 2's differential DC (the quantizer input) over the same window, the worse of I and Q (qoff_i_mv, qoff_q_mv), withheld like irr_db unless node M is settled (doc/design.md, section 13). Also prints gain_db, the project row gain_samples: the conversion gain as the rx bench defines it (20 log10 of the peak differential node-M amplitude at 5 MHz over the EMF amplitude, weaker of I and Q, gain_i_db and gain_q_db, same window), withheld likewise; the ten samples of the image row give the gain over mismatch with no run of their own (doc/design.md, section 13). It prints the single-bin DFT sums of each path (ic, is, qc, qs: mean(I cos wt), mean(I sin wt), mean(Q cos wt), mean(Q sin wt), w = 2 pi 5 MHz), from which `benches/image_iq.py` takes the I and Q paths' complex gains: given the logs of two runs of one sample, one with the bench's tone at flo + 5 MHz and one with the tone at flo - 5 MHz (`--at f1=2.395e9`, which overrides the bench environment's tone frequency), it prints each run's quadrature error g e^(j theta) (the Q path's complex gain over the I path's, less the ideal +-90 degrees), the image rejection it implies, |1 + g e^(j theta)|^2 / |1 - g e^(j theta)|^2, beside the direct figure (equal by identity for the flo + 5 MHz run), and the receiver's image rejection from both runs: the wanted tone's component at -5 MHz of I + jQ over the flo - 5 MHz tone's component in that same bin (doc/failures.md 47). Run: signoff sim signoff/hinrex.toml image --samples 2 --at flo=2.4e9 (about 33 CPU-minutes a sample at reltol 1e-3; --samples takes 0 or 2 or more; sample k runs with `.option seed=k`, doc/failures.md 59).
+Specification, How each figure is measured: image (stretch). One -35 dBm tone at flo + 5 MHz (flo = 2.4 GHz), loops closed, untrimmed; signoff draws the mismatch sample (fixed seeds). Same settled start and 200 ns coherent window as the rx bench. Step limit: 12 ps (the deck's tmx; the other closed-loop decks take 25 ps): at 25 ps the integration error made a 5 degree phase error between I and Q and read 26.41 dB where 12 ps reads 50.4 dB and 8 ps 53.6 dB (sample 6; doc/failures.md 60); about 11 CPU-minutes a sample. I = V(mip) - V(min), Q = V(mqp) - V(mqn). With the specification's LO phase order (Q+ at 90 degrees, lagging I+), the 25% pulses give Q = -sin where I = cos for a tone above the LO, so the wanted tone lies at -5 MHz of I + jQ and its image at +5 MHz (docs: review, image definition). Prints irr_db = 20 log10(|wanted| / |image|) = the -5 MHz over the +5 MHz component, and both components (z_m5, z_p5) so that the sign convention can be read off the log. Also prints qoff_mv, the project row quantizer_offset: integrator 2's differential DC (the quantizer input) over the same window, the worse of I and Q (qoff_i_mv, qoff_q_mv), withheld like irr_db unless node M is settled (doc/design.md, section 13). Also prints gain_db, the project row gain_samples: the conversion gain as the rx bench defines it (20 log10 of the peak differential node-M amplitude at 5 MHz over the EMF amplitude, weaker of I and Q, gain_i_db and gain_q_db, same window), withheld likewise; the ten samples of the image row give the gain over mismatch with no run of their own (doc/design.md, section 13). It prints the single-bin DFT sums of each path (ic, is, qc, qs: mean(I cos wt), mean(I sin wt), mean(Q cos wt), mean(Q sin wt), w = 2 pi 5 MHz), from which `benches/image_iq.py` takes the I and Q paths' complex gains: given the logs of two runs of one sample, one with the bench's tone at flo + 5 MHz and one with the tone at flo - 5 MHz (`--at f1=2.395e9`, which overrides the bench environment's tone frequency), it prints each run's quadrature error g e^(j theta) (the Q path's complex gain over the I path's, less the ideal +-90 degrees), the image rejection it implies, |1 + g e^(j theta)|^2 / |1 - g e^(j theta)|^2, beside the direct figure (equal by identity for the flo + 5 MHz run), and the receiver's image rejection from both runs: the wanted tone's component at -5 MHz of I + jQ over the flo - 5 MHz tone's component in that same bin (doc/failures.md 47). Run: signoff sim signoff/hinrex.toml image --samples 2 --at flo=2.4e9 (about 11 CPU-minutes a sample; --samples takes 0 or 2 or more; sample k runs with `.option seed=k`, doc/failures.md 59).
 
 ## power (`benches/power.sp`)
 

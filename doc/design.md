@@ -333,8 +333,9 @@ and no seed (no mismatch):
 | sample 2 | 1e-2 | 16.17 / 16.32 | 16.17 | 488 |
 | sample 6 | 1e-2 | 16.45 / 16.23 | 16.23 | 930 (400 ns) |
 | sample 6 | 1e-3 | 16.33 / 16.28 | 16.28 | 3963 (400 ns) |
-| sample 1, the mended bench | 1e-3 | 16.49 / 16.53 | 16.49 | 2316 |
-| sample 4, the mended bench | 1e-3 | 16.18 / 16.26 | 16.18 | 2217 |
+| sample 1 | 1e-3 | 16.49 / 16.53 | 16.49 | 2316 |
+| sample 4 | 1e-3 | 16.18 / 16.26 | 16.18 | 2217 |
+| sample 6, the bench's 12 ps step (1e-2) | 1e-2 | 16.39 / 16.34 | 16.34 | 653 |
 
 The image deck's gain agrees with the rx deck's at tt (16.22 against 16.19 dB for I, 16.23 for Q,
 without mismatch), so the row measures the gain row's figure. Over the three samples the weaker path
@@ -343,8 +344,8 @@ dB on sample 6's I path, 0.11 dB on sample 1's); at 1e-3 sample 6's I and Q diff
 (failures 60), so mismatch moves the two paths mostly together, and the weaker of the two follows
 their common gain. The spread of three samples is no worst of ten: their standard deviation, 0.11
 dB, puts the worst of ten normal draws about 1.5 of it under their mean, near 16.09 dB, 0.13 dB
-under nominal (an estimate; at 1e-3 samples 1, 4 and 6 give 16.18-16.49 dB; the row's figure comes
-with the next sign-off run of the mended bench).
+under nominal (an estimate; at 1e-3 samples 1, 4 and 6 give 16.18-16.49 dB). The bench itself runs at
+reltol 1e-2 with a 12 ps step (failures 60); the row's ten figures are in the README's sign-off run.
 
 **The ff_hot margin against that spread.** Mismatch is run at tt only (as the specification's own
 mismatch rows); carried to ff_hot unchanged, a spread of 0.13 dB under nominal leaves the worst of

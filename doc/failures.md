@@ -425,9 +425,9 @@ S11 -7.19 dB at ss_cold and gain 15.48 dB at ff_hot (README; the lnta_zin bench 
     bench clocks and the window; the behavioural model with matched I and Q (65-73 dB in this window,
     RV14) agrees that the loop's quantization cannot make a -26 dB image. The window's start (about four
     node-M time constants after the start, RV14) does not set the figure either: at 1e-3 every 200 ns
-    window starting between 60 and 260 ns reads 46.9-52.2 dB. Fix: the image bench runs at reltol
-    1e-3 (its own `.options` line after the bench environment; 3.8x the CPU: 1999 against 488-554
-    CPU-s a sample).
+    window starting between 60 and 260 ns reads 46.9-52.2 dB. First fix, not kept: the image bench
+    at reltol 1e-3 (its own `.options` line after the bench environment): 3.8x the CPU, 37-39
+    CPU-minutes a sample on a shared machine, about 300 CPU-minutes more a sign-off run.
     Convergence: in the bench's window the image component falls from 3.52 mV (1e-2) to 0.41 mV (3e-3)
     in the same direction (phase error -5.3, then -0.6 degrees), 8.5 times for a tolerance 3.3 times
     tighter; at 1e-3 it is 0.18 mV in another direction, a gain error with no phase error. If the
@@ -438,8 +438,18 @@ S11 -7.19 dB at ss_cold and gain 15.48 dB at ff_hot (README; the lnta_zin bench 
     solver's). The mended bench (signoff's deck of sample 1, reltol 1e-3, run by ngspice as in entry
     59): 53.27 dB (39.07 dB at 1e-2), gain 16.49 / 16.53 dB, quantizer offset 2.83 mV, 2316 CPU-s.
     Sample 4, the other sample under 30 dB at 1e-2 (29.89 dB): 38.28 dB at 1e-3 (g +0.08 dB, theta
-    -1.29 degrees), gain 16.18 / 16.26 dB, 0.76 mV, 2217 CPU-s. The other eight samples at 1e-3 come
-    with the mended bench's next sign-off run.
+    -1.29 degrees), gain 16.18 / 16.26 dB, 0.76 mV, 2217 CPU-s.
+    The error is the integration's, set by the step: the same draw (signoff's deck of sample 6, seed
+    6, reltol 1e-2, 260 ns, run by ngspice as in entry 59, only the transient's step limit changed)
+    reads 44.2 dB at 16 ps (image component 0.455 mV, 539 CPU-s), 50.4 dB at 12 ps (0.222 mV, gains
+    16.39 / 16.34 dB, 653 CPU-s) and 53.6 dB at 8 ps (0.155 mV, 16.39 / 16.36 dB, 842 CPU-s), against
+    26.4 dB at 25 ps and 52.1 dB at 25 ps with reltol 1e-3 (the table). A run with trtol 1 at 25 ps
+    (the truncation-error bound tightened, not the step) was stopped after 25 CPU-minutes without a
+    figure. Kept: the image bench's step limit 12 ps, reltol 1e-2 (1.2x the CPU of 25 ps): 1.7 dB
+    pessimistic against 1e-3 in sample 6 and about 3 dB against 8 ps, where the limit is 30 dB. The
+    ten samples with it are in the clean-clone sign-off run in the README. The rx bench keeps 25 ps:
+    its figures are one path's amplitude, not a residue of two (section 11 of the design notes: 0.11
+    dB against 10 ps).
 
 ## Power-down (review of the built brief, RV15)
 
