@@ -160,3 +160,17 @@ device (areas from the model, pre-layout estimates on), one device of 65 fingers
 diffusion (`pre_layout=0`, the merged extraction's form), and 65 single-finger devices with each
 finger's share of it (Magic's form). Prints cgg_sch_ff, cgg_merged_ff, cgg_fingers_ff: the gate
 capacitance at 1 GHz with the drain at AC ground. Under a CPU-second.
+
+## lnta_zin (`benches/tb_lnta_zin.sp`, configuration `benches/drawn.toml`)
+
+Hinrex LNTA input impedance with its real load (review RV12; doc/design.md, section 14). The whole
+core switching as the rx bench runs it (same tones, settled start, 200 ns window), so its s11_db and
+gain_db are the rx bench's own figures; at f1 = flo + 5 MHz it prints the port's Z_in = R + jX (with
+the 200 fF pad), the macro's input admittance G + jB, the LNTA's voltage gain A = v(rf)/v(rfin), gm1,
+R_f, and the split of G + jB by the linear model Y = (1 - A)(G_f + j w C_f) + Y_g, from a static copy
+of the LNTA with rfout at AC ground; then each lever alone from that model (estimates, labelled
+s11_db_est_*). The measurement is in `benches/lib/zin.ctl` (pytest `tests/test_zin_ctl.py`).
+`benches/drawn.toml` runs block benches on the drawn core's extraction, as the whole-circuit rows do
+(the schematic view in `benches/blocks.toml` lacks the drawn mixer's rf wiring and the coupling
+capacitors' bottom plates); it judges no row. Run: `signoff sim benches/drawn.toml lnta_zin --corner
+C --at flo=F` (6-12 CPU-minutes).

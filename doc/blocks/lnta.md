@@ -5,7 +5,7 @@
 
 | port | meaning |
 |---|---|
-| rfin | RF input: MN gate through 10 pF, MP gate through 5 pF cap_cmim; R_f (610 ohm) to rfout |
+| rfin | RF input: MN gate through 10 pF, MP gate through 5 pF cap_cmim; R_f (350 ohm since the settled loop, doc/failures.md 30 and 42; 610 ohm in the first cut below) to rfout |
 | rfout | joined drains, to the mixer switches; DC = vcm while enabled |
 | fb | servo sense input; joined to rfout in `cells/hinrex.spice` (the stability bench opens the servo loop there) |
 | pre | precharge, high during wake-up: fast servo (see third cut) |
