@@ -14,27 +14,15 @@ row fails.
 """
 import math
 import os
-import re
-import subprocess
 import sys
 
-ROOT = os.getcwd()
-FIG = re.compile(r'^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$')
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), 'lib'))
+from cmdbench import ROOT, figures, ngspice, spiceinit, write_deck  # noqa: E402,F401
 GAIN_TOL_DB = 0.5           # the check's limits (review RV11)
 S11_TOL_DB = 1.0
 FBB = 5e6                   # baseband tone (the specification's flo + 5 MHz)
 # stage 1's RF-side figures that stage 2 takes over (Z_s at f_rf, Re Y_s at flo +- 5 MHz, Y_sh)
 RF_SIDE = ('zs_re', 'zs_im', 'ys_p', 'ys_m', 'ysh_re', 'ysh_im')
-
-
-def figures(text):
-    """the 'name = number' lines of an ngspice log"""
-    out = {}
-    for line in text.splitlines():
-        m = FIG.match(line)
-        if m:
-            out[m.group(1)] = float(m.group(2))
-    return out
 
 
 def stand_in(stage1):
@@ -81,38 +69,10 @@ def verdict(sw, fr):
     return lines, ok
 
 
-def spiceinit(folder):
-    pdk = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'), 'ihp-sg13g2', 'libs.tech', 'ngspice')
-    lines = ['set num_threads=1', 'set ng_nomodcheck', 'set norefvalue', 'set numdgt=10']
-    lines += [f"osdi {pdk}/osdi/{m}.osdi" for m in ('mosvar', 'psp103', 'psp103_nqs', 'r3_cmc')]
-    lines += [f"setcs sourcepath = ( $sourcepath '{ROOT}' '{ROOT}/cells' )"]
-    with open(os.path.join(folder, '.spiceinit'), 'w') as f:
-        f.write('\n'.join(lines) + '\n')
-
-
-def write_deck(path, title, header, netlist, body, params):
-    """title, the corner's header, the cells, the deck's body ($ROOT set), then its .param lines"""
-    with open(header) as f:
-        head = f.read()
-    text = body.split('\n', 1)[1].replace('$ROOT', ROOT)
-    text = re.sub(r'^\.end\s*$', '', text.rstrip(), flags=re.M | re.I)
-    pl = ''.join(f".param {k} = {v:.10g}\n" for k, v in params.items())
-    with open(path, 'w') as f:
-        f.write(f"* {title}\n{head}\n.include {netlist}\n{text}\n{pl}.end\n")
-
-
 def run(folder, name):
-    """run a deck; its figures (with its CPU time, user + system, as cpu_s), or exit non-zero"""
-    t0 = os.times()
-    r = subprocess.run(['ngspice', '-b', name], cwd=folder, capture_output=True, text=True)
-    t1 = os.times()
-    log = r.stdout + r.stderr
-    with open(os.path.join(folder, name + '.log'), 'w') as f:
-        f.write(log)
-    if r.returncode != 0 or re.search(r'^\s*Error', log, re.M):
-        sys.exit(f"noise: {name} failed (see {folder}/{name}.log)")
-    f = figures(r.stdout)
-    f['cpu_s'] = (t1.children_user - t0.children_user) + (t1.children_system - t0.children_system)
+    """run a deck; its figures with its CPU time (user + system) as cpu_s, or exit non-zero"""
+    f, cpu = ngspice(folder, name, 'noise')
+    f['cpu_s'] = cpu
     return f
 
 
@@ -124,7 +84,7 @@ def main():
     cpu = 0.0
 
     write_deck(os.path.join(folder, 'bb.sp'), 'noise bench, stage 1', header, netlist, body['noise.sp'],
-               dict(stage=1, ymix_re=0, ymix_im=0, zn_re=0, zn_im=0, **{k: 0 for k in RF_SIDE}))
+               params=dict(stage=1, ymix_re=0, ymix_im=0, zn_re=0, zn_im=0, **{k: 0 for k in RF_SIDE}))
     s1 = run(folder, 'bb.sp')
     cpu += s1.get('cpu_s', float('nan'))
     missing = [k for k in RF_SIDE + ('yx_g_i', 'yx_b_i', 'yx_g_q', 'yx_b_q') if k not in s1]
@@ -135,7 +95,7 @@ def main():
         print(f"{k} = {v:.6g}")
 
     write_deck(os.path.join(folder, 'sw.sp'), 'noise bench, switching run', header, netlist,
-               body['noise_sw.sp'], si)
+               body['noise_sw.sp'], params=si)
     sw = run(folder, 'sw.sp')
     cpu += sw.get('cpu_s', float('nan'))
     for k in ('ymix_re', 'ymix_im', 'imix_sw_db', 'zn_re', 'zn_im', 'cm_m_err_mv', 'cm_m_drift_mv', 'settled'):
@@ -146,7 +106,7 @@ def main():
         sys.exit(f"noise: the switching run gave no {' '.join(missing)}")
 
     write_deck(os.path.join(folder, 'fr.sp'), 'noise bench, stage 2', header, netlist, body['noise.sp'],
-               dict(stage=2, ymix_re=sw['ymix_re'], ymix_im=sw['ymix_im'], zn_re=sw['zn_re'], zn_im=sw['zn_im'],
+               params=dict(stage=2, ymix_re=sw['ymix_re'], ymix_im=sw['ymix_im'], zn_re=sw['zn_re'], zn_im=sw['zn_im'],
                     **{k: s1[k] for k in RF_SIDE}))
     fr = run(folder, 'fr.sp')
     cpu += fr.get('cpu_s', float('nan'))

@@ -1,7 +1,6 @@
 """Hinrex model bench"""
 import os
 import re
-import subprocess
 import sys
 import time
 
@@ -10,49 +9,17 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import hinrex as hx  # noqa: E402
 
-ROOT = os.getcwd()
-FIG = re.compile(r'^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$')
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), 'benches', 'lib'))
+from cmdbench import ROOT, spiceinit, write_deck  # noqa: E402
+from cmdbench import ngspice as _ngspice  # noqa: E402
 PDBM = -35.0
 EMF = np.sqrt(8 * 50 * 1e-3 * 10 ** (PDBM / 10))       # peak EMF of a -35 dBm tone (env.inc)
 F_DEV = 2.5                                             # the specification's noise budget
 
 
-def spiceinit(folder):
-    pdk = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'), 'ihp-sg13g2', 'libs.tech', 'ngspice')
-    lines = ['set num_threads=1', 'set ng_nomodcheck', 'set norefvalue', 'set numdgt=10']
-    lines += [f"osdi {pdk}/osdi/{m}.osdi" for m in ('mosvar', 'psp103', 'psp103_nqs', 'r3_cmc')]
-    lines += [f"setcs sourcepath = ( $sourcepath '{ROOT}' '{ROOT}/cells' )"]
-    with open(os.path.join(folder, '.spiceinit'), 'w') as f:
-        f.write('\n'.join(lines) + '\n')
-
-
-def deck(path, title, header, netlist, body, names=None):
-    """title, the corner's header, the cells, then a bench deck's body with $ROOT set"""
-    with open(header) as f:
-        head = f.read()
-    text = body.split('\n', 1)[1].replace('$ROOT', ROOT)
-    for a, b in (names or {}).items():
-        text = text.replace(a, b)
-    with open(path, 'w') as f:
-        f.write(f"* {title}\n{head}\n.include {netlist}\n{text}")
-
-
 def ngspice(folder, name):
-    """run a deck; its figures, or exit non-zero"""
-    t0 = os.times()
-    r = subprocess.run(['ngspice', '-b', name], cwd=folder, capture_output=True, text=True)
-    t1 = os.times()
-    with open(os.path.join(folder, name + '.log'), 'w') as f:
-        f.write(r.stdout + r.stderr)
-    cpu = (t1.children_user - t0.children_user) + (t1.children_system - t0.children_system)
-    figs = {}
-    for line in r.stdout.splitlines():
-        m = FIG.match(line)
-        if m:
-            figs[m.group(1)] = float(m.group(2))
-    if r.returncode != 0 or re.search(r'^\s*Error', r.stdout + r.stderr, re.M):
-        sys.exit(f"model: {name} failed (see {folder}/{name}.log)")
-    return figs, cpu
+    """run a deck; its figures and CPU time, or exit non-zero"""
+    return _ngspice(folder, name, 'model')
 
 
 def lnta_names(netlist):
@@ -114,7 +81,7 @@ def measure(folder, header, netlist, f_lo):
     spiceinit(folder)
     with open(os.path.join(ROOT, 'benches', 'model_params.sp')) as f:
         body = f.read()
-    deck(os.path.join(folder, 'params.sp'), 'model parameters', header, netlist, body,
+    write_deck(os.path.join(folder, 'params.sp'), 'model parameters', header, netlist, body,
          lnta_names(netlist))
     return ngspice(folder, 'params.sp')
 
@@ -144,7 +111,7 @@ def main():
     # the transistor run: the rx deck as it stands, same corner and LO
     with open(os.path.join(ROOT, 'benches', 'rx.sp')) as f:
         body = f.read()
-    deck(os.path.join(folder, 'rx.sp'), 'rx bench, transistors', header, netlist, body)
+    write_deck(os.path.join(folder, 'rx.sp'), 'rx bench, transistors', header, netlist, body)
     rx, cpu_rx = ngspice(folder, 'rx.sp')
     if 'gain_db' not in rx:
         sys.exit("model: the transistor run gave no gain_db (node M not settled, or a failed measure)")

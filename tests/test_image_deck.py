@@ -4,12 +4,10 @@ so that gain_db (weaker of I and Q), irr_db (wanted over image component of I + 
 the LO) and the withholding by the settled check are checked against closed forms."""
 import cmath
 import math
-import re
-import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, ngspice_figures
 
 DECK = ROOT / "benches" / "image.sp"
 VEMF = 11.247e-3
@@ -39,12 +37,7 @@ def run_deck(tmp_path, amp_v, g_db, theta_deg, off_mv=0.0, dcq_mv=0.0):
               f"boutqp outqp 0 v = {0.31 + dcq_mv / 2e3}", f"boutqn outqn 0 v = {0.31 - dcq_mv / 2e3}"]
     lines += [f".param vemf = {VEMF}", ".csparam vemf = {vemf}"]
     lines += [".control", "tran 0.01n 260n 60n 0.01n"] + measurement() + [".endc", ".end"]
-    deck = tmp_path / "t.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    p = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path,
-                       timeout=120)
-    figs = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", p.stdout, re.M))
-    return p.returncode, {k: float(v) for k, v in figs.items()}
+    return ngspice_figures(tmp_path, lines, timeout=120)
 
 
 def test_gain_and_image(tmp_path):

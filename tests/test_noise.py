@@ -78,7 +78,7 @@ def test_write_deck_appends_params_before_end(tmp_path):
     header.write_text(".temp 27\n.param vdd=1.2\n")
     body = "Title line\n.param a = 1\n.control\necho $ROOT\n.endc\n.end\n"
     out = tmp_path / "d.sp"
-    noise.write_deck(out, "t", header, "cells.spice", body, {'stage': 2, 'ymix_re': -5.55407e-4})
+    noise.write_deck(out, "t", header, "cells.spice", body, params={'stage': 2, 'ymix_re': -5.55407e-4})
     text = out.read_text()
     lines = text.splitlines()
     assert lines[0] == "* t" and "Title line" not in text

@@ -1,11 +1,9 @@
 """Tests of the settled-state check of the closed-loop decks (benches/lib/settled.ctl), run by
 ngspice on synthetic node-M and integrator-2 waveforms with known common mode and drift."""
-import re
-import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, ngspice_figures
 
 CTL = ROOT / "benches" / "lib" / "settled.ctl"
 
@@ -23,12 +21,7 @@ def run_check(tmp_path, off_mv=0.0, ramp_mv=0.0, diff_mv=50.0, nets=("mip", "min
     for o in ("outip", "outin", "outqp", "outqn"):
         lines.append(f"b{o} {o} 0 v = 0.31")
     lines += [".control", "tran 0.1n 200n", "linearize", f"source {CTL}", ".endc", ".end"]
-    deck = tmp_path / "t.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    p = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path,
-                       timeout=60)
-    figs = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", p.stdout, re.M))
-    return p.returncode, {k: float(v) for k, v in figs.items()}
+    return ngspice_figures(tmp_path, lines, timeout=60)
 
 
 def test_settled_window(tmp_path):
