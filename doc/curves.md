@@ -104,9 +104,12 @@ limit 1 us), ready 1.033 us (ready_margin_us 0.405); final tone at node M 93.1 m
   equivalent whose RF termination is fitted to the running mixer's measured input admittance, plus
   0.91 dB, printed only where the frozen gain is within 0.5 dB and the frozen S11 within 1 dB of the
   bench's own switching run at that LO. A LO whose check fails would be drawn as a dotted line with
-  no point (none did). The curve's points are the sign-off runs at tt, 0.9 and 2.4 GHz, and six more
-  LOs; `make curves` runs the noise bench at the rx list of LOs (1.0 GHz where this curve has 0.9),
-  and `doc/curves.py` draws whichever `noise_F` runs its folder holds.
+  no point (none did). The curve's points are the runs at tt, 0.9 and 2.4 GHz, and six more LOs, on
+  the cells before the LNTA's bias was shaped over corners (doc/failures.md 58); with the shaped
+  bias the noise bench at tt reads 3.69 dB at 2.4 GHz and 3.48 dB at 0.9 GHz (`signoff sim
+  signoff/hinrex.toml noise --corner tt,ss_cold,ss_hot,ff_hot --at flo=0.9e9,2.4e9 -j 8`, commit
+  2efee69's cells), 0.1 dB under the curve's points. `make curves` runs the noise bench at this
+  curve's LOs, and `doc/curves.py` draws whichever `noise_F` runs its folder holds.
 - **Wake-up** is one run of the wakeup bench: the deck writes node M and ready (wakeup.dat) and the
   sequencer's steps (wakeup_seq.dat); `doc/curves.py` takes the 5 MHz envelope and the settled time
   with `benches/wakeup_post.py`'s own functions, so the marked time is the row's figure.
