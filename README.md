@@ -36,8 +36,16 @@ second-order 3-bit loop in discrete time) is a sign-off bench of its own (`model
 parameters on the blocks at each corner and compares its gain with its own transistor run. The
 wake-up sequencer (`rtl/seq.sv`) has a Verilator testbench, an Icarus reset test and a pass through
 the stock OpenROAD flow on sg13g2_stdcell (`flow/`); its routed netlist, in the kit's standard-cell
-transistors, runs in the power-down and power benches. The datasheet is `doc/datasheet.md`, with
-its curves (`doc/curves.md`, `make curves`).
+transistors and with each net's routing capacitance from the flow's SPEF, runs in the power-down
+and power benches. The datasheet is `doc/datasheet.md`, with its curves (`doc/curves.md`, `make
+curves`).
+
+The noise bench (`benches/noise.py`) makes its own short switching run of the RF side and fits its
+frozen equivalent's RF termination to the running mixer's measured input admittance; it prints the
+noise figure only when the frozen gain (0.5 dB) and S11 (1 dB) agree with that run
+(`doc/blocks/noise.md`). The LNTA's bias current is shaped over corners so that S11 at ss_cold and
+the gain at ff_hot are both met (`doc/design.md`, section 14). The image bench runs with a 12 ps step:
+at 25 ps the integration's error, not the circuit, made the image (`doc/failures.md` 60).
 
 ## Results
 
@@ -128,12 +136,12 @@ sequencer through the flow under `build/flow/`) and ends with signoff's verdict 
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block: lnta, lodrv, mixsw, cmarr (placed together by mixer), bbgm, dac3, bias, vcm; `hinrex.spice` is the top level (never a listed cell) |
 | `layout/` | `core.py` (klayout.db with the kit's PCells: lnta, mixer with mixsw and cmarr, lodrv), `merge_fingers.py` (the extracted netlists' fingers merged, `make extract`), `png.py` (the pictures in `doc/img/`) |
-| `benches/` | plain ngspice decks: the sign-off benches (rx, noise, power, pdown, wakeup, image, startup, stability, gm2, dac, dac_match, the model's `model_params.sp`), the drawn cells' benches, the block benches listed in `benches/blocks.toml` (with the crossed corners and the sequencer's gates), the offset curve's deck (`curves_offset.sp`, `curves.toml`); `lib/` the shared bench environment and the settled-state check; `cpu_table.py` (the CPU table below) |
+| `benches/` | plain ngspice decks: the sign-off benches (rx, power, pdown, wakeup, image, startup, stability, gm2, dac, dac_match, the model's `model_params.sp`; the noise bench's `noise.py` with its decks `noise.sp` and `noise_sw.sp`), the drawn cells' benches, the block benches listed in `benches/blocks.toml` (with the crossed corners and the sequencer's gates) and `benches/drawn.toml` (block benches on the drawn core's extraction: the LNTA's input impedance, `tb_lnta_zin.sp`), the offset curve's deck (`curves_offset.sp`, `curves.toml`), `image_iq.py` (the image from the I and Q paths' complex gains); `lib/` the shared bench environment, the settled-state check, the input-impedance measurement and the command benches' plumbing (`cmdbench.py`); `cpu_table.py` (the CPU table below) |
 | `model/` | `hinrex.py` (the behavioural model), `bench.py` (the sign-off command bench `model` and `make model-check`) |
 | `rtl/` | `seq.sv` (wake-up sequencer), `seq_cosim.v` (d_cosim wrapper), `tb_seq.sv` (its Verilator testbench), `tb_seq_reset.sv` (the Icarus reset test) |
-| `flow/` | the sequencer through the stock ORFS flow (`flow.sh`, `config.mk`, `seq.sdc` and the flow's Tcl hooks), its timing per library corner (`sta.tcl`), power (`power.tcl`), SPICE netlist (`cdl.tcl`) and figures (`figures.py`) |
+| `flow/` | the sequencer through the stock ORFS flow (`flow.sh`, `config.mk`, `seq.sdc` and the flow's Tcl hooks), its timing per library corner (`sta.tcl`), power (`power.tcl`), SPICE netlist (`cdl.tcl`) with its routing capacitance from the SPEF (`spef_caps.py`) and figures (`figures.py`) |
 | `signoff/` | `hinrex.toml` (the macro: cells, drawn core, benches, project rows, planted faults), `lnta.toml`, `mixer.toml`, `lodrv.toml` (the drawn cells), the locked `hinrex.limits.toml`, `pending` |
-| `tests/` | pytest cases of the measurement scripts, the model, the flow's figures, the results table and the finger merge (inputs in `cases/`); `faults/` the planted faults' patches |
+| `tests/` | pytest cases of the measurement scripts (the noise bench's check, the image and input-impedance measurements, the settled check, the wake-up post), the model, the flow's figures and routing capacitance, the results table and the finger merge (inputs in `cases/`); `faults/` the planted faults' patches |
 | `doc/` | `datasheet.md`, `design.md`, `design_review.rst`, `failures.md`, `crossed_corners.md`, `benches.md`, `curves.md` with `curves.py` (the datasheet's curves), `results_table.py` (the results table from a sign-off run), `blocks/` (per-block notes), `img/` (layout pictures and curves) |
 
 ## CPU time of each bench (one ngspice thread)
