@@ -49,33 +49,38 @@ at 25 ps the integration's error, not the circuit, made the image (`doc/failures
 
 ## Results
 
-From the clean-clone run of `.ci/run` on commit 98f4ab3 (2026-12-20, this machine, 8 cores, empty
-HOME; 49 minutes of wall time, "ci: 107 passed, 0 failed"; lnta and lodrv SIGNOFF PASS, mixer and
-hinrex SIGNOFF OPEN with every failing item on `signoff/pending`): the figures of its sign-off run
-of `signoff/hinrex.toml` as each bench printed them, made into this table by
-`python3 doc/results_table.py signoff/hinrex.toml build/signoff/hinrex/spec/values.csv` (generated;
-the datasheet's table is the same). Two LOs are given as 2.4 / 0.9 GHz; gain and S11 are the weaker
-of I and Q; samples rows give the worst of their samples. "whole circuit, core extracted": the RF
-core (LNTA, LO drivers, the mixer's mixsw and cmarr) from its extraction, fingers merged, the other
+From the clean-clone run of `.ci/run` on commit 2efee69 (2026-12-21, this machine, 8 cores, empty
+HOME; 61 minutes of wall time, two hand runs of 2 ngspice threads sharing the machine for its last
+20 minutes; "ci: 145 passed, 1 failed"): lnta and lodrv SIGNOFF PASS, mixer SIGNOFF OPEN, hinrex
+**SIGNOFF FAIL**, on one item: the wake-up run at ss_hot, whose post-processing refused it (node M's
+I envelope still moved 0.101 dB over the run's last 200 ns, against 0.1 dB), so wakeup and
+ready_late had no figure there. The commits after that run put those two rows on `signoff/pending`
+with that reason and change no circuit or bench of that run, except the command benches' shared
+plumbing (`benches/lib/cmdbench.py`: the same decks and figures) and the docs; `.ci/run` was not run
+again. The figures of its sign-off run of `signoff/hinrex.toml` as each bench printed them, made into
+this table by `python3 doc/results_table.py signoff/hinrex.toml build/signoff/hinrex/spec/values.csv`
+(generated; the datasheet's table is the same); the wake-up rows have no entry in that run's
+values.csv (a row with a refused run records none), so their figures below the table are read from
+the post logs of the same run. Two LOs are given as 2.4 / 0.9 GHz; gain and S11 are the weaker of I
+and Q; samples rows give the worst of their samples. "whole circuit, core extracted": the RF core
+(LNTA, LO drivers, the mixer's mixsw and cmarr) from its extraction, fingers merged, the other
 blocks schematic with estimated wire loads.
 
 | row (limit) | tt | ss_cold | ss_hot | ff_hot | from |
 |---|---|---|---|---|---|
-| gain, 2.4 / 0.9 GHz (>= 15 dB) | 16.19 / 18.21 | 16.05 / 18.32 | 15.58 / 17.46 | 15.48 / 17.04 | whole circuit, core extracted |
-| reject, 2.4 / 0.9 GHz (>= 12 dB) | 16.95 / 17.71 | 19.55 / 20.33 | 18.89 / 19.49 | 13.64 / 14.40 | whole circuit, core extracted |
-| s11, 2.4 / 0.9 GHz (<= -8 dB) | -13.00 / -11.56 | -7.19 / -8.12 | -8.72 / -10.95 | -19.48 / -16.97 | whole circuit, core extracted |
-| nf, 2.4 / 0.9 GHz (<= 5.5 dB) | 3.79 / 4.73 | 4.35 / 5.07 | 4.66 / 5.36 | 3.95 / 4.56 | whole circuit, core extracted |
-| power, 2.4 GHz (<= 30 mW) | 22.31 |  |  |  | whole circuit, core extracted |
-| pdown_current (<= 5 uA) |  |  |  | 4.83 | whole circuit, core extracted |
-| pdown_levels (<= 10 mV) | 0.00243 | 0.00193 | 0.00572 | 0.0607 | whole circuit, core extracted |
-| wakeup, 0.9 GHz (<= 1 us) | 0.628 | 0.684 | 0.612 | 0.621 | whole circuit, core extracted |
-| ready_late, 0.9 GHz (>= 0 us) | 0.406 | 0.425 | 0.672 | 0.237 | whole circuit, core extracted |
-| image (stretch), 2.4 GHz, worst of 10 samples (>= 30 dB) | 26.41 |  |  |  | whole circuit, core extracted |
-| sndr (stretch), 2.4 / 0.9 GHz (>= 60 dB) | 53.62 / 53.88 | 47.88 / 47.47 | 52.21 / 52.67 | 54.62 / 54.52 | model (blocks measured at the corner) |
-| model_gain, 2.4 / 0.9 GHz (<= 1 dB) | 0.405 / 0.185 | 0.641 / 0.285 | 0.872 / 0.347 | 0.12 / 0.0096 | model (blocks measured at the corner) |
-| gain_typical, 2.4 / 0.9 GHz (>= 15 dB) | 16.19 / 18.21 |  |  |  | whole circuit, core extracted |
-| startup (<= 0.3 us) | 0.0192 | 0.0423 | 0.0577 | 0.0359 | schematic block |
-| stability (>= 45 deg) | 64.43 | 53.82 | 64.63 | 61.77 | whole circuit, core extracted |
+| gain, 2.4 / 0.9 GHz (>= 15 dB) | 16.24 / 18.11 | 16.57 / 18.43 | 15.56 / 17.46 | 15.53 / 17.13 | whole circuit, core extracted |
+| reject, 2.4 / 0.9 GHz (>= 12 dB) | 16.66 / 17.30 | 19.32 / 19.63 | 19.04 / 19.49 | 13.99 / 14.52 | whole circuit, core extracted |
+| s11, 2.4 / 0.9 GHz (<= -8 dB) | -14.01 / -12.51 | -8.63 / -9.53 | -8.71 / -10.94 | -19.60 / -16.10 | whole circuit, core extracted |
+| nf, 2.4 / 0.9 GHz (<= 5.5 dB) | 3.69 / 3.49 | 3.47 / 3.21 | 4.68 / 4.34 | 3.96 / 3.78 | whole circuit, core extracted |
+| power, 2.4 GHz (<= 30 mW) | 23.16 |  |  |  | whole circuit, core extracted |
+| pdown_current (<= 5 uA) |  |  |  | 4.80 | whole circuit, core extracted |
+| pdown_levels (<= 10 mV) | 0.00578 | 0.00194 | 0.00572 | 0.0607 | whole circuit, core extracted |
+| image (stretch), 2.4 GHz, worst of 10 samples (>= 30 dB) | 35.18 |  |  |  | whole circuit, core extracted |
+| sndr (stretch), 2.4 / 0.9 GHz (>= 60 dB) | 54.68 / 54.27 | 48.00 / 47.57 | 52.85 / 52.99 | 54.99 / 54.21 | model (blocks measured at the corner) |
+| model_gain, 2.4 / 0.9 GHz (<= 1 dB) | 0.411 / 0.186 | 0.7 / 0.268 | 0.855 / 0.35 | 0.109 / 0.0304 | model (blocks measured at the corner) |
+| gain_typical, 2.4 / 0.9 GHz (>= 15 dB) | 16.24 / 18.11 |  |  |  | whole circuit, core extracted |
+| startup (<= 0.3 us) | 0.0109 | 0.0267 | 0.0391 | 0.0218 | schematic block |
+| stability (>= 45 deg) | 64.42 | 57.52 | 64.63 | 61.78 | whole circuit, core extracted |
 | seq_bench (<= 0) | 0 |  |  |  | RTL (Verilator) |
 | seq_reset (<= 0) | 0 |  |  |  | RTL (Icarus) |
 | flow_setup (>= 0 ns) | 18.22 |  |  |  | OpenROAD flow |
@@ -86,20 +91,29 @@ blocks schematic with estimated wire loads.
 | dac_inl_b2, worst of 10 samples (<= 0.0067 LSB) | 0.00547 |  |  |  | schematic block |
 | dac_inl_b1, worst of 10 samples (<= 0.035 LSB) | 0.0142 |  |  |  | schematic block |
 | dac_dnl, worst of 10 samples (<= 0.5 LSB) | 0.00914 |  |  |  | schematic block |
-| quantizer_offset, 2.4 GHz, worst of 10 samples (<= 14.3 mV) | 3.47 |  |  |  | whole circuit, core extracted |
+| quantizer_offset, 2.4 GHz, worst of 10 samples (<= 14.3 mV) | 3.53 |  |  |  | whole circuit, core extracted |
+| gain_samples, 2.4 GHz, worst of 10 samples (>= 15 dB) | 16.20 |  |  |  | whole circuit, core extracted |
 
-The one binding miss, S11 at ss_cold and 2.4 GHz, has four recorded attempts (doc/failures.md 30,
-42): R_f at 300 ohm meets it but takes the ff_hot gain under 15 dB. The noise figures come from a
-frozen-switch linear model that agrees with the transistor gain only at 2.4-2.5 GHz (pending:
-noise_model): they meet the row but are not verified. The stretch rows miss: image rejection 26.41
-dB in sample 6 and 29.89 dB in sample 4 (the other eight 33.5-49.0 dB), the model's SNDR 47.5-54.6
-dB.
-The power-down and power figures include the sequencer's routed netlist in the kit's standard-cell
-transistors. The drawn cells: lnta SIGNOFF PASS, lodrv SIGNOFF PASS, mixer SIGNOFF OPEN (its switch
-R_on, 27.08 ohm at ss_cold against eq. 29's 19.5 ohm). The three planted faults (the V_CM buffer's
-Miller capacitor, the sequencer's state register out of its reset, the DAC's b1 cells sized as b2's)
-are each caught. The late-LO case of the second review (`make late-lo`, outside the sign-off run, on
-commit b0e362d's cells, 22.5 CPU-minutes): gain settled 0.914 us after en, ready 0.219 us later (met).
+Wake-up, 0.9 GHz (<= 1 us), from that run's post logs: tt 0.661 us, ss_cold 0.715 us, ff_hot 0.653 us,
+ss_hot refused (above); ready after the gain settled (>= 0 us): tt 0.397 us, ss_cold 0.368 us, ff_hot
+0.230 us, ss_hot refused.
+
+Every binding row but the wake-up at ss_hot is met at every corner and both LOs. S11 at ss_cold,
+2.4 GHz is -8.63 dB and the gain at ff_hot, 2.4 GHz 15.53 dB: the LNTA's bias current is shaped over
+corners (doc/design.md, section 14; doc/failures.md 54-58), with less margin than aimed (pending
+lnta_bias_shape). Every noise figure stands on the noise bench's check against its own switching run
+(all eight passed; doc/blocks/noise.md); the first stage's noise factor at ss_hot is over the method's
+split (pending noise_split). The gain over the image bench's ten mismatch samples is 16.20 dB at
+worst (row gain_samples). The image row (stretch) is met, 35.18 dB at worst, with the bench's 12 ps
+step (at 25 ps the integration's error made the image; doc/failures.md 60; pending image_converge);
+the model's SNDR (stretch) is 47.6-55.0 dB against 60. The power-down and power figures include the
+sequencer's routed netlist in the kit's standard-cell transistors with its SPEF capacitance, and the
+clock gate's wires: 4.80 uA at ff_hot. The drawn cells: lnta SIGNOFF PASS, lodrv SIGNOFF PASS, mixer
+SIGNOFF OPEN (its switch R_on, 27.08 ohm at ss_cold against eq. 29's 19.5 ohm). The three planted
+faults (the V_CM buffer's Miller capacitor, the sequencer's state register out of its reset, the
+DAC's b1 cells sized as b2's) are each caught. The late-LO case of the second review (`make late-lo`,
+outside the sign-off run, on commit b0e362d's cells, 22.5 CPU-minutes): gain settled 0.914 us after
+en, ready 0.219 us later (met); not rerun on these cells.
 
 ## Tools this project needs
 
@@ -158,29 +172,30 @@ the run) about 23 CPU-minutes.
 
 | bench | runs with a CPU figure | CPU minutes a run (least - most) | CPU minutes in all |
 |---|---|---|---|
-| dac | 4 | 1.1 - 1.2 | 4.6 |
-| dac_match | 10 | 0.0 - 0.1 | 0.6 |
-| flow | 1 | 1.3 - 1.3 | 1.3 |
-| gm2 | 4 | 0.2 - 0.2 | 0.8 |
-| image | 10 | 7.2 - 7.9 | 75.2 |
-| model | 8 | 5.9 - 10.9 | 60.4 |
-| noise | 8 | 1.3 - 3.7 | 17.0 |
-| pdown | 4 | 2.4 - 2.7 | 10.2 |
-| power | 1 | 7.0 - 7.0 | 7.0 |
-| rx | 8 | 5.6 - 10.4 | 56.9 |
+| dac | 4 | 1.6 - 1.7 | 6.6 |
+| dac_match | 10 | 0.1 - 0.1 | 0.8 |
+| flow | 1 | 1.2 - 1.2 | 1.2 |
+| gm2 | 4 | 0.3 - 0.4 | 1.4 |
+| image | 10 | 10.6 - 11.4 | 110.0 |
+| model | 8 | 5.8 - 10.4 | 58.2 |
+| noise | 8 | 2.5 - 3.9 | 26.1 |
+| pdown | 4 | 2.5 - 2.8 | 10.9 |
+| power | 1 | 7.7 - 7.7 | 7.7 |
+| rx | 8 | 4.6 - 10.1 | 50.8 |
 | seq | 1 | 0.0 - 0.0 | 0.0 |
 | seq_reset | 1 | 0.0 - 0.0 | 0.0 |
-| stability | 4 | 0.2 - 0.4 | 1.3 |
-| startup | 4 | 2.0 - 2.4 | 8.8 |
-| wakeup | 4 | 19.1 - 23.9 | 89.4 |
+| stability | 4 | 0.3 - 0.6 | 1.8 |
+| startup | 4 | 2.2 - 2.5 | 9.7 |
+| wakeup | 4 | 21.4 - 25.7 | 93.9 |
 | fault seq_state_reset_slip: seq_reset | 1 | 0.0 - 0.0 | 0.0 |
-| fault vcm_miller_cap_slip: stability | 4 | 0.2 - 0.2 | 0.8 |
-| **all runs** | | | **334** |
+| fault vcm_miller_cap_slip: stability | 4 | 0.3 - 0.5 | 1.5 |
+| **all runs** | | | **381** |
 
-A whole sign-off run costs about 335 CPU-minutes, over the 200 planned (pending: sim_budget): the
-four wake-up runs, the ten image samples, and the eight rx runs with the model's own eight
-transistor runs are 85 % of it. Cuts taken: the extracted fingers merged (30 % off each closed-loop
-run), KLU (11 %), breakpoint-free bench clocks (17 %), the wake-up run's end 0.4 us after ready,
-the DAC bench's step limit; cuts measured and not taken are in doc/failures.md 47. The clean-clone
-`.ci/run` took 49 minutes of wall time on 8 cores; on 2 cores the sign-off run alone would take
-about 170.
+A whole sign-off run costs about 381 CPU-minutes, over the 200 planned (pending: sim_budget): the
+four wake-up runs (94), the ten image samples (110, with the 12 ps step the image needs: 1.2 times
+the 25 ps run's CPU), and the eight rx runs with the model's own eight transistor runs (109) are 82 %
+of it; the noise bench's switching check put it at 26 CPU-minutes (17 before). Cuts taken: the
+extracted fingers merged (30 % off each closed-loop run), KLU (11 %), breakpoint-free bench clocks (17
+%), the wake-up run's end 0.4 us after ready, the DAC bench's step limit; cuts measured and not taken
+are in doc/failures.md 47. The clean-clone `.ci/run` took 61 minutes of wall time on 8 cores; on 2
+cores the sign-off run alone would take about 190.
