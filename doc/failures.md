@@ -450,6 +450,14 @@ S11 -7.19 dB at ss_cold and gain 15.48 dB at ff_hot (README; the lnta_zin bench 
     ten samples with it are in the clean-clone sign-off run in the README. The rx bench keeps 25 ps:
     its figures are one path's amplitude, not a residue of two (section 11 of the design notes: 0.11
     dB against 10 ps).
+    In that sign-off run (commit 2efee69: the shaped LNTA bias and the clock gate's header in) the ten
+    samples read 35.18-48.71 dB, sample 6 38.65 dB where the same seed read 50.4 dB on the earlier
+    cells: a seed draws the mismatch of the devices in netlist order, and the new bias and gate
+    devices come before others, so a seed is not the same sample on the two netlists. Sample 1 of the
+    CI run's own deck: 38.84 dB in the bench, 39.58 dB at reltol 1e-3 with 25 ps (2086 CPU-s) and
+    36.64 dB at 3e-3 with 12 ps (1053 CPU-s; both run by ngspice from that deck, entry 59's way): the
+    bench's figure lies within 0.7 dB of the 1e-3 run there, and that sample's image is the circuit's
+    own, not the solver's (pending image_converge: no finer run than these).
 
 ## Power-down (review of the built brief, RV15)
 
