@@ -355,6 +355,11 @@ not the same at every corner. The b1 path (bbgm, dac3 and bias) is a schematic w
 loads: its drawn devices and wiring move gm2 and the unit currents, hence g_FB and 1/(1 + T0), so
 this margin is not claimed for a drawn b1 path.
 
+**In the clean-clone CI run of commit 2efee69** (the shaped LNTA bias of section 14 in; README): the
+ten samples' worst gain is 16.20 dB (row gain_samples) against 16.24 dB nominal at tt, 2.4 GHz, 0.04
+dB under it; the gain at ff_hot, 2.4 GHz is 15.53 dB, 0.53 dB over the row, so that spread carried to
+ff_hot leaves about 0.49 dB (not measured at ff_hot; the b1 path a schematic, as above).
+
 ## 14. S11 at ss_cold against the gain at ff_hot: the LNTA's input (RV12)
 
 **Bench.** `benches/tb_lnta_zin.sp` runs the whole core switching exactly as the rx bench does
