@@ -471,3 +471,19 @@ S11 -7.19 dB at ss_cold and gain 15.48 dB at ff_hot (README; the lnta_zin bench 
     en low cuts (and an inverter for en), so ckb rests low in power-down, the latch's hold state; no
     net charged from VDD toggles. 4.764 uA at ff_hot with every estimate in (same bench; LO held low
     4.587 uA), 0.24 uA under the row.
+
+## Wake-up (review of the built brief)
+
+62. **The wake-up run at ss_hot was refused by its own settled check** (clean-clone CI run of commit
+    2efee69: `wakeup`, ss_hot, 0.9 GHz, after the LNTA's bias was shaped, entry 58, and the clock
+    gate's header, entry 61). The deck stops 0.4 us after ready (section 11 of the design notes), and
+    the post needs the envelope within 0.1 dB over the run's last 200 ns; node M's I envelope moved
+    0.101 dB there (86.8 mV at 1.0 us, 85.9 mV at 1.2 us; Q 0.026 dB). tt, ss_cold and ff_hot passed
+    (last-200-ns spreads 0.02-0.03 dB). Cause: with the shaped bias the ss_hot gain settles within
+    1 dB by 0.69 us but keeps falling slowly, about 0.2 dB over the next 0.6 us, so 0.4 us after ready
+    is too short to judge the final value there. The same deck (signoff's, from that run) run by
+    ngspice to 0.8 us after ready (tstop 1.75 us, 1834 CPU-s): the post accepts it, 0.685 us, ready
+    0.248 us later, the last 200 ns within 0.05 dB (I 85.0 mV, Q 85.1 mV at 1.6 us). Open: the deck's
+    tail is still 0.4 us (a longer one, about 30 % more CPU a wake-up run, needs a sign-off run to
+    stand on); the two rows are on the pending list with these figures.
+
