@@ -96,7 +96,8 @@ blocks schematic with estimated wire loads.
 
 Wake-up, 0.9 GHz (<= 1 us), from that run's post logs: tt 0.661 us, ss_cold 0.715 us, ff_hot 0.653 us,
 ss_hot refused (above); ready after the gain settled (>= 0 us): tt 0.397 us, ss_cold 0.368 us, ff_hot
-0.230 us, ss_hot refused.
+0.230 us, ss_hot refused. The same ss_hot deck run by hand to 0.8 us after ready (its tail 0.4 us is
+too short for the slow fall of the gain there; doc/failures.md 62): 0.685 us, ready 0.248 us later.
 
 Every binding row but the wake-up at ss_hot is met at every corner and both LOs. S11 at ss_cold,
 2.4 GHz is -8.63 dB and the gain at ff_hot, 2.4 GHz 15.53 dB: the LNTA's bias current is shaped over

@@ -139,7 +139,8 @@ Wake-up at 0.9 GHz (<= 1 us) in the same run, from its post logs (no values.csv 
 was refused): tt 0.661 us, ss_cold 0.715 us, ff_hot 0.653 us; READY after the gain settled by 0.397,
 0.368 and 0.230 us. At ss_hot the bench's settled check refused the run: node M's I envelope still
 moved 0.101 dB over its last 200 ns (the check allows 0.1 dB), so no wake-up figure is given there
-(see the limits below).
+(see the limits below). The same deck run longer, to 0.8 us after READY (doc/failures.md 62): 0.685
+us, READY 0.248 us later.
 
 Reading the table: gain and S11 are the weaker of I and Q; model_gain is the model's conversion gain
 against the transistors' (same definition, same corner and LO); each noise figure is printed only
