@@ -86,7 +86,7 @@ def main():
     write_deck(os.path.join(folder, 'bb.sp'), 'noise bench, stage 1', header, netlist, body['noise.sp'],
                params=dict(stage=1, ymix_re=0, ymix_im=0, zn_re=0, zn_im=0, **{k: 0 for k in RF_SIDE}))
     s1 = run(folder, 'bb.sp')
-    cpu += s1.get('cpu_s', float('nan'))
+    cpu += s1['cpu_s']
     missing = [k for k in RF_SIDE + ('yx_g_i', 'yx_b_i', 'yx_g_q', 'yx_b_q') if k not in s1]
     if missing:
         sys.exit(f"noise: stage 1 gave no {' '.join(missing)}")
@@ -97,7 +97,7 @@ def main():
     write_deck(os.path.join(folder, 'sw.sp'), 'noise bench, switching run', header, netlist,
                body['noise_sw.sp'], params=si)
     sw = run(folder, 'sw.sp')
-    cpu += sw.get('cpu_s', float('nan'))
+    cpu += sw['cpu_s']
     for k in ('ymix_re', 'ymix_im', 'imix_sw_db', 'zn_re', 'zn_im', 'cm_m_err_mv', 'cm_m_drift_mv', 'settled'):
         if k in sw:
             print(f"{k} = {sw[k]:.6g}")
@@ -109,16 +109,16 @@ def main():
                params=dict(stage=2, ymix_re=sw['ymix_re'], ymix_im=sw['ymix_im'], zn_re=sw['zn_re'], zn_im=sw['zn_im'],
                     **{k: s1[k] for k in RF_SIDE}))
     fr = run(folder, 'fr.sp')
-    cpu += fr.get('cpu_s', float('nan'))
+    cpu += fr['cpu_s']
     # the frozen run's own figures (its NF only through the check, below)
     for k, v in fr.items():
         if k not in ('nf_frozen_db', 'gain_frozen_db', 's11_frozen_db', 'cpu_s'):
             print(f"{k} = {v:.6g}")
     lines, _ = verdict(sw, fr)
     print('\n'.join(lines))
-    print(f"cpu_bb_s = {s1.get('cpu_s', float('nan')):.1f}")
-    print(f"cpu_sw_s = {sw.get('cpu_s', float('nan')):.1f}")
-    print(f"cpu_fr_s = {fr.get('cpu_s', float('nan')):.1f}")
+    print(f"cpu_bb_s = {s1['cpu_s']:.1f}")
+    print(f"cpu_sw_s = {sw['cpu_s']:.1f}")
+    print(f"cpu_fr_s = {fr['cpu_s']:.1f}")
     print(f"cpu_s = {cpu:.1f}")
 
 

@@ -82,7 +82,7 @@ def measure(folder, header, netlist, f_lo):
     with open(os.path.join(ROOT, 'benches', 'model_params.sp')) as f:
         body = f.read()
     write_deck(os.path.join(folder, 'params.sp'), 'model parameters', header, netlist, body,
-         lnta_names(netlist))
+               lnta_names(netlist))
     return ngspice(folder, 'params.sp')
 
 

@@ -1,17 +1,68 @@
-"""Tests of the routing-capacitance step (flow/spef_caps.py) on a cut of a real SPEF of the flow
-(tests/cases/flow/spef_small.spef: three nets) and on edited copies with known answers."""
+"""Tests of the routing-capacitance step (flow/spef_caps.py) on a small SPEF written here in the
+form the flow's OpenROAD writes (IEEE 1481 header, name map with escaped brackets, *D_NET totals,
+coupling entries) and on edited copies with known answers."""
 import pytest
 
 import spef_caps
 
 CASES = spef_caps.Path(__file__).resolve().parent / "cases" / "flow"
-SPEF = (CASES / "spef_small.spef").read_text()
+SPEF = """*SPEF "ieee 1481-1999"
+*DESIGN "seq"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*NAME_MAP
+*1 _000_
+*82 state\\[0\\]
+*88 en
+
+*PORTS
+en I
+
+*D_NET *1 0.000732435
+*CONN
+*I *175:D I *D sg13g2_dfrbpq_1
+*I *120:Y O *D sg13g2_nor2b_1
+*CAP
+1 *120:Y 0.000334
+2 *1:8 *120:A 0.000398435
+*RES
+1 *120:Y *175:D 41.8
+*END
+
+*D_NET *82 0.0083878
+*CONN
+*I *187:Q O *D sg13g2_dfrbpq_1
+*I *119:A I *D sg13g2_nor4_1
+*CAP
+1 *187:Q 0.0083076
+2 *121:B *121:C 0.0000802
+*RES
+1 *187:Q *119:A 60.2
+*END
+
+*D_NET *88 0.00166812
+*CONN
+*P en I
+*I *212:A I *D sg13g2_dlygate4sd3_1
+*CAP
+1 en 0.00083406
+2 *212:A 0.00083406
+*RES
+1 en *212:A 48.7
+*END
+"""
 NETLIST = (CASES / "seq_small.spice").read_text()
 
 
-def test_real_cut_totals():
+def test_totals_and_names():
     caps = spef_caps.read_spef(SPEF)
-    # the *D_NET totals of the cut, in pF (C_UNIT 1 PF), names made SPICE-safe
+    # the *D_NET totals, in pF (C_UNIT 1 PF), names made SPICE-safe
     assert list(caps) == ["_000_", "state_0_", "en"]
     assert caps["_000_"] == pytest.approx(0.000732435e-12)
     assert caps["state_0_"] == pytest.approx(0.0083878e-12)
