@@ -264,4 +264,9 @@ Review of the built brief
        61; doc/design.md, section 10)
      - ``pdown`` at ff_hot (sign-off run 3); ``wakeup`` at tt (the clock gate on wake); pytest
        ``tests/test_spef_caps.py``
-
+   * - RV16
+     - Documents: a 5 uA b1 unit; the gain unstated at ff, 1.08 V, 85 C
+     - low
+     - b1 = 10 uA = b2/4 (9.48 uA at tt); the gain at 2.4 GHz fails 15 dB at that crossing (pending
+       crossed_lnta_lowv)
+     - documents only, no run

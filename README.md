@@ -99,10 +99,11 @@ ss_hot refused (above); ready after the gain settled (>= 0 us): tt 0.397 us, ss_
 0.230 us, ss_hot refused. The same ss_hot deck run by hand to 0.8 us after ready (its tail 0.4 us is
 too short for the slow fall of the gain there; doc/failures.md 62): 0.685 us, ready 0.248 us later.
 
-Every binding row but the wake-up at ss_hot is met at every corner and both LOs. S11 at ss_cold,
-2.4 GHz is -8.63 dB and the gain at ff_hot, 2.4 GHz 15.53 dB: the LNTA's bias current is shaped over
-corners (doc/design.md, section 14; doc/failures.md 54-58), with less margin than aimed (pending
-lnta_bias_shape). Every noise figure stands on the noise bench's check against its own switching run
+Every binding row but the wake-up at ss_hot is met at the four judged corners and both LOs; with fast
+devices at 1.08 V, 85 C the conversion gain at 2.4 GHz fails its 15 dB limit (pending
+crossed_lnta_lowv). S11 at ss_cold, 2.4 GHz is -8.63 dB and the gain at ff_hot, 2.4 GHz 15.53 dB:
+the LNTA's bias current is shaped over corners (doc/design.md, section 14; doc/failures.md 54-58),
+with less margin than aimed (pending lnta_bias_shape). Every noise figure stands on the noise bench's check against its own switching run
 (all eight passed; doc/blocks/noise.md); the first stage's noise factor at ss_hot is over the method's
 split (pending noise_split). The gain over the image bench's ten mismatch samples is 16.20 dB at
 worst (row gain_samples). The image row (stretch) is met, 35.18 dB at worst, with the bench's 12 ps

@@ -42,8 +42,9 @@ What the crossings showed (a row or an open item for each):
 - **LNTA at low supply with fast devices or low-resistance passives.** V_oc/EMF at 2.4 GHz falls to
   2.57 (ff_hot_lowv) and 2.83 (ss_bcs), against 3.4-3.7 at the locked corners: with V_CM = vdd/4 =
   0.27 V and the replica's high current density, MN's drain margin collapses when the supply is low
-  and the devices fast (or R_f low). That is 3.3 dB of the LNTA's open-circuit voltage under ff_hot's;
-  the whole-circuit gain was not run at this crossing. Not mended; listed (pending: crossed_lnta_lowv).
+  and the devices fast (or R_f low). That is 3.3 dB of the LNTA's open-circuit voltage under ff_hot's,
+  and the whole-circuit conversion gain at 2.4 GHz fails its 15 dB limit at ff_hot_lowv. Not mended;
+  listed (pending: crossed_lnta_lowv).
 - **Precharge at 1.08 V with slow devices.** The V_CM precharge driver takes 505 ns to cm_ok at
   ss_cold and ss_bcs, and node M ends 11.9 mV low at ss_bcs, outside the 10 mV window (the tail runs
   out of headroom: doc/blocks/vcm.md). The wake-up row is the judge at the locked corners; listed

@@ -196,7 +196,8 @@ Every open item is on the sign-off's pending list, printed by each sign-off run.
 - **Mixer switch resistance** at ss_cold above the method's eq. 29 value; the LO drivers' pulse width
   at the slow corners just under 20 % of the period; the crossed corners (fast devices at 1.08 V,
   85 C; slow devices with fast passives) are not all met and were not rerun with the shaped bias
-  (doc/crossed_corners.md).
+  (doc/crossed_corners.md). With fast devices at 1.08 V, 85 C the conversion gain at 2.4 GHz fails
+  its 15 dB limit.
 - **Power-down current** at ff_hot sits 4 % under its 5 uA limit, with every toggling net's wire in.
 - **Simulation cost:** a whole sign-off run costs more than the 200 CPU-minutes planned.
 - Not characterised: other output loads, LO duty cycles or edges than the benches', blocker levels,

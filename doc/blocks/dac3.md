@@ -1,9 +1,10 @@
 # dac3: 3-bit current-steering feedback DAC (one path)
 
-Changed after this first cut (lead, from the first stage's T0; `doc/design.md`, sections 3 and 6):
-the b1 unit is now 5 uA = b2/8 (source 4u/2u, sink 1u/1u; measured 4.72 uA at tt), and the code
-inputs are gated by en (NAND2 + inverter per bit) so that a toggling code draws nothing in
-power-down (`doc/failures.md`, 7). The tables below are the first cut's (b1 = 10 uA).
+The b1 unit is 10 uA = b2/4 (fourth cut: source 8u/2u, sink 6u/4u; measured 9.48 uA at tt, section
+"Sink area for the INL rows"). The code inputs are gated by en (NAND2 + inverter per bit) so that a
+toggling code draws nothing in power-down (`doc/failures.md`, 7). The first cut had b1 = 10 uA (its
+tables below); a later cut had 5 uA = b2/8 (source 4u/2u, sink 1u/1u), which the table of section
+"Source-sink balance at V_CM" measures.
 
 `.subckt dac3 d0 d1 d2 m_p m_n i2_p i2_n vref vcm en vdd vss` (cells/dac3.spice)
 
@@ -237,7 +238,7 @@ sample):
 ## Ports and header notes (moved from the cell file)
 
 Ports: d0 d1 d2  binary code (0/vdd, d2 = MSB), k = 4*d2 + 2*d1 + d0
-m_p m_n   b1 array into node M (integrator 1), 5 uA a unit
+m_p m_n   b1 array into node M (integrator 1), 10 uA a unit
 i2_p i2_n b2 array into integrator 2, 40 uA a unit
 vref      gate of the DAC's own 10 uA NMOS reference diode (W=2u L=1u, in the bias block)
 vcm       V_CM: level of the reference branch's drain (a gate and 2.5 uA into it)
