@@ -1,8 +1,54 @@
 * hinrex: top level, core transistors and the sequencer
 .include mixer.spice
 
+.subckt hinrex_ctl en clk40 clk_g por_n vdd vss
+* ---- power-on clear: por_n low while en is low and, with en high, until VDD has passed the cell's
+* release level; ANDed with en into the sequencer's clear (cells/por.spice)
+xpor en por_n vdd vss por
+
+* ---- CLK40 clock gate: latch (transparent while clk40 low) + NAND. In power-down no net charged from
+* VDD toggles: ckb's inverter has a header cut by en low, so ckb stays low (the NMOS pulls it down at
+* the first clk40 high), which is the latch's hold state (keeper on, input stage off) with xb held
+* high by both; en rising restores ckb = not clk40, glitch-free: ckb = 0 is the opaque phase.
+xen1 enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xen2 enb en vss vss sg13_lv_nmos w=0.15u l=0.13u
+xckh ckh enb vdd vdd sg13_lv_pmos w=0.6u l=0.13u        ; header: 2x the inverter's PMOS, off in power-down
+xck1 ckb clk40 ckh vdd sg13_lv_pmos w=0.3u l=0.13u
+xck2 ckb clk40 vss vss sg13_lv_nmos w=0.15u l=0.13u
+* estimated wire loads of the clock gate's nets that toggle (0.12 fF/um, as the core's wire
+* estimates): CLK40 from the macro's pin to the gate, 100 um (the bench's clock charges it); ckb, the
+* inverter to its two gates in the latch, 20 um; clk_g, the gate to the sequencer's clock pin, 20 um
+* (the sequencer's own routing is in its netlist). In power-down only clk40 toggles.
+cw_clk40 clk40 vss 12f
+cw_ckb ckb vss 2.4f
+cw_clkg clk_g vss 2.4f
+* tristate input stage: xb = not en while clk40 is low
+xl1 l1 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xl2 xb clk40 l1 vdd sg13_lv_pmos w=0.3u l=0.13u
+xl3 xb ckb l2 vss sg13_lv_nmos w=0.15u l=0.13u
+xl4 l2 en vss vss sg13_lv_nmos w=0.15u l=0.13u
+* inverter: enl = latched enable
+xl5 enl xb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xl6 enl xb vss vss sg13_lv_nmos w=0.15u l=0.13u
+* keeper tristate: xb = not enl while clk40 is high
+xl7 k1 enl vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xl8 xb ckb k1 vdd sg13_lv_pmos w=0.3u l=0.13u
+xl9 xb clk40 k2 vss sg13_lv_nmos w=0.15u l=0.13u
+xl10 k2 enl vss vss sg13_lv_nmos w=0.15u l=0.13u
+* NAND(clk40, enl), clk40 on the output-side NMOS
+xg1 gb clk40 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xg2 gb enl vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xg3 gb clk40 g1 vss sg13_lv_nmos w=0.3u l=0.13u
+xg4 g1 enl vss vss sg13_lv_nmos w=0.3u l=0.13u
+xg5 clk_g gb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xg6 clk_g gb vss vss sg13_lv_nmos w=0.3u l=0.13u
+.ends hinrex_ctl
+
 .subckt hinrex_core rfin loip loin loqp loqn fbi2 fbi1 fbi0 fbq2 fbq1 fbq0 en clk40
-+ outip outin outqp outqn bias_en lo_en pre dac_en clk_g bias_ok cm_ok lo_ok vdd vss
++ outip outin outqp outqn bias_en lo_en pre dac_en clk_g bias_ok cm_ok lo_ok por_n vdd vss
+
+* ---- the sequencer's clock gate and power-on clear (hinrex_ctl, below)
+xctl en clk40 clk_g por_n vdd vss hinrex_ctl
 
 * ---- bias and V_CM
 xbias bias_en vbn vb vbp vref bias_ok vdd vss bias
@@ -42,51 +88,15 @@ xc2in outin vss cap_cmim w=39.5u l=39.5u m=3
 xc2qp outqp vss cap_cmim w=39.5u l=39.5u m=3
 xc2qn outqn vss cap_cmim w=39.5u l=39.5u m=3
 
-* ---- CLK40 clock gate: latch (transparent while clk40 low) + NAND. In power-down no net charged from
-* VDD toggles: ckb's inverter has a header cut by en low, so ckb stays low (the NMOS pulls it down at
-* the first clk40 high), which is the latch's hold state (keeper on, input stage off) with xb held
-* high by both; en rising restores ckb = not clk40, glitch-free: ckb = 0 is the opaque phase.
-xen1 enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xen2 enb en vss vss sg13_lv_nmos w=0.15u l=0.13u
-xckh ckh enb vdd vdd sg13_lv_pmos w=0.6u l=0.13u        ; header: 2x the inverter's PMOS, off in power-down
-xck1 ckb clk40 ckh vdd sg13_lv_pmos w=0.3u l=0.13u
-xck2 ckb clk40 vss vss sg13_lv_nmos w=0.15u l=0.13u
-* estimated wire loads of the clock gate's nets that toggle (0.12 fF/um, as the routes above): CLK40
-* from the macro's pin to the gate, 100 um (the bench's clock charges it); ckb, the inverter to its
-* two gates in the latch, 20 um; clk_g, the gate to the sequencer's clock pin, 20 um (the
-* sequencer's own routing is in its netlist). In power-down only clk40 toggles.
-cw_clk40 clk40 vss 12f
-cw_ckb ckb vss 2.4f
-cw_clkg clk_g vss 2.4f
-* tristate input stage: xb = not en while clk40 is low
-xl1 l1 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xl2 xb clk40 l1 vdd sg13_lv_pmos w=0.3u l=0.13u
-xl3 xb ckb l2 vss sg13_lv_nmos w=0.15u l=0.13u
-xl4 l2 en vss vss sg13_lv_nmos w=0.15u l=0.13u
-* inverter: enl = latched enable
-xl5 enl xb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xl6 enl xb vss vss sg13_lv_nmos w=0.15u l=0.13u
-* keeper tristate: xb = not enl while clk40 is high
-xl7 k1 enl vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xl8 xb ckb k1 vdd sg13_lv_pmos w=0.3u l=0.13u
-xl9 xb clk40 k2 vss sg13_lv_nmos w=0.15u l=0.13u
-xl10 k2 enl vss vss sg13_lv_nmos w=0.15u l=0.13u
-* NAND(clk40, enl), clk40 on the output-side NMOS
-xg1 gb clk40 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xg2 gb enl vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xg3 gb clk40 g1 vss sg13_lv_nmos w=0.3u l=0.13u
-xg4 g1 enl vss vss sg13_lv_nmos w=0.3u l=0.13u
-xg5 clk_g gb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xg6 clk_g gb vss vss sg13_lv_nmos w=0.3u l=0.13u
 .ends hinrex_core
 
 .subckt hinrex rfin loip loin loqp loqn fbi2 fbi1 fbi0 fbq2 fbq1 fbq0 en clk40
 + outip outin outqp outqn ready vdd vss
 xcore rfin loip loin loqp loqn fbi2 fbi1 fbi0 fbq2 fbq1 fbq0 en clk40
-+ outip outin outqp outqn bias_en lo_en pre dac_en clk_g bias_ok cm_ok lo_ok vdd vss hinrex_core
++ outip outin outqp outqn bias_en lo_en pre dac_en clk_g bias_ok cm_ok lo_ok por_n vdd vss hinrex_core
 * wake-up sequencer (rtl/seq.sv) as RTL through d_cosim
-aseqin [clk_g en bias_ok cm_ok lo_ok] [d_clk d_en d_bok d_cok d_lok] seq_adc
-aseq [d_clk d_en d_bok d_cok d_lok] [d_bias_en d_lo_en d_pre d_dac_en d_ready] seq_rtl
+aseqin [clk_g en por_n bias_ok cm_ok lo_ok] [d_clk d_en d_por d_bok d_cok d_lok] seq_adc
+aseq [d_clk d_en d_por d_bok d_cok d_lok] [d_bias_en d_lo_en d_pre d_dac_en d_ready] seq_rtl
 aseqout [d_bias_en d_lo_en d_pre d_dac_en d_ready] [bias_en lo_en pre dac_en ready] seq_dac
 .model seq_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model seq_dac dac_bridge(out_low=0 out_high={vdd} out_undef=0 input_load=1f t_rise=50p t_fall=50p)
@@ -98,6 +108,6 @@ aseqout [d_bias_en d_lo_en d_pre d_dac_en d_ready] [bias_en lo_en pre dac_en rea
 .subckt hinrex_gl rfin loip loin loqp loqn fbi2 fbi1 fbi0 fbq2 fbq1 fbq0 en clk40
 + outip outin outqp outqn ready vdd vss
 xcore rfin loip loin loqp loqn fbi2 fbi1 fbi0 fbq2 fbq1 fbq0 en clk40
-+ outip outin outqp outqn bias_en lo_en pre dac_en clk_g bias_ok cm_ok lo_ok vdd vss hinrex_core
-xseq bias_en bias_ok clk_g cm_ok dac_en en lo_en lo_ok pre ready vdd vss seq
++ outip outin outqp outqn bias_en lo_en pre dac_en clk_g bias_ok cm_ok lo_ok por_n vdd vss hinrex_core
+xseq bias_en bias_ok clk_g cm_ok dac_en en lo_en lo_ok por_n pre ready vdd vss seq
 .ends hinrex_gl

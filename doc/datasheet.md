@@ -28,7 +28,7 @@ IEEE TCAS-I, 2018); the numbers of that method on this kit are in the design not
 | RFIN | in | RF input, single-ended; AC-coupled to the LNTA's gates inside, R_f match | 50 ohm source through the pad's 200 fF |
 | LOIP, LOQP, LOIN, LOQN | in | quadrature LO, 50 % duty, at the RF carrier | 0 to VDD, 30 ps edges (10-90 %); phases I+ 0, Q+ 90, I- 180, Q- 270 degrees |
 | FBI2 FBI1 FBI0, FBQ2 FBQ1 FBQ0 | in | the quantizer's code of the I and Q loops, binary, k = 4 FB2 + 2 FB1 + FB0 | 0 / VDD |
-| EN | in | enable, asynchronous; low = power-down, clears the sequencer at once | 0 / VDD |
+| EN | in | enable, asynchronous; low = power-down, clears the sequencer at once; may be high before and while VDD ramps (the power-on clear holds the sequencer in OFF) | 0 / VDD |
 | CLK40 | in | 40 MHz reference clock for the sequencer (gated inside by EN) | 0 to VDD |
 | OUTIP OUTIN, OUTQP OUTQN | out | integrator 2's differential outputs, to the quantizer and the next stage | common mode V_CM = VDD/4 when running, VSS in power-down |
 | READY | out | the gain has settled; stays high while the LO and node M's common mode hold | 0 / VDD |
@@ -67,7 +67,9 @@ IEEE TCAS-I, 2018); the numbers of that method on this kit are in the design not
 - **LO:** four clocks, 50 % duty, 30 ps edges, phase order I+ (0), Q+ (90), I- (180), Q- (270
   degrees); the macro makes its own 25 % pulses from them. Held high or low in power-down.
 - **CLK40:** 40 MHz, running in power-down is allowed (the macro gates it; one input toggles).
-- **EN:** may change at any time; the sequencer synchronises its release.
+- **EN:** may change at any time, also before and while VDD ramps (tied to VDD, or high from another
+  supply domain): a power-on clear holds the sequencer in OFF until VDD passes its release level,
+  and the sequencer synchronises its release.
 
 ## Power-down and wake-up
 

@@ -487,3 +487,25 @@ S11 -7.19 dB at ss_cold and gain 15.48 dB at ff_hot (README; the lnta_zin bench 
     tail is still 0.4 us (a longer one, about 30 % more CPU a wake-up run, needs a sign-off run to
     stand on); the two rows are on the pending list with these figures.
 
+
+## Power-up with EN high
+
+63. **READY could be high at power-up** (issue: no power-on clear). The sequencer's registers were
+    cleared only by en low (every register's clear on en, `sg13g2_dfrbpq_1` RESET_B on en in the
+    flow's netlist). With EN high while VDD ramps (tied to VDD, or driven by another supply domain),
+    no clear reached them and they kept whatever state the latches powered up in. Shown by the
+    project row `powerup_ready` (`benches/powerup.sp`: the clock gate and the sequencer's routed
+    netlist in transistors, VDD ramping, EN high, CLK40 starting after the ramp, each latch tipped
+    towards the case's state while VDD < 0.5 V) on the design of commit 802e86d (the bench's deck with
+    that commit's clock gate and netlist, `signoff sim ... powerup --corner tt`, scratch worktree):
+    registers started in READY, READY high for 628.6 ns (from VDD = 0.6 V, 0.6 us into the 1 us ramp,
+    until CLK40's third edge; 628.7 ns with EN tied to VDD); started in SETTLE with count 9 and the
+    synchronisers at 1, READY high for 49.6 ns from the first edge (200 CPU-s for the three cases). Fix: a power-on clear cell (`cells/por.spice`) whose output por_n is low while en is low
+    and, with en high, until VDD has passed its release level; the sequencer's clear is en AND por_n
+    (`rtl/seq.sv`, a port in every view: d_cosim wrapper, the flow's netlist, the power and
+    power-down benches). The cell is cut while en is low, so power-down draws only its leakage.
+    A first bench on the whole macro (every block in transistors, the sequencer's outputs driving
+    them) stopped with "timestep too small" whenever a preset state enabled the blocks during the
+    ramp or the sequence reached PRE (`signoff sim ... powerup`, tt, five variants of tolerance, step
+    and source); the row's bench simulates the control alone, with the analog flags held low, which
+    is all that READY's start-up depends on.
