@@ -12,11 +12,12 @@ Hinrex power bench: supply power, loops running
 * The sequencer in the kit's standard-cell transistors (the flow's routed netlist), on the macro's supply,
 * clocked by the macro's gated CLK40 with the core's flags; its outputs drive 20 fF each (the flow's
 * load) while bench sources hold the core's controls (settled start). Its own enable releases at 5 ns,
-* so it starts from reset and counts through its states in the window, as a running sequencer does;
-* its power-on clear comes from the core's POR cell (released: en high, VDD up).
+* so it starts from reset and counts through its states in the window, as a running sequencer does
+* (in the macro its enable is the power-on clear's output, released here: the core's POR cell, with
+* en high and VDD up, draws its static current in this run).
 .include $ROOT/build/flow/seq_gates.spice
 vseqen seqen 0 pwl(0 0 5n 0 5.05n {vdd})
-xseq sq_bias_en bias_ok clk_g cm_ok sq_dac_en seqen sq_lo_en lo_ok por_n sq_pre sq_ready vdd 0 seq
+xseq sq_bias_en bias_ok clk_g cm_ok sq_dac_en seqen sq_lo_en lo_ok sq_pre sq_ready vdd 0 seq
 csq1 sq_bias_en 0 20f
 csq2 sq_lo_en 0 20f
 csq3 sq_pre 0 20f

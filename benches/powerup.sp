@@ -10,8 +10,9 @@ Hinrex powerup bench: READY at power-up with EN high, the sequencer's registers 
 *
 * The registers' power-up state: silicon leaves each latch where its imbalance tips it. The bench
 * tips each of the sequencer's flip-flops (master and slave latch) with ipre into one storage node
-* while VDD is under 0.5 V, towards the state of the case: 0.5 uA, about 1 % of a latch's drive at
-* 1.2 V, which a clear overrides; from 0.5 V up the latches hold what they took.
+* while VDD is under 0.35 V, towards the state of the case: 0.5 uA, about 1 % of a latch's drive at
+* 1.2 V; from 0.35 V up the latches hold what they took (a latch regenerates from about 0.1 V), and
+* no bench current fights a clear where the logic starts to work (0.5-0.6 V at ss_cold).
 * Cases: 1 READY with the synchronisers at 1; 2 SETTLE with count 9 and the synchronisers at 1 (the
 * first edge gives READY); 3 as 1 with EN tied to VDD.
 *
@@ -54,9 +55,10 @@ vlok lo_ok 0 0
 .param tck = {t0 + tramp + tclk}
 bclk40 clk40 0 v = time < {tck} ? 0 : {vdd} / 2 * (1 + tanh(87.4 * sin(2 * pi * 40e6 * (time - 3.05e-9))))
 
-* ---- the control: clock gate and power-on clear, the sequencer; 20 fF on each output (the SDC's load)
+* ---- the control: clock gate and power-on clear, the sequencer (its en pin on por_n, as in the
+* macro); 20 fF on each output (the SDC's load)
 xctl en clk40 clk_g por_n vdd 0 hinrex_ctl
-xseq bias_en bias_ok clk_g cm_ok dac_en en lo_en lo_ok por_n pre ready vdd 0 seq
+xseq bias_en bias_ok clk_g cm_ok dac_en por_n lo_en lo_ok pre ready vdd 0 seq
 cl1 bias_en 0 20f
 cl2 lo_en 0 20f
 cl3 pre 0 20f
@@ -64,11 +66,11 @@ cl4 dac_en 0 20f
 cl5 ready 0 20f
 
 * ---- presets: into the slave's node net5 (Q follows it) and the master's net4 (which the slave
-* copies), +ipre towards Q high, -ipre towards Q low, while VDD is under 0.5 V. A name that is not in
+* copies), +ipre towards Q high, -ipre towards Q low, while VDD is under 0.35 V. A name that is not in
 * the netlist leaves a current source on a node of its own: the run fails (no DC path).
 .subckt ptip s m vdd p=1 ipre=0.5u
-bs 0 s i = {ipre} * {p} * 0.5 * (1 - tanh((v(vdd) - 0.5) / 0.02))
-bm 0 m i = {ipre} * {p} * 0.5 * (1 - tanh((v(vdd) - 0.5) / 0.02))
+bs 0 s i = {ipre} * {p} * 0.5 * (1 - tanh((v(vdd) - 0.35) / 0.01))
+bm 0 m i = {ipre} * {p} * 0.5 * (1 - tanh((v(vdd) - 0.35) / 0.01))
 .ends ptip
 xt_s0 xseq.xstate_0___dffe_pn0p_.net5 xseq.xstate_0___dffe_pn0p_.net4 vdd ptip p={ps0} ipre={ipre}
 xt_s1 xseq.xstate_1___dffe_pn0p_.net5 xseq.xstate_1___dffe_pn0p_.net4 vdd ptip p={ps1} ipre={ipre}

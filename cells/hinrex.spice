@@ -2,8 +2,10 @@
 .include mixer.spice
 
 .subckt hinrex_ctl en clk40 clk_g por_n vdd vss
-* ---- power-on clear: por_n low while en is low and, with en high, until VDD has passed the cell's
-* release level; ANDed with en into the sequencer's clear (cells/por.spice)
+* ---- power-on clear (cells/por.spice): por_n = en AND (VDD has passed the cell's release level),
+* low while en is low and, with en high, while VDD ramps up to that level; it is the sequencer's
+* clear and enable (the sequencer's en pin), so the registers stay in OFF while VDD ramps whatever
+* EN does, and their release is synchronised as on en rising
 xpor en por_n vdd vss por
 
 * ---- CLK40 clock gate: latch (transparent while clk40 low) + NAND. In power-down no net charged from
@@ -95,8 +97,9 @@ xc2qn outqn vss cap_cmim w=39.5u l=39.5u m=3
 xcore rfin loip loin loqp loqn fbi2 fbi1 fbi0 fbq2 fbq1 fbq0 en clk40
 + outip outin outqp outqn bias_en lo_en pre dac_en clk_g bias_ok cm_ok lo_ok por_n vdd vss hinrex_core
 * wake-up sequencer (rtl/seq.sv) as RTL through d_cosim
-aseqin [clk_g en por_n bias_ok cm_ok lo_ok] [d_clk d_en d_por d_bok d_cok d_lok] seq_adc
-aseq [d_clk d_en d_por d_bok d_cok d_lok] [d_bias_en d_lo_en d_pre d_dac_en d_ready] seq_rtl
+* its clear (en low) is por_n: the macro's en qualified by the power-on clear (hinrex_ctl)
+aseqin [clk_g por_n bias_ok cm_ok lo_ok] [d_clk d_en d_bok d_cok d_lok] seq_adc
+aseq [d_clk d_en d_bok d_cok d_lok] [d_bias_en d_lo_en d_pre d_dac_en d_ready] seq_rtl
 aseqout [d_bias_en d_lo_en d_pre d_dac_en d_ready] [bias_en lo_en pre dac_en ready] seq_dac
 .model seq_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model seq_dac dac_bridge(out_low=0 out_high={vdd} out_undef=0 input_load=1f t_rise=50p t_fall=50p)
@@ -109,5 +112,6 @@ aseqout [d_bias_en d_lo_en d_pre d_dac_en d_ready] [bias_en lo_en pre dac_en rea
 + outip outin outqp outqn ready vdd vss
 xcore rfin loip loin loqp loqn fbi2 fbi1 fbi0 fbq2 fbq1 fbq0 en clk40
 + outip outin outqp outqn bias_en lo_en pre dac_en clk_g bias_ok cm_ok lo_ok por_n vdd vss hinrex_core
-xseq bias_en bias_ok clk_g cm_ok dac_en en lo_en lo_ok por_n pre ready vdd vss seq
+* its clear (en low) is por_n: the macro's en qualified by the power-on clear (hinrex_ctl)
+xseq bias_en bias_ok clk_g cm_ok dac_en por_n lo_en lo_ok pre ready vdd vss seq
 .ends hinrex_gl

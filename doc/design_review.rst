@@ -270,3 +270,9 @@ Review of the built brief
      - b1 = 10 uA = b2/4 (9.48 uA at tt); the gain at 2.4 GHz fails 15 dB at that crossing (pending
        crossed_lnta_lowv)
      - documents only, no run
+   * - RV17
+     - No power-on clear: READY high at power-up with EN high
+     - high
+     - A POR cell's por_n (EN AND VDD past 0.78-0.87 V) drives the sequencer's en pin in every view
+       (doc/failures.md 63)
+     - project row powerup_ready (fails on commit 802e86d); block bench por

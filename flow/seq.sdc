@@ -7,13 +7,12 @@ create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]  ;# CLK40's jitter from the microcontroller's PLL
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
-# Inputs: en (the microcontroller's enable) and por_n (the macro's power-on clear), together the
-# asynchronous clear, released through two flops, and bias_ok, cm_ok, lo_ok (comparator outputs into
-# two-flop synchronisers) have no timing relation to CLK40 that the RTL relies on. They are held to
-# 5 ns after the clock (20 % of the period: a driver and about 1 mm of wire across the macro), so
-# that each path to its first flop, and the clear's recovery and removal, stay bounded within the
-# cycle. Earliest arrival 0.
-set inputs [get_ports {en por_n bias_ok cm_ok lo_ok}]
+# Inputs: en (the microcontroller's enable: asynchronous clear, released through two flops) and
+# bias_ok, cm_ok, lo_ok (comparator outputs into two-flop synchronisers) have no timing relation
+# to CLK40 that the RTL relies on. They are held to 5 ns after the clock (20 % of the period: a
+# driver and about 1 mm of wire across the macro), so that each path to its first flop, and en's
+# recovery and removal, stay bounded within the cycle. Earliest arrival 0.
+set inputs [get_ports {en bias_ok cm_ok lo_ok}]
 set_input_delay -max 5.0 -clock clk $inputs
 set_input_delay -min 0.0 -clock clk $inputs
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs   ;# a 4x buffer at the macro's edge

@@ -5,8 +5,7 @@ module seq #(
     parameter int CM_QUAL_CYCLES = 3   // a 43 ns cm_ok glitch (RV5) meets at most 2 edges of 25 ns
 ) (
     input  logic clk,      // gated CLK40
-    input  logic en,       // macro enable, asynchronous
-    input  logic por_n,    // power-on clear from the macro's POR cell: low while VDD ramps (asynchronous)
+    input  logic en,       // the macro's EN qualified by its power-on clear (por_n), asynchronous
     input  logic bias_ok,  // bias core started (asynchronous)
     input  logic cm_ok,    // node M common mode within its window (asynchronous)
     input  logic lo_ok,    // the LO gating pulses are running (asynchronous)
@@ -32,13 +31,9 @@ module seq #(
   logic [CW-1:0] count;
   logic [QW-1:0] cm_run;  // consecutive high cm_ok samples taken in PRE
 
-  // Every register is cleared while en is low or the power-on clear holds (por_n low), whatever the
-  // other does; the release is synchronised by en_sync.
-  wire clr_n = en & por_n;
-
-  // Two-flop synchronisers, all cleared with the state.
-  always_ff @(posedge clk or negedge clr_n) begin
-    if (!clr_n) begin
+  // Two-flop synchronisers, all cleared while en is low.
+  always_ff @(posedge clk or negedge en) begin
+    if (!en) begin
       en_sync  <= 2'b00;
       bok_sync <= 2'b00;
       cok_sync <= 2'b00;
@@ -56,8 +51,8 @@ module seq #(
   wire cok_s = cok_sync[1];
   wire lok_s = lok_sync[1];
 
-  always_ff @(posedge clk or negedge clr_n) begin
-    if (!clr_n) begin
+  always_ff @(posedge clk or negedge en) begin
+    if (!en) begin
       state  <= S_OFF;
       count  <= '0;
       cm_run <= '0;

@@ -1,13 +1,12 @@
 `timescale 1ns / 1ps
 // seq wrapper for ngspice d_cosim
 module seq_cosim (
-    input  wire [5:0] in,
+    input  wire [4:0] in,
     output wire [4:0] out
 );
   seq u_seq (
-      .clk(in[5]),
-      .en(in[4]),
-      .por_n(in[3]),
+      .clk(in[4]),
+      .en(in[3]),
       .bias_ok(in[2]),
       .cm_ok(in[1]),
       .lo_ok(in[0]),

@@ -3,7 +3,7 @@
 module tb_seq;
   localparam int SETTLE = 10;
   localparam int QUAL = 3;
-  logic clk = 1'b0, en = 1'b0, por_n = 1'b1, bias_ok = 1'b0, cm_ok = 1'b0, lo_ok = 1'b1;
+  logic clk = 1'b0, en = 1'b0, bias_ok = 1'b0, cm_ok = 1'b0, lo_ok = 1'b1;
   logic bias_en, lo_en, pre, dac_en, ready;
   int passed = 0, failed = 0;
 
@@ -231,26 +231,6 @@ module tb_seq;
     check("cm_ok back: ready waits for the count", !ready);
     #(25.0 * 8);
     check("cm_ok back: ready again", ready);
-
-    // ---- case 13: the power-on clear with en high (the supply dipping under the POR's release):
-    // cleared at once from READY, held off with the clock and the flags running, then the whole
-    // sequence again from OFF once released
-    por_n = 1'b0;
-    #0.5;
-    all_low("power-on clear from ready, at once");
-    #303;
-    all_low("held by the power-on clear, clock and flags running");
-    por_n = 1'b1;
-    #3;
-    check("power-on clear released: not at once (synchronised)", bias_en == 1'b0);
-    // edges after the release: 3 BIAS (two in the synchroniser), 4 PRE, 4 + QUAL SETTLE, then
-    // SETTLE counts: READY on edge 4 + QUAL + SETTLE
-    edges(3);
-    check("power-on clear released: bias_en after the synchroniser", bias_en && !lo_en && !ready);
-    edges(QUAL + SETTLE);
-    check("power-on clear released: ready not before the whole sequence", dac_en && !ready);
-    edges(1);
-    check("power-on clear released: ready after the whole sequence", ready);
     power_down;
 
     $display("seq: %0d passed, %0d failed", passed, failed);

@@ -1,30 +1,23 @@
 // Wake-up sequencer reset test
 `timescale 1ns / 1ps
 module tb_seq_reset;
-  // Three copies, every input X at the start: u_stop is reset with its clock stopped (the macro's
-  // clock gate closed), u_run with CLK40 running through the reset, both by en; u_pwr is powered up
-  // with en high and cleared by the power-on clear (por_n) alone, CLK40 running.
-  logic en_s = 1'bx, por_s = 1'bx, bok_s = 1'bx, cok_s = 1'bx, lok_s = 1'bx;
-  logic en_r = 1'bx, por_r = 1'bx, bok_r = 1'bx, cok_r = 1'bx, lok_r = 1'bx;
-  logic en_p = 1'bx, por_p = 1'bx, bok_p = 1'bx, cok_p = 1'bx, lok_p = 1'bx;
+  // Two copies, every input X at the start: u_stop is reset with its clock stopped (the macro's
+  // clock gate closed), u_run with CLK40 running through the reset.
+  logic en_s = 1'bx, bok_s = 1'bx, cok_s = 1'bx, lok_s = 1'bx;
+  logic en_r = 1'bx, bok_r = 1'bx, cok_r = 1'bx, lok_r = 1'bx;
   wire clk_s, clk_r;
-  logic [4:0] out_s, out_r, out_p;  // bias_en, lo_en, pre, dac_en, ready
+  logic [4:0] out_s, out_r;  // bias_en, lo_en, pre, dac_en, ready
   logic gate_s = 1'b0;       // u_stop's clock gate: CLK40 passes once en has risen
   logic stop_s = 1'b0;       // u_stop's clock held low (X before)
   logic clk40 = 1'bx;
 
   seq u_stop (
-      .clk(clk_s), .en(en_s), .por_n(por_s), .bias_ok(bok_s), .cm_ok(cok_s), .lo_ok(lok_s),
+      .clk(clk_s), .en(en_s), .bias_ok(bok_s), .cm_ok(cok_s), .lo_ok(lok_s),
       .bias_en(out_s[4]), .lo_en(out_s[3]), .pre(out_s[2]), .dac_en(out_s[1]), .ready(out_s[0])
   );
   seq u_run (
-      .clk(clk_r), .en(en_r), .por_n(por_r), .bias_ok(bok_r), .cm_ok(cok_r), .lo_ok(lok_r),
+      .clk(clk_r), .en(en_r), .bias_ok(bok_r), .cm_ok(cok_r), .lo_ok(lok_r),
       .bias_en(out_r[4]), .lo_en(out_r[3]), .pre(out_r[2]), .dac_en(out_r[1]), .ready(out_r[0])
-  );
-
-  seq u_pwr (
-      .clk(clk_r), .en(en_p), .por_n(por_p), .bias_ok(bok_p), .cm_ok(cok_p), .lo_ok(lok_p),
-      .bias_en(out_p[4]), .lo_en(out_p[3]), .pre(out_p[2]), .dac_en(out_p[1]), .ready(out_p[0])
   );
 
   // CLK40: unknown until 12.5 ns, then 25 ns period (edges on multiples of 12.5 ns).
@@ -36,7 +29,7 @@ module tb_seq_reset;
   assign clk_s = gate_s ? clk40 : (stop_s ? 1'b0 : 1'bx);
 
   // Checks: every output bit of both copies on a 1 ns grid while armed (0.7 ns off the stimulus).
-  bit arm_s = 0, arm_r = 0, arm_p = 0;
+  bit arm_s = 0, arm_r = 0;
   int checks = 0, unknown = 0;
   task automatic check(string name, logic [4:0] out);
     for (int i = 0; i < 5; i++) begin
@@ -52,7 +45,6 @@ module tb_seq_reset;
     forever begin
       if (arm_s) check("u_stop", out_s);
       if (arm_r) check("u_run", out_r);
-      if (arm_p) check("u_pwr", out_p);
       #1;
     end
   end
@@ -64,7 +56,6 @@ module tb_seq_reset;
     en_s = 1'b0;
     arm_s = 1;
     #200 {bok_s, cok_s, lok_s} = 3'b000;
-    por_s = 1'b1;
     #50 en_s = 1'b1;
     #10 gate_s = 1'b1;  // the gate opens while CLK40 is low (no edge on en's own edge)
     #990 {bok_s, cok_s, lok_s} = 3'bxxx;
@@ -79,24 +70,9 @@ module tb_seq_reset;
     #18 en_r = 1'b0;  // before CLK40's first rising edge (25 ns): the state is still X
     arm_r = 1;
     #250 {bok_r, cok_r, lok_r} = 3'b000;
-    por_r = 1'b1;
     #25 en_r = 1'b1;
     #1000 {bok_r, cok_r, lok_r} = 3'bxxx;
     en_r = 1'b0;
-    #300;
-  end
-
-  // Power-up with en high: the power-on clear holds from 2 ns (as soon as the supply lets the POR
-  // drive), CLK40 running, the state and flags X; then flags low and the clear released (the normal
-  // sequence starts: BIAS, held there); then flags X and en low in operation.
-  initial begin
-    #1 en_p = 1'b1;
-    #1 por_p = 1'b0;
-    #1 arm_p = 1;
-    #250 {bok_p, cok_p, lok_p} = 3'b000;
-    #250 por_p = 1'b1;
-    #500 {bok_p, cok_p, lok_p} = 3'bxxx;
-    en_p = 1'b0;
     #300;
   end
 

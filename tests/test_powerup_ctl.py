@@ -58,20 +58,13 @@ def test_ready_under_half_the_supply_is_not_high(tmp_path):
     assert f["pu_valid"] == 1
 
 
-def test_sequence_not_started_is_invalid(tmp_path):
-    rc, f = run_check(tmp_path, bias_end=0)
-    assert rc == 0
-    assert f["pu_valid"] == 0
-
-
-def test_run_stopped_early_is_invalid(tmp_path):
-    rc, f = run_check(tmp_path, tstop_ns=500)
-    assert rc == 0
-    assert f["pu_valid"] == 0
-
-
-def test_supply_short_of_its_value_is_invalid(tmp_path):
-    rc, f = run_check(tmp_path, vdd_end=1.1)
+@pytest.mark.parametrize("fault", [
+    {"bias_end": 0},      # the sequence never started (bias_en low at the end)
+    {"tstop_ns": 500},    # the transient stopped before its planned end
+    {"vdd_end": 1.1},     # the supply short of its final value
+])
+def test_invalid_runs(tmp_path, fault):
+    rc, f = run_check(tmp_path, **fault)
     assert rc == 0
     assert f["pu_valid"] == 0
 

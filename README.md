@@ -150,9 +150,9 @@ sequencer through the flow under `build/flow/`) and ends with signoff's verdict 
 
 | folder | what |
 |---|---|
-| `cells/` | one hand-written SPICE subcircuit a block: lnta, lodrv, mixsw, cmarr (placed together by mixer), bbgm, dac3, bias, vcm; `hinrex.spice` is the top level (never a listed cell) |
+| `cells/` | one hand-written SPICE subcircuit a block: lnta, lodrv, mixsw, cmarr (placed together by mixer), bbgm, dac3, bias, vcm, por (the power-on clear); `hinrex.spice` is the top level (never a listed cell), with the sequencer's clock gate and power-on clear in its subcircuit hinrex_ctl |
 | `layout/` | `core.py` (klayout.db with the kit's PCells: lnta, mixer with mixsw and cmarr, lodrv), `merge_fingers.py` (the extracted netlists' fingers merged, `make extract`), `png.py` (the pictures in `doc/img/`) |
-| `benches/` | plain ngspice decks: the sign-off benches (rx, power, pdown, wakeup, image, startup, stability, gm2, dac, dac_match, the model's `model_params.sp`; the noise bench's `noise.py` with its decks `noise.sp` and `noise_sw.sp`), the drawn cells' benches, the block benches listed in `benches/blocks.toml` (with the crossed corners and the sequencer's gates) and `benches/drawn.toml` (block benches on the drawn core's extraction: the LNTA's input impedance, `tb_lnta_zin.sp`), the offset curve's deck (`curves_offset.sp`, `curves.toml`), `image_iq.py` (the image from the I and Q paths' complex gains); `lib/` the shared bench environment, the settled-state check, the input-impedance measurement and the command benches' plumbing (`cmdbench.py`); `cpu_table.py` (the CPU table below) |
+| `benches/` | plain ngspice decks: the sign-off benches (rx, power, pdown, wakeup, powerup, image, startup, stability, gm2, dac, dac_match, the model's `model_params.sp`; the noise bench's `noise.py` with its decks `noise.sp` and `noise_sw.sp`), the drawn cells' benches, the block benches listed in `benches/blocks.toml` (with the crossed corners and the sequencer's gates) and `benches/drawn.toml` (block benches on the drawn core's extraction: the LNTA's input impedance, `tb_lnta_zin.sp`), the offset curve's deck (`curves_offset.sp`, `curves.toml`), `image_iq.py` (the image from the I and Q paths' complex gains); `lib/` the shared bench environment, the settled-state check, the power-up check (`powerup.ctl`), the input-impedance measurement and the command benches' plumbing (`cmdbench.py`); `cpu_table.py` (the CPU table below) |
 | `model/` | `hinrex.py` (the behavioural model), `bench.py` (the sign-off command bench `model` and `make model-check`) |
 | `rtl/` | `seq.sv` (wake-up sequencer), `seq_cosim.v` (d_cosim wrapper), `tb_seq.sv` (its Verilator testbench), `tb_seq_reset.sv` (the Icarus reset test) |
 | `flow/` | the sequencer through the stock ORFS flow (`flow.sh`, `config.mk`, `seq.sdc` and the flow's Tcl hooks), its timing per library corner (`sta.tcl`), power (`power.tcl`), SPICE netlist (`cdl.tcl`) with its routing capacitance from the SPEF (`spef_caps.py`) and figures (`figures.py`) |

@@ -95,6 +95,16 @@ Wake-up at tt, LO 0.9 GHz (`wakeup` bench, the run behind the wake-up curve belo
 | gain within 1 dB of its final value and staying there | 0.628 us (row: at most 1 us) |
 | READY | 1.033 us (0.405 us after the gain settled; row: not before it) |
 
+Power-up: EN may be high before and while VDD ramps (tied to VDD, or driven from another supply).
+A power-on clear holds the sequencer in OFF (READY low) until VDD passes its release level, 0.78 to
+0.87 V at the four corners on a 10 us ramp (0.78-0.88 V on 1 to 100 us ramps; 0.71-0.94 V at the
+crossed corners; block bench `por`, doc/blocks/por.md), then the sequence runs as on EN rising. It
+draws at most 0.85 uA while EN is high and only leakage while EN is low (8 nA at ff_hot), and adds
+at most 8.5 ns to the wake-up. It clears at power-up and when EN goes low, not on a supply dip: once
+released it stays released until VDD falls to about 0.3 V (to 0 V at the ss corners); after a supply
+drop, keep VDD at 0 V for 5 us before the next ramp (a 1 us gap released at 0.54 V at ss_cold). Row powerup_ready: READY never high at
+power-up with the registers started in READY or in SETTLE (results table).
+
 At every corner the wake-up and READY's margin are in the results table. Power-down is immediate:
 EN low clears the sequencer asynchronously. The power-down current is judged at ff_hot with the LO
 held high and held low (the worse counts) and CLK40 running; the sequencer's leakage is in it, its
@@ -201,6 +211,9 @@ Every open item is on the sign-off's pending list, printed by each sign-off run.
   (doc/crossed_corners.md). With fast devices at 1.08 V, 85 C the conversion gain at 2.4 GHz fails
   its 15 dB limit.
 - **Power-down current** at ff_hot sits 4 % under its 5 uA limit, with every toggling net's wire in.
+- **Power-on clear:** its release level has 8-9 mV of margin to its design window at the crossed
+  corners and less than 3 sigma of mismatch there; it needs 5 us at 0 V between supply ramps and
+  does not clear on a supply dip; the cell is a schematic (pending por_margin).
 - **Simulation cost:** a whole sign-off run costs more than the 200 CPU-minutes planned.
 - Not characterised: other output loads, LO duty cycles or edges than the benches', blocker levels,
   linearity (IIP3, compression) beyond the offset curve's level check.

@@ -174,16 +174,17 @@ from a translated termination that did not describe the running mixer: doc/failu
   of up to 43 ns meets at most two edges, RV5) -> release, dac_en; SETTLE_CYCLES = 10 of CLK40
   (250 ns), counted only while lo_ok and cm_ok are high (either dropping restarts the count, and in
   READY drops ready) -> ready. Block benches: `lnta_wake` (doc/blocks/lnta.md), `seq` testbench
-  (52 checks); the whole-circuit row is `wakeup` (its figures in the README's sign-off run).
-- Power-up: a power-on clear (`cells/por.spice`) holds the sequencer's registers in OFF while VDD
-  ramps, whatever EN does: its output por_n is low while en is low and, with en high, until VDD passes
-  its release level; the registers' clear is en AND por_n. Project row `powerup_ready`
+  (46 checks); the whole-circuit row is `wakeup` (its figures in the README's sign-off run).
+- Power-up: a power-on clear (`cells/por.spice`, `doc/blocks/por.md`) holds the sequencer's
+  registers in OFF while VDD ramps, whatever EN does: its output por_n = EN AND (VDD has passed its
+  release level: 0.78-0.87 V on a 10 us ramp at the four corners, block bench `por`) drives the sequencer's en pin, its clear and
+  enable, in every view (d_cosim and the flow's netlist). Project row `powerup_ready`
   (`benches/powerup.sp`).
 
-The sequencer (`rtl/seq.sv`):  Clocked by CLK40 after the macro's clock gate (the gate stops the clock while en is low, so no flop toggles in power-down). en low, or the power-on clear por_n low (VDD under the POR cell's release level), clears every register at once (asynchronous clear of en AND por_n); the release is synchronised by two flops. bias_ok and cm_ok come from analog comparators and are synchronised by two flops each before use.  OFF --en--> BIAS (bias_en) --bias_ok--> PRE (lo_en, pre) --cm_ok on CM_QUAL_CYCLES consecutive clocks--> SETTLE (lo_en, dac_en, pre released, SETTLE_CYCLES counted while lo_ok and cm_ok) --> READY (ready)  ready waits on bias_ok and cm_ok and then counts, so a slow corner delays it instead of letting it rise early; a bias core that never starts leaves ready low. cm_ok is read only in PRE, and only a run of CM_QUAL_CYCLES high samples taken there ends PRE (a glitch before or during PRE does not). The count runs only while the LO activity flag lo_ok (from the LO drivers) and cm_ok are high, and restarts when either drops; in READY a drop of either returns to SETTLE (ready falls) for a whole new count (second review case 2, review RV5). Losing bias_ok after start sends the sequence back to BIAS (ready falls).
+The sequencer (`rtl/seq.sv`):  Clocked by CLK40 after the macro's clock gate (the gate stops the clock while en is low, so no flop toggles in power-down). en low clears every register at once (asynchronous clear); the release is synchronised by two flops. In the macro, en is the power-on clear's output por_n (EN qualified by VDD past the release level). bias_ok and cm_ok come from analog comparators and are synchronised by two flops each before use.  OFF --en--> BIAS (bias_en) --bias_ok--> PRE (lo_en, pre) --cm_ok on CM_QUAL_CYCLES consecutive clocks--> SETTLE (lo_en, dac_en, pre released, SETTLE_CYCLES counted while lo_ok and cm_ok) --> READY (ready)  ready waits on bias_ok and cm_ok and then counts, so a slow corner delays it instead of letting it rise early; a bias core that never starts leaves ready low. cm_ok is read only in PRE, and only a run of CM_QUAL_CYCLES high samples taken there ends PRE (a glitch before or during PRE does not). The count runs only while the LO activity flag lo_ok (from the LO drivers) and cm_ok are high, and restarts when either drops; in READY a drop of either returns to SETTLE (ready falls) for a whole new count (second review case 2, review RV5). Losing bias_ok after start sends the sequence back to BIAS (ready falls).
 
-Its d_cosim wrapper (`rtl/seq_cosim.v`): Vector wrapper of seq for ngspice d_cosim through Verilator: one input vector and one output vector (vlnggen reorders scalar ports). Bit order: the first node of a bracket in the deck is the highest bit. in  = {clk, en, por_n, bias_ok, cm_ok, lo_ok} out = {bias_en, lo_en, pre, dac_en, ready} Its testbench (`rtl/tb_seq.sv`):
-Self-checking testbench of the wake-up sequencer (Verilator --binary --timing). Cases: a normal wake; en toggling; en dropping mid-sequence; bias_ok never rising; bias_ok lost; the LO starting after en; the LO stopping while ready (lo_ok, second review case 2); cm_ok glitches before and during precharge, cm_ok dropping while counting and while ready (RV5); the power-on clear from READY with en high, then the whole sequence again. Prints one line per check and a closing line "seq: N passed, M failed"; exits non-zero on a miss.
+Its d_cosim wrapper (`rtl/seq_cosim.v`): Vector wrapper of seq for ngspice d_cosim through Verilator: one input vector and one output vector (vlnggen reorders scalar ports). Bit order: the first node of a bracket in the deck is the highest bit. in  = {clk, en, bias_ok, cm_ok, lo_ok} out = {bias_en, lo_en, pre, dac_en, ready} Its testbench (`rtl/tb_seq.sv`):
+Self-checking testbench of the wake-up sequencer (Verilator --binary --timing). Cases: a normal wake; en toggling; en dropping mid-sequence; bias_ok never rising; bias_ok lost; the LO starting after en; the LO stopping while ready (lo_ok, second review case 2); cm_ok glitches before and during precharge, cm_ok dropping while counting and while ready (RV5). Prints one line per check and a closing line "seq: N passed, M failed"; exits non-zero on a miss.
 
 ## 10. Logic power (R2)
 

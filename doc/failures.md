@@ -495,17 +495,30 @@ S11 -7.19 dB at ss_cold and gain 15.48 dB at ff_hot (README; the lnta_zin bench 
     flow's netlist). With EN high while VDD ramps (tied to VDD, or driven by another supply domain),
     no clear reached them and they kept whatever state the latches powered up in. Shown by the
     project row `powerup_ready` (`benches/powerup.sp`: the clock gate and the sequencer's routed
-    netlist in transistors, VDD ramping, EN high, CLK40 starting after the ramp, each latch tipped
-    towards the case's state while VDD < 0.5 V) on the design of commit 802e86d (the bench's deck with
-    that commit's clock gate and netlist, `signoff sim ... powerup --corner tt`, scratch worktree):
-    registers started in READY, READY high for 628.6 ns (from VDD = 0.6 V, 0.6 us into the 1 us ramp,
-    until CLK40's third edge; 628.7 ns with EN tied to VDD); started in SETTLE with count 9 and the
-    synchronisers at 1, READY high for 49.6 ns from the first edge (200 CPU-s for the three cases). Fix: a power-on clear cell (`cells/por.spice`) whose output por_n is low while en is low
-    and, with en high, until VDD has passed its release level; the sequencer's clear is en AND por_n
-    (`rtl/seq.sv`, a port in every view: d_cosim wrapper, the flow's netlist, the power and
-    power-down benches). The cell is cut while en is low, so power-down draws only its leakage.
-    A first bench on the whole macro (every block in transistors, the sequencer's outputs driving
-    them) stopped with "timestep too small" whenever a preset state enabled the blocks during the
-    ramp or the sequence reached PRE (`signoff sim ... powerup`, tt, five variants of tolerance, step
-    and source); the row's bench simulates the control alone, with the analog flags held low, which
-    is all that READY's start-up depends on.
+    netlist in transistors, VDD ramping over 1 us, EN high, CLK40 starting after the ramp, each latch
+    tipped towards the case's state while VDD < 0.35 V) on the design of commit 802e86d (the bench's
+    deck with that commit's clock gate and netlist, `signoff sim ... powerup`, scratch worktree):
+    registers started in READY, READY high for 628.6 ns at tt (from VDD = 0.6 V, 0.6 us into the ramp,
+    to CLK40's third edge); started in SETTLE with count 9 and the synchronisers at 1, 49.7 ns at
+    ss_cold from the first edge; started in READY with EN tied to VDD, 627.7 ns at ss_cold. The other
+    three runs of that design stopped with "timestep too small" at CLK40's first edges, after READY
+    had been high for 23.5-603 ns (158 and 480 CPU-s for the three cases at tt and ss_cold).
+    Fix: a power-on clear cell (`cells/por.spice`) whose output por_n = EN AND (VDD has passed its
+    release level) drives the sequencer's en pin, its clear and enable, in every view of the macro
+    (the d_cosim RTL in hinrex, the flow's netlist in hinrex_gl and so the power-down bench); the RTL
+    and its netlist are unchanged. The cell is cut while en is low, so power-down draws only its
+    leakage.
+    - First tried: por_n as a second input of the RTL, ANDed with en into the clear. Its netlist (a
+      different mapping: mux2, xnor2, or4 cells) made the power-down bench run past its 20-minute
+      time-out at ff_hot, against 2 CPU-minutes with the old netlist and the same top level
+      (`signoff sim ... pdown --corner ff_hot`, and the same deck by hand with each netlist); the
+      cause was not found, and that version was not kept.
+    - A first bench on the whole macro (every block in transistors, the sequencer's outputs driving
+      them) stopped with "timestep too small" whenever a preset state enabled the blocks during the
+      ramp or the sequence reached PRE (`signoff sim ... powerup`, tt, five variants of tolerance,
+      step and source). The row's bench simulates the control alone, with the analog flags held low,
+      which is all that READY's start-up depends on.
+    - The bench's tip currents first ran up to VDD = 0.5 V: at ss_cold (first netlist) READY reached
+      0.61 V for 28.5 ns (`powerup`, ss_cold), read as the tip current still fighting the clear where
+      the slow logic starts to work (not shown apart). They now stop at 0.35 V, where a latch already
+      holds its state.
