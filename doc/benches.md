@@ -104,6 +104,11 @@ Cells as in cells/hinrex.spice, each loop opened at the port pair that the top l
 tb_lnta: LNTA at one corner: operating point, gm1, open-circuit RF voltage per EMF, S11, noise factor,
 Z_RF, Norton gm, servo, power-down current. Source: EMF + 50 ohm + 200 fF pad, ideal DC block. RF-node load: 200 fF of switch capacitance; for the in-band checks a resistor rl (noiseless, AC-coupled) stands for the mixer, solved at each frequency for |A| = |V(rfout)/V(rfin)| = 5.5, 6 and 7 (the closed loop sets A ~ G1/1.11). The servo sees 280 pF through 20 ohm (node M through the switches) in its own checks. i_ma is the whole LNTA supply (core, replica, servo). vbn comes from the bias cell (own supply Vdb, not counted in i_ma). vcm = vdd/4 as the vcm cell gives; fb joined to rfout and pre low, as in cells/hinrex.spice when running.
 
+## powerup (`benches/powerup.sp`)
+
+Hinrex powerup bench: READY at power-up with EN high, the sequencer's registers starting in a live state
+Project row powerup_ready (powerup.t_early_ns, at most 0). The macro's control in transistors: the clock gate and the power-on clear (hinrex_ctl) and the sequencer's routed netlist, on a 1 us supply ramp with EN high from time zero (held at 1.2 V, or tied to VDD), CLK40 starting 100 ns after the ramp, the analog flags held low (so any READY high is early). Each flip-flop's two latches are tipped by 0.5 uA while VDD is under 0.35 V towards the case's state: READY with the synchronisers at 1; SETTLE with count 9 and the synchronisers at 1; READY with EN tied to VDD. The figure is the time READY spends above vdd/2, worst of the three cases; each run must reach its end with VDD at its value and bias_en high (benches/lib/powerup.ctl). About 3 CPU-minutes at tt, 8 at ss_cold.
+
 ## startup (`benches/startup.sp`)
 
 Hinrex startup bench: bias core start-up time

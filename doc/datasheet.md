@@ -96,9 +96,10 @@ Wake-up at tt, LO 0.9 GHz (`wakeup` bench, the run behind the wake-up curve belo
 | READY | 1.033 us (0.405 us after the gain settled; row: not before it) |
 
 Power-up: EN may be high before and while VDD ramps (tied to VDD, or driven from another supply).
-A power-on clear holds the sequencer in OFF (READY low) until VDD passes its release level, 0.78 to
-0.87 V at the four corners on a 10 us ramp (0.78-0.88 V on 1 to 100 us ramps; 0.71-0.94 V at the
-crossed corners; block bench `por`, doc/blocks/por.md), then the sequence runs as on EN rising. It
+A power-on clear holds the sequencer in OFF, and READY low directly, until VDD passes its release
+level, 0.78 to 0.87 V at the four corners on a 10 us ramp (0.78-0.88 V on 1 to 100 us ramps;
+0.71-0.94 V at the crossed corners; block bench `por`, doc/blocks/por.md), then the sequence runs
+as on EN rising. It
 draws at most 0.85 uA while EN is high and only leakage while EN is low (8 nA at ff_hot), and adds
 at most 8.5 ns to the wake-up. It clears at power-up and when EN goes low, not on a supply dip: once
 released it stays released until VDD falls to about 0.3 V (to 0 V at the ss corners); after a supply

@@ -506,8 +506,13 @@ S11 -7.19 dB at ss_cold and gain 15.48 dB at ff_hot (README; the lnta_zin bench 
     Fix: a power-on clear cell (`cells/por.spice`) whose output por_n = EN AND (VDD has passed its
     release level) drives the sequencer's en pin, its clear and enable, in every view of the macro
     (the d_cosim RTL in hinrex, the flow's netlist in hinrex_gl and so the power-down bench); the RTL
-    and its netlist are unchanged. The cell is cut while en is low, so power-down draws only its
-    leakage.
+    and its netlist are unchanged, and the READY pin is the sequencer's ready AND por_n (hinrex_ctl).
+    The cell is cut while en is low, so power-down draws only its leakage.
+    - Without the READY gate, at ss_cold (registers started in READY) READY reached 0.62 V for
+      33.5 ns at VDD = 0.57-0.61 V (`powerup`, ss_cold): por_n was low, but the sequencer's clear
+      input path (the flow's hold delay cell and buffers on en) powered up high and followed its low
+      input only from VDD = 0.65 V, slow devices at -40 C on the 1 us ramp. The gate pulls READY low
+      from por_n directly, with no register state in the path.
     - First tried: por_n as a second input of the RTL, ANDed with en into the clear. Its netlist (a
       different mapping: mux2, xnor2, or4 cells) made the power-down bench run past its 20-minute
       time-out at ff_hot, against 2 CPU-minutes with the old netlist and the same top level
