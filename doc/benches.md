@@ -107,7 +107,7 @@ Z_RF, Norton gm, servo, power-down current. Source: EMF + 50 ohm + 200 fF pad, i
 ## powerup (`benches/powerup.sp`)
 
 Hinrex powerup bench: READY at power-up with EN high, the sequencer's registers starting in a live state
-Project row powerup_ready (powerup.t_early_ns, at most 0). The macro's control in transistors: the clock gate and the power-on clear (hinrex_ctl) and the sequencer's routed netlist, on a 1 us supply ramp with EN high from time zero (held at 1.2 V, or tied to VDD), CLK40 starting 100 ns after the ramp, the analog flags held low (so any READY high is early). Each flip-flop's two latches are tipped by 0.5 uA while VDD is under 0.35 V towards the case's state: READY with the synchronisers at 1; SETTLE with count 9 and the synchronisers at 1; READY with EN tied to VDD. The figure is the time READY spends above vdd/2, worst of the three cases; each run must reach its end with VDD at its value and bias_en high (benches/lib/powerup.ctl). About 3 CPU-minutes at tt, 8 at ss_cold.
+Project row powerup_ready (powerup.t_early_ns, at most 0). The macro's control in transistors: the clock gate and the power-on clear (hinrex_ctl) and the sequencer's routed netlist, on a 1 us supply ramp with EN high from time zero (held at 1.2 V, or tied to VDD), CLK40 starting 100 ns after the ramp, the analog flags held low (so any READY high is early). Each flip-flop's two latches are tipped by 0.5 uA while VDD is under 0.35 V towards the case's state: READY with the synchronisers at 1; SETTLE with count 9 and the synchronisers at 1; READY with EN tied to VDD. The figure is the time READY spends above vdd/2, worst of the three cases; each run must reach its end with VDD at its value and bias_en high (benches/lib/powerup.ctl). About 3 CPU-minutes at tt, 9 at ss_cold.
 
 ## startup (`benches/startup.sp`)
 

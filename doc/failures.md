@@ -506,13 +506,21 @@ S11 -7.19 dB at ss_cold and gain 15.48 dB at ff_hot (README; the lnta_zin bench 
     Fix: a power-on clear cell (`cells/por.spice`) whose output por_n = EN AND (VDD has passed its
     release level) drives the sequencer's en pin, its clear and enable, in every view of the macro
     (the d_cosim RTL in hinrex, the flow's netlist in hinrex_gl and so the power-down bench); the RTL
-    and its netlist are unchanged, and the READY pin is the sequencer's ready AND por_n (hinrex_ctl).
-    The cell is cut while en is low, so power-down draws only its leakage.
-    - Without the READY gate, at ss_cold (registers started in READY) READY reached 0.62 V for
-      33.5 ns at VDD = 0.57-0.61 V (`powerup`, ss_cold): por_n was low, but the sequencer's clear
-      input path (the flow's hold delay cell and buffers on en) powered up high and followed its low
-      input only from VDD = 0.65 V, slow devices at -40 C on the 1 us ramp. The gate pulls READY low
-      from por_n directly, with no register state in the path.
+    and its netlist are unchanged. The cell is cut while en is low, so power-down draws only its
+    leakage. Met at tt, ss_hot and ff_hot (0 ns); **missed at ss_cold**: registers started in READY,
+    READY reached 0.62 V for 33.5 ns at VDD = 0.57-0.61 V on the 1 us ramp (`powerup`, ss_cold,
+    hand run): por_n was low, but the sequencer's clear input path (the flow's hold delay cell and
+    buffers on en) powered up high and followed its low input only from VDD = 0.65 V with slow
+    devices at -40 C (pending row powerup_ready). The run stops there with "timestep too small" at
+    CLK40's first edge in the case started in READY; the SETTLE case ran to its end with 0 ns, the
+    third case's line was not read before that run was stopped.
+    - Tried: the READY pin as the sequencer's ready AND por_n (a NAND and an inverter in the top
+      level). READY then stayed low at ss_cold (0 ns in all three cases), but the clean-clone CI run
+      of commit ba5e1f2 timed out the power-down bench at all four corners (20 minutes; 2 CPU-minutes
+      without the gate). By hand (the CI's ff_hot deck cut to 0.3 us, one LO state): 23 s without
+      the gate and with two inverters in its place, over 2 CPU-minutes unfinished with the gate in
+      five forms (as built, junction areas on its devices, 20 fF on READY, por_n buffered first, a
+      NOR of the inverted inputs). The cause in the solver was not found; the gate was taken out.
     - First tried: por_n as a second input of the RTL, ANDed with en into the clear. Its netlist (a
       different mapping: mux2, xnor2, or4 cells) made the power-down bench run past its 20-minute
       time-out at ff_hot, against 2 CPU-minutes with the old netlist and the same top level
