@@ -49,6 +49,15 @@ at 25 ps the integration's error, not the circuit, made the image (`doc/failures
 
 ## Results
 
+The power-on clear (`cells/por.spice`, doc/failures.md 63) came after the sign-off run below; its
+figures are hand runs of `signoff sim signoff/hinrex.toml BENCH --corner C` on commit 55a5d10's
+cells (schematic, one thread): powerup_ready 0 ns at tt, ss_hot and ff_hot (187, 185, 173 CPU-s;
+at ss_cold READY high for 33.5 ns, pending); pdown 0.050 / 0.021 / 0.146 / 4.804 uA at tt / ss_cold /
+ss_hot / ff_hot (152, 148, 144, 122 CPU-s); wake-up at tt 0.6613 us, ready 0.3971 us later (1357
+CPU-s). The clean-clone CI run of the commit before it (ba5e1f2, whose cells differ by a READY gate
+since taken out) was stopped after its power-down runs had timed out; its power at tt read 23.155 mW
+(434 CPU-s), its rx gains and S11 matched the table below within 0.04 dB.
+
 From the clean-clone run of `.ci/run` on commit 2efee69 (2026-12-21, this machine, 8 cores, empty
 HOME; 61 minutes of wall time, two hand runs of 2 ngspice threads sharing the machine for its last
 20 minutes; "ci: 145 passed, 1 failed"): lnta and lodrv SIGNOFF PASS, mixer SIGNOFF OPEN, hinrex
