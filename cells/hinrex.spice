@@ -49,7 +49,7 @@ xg6 clk_g gb vss vss sg13_lv_nmos w=0.3u l=0.13u
 .subckt hinrex_core rfin loip loin loqp loqn fbi2 fbi1 fbi0 fbq2 fbq1 fbq0 en clk40
 + outip outin outqp outqn bias_en lo_en pre dac_en clk_g bias_ok cm_ok lo_ok por_n vdd vss
 
-* ---- the sequencer's clock gate and power-on clear (hinrex_ctl, below)
+* ---- the sequencer's clock gate and power-on clear (hinrex_ctl, above)
 xctl en clk40 clk_g por_n vdd vss hinrex_ctl
 
 * ---- bias and V_CM
