@@ -56,7 +56,11 @@ at ss_cold READY high for 33.5 ns, pending); pdown 0.050 / 0.021 / 0.146 / 4.804
 ss_hot / ff_hot (152, 148, 144, 122 CPU-s); wake-up at tt 0.6613 us, ready 0.3971 us later (1357
 CPU-s). The clean-clone CI run of the commit before it (ba5e1f2, whose cells differ by a READY gate
 since taken out) was stopped after its power-down runs had timed out; its power at tt read 23.155 mW
-(434 CPU-s), its rx gains and S11 matched the table below within 0.04 dB.
+(434 CPU-s), its rx gains and S11 matched the table below within 0.04 dB. The clean-clone run of
+`.ci/run` on 55a5d10 (this machine, 8 cores, empty HOME, 51.7 minutes of wall time) ended "ci: 155
+passed, 0 failed": lnta and lodrv SIGNOFF PASS, mixer and hinrex SIGNOFF OPEN; its pdown and powerup
+figures are the hand runs' above (powerup at ss_cold on the pending list); the table below was not
+regenerated from it.
 
 From the clean-clone run of `.ci/run` on commit 2efee69 (2026-12-21, this machine, 8 cores, empty
 HOME; 61 minutes of wall time, two hand runs of 2 ngspice threads sharing the machine for its last
