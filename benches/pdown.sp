@@ -9,6 +9,11 @@ Hinrex pdown bench: power-down current and levels
 .param lohigh = 1
 .include $ROOT/cells/hinrex.spice
 .include $ROOT/benches/lib/env.inc
+* the Sparse 1.3 matrix solver in place of KLU (env.inc): with the READY gate in, KLU's time steps
+* were rejected from the first time point (at ff_hot and ss_cold). Its relative pivot threshold at
+* 1e-9 in place of 1e-3: at ss_cold the default re-pivoted to 7x the fill-in and 6x the time, with
+* the same figures to 5 digits (doc/failures.md 63)
+.options sparse pivrel=1e-9
 * the macro with its sequencer in the kit's standard-cell transistors (the flow's routed netlist):
 * the logic's leakage is part of the measured supply current
 .include $ROOT/build/flow/seq_gates.spice

@@ -1,5 +1,5 @@
 Hinrex powerup bench: READY at power-up with EN high, the sequencer's registers starting in a live state
-* The macro's control in transistors: its clock gate and power-on clear (hinrex_ctl of
+* The macro's control in transistors: its clock gate, power-on clear and READY gate (hinrex_ctl of
 * cells/hinrex.spice) and the sequencer as the flow's routed netlist on the kit's standard-cell views
 * (make build/flow/seq_gates.spice), on the macro's supply. VDD ramps from 0 to vdd over tramp from
 * t0; EN is high from time zero (enmode 0: driven high by another supply domain before the macro's
@@ -55,15 +55,16 @@ vlok lo_ok 0 0
 .param tck = {t0 + tramp + tclk}
 bclk40 clk40 0 v = time < {tck} ? 0 : {vdd} / 2 * (1 + tanh(87.4 * sin(2 * pi * 40e6 * (time - 3.05e-9))))
 
-* ---- the control: clock gate and power-on clear, the sequencer (its en pin on por_n, as in the
-* macro); 20 fF on each output (the SDC's load)
-xctl en clk40 clk_g por_n vdd 0 hinrex_ctl
-xseq bias_en bias_ok clk_g cm_ok dac_en por_n lo_en lo_ok pre ready vdd 0 seq
+* ---- the control: clock gate, power-on clear and READY gate, the sequencer (its en pin on por_n,
+* its ready into the READY gate, as in the macro); 20 fF on each output (the SDC's load)
+xctl en clk40 clk_g por_n ready_q ready vdd 0 hinrex_ctl
+xseq bias_en bias_ok clk_g cm_ok dac_en por_n lo_en lo_ok pre ready_q vdd 0 seq
 cl1 bias_en 0 20f
 cl2 lo_en 0 20f
 cl3 pre 0 20f
 cl4 dac_en 0 20f
-cl5 ready 0 20f
+cl5 ready_q 0 20f
+cl6 ready 0 20f
 
 * ---- presets: into the slave's node net5 (Q follows it) and the master's net4 (which the slave
 * copies), +ipre towards Q high, -ipre towards Q low, while VDD is under 0.35 V. A name that is not in

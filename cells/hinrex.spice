@@ -1,7 +1,7 @@
 * hinrex: top level, core transistors and the sequencer
 .include mixer.spice
 
-.subckt hinrex_ctl en clk40 clk_g por_n vdd vss
+.subckt hinrex_ctl en clk40 clk_g por_n ready_q ready vdd vss
 * ---- power-on clear (cells/por.spice): por_n = en AND (VDD has passed the cell's release level),
 * low while en is low and, with en high, while VDD ramps up to that level; it is the sequencer's
 * clear and enable (the sequencer's en pin), so the registers stay in OFF while VDD ramps whatever
@@ -44,13 +44,23 @@ xg3 gb clk40 g1 vss sg13_lv_nmos w=0.3u l=0.13u
 xg4 g1 enl vss vss sg13_lv_nmos w=0.3u l=0.13u
 xg5 clk_g gb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xg6 clk_g gb vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* ---- READY pin = the sequencer's ready AND por_n: while the power-on clear holds, READY is pulled low
+* directly by por_n (no register state in the path), also at the low supply where the clear has not
+* yet reached every flip-flop through the sequencer's input buffers (slow devices, fast ramp)
+xr1 rn ready_q vdd vdd sg13_lv_pmos w=0.3u l=0.13u      ; NAND at minimum size: it drives only the pin driver
+xr2 rn por_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xr3 rn ready_q r1 vss sg13_lv_nmos w=0.3u l=0.13u
+xr4 r1 por_n vss vss sg13_lv_nmos w=0.3u l=0.13u
+xr5 ready rn vdd vdd sg13_lv_pmos w=1u l=0.13u          ; pin driver: 20 fF of pin and wire in about 0.1 ns
+xr6 ready rn vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends hinrex_ctl
 
 .subckt hinrex_core rfin loip loin loqp loqn fbi2 fbi1 fbi0 fbq2 fbq1 fbq0 en clk40
-+ outip outin outqp outqn bias_en lo_en pre dac_en clk_g bias_ok cm_ok lo_ok por_n vdd vss
++ outip outin outqp outqn bias_en lo_en pre dac_en clk_g bias_ok cm_ok lo_ok por_n ready_q ready vdd vss
 
-* ---- the sequencer's clock gate and power-on clear (hinrex_ctl, above)
-xctl en clk40 clk_g por_n vdd vss hinrex_ctl
+* ---- the sequencer's clock gate, power-on clear and READY gate (hinrex_ctl, above)
+xctl en clk40 clk_g por_n ready_q ready vdd vss hinrex_ctl
 
 * ---- bias and V_CM
 xbias bias_en vbn vb vbp vref bias_ok vdd vss bias
@@ -95,12 +105,13 @@ xc2qn outqn vss cap_cmim w=39.5u l=39.5u m=3
 .subckt hinrex rfin loip loin loqp loqn fbi2 fbi1 fbi0 fbq2 fbq1 fbq0 en clk40
 + outip outin outqp outqn ready vdd vss
 xcore rfin loip loin loqp loqn fbi2 fbi1 fbi0 fbq2 fbq1 fbq0 en clk40
-+ outip outin outqp outqn bias_en lo_en pre dac_en clk_g bias_ok cm_ok lo_ok por_n vdd vss hinrex_core
++ outip outin outqp outqn bias_en lo_en pre dac_en clk_g bias_ok cm_ok lo_ok por_n ready_q ready vdd vss
++ hinrex_core
 * wake-up sequencer (rtl/seq.sv) as RTL through d_cosim
 * its clear (en low) is por_n: the macro's en qualified by the power-on clear (hinrex_ctl)
 aseqin [clk_g por_n bias_ok cm_ok lo_ok] [d_clk d_en d_bok d_cok d_lok] seq_adc
 aseq [d_clk d_en d_bok d_cok d_lok] [d_bias_en d_lo_en d_pre d_dac_en d_ready] seq_rtl
-aseqout [d_bias_en d_lo_en d_pre d_dac_en d_ready] [bias_en lo_en pre dac_en ready] seq_dac
+aseqout [d_bias_en d_lo_en d_pre d_dac_en d_ready] [bias_en lo_en pre dac_en ready_q] seq_dac
 .model seq_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model seq_dac dac_bridge(out_low=0 out_high={vdd} out_undef=0 input_load=1f t_rise=50p t_fall=50p)
 .ends hinrex
@@ -111,7 +122,8 @@ aseqout [d_bias_en d_lo_en d_pre d_dac_en d_ready] [bias_en lo_en pre dac_en rea
 .subckt hinrex_gl rfin loip loin loqp loqn fbi2 fbi1 fbi0 fbq2 fbq1 fbq0 en clk40
 + outip outin outqp outqn ready vdd vss
 xcore rfin loip loin loqp loqn fbi2 fbi1 fbi0 fbq2 fbq1 fbq0 en clk40
-+ outip outin outqp outqn bias_en lo_en pre dac_en clk_g bias_ok cm_ok lo_ok por_n vdd vss hinrex_core
++ outip outin outqp outqn bias_en lo_en pre dac_en clk_g bias_ok cm_ok lo_ok por_n ready_q ready vdd vss
++ hinrex_core
 * its clear (en low) is por_n: the macro's en qualified by the power-on clear (hinrex_ctl)
-xseq bias_en bias_ok clk_g cm_ok dac_en por_n lo_en lo_ok pre ready vdd vss seq
+xseq bias_en bias_ok clk_g cm_ok dac_en por_n lo_en lo_ok pre ready_q vdd vss seq
 .ends hinrex_gl

@@ -274,5 +274,5 @@ Review of the built brief
      - No power-on clear: READY high at power-up with EN high
      - high
      - A POR cell's por_n (EN AND VDD past 0.78-0.87 V) drives the sequencer's en pin in every view
-       (doc/failures.md 63)
+       and gates READY (doc/failures.md 63)
      - project row powerup_ready (fails on commit 802e86d); block bench por

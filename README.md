@@ -49,18 +49,15 @@ at 25 ps the integration's error, not the circuit, made the image (`doc/failures
 
 ## Results
 
-The power-on clear (`cells/por.spice`, doc/failures.md 63) came after the sign-off run below; its
-figures are hand runs of `signoff sim signoff/hinrex.toml BENCH --corner C` on commit 55a5d10's
-cells (schematic, one thread): powerup_ready 0 ns at tt, ss_hot and ff_hot (187, 185, 173 CPU-s;
-at ss_cold READY high for 33.5 ns, pending); pdown 0.050 / 0.021 / 0.146 / 4.804 uA at tt / ss_cold /
-ss_hot / ff_hot (152, 148, 144, 122 CPU-s); wake-up at tt 0.6613 us, ready 0.3971 us later (1357
-CPU-s). The clean-clone CI run of the commit before it (ba5e1f2, whose cells differ by a READY gate
-since taken out) was stopped after its power-down runs had timed out; its power at tt read 23.155 mW
-(434 CPU-s), its rx gains and S11 matched the table below within 0.04 dB. The clean-clone run of
-`.ci/run` on 55a5d10 (this machine, 8 cores, empty HOME, 51.7 minutes of wall time) ended "ci: 155
-passed, 0 failed": lnta and lodrv SIGNOFF PASS, mixer and hinrex SIGNOFF OPEN; its pdown and powerup
-figures are the hand runs' above (powerup at ss_cold on the pending list); the table below was not
-regenerated from it.
+The power-on clear (`cells/por.spice`) and the READY gate (doc/failures.md 63) came after the
+sign-off run below; their figures are hand runs of `signoff sim signoff/hinrex.toml BENCH --corner C`
+on this commit's cells (schematic, one thread): powerup_ready 0 ns at tt, ss_cold, ss_hot and ff_hot
+(191, 571, 186, 164 CPU-s); pdown 0.049948 / 0.020922 / 0.14575 / 4.8085 uA at tt / ss_cold /
+ss_hot / ff_hot (130, 297, 123, 108 CPU-s, with the Sparse solver); wake-up at tt 0.6622 us, ready
+0.3962 us later (1209 CPU-s). The clean-clone CI run of commit ba5e1f2 (the same READY gate, the
+power-down bench still on KLU) was stopped after its power-down runs had timed out; its power at tt
+read 23.155 mW (434 CPU-s), and its rx gains and S11 matched the table below within 0.04 dB. The
+table below was not regenerated from these runs.
 
 From the clean-clone run of `.ci/run` on commit 2efee69 (2026-12-21, this machine, 8 cores, empty
 HOME; 61 minutes of wall time, two hand runs of 2 ngspice threads sharing the machine for its last

@@ -15,12 +15,12 @@ Specification, How each figure is measured: image (stretch). One -35 dBm tone at
 ## power (`benches/power.sp`)
 
 Hinrex power bench: supply power with the loops running, LO 2.4 GHz, typical corner
-Specification, How each figure is measured: power. Mean current of the macro's VDD source times VDD over 40 ns from 60 ns on (96 LO cycles at 2.4 GHz, 16 quantizer cycles; the rx bench settles by 60 ns), loops closed with the -35 dBm tone at flo + 5 MHz, settled start as the rx bench. Bench loads, quantizers and the sequencer's RTL draw nothing from this source; the sequencer's logic power is added from its Liberty figure (p_logic_mw below; the logic runs as RTL, docs: design, logic power). Prints p_mw (total), p_analog_mw (transistors simulated), p_logic_mw (Liberty).
+Specification, How each figure is measured: power. Mean current of the macro's VDD source times VDD over 40 ns from 60 ns on (96 LO cycles at 2.4 GHz, 16 quantizer cycles; the rx bench settles by 60 ns), loops closed with the -35 dBm tone at flo + 5 MHz, settled start as the rx bench. Bench loads and quantizers draw nothing from this source; the sequencer runs on it as the flow's routed netlist in transistors, clocked by the macro's gated CLK40 and counting from reset through the window. Prints p_mw, only when node M is settled at V_CM.
 
 ## pdown (`benches/pdown.sp`)
 
 Hinrex pdown bench: power-down current and baseband levels, LO held high and held low
-Specification, How each figure is measured: pdown_current, pdown_levels. en low from the start, the 40 MHz reference clock running, LO held (first all four LO inputs high, then all low); the current is the mean of the macro's VDD source over 200 ns (eight CLK40 cycles) after 1 us in power-down, the worse of the two LO states. The sequencer runs as RTL and draws nothing in simulation: its leakage is added from Liberty (i_logic_ua; docs: design, logic power). bb_dev_mv: the largest distance of node M (four nets), integrator 2 and the outputs (four nets) from their documented power-down level, VSS, over the same window, both LO states.
+Specification, How each figure is measured: pdown_current, pdown_levels. en low from the start, the 40 MHz reference clock running, LO held (first all four LO inputs high, then all low); the current is the mean of the macro's VDD source over 200 ns (eight CLK40 cycles) after 1 us in power-down, the worse of the two LO states. The sequencer runs as the flow's routed netlist in the kit's standard-cell transistors (hinrex_gl), so its leakage is in the measured current. The deck uses the Sparse 1.3 matrix solver with its relative pivot threshold at 1e-9: with KLU its time steps were rejected from the first time point once the READY gate was in (doc/failures.md 63). About 2 CPU-minutes a corner, 5 at ss_cold. bb_dev_mv: the largest distance of node M (four nets), integrator 2 and the outputs (four nets) from their documented power-down level, VSS, over the same window, both LO states.
 
 ## wakeup (`benches/wakeup.sp`)
 
@@ -107,7 +107,7 @@ Z_RF, Norton gm, servo, power-down current. Source: EMF + 50 ohm + 200 fF pad, i
 ## powerup (`benches/powerup.sp`)
 
 Hinrex powerup bench: READY at power-up with EN high, the sequencer's registers starting in a live state
-Project row powerup_ready (powerup.t_early_ns, at most 0). The macro's control in transistors: the clock gate and the power-on clear (hinrex_ctl) and the sequencer's routed netlist, on a 1 us supply ramp with EN high from time zero (held at 1.2 V, or tied to VDD), CLK40 starting 100 ns after the ramp, the analog flags held low (so any READY high is early). Each flip-flop's two latches are tipped by 0.5 uA while VDD is under 0.35 V towards the case's state: READY with the synchronisers at 1; SETTLE with count 9 and the synchronisers at 1; READY with EN tied to VDD. The figure is the time READY spends above vdd/2, worst of the three cases; each run must reach its end with VDD at its value and bias_en high (benches/lib/powerup.ctl). About 3 CPU-minutes at tt, 9 at ss_cold.
+Project row powerup_ready (powerup.t_early_ns, at most 0). The macro's control in transistors: the clock gate, the power-on clear and the READY gate (hinrex_ctl) and the sequencer's routed netlist, on a 1 us supply ramp with EN high from time zero (held at 1.2 V, or tied to VDD), CLK40 starting 100 ns after the ramp, the analog flags held low (so any READY high is early). Each flip-flop's two latches are tipped by 0.5 uA while VDD is under 0.35 V towards the case's state: READY with the synchronisers at 1; SETTLE with count 9 and the synchronisers at 1; READY with EN tied to VDD. The figure is the time READY spends above vdd/2, worst of the three cases; each run must reach its end with VDD at its value and bias_en high (benches/lib/powerup.ctl). About 3 CPU-minutes at tt, ss_hot and ff_hot, 9.5 at ss_cold.
 
 ## startup (`benches/startup.sp`)
 

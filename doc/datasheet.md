@@ -19,7 +19,7 @@ IEEE TCAS-I, 2018); the numbers of that method on this kit are in the design not
  FBI[2:0], FBQ[2:0] --> decoder, 7 unary cells, arrays b1 and b2              v
                                                                    integrator 2 (C_2) --> OUTI+/-, OUTQ+/-
  CLK40 -> clock gate (EN) -> sequencer -> bias, LO, precharge, DAC enable, READY
- EN -> power-on clear (EN AND VDD past its release level) -> the sequencer's enable and clear
+ EN -> power-on clear (EN AND VDD past its release level) -> the sequencer's enable and clear, READY gate
 ```
 
 ## Pins
@@ -32,7 +32,7 @@ IEEE TCAS-I, 2018); the numbers of that method on this kit are in the design not
 | EN | in | enable, asynchronous; low = power-down, clears the sequencer at once; may be high before and while VDD ramps (the power-on clear holds the sequencer in OFF) | 0 / VDD |
 | CLK40 | in | 40 MHz reference clock for the sequencer (gated inside by EN) | 0 to VDD |
 | OUTIP OUTIN, OUTQP OUTQN | out | integrator 2's differential outputs, to the quantizer and the next stage | common mode V_CM = VDD/4 when running, VSS in power-down |
-| READY | out | the gain has settled; stays high while the LO and node M's common mode hold | 0 / VDD |
+| READY | out | the gain has settled; stays high while the LO and node M's common mode hold; low while the power-on clear holds (gated by it) | 0 / VDD |
 | VDD, VSS | supply | one 1.2 V supply for the whole macro | 1.08-1.32 V |
 
 ## Operating conditions
@@ -69,8 +69,8 @@ IEEE TCAS-I, 2018); the numbers of that method on this kit are in the design not
   degrees); the macro makes its own 25 % pulses from them. Held high or low in power-down.
 - **CLK40:** 40 MHz, running in power-down is allowed (the macro gates it; one input toggles).
 - **EN:** may change at any time, also before and while VDD ramps (tied to VDD, or high from another
-  supply domain): a power-on clear holds the sequencer in OFF until VDD passes its release level,
-  and the sequencer synchronises its release.
+  supply domain): a power-on clear holds the sequencer in OFF, and READY low, until VDD passes its
+  release level, and the sequencer synchronises its release.
 
 ## Power-down and wake-up
 
@@ -97,16 +97,16 @@ Wake-up at tt, LO 0.9 GHz (`wakeup` bench, the run behind the wake-up curve belo
 | READY | 1.033 us (0.405 us after the gain settled; row: not before it) |
 
 Power-up: EN may be high before and while VDD ramps (tied to VDD, or driven from another supply).
-A power-on clear holds the sequencer in OFF until VDD passes its release level, 0.78 to 0.87 V at
-the four corners on a 10 us ramp (0.78-0.88 V on 1 to 100 us ramps; 0.71-0.94 V at the crossed
+A power-on clear holds the sequencer in OFF, and READY low directly (READY is the sequencer's
+ready AND the clear's output), until VDD passes its release level, 0.78 to 0.87 V at the four
+corners on a 10 us ramp (0.78-0.88 V on 1 to 100 us ramps; 0.71-0.94 V at the crossed
 corners; block bench `por`, doc/blocks/por.md), then the sequence runs as on EN rising. It draws at
 most 0.85 uA while EN is high and only leakage while EN is low (8 nA at ff_hot), and adds at most
 8.5 ns to the wake-up. It clears at power-up and when EN goes low, not on a supply dip: once
 released it stays released until VDD falls to about 0.3 V (to 0 V at the ss corners); after a
 supply drop, keep VDD at 0 V for 5 us before the next ramp (a 1 us gap released at 0.54 V at
 ss_cold). Row powerup_ready (READY never high at power-up with the registers started in READY or in
-SETTLE, 1 us ramp) is met at tt, ss_hot and ff_hot; at ss_cold READY can still be high for about
-35 ns while VDD passes 0.57-0.61 V (slower ramps were not run at that corner).
+SETTLE, 1 us ramp): READY stays low at the four corners (`powerup` hand runs, README, Results).
 
 At every corner the wake-up and READY's margin are in the results table. Power-down is immediate:
 EN low clears the sequencer asynchronously. The power-down current is judged at ff_hot with the LO
