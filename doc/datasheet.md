@@ -197,9 +197,9 @@ centroid). The baseband blocks, the DAC, bias and V_CM are schematics in this re
 ## Limits of this release
 
 Every open item is on the sign-off's pending list, printed by each sign-off run. In short:
-- **Wake-up at ss_hot:** the wake-up bench's settled check refused its run (the envelope moved 0.101
-  dB over the last 200 ns against 0.1 dB), so the wake-up and READY rows have no figure at ss_hot in
-  this release's sign-off run; at the other three corners they are met.
+- **Wake-up at ss_hot:** met (0.685 us, READY 0.248 us later), but the gain there still falls
+  slowly after it has settled within 1 dB, and the bench's settled check (envelope within 0.1 dB over
+  the run's last 200 ns) passed with about 0.04 dB to spare (doc/failures.md 62).
 - **Margins:** S11 at ss_cold, 2.4 GHz is met by 0.63 dB and the gain at ff_hot, 2.4 GHz by 0.53 dB,
   short of the 2 dB and 1 dB aimed at; the gain's margin rests on the b1 path (bbgm, DAC, bias),
   which is a schematic with estimated wire loads in this release.

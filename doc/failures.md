@@ -483,9 +483,12 @@ S11 -7.19 dB at ss_cold and gain 15.48 dB at ff_hot (README; the lnta_zin bench 
     1 dB by 0.69 us but keeps falling slowly, about 0.2 dB over the next 0.6 us, so 0.4 us after ready
     is too short to judge the final value there. The same deck (signoff's, from that run) run by
     ngspice to 0.8 us after ready (tstop 1.75 us, 1834 CPU-s): the post accepts it, 0.685 us, ready
-    0.248 us later, the last 200 ns within 0.05 dB (I 85.0 mV, Q 85.1 mV at 1.6 us). Open: the deck's
-    tail is still 0.4 us (a longer one, about 30 % more CPU a wake-up run, needs a sign-off run to
-    stand on); the two rows are on the pending list with these figures.
+    0.248 us later, the last 200 ns within 0.05 dB (I 85.0 mV, Q 85.1 mV at 1.6 us). The deck's
+    tail is still 0.4 us. In the clean-clone CI run of commit 7266a1e (power-on clear and READY
+    gate in) the ss_hot run ended at 1.253 us and the post accepted it: 0.6854 us, ready 0.248 us
+    later, as the longer run; last-200-ns spreads 0.054 dB (I) and 0.062 dB (Q) against 0.1 dB. The
+    two rows left the pending list; the settled check's margin at ss_hot is about 0.04 dB, and a
+    longer tail (about 30 % more CPU a wake-up run) would widen it.
 
 
 ## Power-up with EN high

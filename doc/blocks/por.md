@@ -9,7 +9,7 @@ VDD ramps. Transistors (sg13_lv) and two kit resistors (rppd, rhigh); 36 MOSFETs
 | por_n | 0 = clear. por_n = en AND (VDD has passed V_rel since the last reset); low with en low |
 | vdd, vss | the macro's supply |
 
-por_n already contains en, so the top level (hinrex_ctl in `cells/hinrex.spice`) drives the sequencer's en pin, its clear and enable, with por_n itself.
+por_n already contains en, so the top level (hinrex_ctl in `cells/hinrex.spice`) drives the sequencer's en pin, its clear and enable, with por_n itself, and gates the READY pin with it (READY = the sequencer's ready AND por_n).
 
 ## How it works
 
