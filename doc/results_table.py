@@ -22,6 +22,7 @@ SOURCE = {
     "dac": "schematic block",
     "dac_match": "schematic block",
     "startup": "schematic block",
+    "powerup": "control in transistors (schematic)",
 }
 EXTRACTED = "whole circuit, core extracted"
 

@@ -15,6 +15,7 @@ Design Method for Direct Delta-Sigma Receivers" (Englund et al., IEEE TCAS-I, 20
  FBI[2:0], FBQ[2:0] --> decoder, unary push-pull arrays b1, b2                v  |
                                                                    integrator 2 C_2 --> OUT I/Q +/-
  CLK40 -> clock gate (en) -> sequencer -> bias_en, lo_en, pre, dac_en, READY <- bias_ok, cm_ok, lo_ok
+ EN -> power-on clear (EN AND VDD past its release level) -> the sequencer's clear, READY gate
  bias: constant-gm core, start-up, power-down;  V_CM = vdd/4 with switched precharge driver, cm_ok
 ```
 
@@ -36,8 +37,9 @@ second-order 3-bit loop in discrete time) is a sign-off bench of its own (`model
 parameters on the blocks at each corner and compares its gain with its own transistor run. The
 wake-up sequencer (`rtl/seq.sv`) has a Verilator testbench, an Icarus reset test and a pass through
 the stock OpenROAD flow on sg13g2_stdcell (`flow/`); its routed netlist, in the kit's standard-cell
-transistors and with each net's routing capacitance from the flow's SPEF, runs in the power-down
-and power benches. The datasheet is `doc/datasheet.md`, with its curves (`doc/curves.md`, `make
+transistors and with each net's routing capacitance from the flow's SPEF, runs in the power-down,
+power and power-up benches. A power-on clear (`cells/por.spice`) holds the sequencer in OFF, and
+READY low, while VDD ramps with EN high (project row powerup_ready). The datasheet is `doc/datasheet.md`, with its curves (`doc/curves.md`, `make
 curves`).
 
 The noise bench (`benches/noise.py`) makes its own short switching run of the RF side and fits its
@@ -49,46 +51,32 @@ at 25 ps the integration's error, not the circuit, made the image (`doc/failures
 
 ## Results
 
-The power-on clear (`cells/por.spice`) and the READY gate (doc/failures.md 63) came after the
-sign-off run below; their figures are hand runs of `signoff sim signoff/hinrex.toml BENCH --corner C`
-on this commit's cells (schematic, one thread): powerup_ready 0 ns at tt, ss_cold, ss_hot and ff_hot
-(191, 571, 186, 164 CPU-s); pdown 0.049948 / 0.020922 / 0.14575 / 4.8085 uA at tt / ss_cold /
-ss_hot / ff_hot (130, 297, 123, 108 CPU-s, with the Sparse solver); wake-up at tt 0.6622 us, ready
-0.3962 us later (1209 CPU-s). The clean-clone CI run of commit ba5e1f2 (the same READY gate, the
-power-down bench still on KLU) was stopped after its power-down runs had timed out; its power at tt
-read 23.155 mW (434 CPU-s), and its rx gains and S11 matched the table below within 0.04 dB. The
-table below was not regenerated from these runs.
-
-From the clean-clone run of `.ci/run` on commit 2efee69 (2026-12-21, this machine, 8 cores, empty
-HOME; 61 minutes of wall time, two hand runs of 2 ngspice threads sharing the machine for its last
-20 minutes; "ci: 145 passed, 1 failed"): lnta and lodrv SIGNOFF PASS, mixer SIGNOFF OPEN, hinrex
-**SIGNOFF FAIL**, on one item: the wake-up run at ss_hot, whose post-processing refused it (node M's
-I envelope still moved 0.101 dB over the run's last 200 ns, against 0.1 dB), so wakeup and
-ready_late had no figure there. The commits after that run put those two rows on `signoff/pending`
-with that reason and change no circuit or bench of that run, except the command benches' shared
-plumbing (`benches/lib/cmdbench.py`: the same decks and figures) and the docs; `.ci/run` was not run
-again. The figures of its sign-off run of `signoff/hinrex.toml` as each bench printed them, made into
-this table by `python3 doc/results_table.py signoff/hinrex.toml build/signoff/hinrex/spec/values.csv`
-(generated; the datasheet's table is the same); the wake-up rows have no entry in that run's
-values.csv (a row with a refused run records none), so their figures below the table are read from
-the post logs of the same run. Two LOs are given as 2.4 / 0.9 GHz; gain and S11 are the weaker of I
-and Q; samples rows give the worst of their samples. "whole circuit, core extracted": the RF core
-(LNTA, LO drivers, the mixer's mixsw and cmarr) from its extraction, fingers merged, the other
-blocks schematic with estimated wire loads.
+From the clean-clone run of `.ci/run` on commit 16ffa94 (2026-12-21, this machine, 8 cores, empty
+HOME; 46.1 minutes of wall time; "ci: 155 passed, 0 failed"): lnta and lodrv SIGNOFF PASS, mixer
+SIGNOFF OPEN (its switch R_on, pending), hinrex SIGNOFF PASS. The figures of its sign-off run of
+`signoff/hinrex.toml` as each bench printed them, made into this table by `python3 doc/results_table.py signoff/hinrex.toml
+build/signoff/hinrex/spec/values.csv` (generated; the datasheet's table is the same). Two LOs are
+given as 2.4 / 0.9 GHz; gain and S11 are the weaker of I and Q; samples rows give the worst of their
+samples. "whole circuit, core extracted": the RF core (LNTA, LO drivers, the mixer's mixsw and cmarr)
+from its extraction, fingers merged, the other blocks schematic with estimated wire loads; "control
+in transistors": the clock gate, the power-on clear and the READY gate with the sequencer's routed
+netlist.
 
 | row (limit) | tt | ss_cold | ss_hot | ff_hot | from |
 |---|---|---|---|---|---|
-| gain, 2.4 / 0.9 GHz (>= 15 dB) | 16.24 / 18.11 | 16.57 / 18.43 | 15.56 / 17.46 | 15.53 / 17.13 | whole circuit, core extracted |
-| reject, 2.4 / 0.9 GHz (>= 12 dB) | 16.66 / 17.30 | 19.32 / 19.63 | 19.04 / 19.49 | 13.99 / 14.52 | whole circuit, core extracted |
-| s11, 2.4 / 0.9 GHz (<= -8 dB) | -14.01 / -12.51 | -8.63 / -9.53 | -8.71 / -10.94 | -19.60 / -16.10 | whole circuit, core extracted |
+| gain, 2.4 / 0.9 GHz (>= 15 dB) | 16.23 / 18.10 | 16.57 / 18.43 | 15.58 / 17.47 | 15.49 / 17.16 | whole circuit, core extracted |
+| reject, 2.4 / 0.9 GHz (>= 12 dB) | 16.72 / 17.20 | 19.30 / 19.66 | 18.89 / 19.34 | 13.97 / 14.49 | whole circuit, core extracted |
+| s11, 2.4 / 0.9 GHz (<= -8 dB) | -14.04 / -12.50 | -8.64 / -9.53 | -8.71 / -10.94 | -19.57 / -16.10 | whole circuit, core extracted |
 | nf, 2.4 / 0.9 GHz (<= 5.5 dB) | 3.69 / 3.49 | 3.47 / 3.21 | 4.68 / 4.34 | 3.96 / 3.78 | whole circuit, core extracted |
 | power, 2.4 GHz (<= 30 mW) | 23.16 |  |  |  | whole circuit, core extracted |
-| pdown_current (<= 5 uA) |  |  |  | 4.80 | whole circuit, core extracted |
+| pdown_current (<= 5 uA) |  |  |  | 4.81 | whole circuit, core extracted |
 | pdown_levels (<= 10 mV) | 0.00578 | 0.00194 | 0.00572 | 0.0607 | whole circuit, core extracted |
-| image (stretch), 2.4 GHz, worst of 10 samples (>= 30 dB) | 35.18 |  |  |  | whole circuit, core extracted |
+| wakeup, 0.9 GHz (<= 1 us) | 0.662 | 0.716 | 0.685 | 0.653 | whole circuit, core extracted |
+| ready_late, 0.9 GHz (>= 0 us) | 0.396 | 0.368 | 0.248 | 0.23 | whole circuit, core extracted |
+| image (stretch), 2.4 GHz, worst of 10 samples (>= 30 dB) | 36.32 |  |  |  | whole circuit, core extracted |
 | sndr (stretch), 2.4 / 0.9 GHz (>= 60 dB) | 54.68 / 54.27 | 48.00 / 47.57 | 52.85 / 52.99 | 54.99 / 54.21 | model (blocks measured at the corner) |
-| model_gain, 2.4 / 0.9 GHz (<= 1 dB) | 0.411 / 0.186 | 0.7 / 0.268 | 0.855 / 0.35 | 0.109 / 0.0304 | model (blocks measured at the corner) |
-| gain_typical, 2.4 / 0.9 GHz (>= 15 dB) | 16.24 / 18.11 |  |  |  | whole circuit, core extracted |
+| model_gain, 2.4 / 0.9 GHz (<= 1 dB) | 0.407 / 0.176 | 0.697 / 0.265 | 0.87 / 0.362 | 0.0742 / 0.0028 | model (blocks measured at the corner) |
+| gain_typical, 2.4 / 0.9 GHz (>= 15 dB) | 16.23 / 18.10 |  |  |  | whole circuit, core extracted |
 | startup (<= 0.3 us) | 0.0109 | 0.0267 | 0.0391 | 0.0218 | schematic block |
 | stability (>= 45 deg) | 64.42 | 57.52 | 64.63 | 61.78 | whole circuit, core extracted |
 | seq_bench (<= 0) | 0 |  |  |  | RTL (Verilator) |
@@ -96,36 +84,35 @@ blocks schematic with estimated wire loads.
 | flow_setup (>= 0 ns) | 18.22 |  |  |  | OpenROAD flow |
 | flow_hold (>= 0 ns) | 0.112 |  |  |  | OpenROAD flow |
 | flow_route (<= 0) | 0 |  |  |  | OpenROAD flow |
+| powerup_ready (<= 0 ns) | 0 | 0 | 0 | 0 | control in transistors (schematic) |
 | gm2_tracking (4.0-5.0 mS) | 4.49 | 4.10 | 4.05 | 4.94 | schematic block |
 | dac_cm_residue (<= 3.8 uA) | -0.361 | -0.211 | -0.31 | -0.939 | schematic block |
 | dac_inl_b2, worst of 10 samples (<= 0.0067 LSB) | 0.00547 |  |  |  | schematic block |
 | dac_inl_b1, worst of 10 samples (<= 0.035 LSB) | 0.0142 |  |  |  | schematic block |
 | dac_dnl, worst of 10 samples (<= 0.5 LSB) | 0.00914 |  |  |  | schematic block |
-| quantizer_offset, 2.4 GHz, worst of 10 samples (<= 14.3 mV) | 3.53 |  |  |  | whole circuit, core extracted |
-| gain_samples, 2.4 GHz, worst of 10 samples (>= 15 dB) | 16.20 |  |  |  | whole circuit, core extracted |
+| quantizer_offset, 2.4 GHz, worst of 10 samples (<= 14.3 mV) | 2.93 |  |  |  | whole circuit, core extracted |
+| gain_samples, 2.4 GHz, worst of 10 samples (>= 15 dB) | 16.25 |  |  |  | whole circuit, core extracted |
 
-Wake-up, 0.9 GHz (<= 1 us), from that run's post logs: tt 0.661 us, ss_cold 0.715 us, ff_hot 0.653 us,
-ss_hot refused (above); ready after the gain settled (>= 0 us): tt 0.397 us, ss_cold 0.368 us, ff_hot
-0.230 us, ss_hot refused. The same ss_hot deck run by hand to 0.8 us after ready (its tail 0.4 us is
-too short for the slow fall of the gain there; doc/failures.md 62): 0.685 us, ready 0.248 us later.
-
-Every binding row but the wake-up at ss_hot is met at the four judged corners and both LOs; with fast
-devices at 1.08 V, 85 C the conversion gain at 2.4 GHz fails its 15 dB limit (pending
-crossed_lnta_lowv). S11 at ss_cold, 2.4 GHz is -8.63 dB and the gain at ff_hot, 2.4 GHz 15.53 dB:
-the LNTA's bias current is shaped over corners (doc/design.md, section 14; doc/failures.md 54-58),
-with less margin than aimed (pending lnta_bias_shape). Every noise figure stands on the noise bench's check against its own switching run
-(all eight passed; doc/blocks/noise.md); the first stage's noise factor at ss_hot is over the method's
-split (pending noise_split). The gain over the image bench's ten mismatch samples is 16.20 dB at
-worst (row gain_samples). The image row (stretch) is met, 35.18 dB at worst, with the bench's 12 ps
-step (at 25 ps the integration's error made the image; doc/failures.md 60; pending image_converge);
-the model's SNDR (stretch) is 47.6-55.0 dB against 60. The power-down and power figures include the
-sequencer's routed netlist in the kit's standard-cell transistors with its SPEF capacitance, and the
-clock gate's wires: 4.80 uA at ff_hot. The drawn cells: lnta SIGNOFF PASS, lodrv SIGNOFF PASS, mixer
-SIGNOFF OPEN (its switch R_on, 27.08 ohm at ss_cold against eq. 29's 19.5 ohm). The three planted
-faults (the V_CM buffer's Miller capacitor, the sequencer's state register out of its reset, the
-DAC's b1 cells sized as b2's) are each caught. The late-LO case of the second review (`make late-lo`,
-outside the sign-off run, on commit b0e362d's cells, 22.5 CPU-minutes): gain settled 0.914 us after
-en, ready 0.219 us later (met); not rerun on these cells.
+Every binding row is met at the four judged corners and both LOs; with fast devices at 1.08 V, 85 C
+the conversion gain at 2.4 GHz fails its 15 dB limit (pending crossed_lnta_lowv). S11 at ss_cold,
+2.4 GHz is -8.64 dB and the gain at ff_hot, 2.4 GHz 15.49 dB: the LNTA's bias current is shaped over
+corners (doc/design.md, section 14; doc/failures.md 54-58), with less margin than aimed (pending
+lnta_bias_shape). Every noise figure stands on the noise bench's check against its own switching run
+(all eight passed; doc/blocks/noise.md); the first stage's noise factor at ss_hot is over the
+method's split (pending noise_split). The gain over the image bench's ten mismatch samples is 16.25
+dB at worst (row gain_samples). The image row (stretch) is met, 36.32 dB at worst, with the bench's
+12 ps step (at 25 ps the integration's error made the image; doc/failures.md 60; pending
+image_converge); the model's SNDR (stretch) is 47.6-55.0 dB against 60. The wake-up at ss_hot
+(0.685 us) passed the bench's settled check with about 0.04 dB to spare (doc/failures.md 62). READY
+stays low at power-up with EN high at every corner (powerup_ready; doc/failures.md 63). The
+power-down and power figures include the sequencer's routed netlist in the kit's standard-cell
+transistors with its SPEF capacitance, and the clock gate's wires: 4.81 uA at ff_hot. The drawn
+cells: lnta SIGNOFF PASS, lodrv SIGNOFF PASS, mixer SIGNOFF OPEN (its switch R_on, 27.08 ohm at
+ss_cold against eq. 29's 19.5 ohm). The three planted faults (the V_CM buffer's Miller capacitor, the
+sequencer's state register out of its reset, the DAC's b1 cells sized as b2's) are each caught. The
+late-LO case of the second review (`make late-lo`, outside the sign-off run, on commit b0e362d's
+cells, 22.5 CPU-minutes): gain settled 0.914 us after en, ready 0.219 us later (met); not rerun on
+these cells.
 
 ## Tools this project needs
 
@@ -184,30 +171,32 @@ the run) about 23 CPU-minutes.
 
 | bench | runs with a CPU figure | CPU minutes a run (least - most) | CPU minutes in all |
 |---|---|---|---|
-| dac | 4 | 1.6 - 1.7 | 6.6 |
-| dac_match | 10 | 0.1 - 0.1 | 0.8 |
-| flow | 1 | 1.2 - 1.2 | 1.2 |
-| gm2 | 4 | 0.3 - 0.4 | 1.4 |
-| image | 10 | 10.6 - 11.4 | 110.0 |
-| model | 8 | 5.8 - 10.4 | 58.2 |
-| noise | 8 | 2.5 - 3.9 | 26.1 |
-| pdown | 4 | 2.5 - 2.8 | 10.9 |
-| power | 1 | 7.7 - 7.7 | 7.7 |
-| rx | 8 | 4.6 - 10.1 | 50.8 |
+| dac | 4 | 1.0 - 1.4 | 5.0 |
+| dac_match | 10 | 0.0 - 0.1 | 0.5 |
+| flow | 1 | 0.8 - 0.8 | 0.8 |
+| gm2 | 4 | 0.2 - 0.2 | 0.8 |
+| image | 10 | 7.4 - 9.2 | 83.1 |
+| model | 8 | 4.7 - 8.6 | 48.0 |
+| noise | 8 | 1.6 - 2.3 | 16.7 |
+| pdown | 4 | 1.7 - 4.4 | 9.5 |
+| power | 1 | 4.8 - 4.8 | 4.8 |
+| powerup | 4 | 3.0 - 8.7 | 18.0 |
+| rx | 8 | 4.0 - 7.2 | 39.5 |
 | seq | 1 | 0.0 - 0.0 | 0.0 |
 | seq_reset | 1 | 0.0 - 0.0 | 0.0 |
-| stability | 4 | 0.3 - 0.6 | 1.8 |
-| startup | 4 | 2.2 - 2.5 | 9.7 |
-| wakeup | 4 | 21.4 - 25.7 | 93.9 |
+| stability | 4 | 0.2 - 0.4 | 1.0 |
+| startup | 4 | 1.6 - 1.7 | 6.7 |
+| wakeup | 4 | 15.0 - 18.0 | 66.6 |
 | fault seq_state_reset_slip: seq_reset | 1 | 0.0 - 0.0 | 0.0 |
-| fault vcm_miller_cap_slip: stability | 4 | 0.3 - 0.5 | 1.5 |
-| **all runs** | | | **381** |
+| fault vcm_miller_cap_slip: stability | 4 | 0.3 - 0.5 | 1.4 |
+| **all runs** | | | **303** |
 
-A whole sign-off run costs about 381 CPU-minutes, over the 200 planned (pending: sim_budget): the
-four wake-up runs (94), the ten image samples (110, with the 12 ps step the image needs: 1.2 times
-the 25 ps run's CPU), and the eight rx runs with the model's own eight transistor runs (109) are 82 %
-of it; the noise bench's switching check put it at 26 CPU-minutes (17 before). Cuts taken: the
-extracted fingers merged (30 % off each closed-loop run), KLU (11 %), breakpoint-free bench clocks (17
-%), the wake-up run's end 0.4 us after ready, the DAC bench's step limit; cuts measured and not taken
-are in doc/failures.md 47. The clean-clone `.ci/run` took 61 minutes of wall time on 8 cores; on 2
-cores the sign-off run alone would take about 190.
+A whole sign-off run costs about 303 CPU-minutes, over the 200 planned (pending: sim_budget): the
+four wake-up runs (67), the ten image samples (83, with the 12 ps step the image needs: 1.2 times
+the 25 ps run's CPU), and the eight rx runs with the model's own eight transistor runs
+(88) are 78 % of it; the noise bench with its switching check 17, the power-up
+bench 18 and the power-down bench 10 (its ss_cold run 4.4 CPU-minutes with the Sparse solver). Cuts
+taken: the extracted fingers merged (30 % off each closed-loop run), KLU (11 %), breakpoint-free
+bench clocks (17 %), the wake-up run's end 0.4 us after ready, the DAC bench's step limit; cuts
+measured and not taken are in doc/failures.md 47. The clean-clone `.ci/run` took 46.1 minutes of
+wall time on 8 cores; on 2 cores the sign-off run alone would take about 152.

@@ -498,48 +498,51 @@ S11 -7.19 dB at ss_cold and gain 15.48 dB at ff_hot (README; the lnta_zin bench 
     flow's netlist). With EN high while VDD ramps (tied to VDD, or driven by another supply domain),
     no clear reached them and they kept whatever state the latches powered up in. Shown by the
     project row `powerup_ready` (`benches/powerup.sp`: the clock gate and the sequencer's routed
-    netlist in transistors, VDD ramping over 1 us, EN high, CLK40 starting after the ramp, each latch
-    tipped towards the case's state while VDD < 0.35 V) on the design of commit 802e86d (the bench's
-    deck with that commit's clock gate and netlist, `signoff sim ... powerup`, scratch worktree):
-    registers started in READY, READY high for 628.6 ns at tt (from VDD = 0.6 V, 0.6 us into the ramp,
-    to CLK40's third edge); started in SETTLE with count 9 and the synchronisers at 1, 49.7 ns at
-    ss_cold from the first edge; started in READY with EN tied to VDD, 627.7 ns at ss_cold. The other
-    three runs of that design stopped with "timestep too small" at CLK40's first edges, after READY
-    had been high for 23.5-603 ns (158 and 480 CPU-s for the three cases at tt and ss_cold).
-    Fix: a power-on clear cell (`cells/por.spice`) whose output por_n = EN AND (VDD has passed its
-    release level) drives the sequencer's en pin, its clear and enable, in every view of the macro
-    (the d_cosim RTL in hinrex, the flow's netlist in hinrex_gl and so the power-down bench); the RTL
-    and its netlist are unchanged. The cell is cut while en is low, so power-down draws only its
-    leakage. With that alone the row was met at tt, ss_hot and ff_hot (0 ns) and **missed at
-    ss_cold**: registers started in READY, READY above 0.54 V for 33 ns at VDD = 0.57-0.60 V on the
-    1 us ramp (highest 0.62 V). por_n was low, but below VDD = 0.54 V every node of the sequencer sat
-    at 0.1-0.25 V, and its clear input path (the flow's hold delay cell and three buffers on en)
-    passed por_n's low on only from VDD = 0.56 V (hold cell) to 0.58 V (the registers' clear), while
-    the register started in READY held its state from 0.49 V and drove the sequencer's ready up from
-    0.57 V; READY fell at 0.60 V (`powerup`, ss_cold, case 1 with the clear path's nodes saved, hand
-    run). Both paths start to work at the same supply, so the clear cannot win that race inside the
-    sequencer. Second part of the fix: the READY pin is the sequencer's ready AND por_n (a NAND and a
-    pin driver in hinrex_ctl), so por_n holds READY low directly, with no register in the path: 0 ns
-    at all four corners (hand runs, README). That gate was first taken out (commit 55a5d10) because
-    the clean-clone CI run of commit ba5e1f2 timed out the power-down bench at all four corners (20
-    minutes; 2 CPU-minutes without the gate). Cause, found later: KLU, the matrix solver set by the
-    benches' shared options. By hand (the ff_hot deck cut to 0.3 us, one LO state): 19 s without the
-    gate and with two inverters in its place; with the gate as built (the sequencer's ready on the
-    NAND's output side) 8 of its first 12 time steps were rejected and the run stopped with
-    "timestep too small" at 10 fs ("cause unrecorded"); a transmission gate and pull-down stopped at
-    5 fs; a NAND with por_n on the output side crawled (29 time points in the first 2 ns, 8 s) and had
-    not reached 0.3 us after 2 minutes. That NAND with the Sparse 1.3 solver: 27 s to 0.3 us, as the
-    deck without the gate with Sparse (27 s), 4.792 against 4.789 uA. With KLU, neither its pivot
-    threshold (pivrel 1e-2, 1e-1), a shunt on every node (rshunt 1e12, 1e14), gmin 1e-10, trap,
-    abstol nor vntol up to 0.1 mV let the gate's deck run (each stopped at its start, or its 0.3 us
-    cut had not ended after 3-5 minutes against 1 minute); vntol = 1 mV did, so some node's Newton
-    iterates did not settle within 0.1 mV (the node was not found). The power-down bench now runs
-    with Sparse, its relative pivot threshold at 1e-9 (`.options sparse pivrel=1e-9` after the shared
-    options): at ss_cold Sparse's default threshold (1e-3) re-pivoted to 103k fill-ins against 15k at
-    ff_hot and the bench took 827 CPU-s; at 1e-9, 58k fill-ins and 297 CPU-s with the same figures
-    (0.020922 uA); 108-130 CPU-s at the other corners (README). The power-up bench's stop with "timestep too small" at ss_cold without the gate
-    (CLK40's first falling edge, node _010_) is not KLU's: that deck stopped at the same time with
-    Sparse. With the gate in, the power-up bench (KLU) runs to its end at every corner.
+    netlist in transistors, VDD ramping over 1 us, EN high, CLK40 starting after the ramp, each
+    latch tipped towards the case's state while VDD < 0.35 V) on the design of commit 802e86d (the
+    bench's deck with that commit's clock gate and netlist, `signoff sim ... powerup`, scratch
+    worktree): registers started in READY, READY high for 628.6 ns at tt (from VDD = 0.6 V, 0.6 us
+    into the ramp, to CLK40's third edge); started in SETTLE with count 9 and the synchronisers at
+    1, 49.7 ns at ss_cold from the first edge; started in READY with EN tied to VDD, 627.7 ns at
+    ss_cold. The other three runs of that design stopped with "timestep too small" at CLK40's first
+    edges, after READY had been high for 23.5-603 ns (158 and 480 CPU-s for the three cases at tt
+    and ss_cold). Fix: a power-on clear cell (`cells/por.spice`) whose output por_n = EN AND (VDD
+    has passed its release level) drives the sequencer's en pin, its clear and enable, in every view
+    of the macro (the d_cosim RTL in hinrex, the flow's netlist in hinrex_gl and so the power-down
+    bench); the RTL and its netlist are unchanged. The cell is cut while en is low, so power-down
+    draws only its leakage. With that alone the row was met at tt, ss_hot and ff_hot (0 ns) and
+    **missed at ss_cold**: registers started in READY, READY above 0.54 V for 33 ns at VDD =
+    0.57-0.60 V on the 1 us ramp (highest 0.62 V). por_n was low, but below VDD = 0.54 V every node
+    of the sequencer sat at 0.1-0.25 V, and its clear input path (the flow's hold delay cell and
+    three buffers on en) passed por_n's low on only from VDD = 0.56 V (hold cell) to 0.58 V (the
+    registers' clear), while the register started in READY held its state from 0.49 V and drove the
+    sequencer's ready up from 0.57 V; READY fell at 0.60 V (`powerup`, ss_cold, case 1 with the
+    clear path's nodes saved, hand run). Both paths start to work at the same supply, so the clear
+    cannot win that race inside the sequencer. Second part of the fix: the READY pin is the
+    sequencer's ready AND por_n (a NAND and a pin driver in hinrex_ctl), so por_n holds READY low
+    directly, with no register in the path: 0 ns at all four corners (hand runs; the same in the
+    clean-clone CI run of commit 16ffa94, README). That gate was first taken out (commit 55a5d10)
+    because the clean-clone CI run of commit ba5e1f2 timed out the power-down bench at all four
+    corners (20 minutes; 2 CPU-minutes without the gate). Cause, found later: KLU, the matrix solver
+    set by the benches' shared options. By hand (the ff_hot deck cut to 0.3 us, one LO state): 19 s
+    without the gate and with two inverters in its place; with the gate as built (the sequencer's
+    ready on the NAND's output side) 8 of its first 12 time steps were rejected and the run stopped
+    with "timestep too small" at 10 fs ("cause unrecorded"); a transmission gate and pull-down
+    stopped at 5 fs; a NAND with por_n on the output side crawled (29 time points in the first 2 ns,
+    8 s) and had not reached 0.3 us after 2 minutes. That NAND with the Sparse 1.3 solver: 27 s to
+    0.3 us, as the deck without the gate with Sparse (27 s), 4.792 against 4.789 uA. With KLU,
+    neither its pivot threshold (pivrel 1e-2, 1e-1), a shunt on every node (rshunt 1e12, 1e14), gmin
+    1e-10, trap, abstol nor vntol up to 0.1 mV let the gate's deck run (each stopped at its start,
+    or its 0.3 us cut had not ended after 3-5 minutes against 1 minute); vntol = 1 mV did, so some
+    node's Newton iterates did not settle within 0.1 mV (the node was not found). The power-down
+    bench now runs with Sparse, its relative pivot threshold at 1e-9 (`.options sparse pivrel=1e-9`
+    after the shared options): at ss_cold Sparse's default threshold (1e-3) re-pivoted to 103k
+    fill-ins against 15k at ff_hot and the bench took 827 CPU-s; at 1e-9, 58k fill-ins and 297 CPU-s
+    with the same figures (0.020922 uA); 108-130 CPU-s at the other corners (hand runs). The
+    power-up bench's stop with "timestep too small" at ss_cold without the gate (CLK40's first
+    falling edge, node _010_) is not the solver's: that deck stopped at the same time with `.options
+    sparse` as with its default. With the gate in, the power-up bench runs to its end at every
+    corner.
     - First tried: por_n as a second input of the RTL, ANDed with en into the clear. Its netlist (a
       different mapping: mux2, xnor2, or4 cells) made the power-down bench run past its 20-minute
       time-out at ff_hot, against 2 CPU-minutes with the old netlist and the same top level
