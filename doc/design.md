@@ -180,9 +180,10 @@ from a translated termination that did not describe the running mixer: doc/failu
   release level: 0.78-0.87 V on a 10 us ramp at the four corners, block bench `por`) drives the sequencer's en pin, its clear and
   enable, in every view (d_cosim and the flow's netlist), and the READY pin is the sequencer's ready
   AND por_n (hinrex_ctl): at low supply the clear reaches the registers late through the
-  sequencer's input buffers (at ss_cold on a 1 us ramp they follow por_n only from VDD = 0.65 V,
-  while a register started in READY drives the sequencer's ready up from 0.57 V), and the gate
-  holds READY low from por_n directly. Project row `powerup_ready` (`benches/powerup.sp`).
+  sequencer's input buffers (at ss_cold on a 1 us ramp they pass por_n's low on only from VDD =
+  0.56-0.58 V, while a register started in READY holds from 0.49 V and drives the sequencer's ready
+  up from 0.57 V: `powerup`, ss_cold, hand run, doc/failures.md 63), and the gate holds READY low
+  from por_n directly. Project row `powerup_ready` (`benches/powerup.sp`).
 
 The sequencer (`rtl/seq.sv`):  Clocked by CLK40 after the macro's clock gate (the gate stops the clock while en is low, so no flop toggles in power-down). en low clears every register at once (asynchronous clear); the release is synchronised by two flops. In the macro, en is the power-on clear's output por_n (EN qualified by VDD past the release level). bias_ok and cm_ok come from analog comparators and are synchronised by two flops each before use.  OFF --en--> BIAS (bias_en) --bias_ok--> PRE (lo_en, pre) --cm_ok on CM_QUAL_CYCLES consecutive clocks--> SETTLE (lo_en, dac_en, pre released, SETTLE_CYCLES counted while lo_ok and cm_ok) --> READY (ready)  ready waits on bias_ok and cm_ok and then counts, so a slow corner delays it instead of letting it rise early; a bias core that never starts leaves ready low. cm_ok is read only in PRE, and only a run of CM_QUAL_CYCLES high samples taken there ends PRE (a glitch before or during PRE does not). The count runs only while the LO activity flag lo_ok (from the LO drivers) and cm_ok are high, and restarts when either drops; in READY a drop of either returns to SETTLE (ready falls) for a whole new count (second review case 2, review RV5). Losing bias_ok after start sends the sequence back to BIAS (ready falls).
 
